@@ -1,0 +1,8 @@
+"""The Release 0.1 primitives."""
+
+from hingecells.cells.base import Cell, CellError
+from hingecells.cells.guard_ring import GuardRing
+from hingecells.cells.res_string import ResString
+from hingecells.cells.triode_unit import TriodeUnit
+
+__all__ = ["Cell", "CellError", "GuardRing", "ResString", "TriodeUnit"]

@@ -1,0 +1,105 @@
+"""Guard ring: a closed tap ring tied to one port."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from hingecells.cells.base import Cell, CellError, choice, length
+from hingecells.layout import Box, Drawing
+
+KINDS = ("p", "n")
+
+
+def ring_width(drawing: Drawing) -> int:
+    """Tap, li and met1 ring width: one contact with its enclosure on both sides."""
+    return max(drawing.rule("licon.1") + 2 * drawing.rule("licon.5c"),
+               drawing.rule("ct.1") + 2 * drawing.rule("m1.5"))
+
+
+def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = True) -> Box:
+    """Draw a closed ring whose tap starts at the inner box; return its outer box."""
+    width = ring_width(drawing)
+    outer = inner.grown(width)
+    sides = [
+        Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        Box(outer.left, inner.top, outer.right, outer.top),
+        Box(outer.left, inner.bottom, inner.left, inner.top),
+        Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+    # Draw tap, li and met1 rings
+    for layer in ("tap", "li1", "met1"):
+        for side in sides:
+            drawing.box(layer, side)
+
+    # Draw the implant ring, and the n-well for an n+ ring
+    implant = "psdm" if kind == "p" else "nsdm"
+    enclosure = drawing.rule("psd.5a")
+    implant_outer = outer.grown(enclosure)
+    implant_inner = inner.grown(-enclosure)
+    for side in (
+        Box(implant_outer.left, implant_outer.bottom, implant_outer.right, implant_inner.bottom),
+        Box(implant_outer.left, implant_inner.top, implant_outer.right, implant_outer.top),
+        Box(implant_outer.left, implant_inner.bottom, implant_inner.left, implant_inner.top),
+        Box(implant_inner.right, implant_inner.bottom, implant_outer.right, implant_inner.top),
+    ):
+        drawing.box(implant, side)
+    if kind == "n":
+        drawing.box("nwell", outer.grown(drawing.rule("difftap.10")))
+
+    # Place contacts along each side, kept clear of the corners
+    for cut, size, space in (("licon", "licon.1", "licon.2"), ("mcon", "ct.1", "ct.2")):
+        size_nm = drawing.rule(size)
+        space_nm = drawing.rule(space)
+        margin = (width - size_nm) // 2
+        keep = space_nm
+        for side in sides[:2]:
+            drawing.cuts(cut, Box(inner.left + keep, side.bottom + margin,
+                                  inner.right - keep, side.top - margin), size_nm, space_nm)
+        for side in sides[2:]:
+            drawing.cuts(cut, Box(side.left + margin, inner.bottom + keep,
+                                  side.right - margin, inner.top - keep), size_nm, space_nm)
+
+    if pin:
+        drawing.pin(net, "met1", sides[0])
+    return outer
+
+
+@dataclass
+class GuardRing(Cell):
+    """A p+ ring in the substrate or an n+ ring in an n-well around an empty box."""
+
+    kind: str = "p"
+    width: float = 4.0
+    height: float = 4.0
+
+    def __post_init__(self) -> None:
+        kit = self.kit
+        self.kind = choice("guard_ring", "kind", self.kind, KINDS)
+        smallest = 2 * kit.rule("ct.2") + kit.rule("ct.1")
+        self.width = length(self.name, "width", self.width, kit, smallest)
+        self.height = length(self.name, "height", self.height, kit, smallest)
+
+    @property
+    def name(self) -> str:
+        return "guard_ring" if self.kind == "p" else "guard_ring_n"
+
+    @property
+    def ports(self) -> list[str]:
+        return ["ring"]
+
+    def spice(self) -> str:
+        kind = "p+ ring in the substrate" if self.kind == "p" else "n+ ring in an n-well"
+        return (f"* {self.name}: {kind} around a {self.width} by {self.height} um box\n"
+                f".subckt {self.name} ring\n"
+                f".ends {self.name}\n")
+
+    def draw(self) -> Drawing:
+        drawing = Drawing(self.kit, self.name)
+        inner = Box(0, 0, drawing.nm(self.width), drawing.nm(self.height))
+        draw_ring(drawing, self.kind, inner, "ring")
+        drawing.normalise()
+        return drawing
+
+
+__all__ = ["GuardRing", "draw_ring", "ring_width", "CellError"]
