@@ -1,0 +1,272 @@
+Design review of the multiplier
+===============================
+
+This page keeps the design review of the multiplier plan as one table, set
+against the hingecells architecture that the review checked. Each row gives you
+one finding, the case that failed with its numbers, the severity the review gave
+it, the fix that went into the plan, and the test or run that covers it. When
+the cover belongs to a later part, the row names the bench or row of the plan
+and the key it keeps in the pending list, so you can tell at once what exists
+in this release and what is not built yet.
+
+Findings
+--------
+
+Release 0.1, part 1, holds the SKY130 rule table and the cells triode_unit,
+triode_unit_p, guard_ring, guard_ring_n and res_string, with the benches triode
+and string. Only R1 and R11 touch these cells, and every other cover waits for
+the multiplier of Release 0.2. The follow-up review graded only R14 and R18, so
+R15 to R17 read "not graded".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The divider saturates below the input peak at slow corners.
+     - With s1 and s2 at vcm and vdd at 1.62 V, nfet_01v8 has 0.81 V of gate
+       drive, and its threshold reaches 0.63 V at ss and -40 C. M1 then
+       saturates near 30, 16.7 and 14.4 uA at tt, ss_hot and ss at -40 C,
+       while the input peaks are 27, 21 and 29 uA, so OTA B rails and vout
+       clips.
+     - blocker
+     - Both divider terminals are held at vlo, about 0.3 V, which raises the
+       gate drive to 1.3 V. The arrays are sized for a saturation current of
+       1.5 times the peak current at the slowest case (R17 later moved that
+       case to ss at 85 C).
+     - In this release triode_unit is drawn in the substrate with its body at
+       vss and no deep n-well, as the plan assumes. The triode bench prints
+       triode.ron_ohm for the budgets and so covers the finding in part. The
+       dc and thd benches at ss_hot and at the crossing of ss, -40 C and low
+       passives, with the dc bench printing v(d) and v(s1), are not built
+       yet. They belong to a later part and keep their pending rows
+       ``planned:multiplier:bench/dc``, ``planned:multiplier:bench/thd`` and
+       ``planned:multiplier:crossings``.
+   * - R2. The noise budget does not close with the plan's noise gains.
+     - An .ac run of the real arrays gave OTA B and OTA C noise gains of 3.6
+       and 4.6 at the plan's sizing, and about 10 once the arrays carried the
+       peak at vcm. One nfet_01v8 100/4 at 1.5 uA gives 9.5 uVrms from 10 Hz
+       to 100 kHz, so the OTAs alone came to about 79 uVrms against the
+       60 uVrms row, and winning it back took 34 uA in two OTAs against the
+       30 uA row.
+     - blocker
+     - With the divider at vlo the gains drop to about 3.8 and 4.8. OTA B and
+       OTA C use pfet_01v8 pairs, and each OTA may add at most 5.6 uVrms. If
+       noise and current still cannot both close, a one-signed divider with a
+       complementary array is the fallback.
+     - The noise bench at every corner and the noise_crosscheck row, with the
+       sympy budget taking Ron at vin = vcm. Not built yet. This belongs to a
+       later part and keeps the pending rows
+       ``planned:multiplier:bench/noise`` and ``planned:multiplier:budget``.
+   * - R3. b5 = 0 selected the inverting weight.
+     - The path from s1 to vout does not invert, as in eq. 3 of the paper, yet
+       the plan called straight the branch that copies the input pair and so
+       sinks i from s1. At tt with code 010111 and vin = 1.44 V this gives
+       vout = 0.499 V and a slope of -0.742 where +23/31 is wanted.
+     - blocker
+     - The straight branch sources into s1 the current that enters x, b5 = 0
+       selects it, and the gain carries the factor (1 - 2 b5).
+     - The dc bench at codes 010111 and 101001, and the test against the
+       paper's weight table. Not built yet. Both belong to a later part and
+       keep the pending rows ``planned:multiplier:bench/dc`` and
+       ``planned:multiplier:weight_table_test``.
+   * - R4. The mirror copies at the wrong drain voltages.
+     - The branches of one sign ran through a second mirror whose diode node
+       sits a Vgs from a rail, while x stays at vcm. A half with NMOS 4/1 and
+       PMOS 12/1 copied with errors of -1.6 % at 1 uA and -3.7 % at 27 uA at
+       tt, and -6.5 % to -7.4 % at ss, -40 C and 1.62 V. At code 111111 that
+       alone puts 0.03 to 0.07 on the slope error.
+     - blocker
+     - Every mirror device is cascoded, with one shared gate bias on each side,
+       so a main device and its copy drain at the same voltage whichever node
+       their cascodes drive.
+     - The mirror_ab_ratio and mirror_ab_thd rows on both branches up to
+       30 uA, and slope_error at code 111111 at every corner. Not built yet.
+       These belong to a later part and keep the pending rows
+       ``planned:primitives:cell/mirror_class_ab`` and
+       ``planned:multiplier:bench/dc``.
+   * - R5. A plain deck cannot break a loop in the extracted netlist.
+     - Signoff simulates the flat extracted netlist, and a deck can only probe
+       its nets. At x, s1 and s2 an OTA input gate sits on its own loop node,
+       so no series probe source fits there and the phase_margin row could not
+       run.
+     - serious
+     - The loop bench is a command bench. It copies the extracted netlist,
+       moves the one gate on the loop node to a new net and inserts the probe
+       between the two.
+     - The loop bench figure compared with a schematic probe at codes 011111
+       and 000000. Not built yet. This belongs to a later part and keeps the
+       pending row ``planned:multiplier:bench/loop``.
+   * - R6. OTA A loses phase margin at large signal.
+     - The gm of the class-AB pair grows from 20 uS at 0.5 uA to 222 uS at
+       27 uA, so gm R1 goes from 0.4 to 4.4 and the crossover of OTA A rises
+       elevenfold. A loop with 79 degrees at vcm keeps only about 37 degrees
+       at full scale.
+     - serious
+     - OTA A is compensated for the peak gm. The loop bench runs at vin = vcm
+       and at vcm ± 0.3 vdd, as the locked phase_margin row now states.
+     - The loop bench at the three input levels, and a full-scale step
+       transient checked for ringing. Not built yet. This belongs to a later
+       part and keeps the pending row ``planned:multiplier:bench/loop``.
+   * - R7. The bench sizes did not fit the 60-minute CI.
+     - The mismatch slope row asked for 64 sweeps and 64 .ac runs on each of
+       40 samples, and ngspice spent 4 s on loading the models alone. At three
+       minutes a run this comes to 129 CPU-minutes.
+     - serious
+     - The dc bench runs all 64 codes in one ngspice session with alterparam,
+       each bench stays under a minute at one corner, and CI prints the time
+       of each bench. The stretch slope row runs 20 samples and make mc runs
+       300.
+     - The CI log of bench times. The review could not measure them because
+       no netlist existed. Not built yet. This belongs to a later part and
+       keeps the pending rows ``planned:multiplier:bench/dc`` and
+       ``planned:multiplier:make_mc``.
+   * - R8. Matching cannot meet the plan's split within the area row.
+     - res_xhigh_po mismatch is 4.64 % over the root of w l in um. A
+       20 kOhm resistor 1 um wide is about 9.5 um long, which gives R2/R1 a
+       sigma of 2.1 %. The mirror halves copy with a sigma near 0.85 % and
+       1.5 % at 20 um2.
+     - serious
+     - Matching is budgeted as sigma, each resistor holds at least 300 um2,
+       and the mismatch slope row becomes a stretch row.
+     - The 20-sample slope_error_mismatch row of the dc bench, and make mc.
+       Not built yet. Both belong to a later part and keep the pending rows
+       ``planned:multiplier:bench/dc`` and ``planned:multiplier:make_mc``.
+   * - R9. The loads and peak currents of OTA B and OTA C were underestimated.
+     - OTA B drives Ron1 in parallel with Ron2 and carries (1 + \|w\|) times
+       the input current, up to 70 uA at ff_cold with the plan's R1. OTA C
+       carries R2 and the next R1. A class-AB output at 2 uA quiescent into
+       2.8 kOhm has a gain of only 0.33.
+     - serious
+     - Each OTA is budgeted at its real load and peak current, and the mirror
+       primitive is rated to 30 uA.
+     - The loop bench printing the loop gain at 1 kHz, and the thd bench at
+       ff_cold. Not built yet. Both belong to a later part and keep the
+       pending rows ``planned:multiplier:bench/loop`` and
+       ``planned:multiplier:bench/thd``.
+   * - R10. The DNL row as worded fails an ideal multiplier.
+     - The 64 codes give only 63 weights, because 000000 and 100000 are both
+       zero. Sorting all 64 slopes leaves a zero step, so an ideal multiplier
+       shows DNL = -1 LSB.
+     - serious
+     - The two zero codes are averaged into one point, as the locked dnl row
+       now states.
+     - Tests of the DNL measurement that feed ideal slopes (DNL = 0) and the
+       slopes of a halved MSB group (-10.4 LSB at the step from 15 to 16).
+       Not built yet. These belong to a later part and keep the pending rows
+       ``planned:multiplier:bench/dc`` and
+       ``planned:multiplier:fault/msb_halved_dnl``.
+   * - R11. Opening one resistor contact may not fail LVS.
+     - A resistor head with several contacts stays connected when only one of
+       them is removed, so a fault that opens a single contact can pass LVS.
+     - minor
+     - The planted fault removes every contact at one end of an active
+       segment. In this release res_string draws each head as its own step,
+       so one patch can take out all the contacts of that head.
+     - The fault entry, and a test that the patched terminal has no contact
+       left. Neither is written yet. The fault belongs to a later part and
+       keeps the pending row ``planned:multiplier:fault/resistor_contact``.
+   * - R12. The bandwidth stretch row needs more OTA C current than budgeted.
+     - OTA C closes its loop at a noise gain near 4.8, so 1 MHz into 2 pF
+       needs a GBW near 4.6 MHz and an output gm near 130 uS.
+     - minor
+     - The budget states GBW_C against the real noise gain.
+     - The ac bench at ss_hot for the bandwidth row. Not built yet. This
+       belongs to a later part and keeps the pending rows
+       ``planned:multiplier:bench/ac`` and ``planned:multiplier:budget``.
+   * - R13. Moving the divider to vlo rested the output at vlo.
+     - With R2 from vout to s2 and s2 at vlo, vout sits at vlo (0.3 V)
+       rather than vcm at w = 0. Centring it with a resistor or a sink draws
+       (vcm - vlo)/R2, which is 30 uA at 20 kOhm and uses up the whole current
+       row.
+     - blocker
+     - A second conveyor, OTA C with a class-AB mirror, holds s2 at vlo and
+       copies the M2 current to y, where OTA D and R2 turn it into vout around
+       vcm. The block now has four amplifiers, and the current and noise
+       budgets were redone for them.
+     - The offset and supply benches, and the dc bench printing v(y) and
+       v(s2). Not built yet. These belong to a later part and keep the
+       pending rows ``planned:multiplier:bench/offset``,
+       ``planned:multiplier:bench/supply`` and
+       ``planned:multiplier:bench/dc``.
+   * - R14. The loop of OTA C has no resistive load at code 000000.
+     - With every M2 unit off, s2 sees only cascoded drains and an OTA input,
+       so the loop becomes a second integrator on C_s2. With OTA C at 80 dB
+       and 3 MHz, the pair at 30 uS and 2 pF on s2, the margin was 88 degrees
+       at 011111, 10 degrees at 000001 and 0 at 000000. A Miller wrap mends
+       000000, but the pair's gain at 011111 is only 0.16, and an OTA C gain
+       of 100 gave a slope error of -1.8 % and a THD of -47.5 dB.
+     - blocker
+     - OTA C is compensated around its pair, its margin is held at codes
+       000000, 000001 and 011111, and its loop gain at 1 kHz at code 011111
+       stays above 1000.
+     - The loop bench at those three codes and the three input levels, and a
+       transient of the offset case at code 000000 checked for oscillation.
+       Not built yet. These belong to a later part and keep the pending rows
+       ``planned:multiplier:bench/loop`` and
+       ``planned:multiplier:bench/offset``.
+   * - R15. The noise and current splits could not both close.
+     - A pfet pair of 400/8 at 2.5 uA a side gave 7.6, 9.1 and 6.0 uVrms at
+       tt, ss_hot and ff_cold where 6.6 was allowed, and R1/Ron1 is 5.5 at
+       ff_cold rather than 3.8. An nfet pair of 400/8 at 1.25 uA a side gave
+       14.6 to 17 uVrms against about 9.6. With all four amplifiers at these
+       sizes the input noise is 49 to 54 uVrms, inside the 60 uVrms row but
+       above the 45 uVrms budget, and the pairs cover 25,600 um2. Keeping the
+       old split needed about 46 uA.
+     - not graded
+     - The budget is closed at every corner with ff_cold deciding, and the
+       pairs are made large. Area is spent before current, because area is
+       only a stretch row.
+     - The noise bench at every corner and the noise_crosscheck row. Not built
+       yet. This belongs to a later part and keeps the pending rows
+       ``planned:multiplier:bench/noise`` and ``planned:multiplier:budget``.
+   * - R16. The distortion of the two conveyors adds.
+     - With ideal gate drive, nfet 40/2 under 40/0.5 cascodes and pfet 120/2
+       under 120/0.5, each conveyor gave -67 dB and the two in series
+       -62.9 dB. The best bias per corner gave -64.9, -64.2 and -66.6 dB, and
+       a cascode bias 50 mV off gave -50 dB at tt and -46 dB at ss_hot. Equal
+       drains give -108 dB, so the drain mismatch is the cause, and 80/2 under
+       80/0.5 reached -72.6 dB.
+     - not graded
+     - The nfet cascodes are wide, with a W/L of 160 or more. Their bias comes
+       from a replica of a copy at vlo that carries the peak current, and the
+       THD budget sums both conveyors.
+     - The thd bench at every corner and crossing, and the mirror_ab rows with
+       one drain at vlo. Not built yet. These belong to a later part and keep
+       the pending rows ``planned:multiplier:bench/thd``,
+       ``planned:multiplier:crossings`` and
+       ``planned:primitives:cell/mirror_class_ab``.
+   * - R17. The divider sizing used the wrong crossing.
+     - At ss and 85 C the saturation current is 27 % lower than at -40 C
+       (39.5 against 53.8 uA at W/L 0.96), so sizing for 1.5 times the peak
+       at -40 C leaves only 1.15 times at 85 C. At W/L 0.96 and vlo = 0.3 V,
+       d falls to 0.09 V at the 28.6 uA peak while OTA B sinks 57 uA, and to
+       0.05 V at W/L 0.80.
+     - not graded
+     - The sizing rule and the vlo margins are taken at ss, 85 C and 1.62 V
+       with low resistors. vlo tracks inside about 0.31 to 0.36 V, and the
+       output device of OTA B sinks 57 uA with d at 0.05 V.
+     - The dc and thd benches at that crossing, printing the minimum of v(d).
+       Not built yet. These belong to a later part and keep the pending rows
+       ``planned:multiplier:bench/dc``, ``planned:multiplier:bench/thd`` and
+       ``planned:multiplier:crossings``.
+   * - R18. The tied branch of the output conveyor sets the sign.
+     - At tt with code 010111 and vin = 1.44 V, copying the current of the
+       output pair straight into y gives vout = 0.50 V and a slope of -0.74.
+       Only the branch that sinks the current from y gives +0.74.
+     - minor
+     - The generator ties sel to the straight branch and says so, and the
+       budgets count four mirror stages.
+     - The dc bench at codes 010111 and 101001, and a netlist test of the tied
+       branch. Not built yet. These belong to a later part and keep the
+       pending rows ``planned:multiplier:bench/dc`` and
+       ``planned:multiplier:cell/multiplier``.
+
+Second review of the plan
+-------------------------
+
+The cases of the second review are entered below once they have been studied.

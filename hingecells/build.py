@@ -1,0 +1,43 @@
+"""Build every view of the signed-off cells."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from hingecells.cells import GuardRing, ResString, TriodeUnit
+
+
+def signed_off() -> list:
+    """The cells that signoff/primitives.toml holds, at their signed-off sizes."""
+    return [
+        TriodeUnit(device="nfet", w=0.5, l=14.0, fingers=1),
+        TriodeUnit(device="pfet", w=0.5, l=14.0, fingers=1),
+        GuardRing(kind="p", width=4.0, height=4.0),
+        GuardRing(kind="n", width=4.0, height=4.0),
+        ResString(w=0.35, l=10.0, segments=8),
+    ]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", help="build folder (default: build)")
+    parser.add_argument("--views", default=None, help="also copy netlists and LEF to this folder")
+    arguments = parser.parse_args(argv)
+
+    out = Path(arguments.out)
+    for cell in signed_off():
+        paths = cell.write(out)
+        print(f"built {cell.name}: " + ", ".join(str(path) for path in paths.values()), flush=True)
+        if arguments.views:
+            views = Path(arguments.views)
+            for kind in ("spice", "lef"):
+                target = views / kind / paths[kind].name
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text(paths[kind].read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
