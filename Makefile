@@ -1,20 +1,35 @@
 # hingecells build
-PYTHON ?= python3
+#
+# make          builds every view into build/ (gds, spice, lef)
+# make test     runs the tests
+# make views    rebuilds the committed netlists and LEF under views/
+# make signoff  runs signoff on every configuration
+
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
 .PHONY: all views test signoff clean
 
-all:
+all: $(PYTHON)
 	$(PYTHON) -m hingecells.build --out build
 
-views: all
+views: $(PYTHON)
 	$(PYTHON) -m hingecells.build --out build --views views
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# Install the package and its test tools into a virtual environment
+$(PYTHON): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet --upgrade pip
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $(PYTHON)
 
 clean:
 	rm -rf build
