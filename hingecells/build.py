@@ -16,7 +16,7 @@ def signed_off() -> list:
         TriodeUnit(device="pfet", w=0.5, l=14.0, fingers=1),
         GuardRing(kind="p", width=4.0, height=4.0),
         GuardRing(kind="n", width=4.0, height=4.0),
-        ResString(w=0.35, l=10.0, segments=8),
+        ResString(w=1.41, l=212.0, segments=8),
     ]
 
 

@@ -13,8 +13,8 @@ from hingecells.layout import Box, Drawing
 class ResString(Cell):
     """Vertical segments joined head to head in a serpentine, one dummy at each end."""
 
-    w: float = 0.35
-    l: float = 10.0
+    w: float = 1.41
+    l: float = 212.0
     segments: int = 8
 
     def __post_init__(self) -> None:

@@ -4,13 +4,13 @@ DIVIDERCHAR "/" ;
 MACRO res_string
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.580 BY 16.350 ;
+  SIZE 18.180 BY 218.350 ;
   PIN a
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.655 1.095 2.005 3.175 ;
+        RECT 2.715 1.095 4.125 3.175 ;
     END
   END a
   PIN b
@@ -18,7 +18,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.575 1.095 5.925 3.175 ;
+        RECT 14.055 1.095 15.465 3.175 ;
     END
   END b
   PIN t1
@@ -26,7 +26,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.655 13.175 2.565 15.255 ;
+        RECT 2.715 215.175 5.745 217.255 ;
     END
   END t1
   PIN t2
@@ -34,7 +34,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.215 1.095 3.125 3.175 ;
+        RECT 4.335 1.095 7.365 3.175 ;
     END
   END t2
   PIN t3
@@ -42,7 +42,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.775 13.175 3.685 15.255 ;
+        RECT 5.955 215.175 8.985 217.255 ;
     END
   END t3
   PIN t4
@@ -50,7 +50,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.335 1.095 4.245 3.175 ;
+        RECT 7.575 1.095 10.605 3.175 ;
     END
   END t4
   PIN t5
@@ -58,7 +58,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 3.895 13.175 4.805 15.255 ;
+        RECT 9.195 215.175 12.225 217.255 ;
     END
   END t5
   PIN t6
@@ -66,7 +66,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.455 1.095 5.365 3.175 ;
+        RECT 10.815 1.095 13.845 3.175 ;
     END
   END t6
   PIN t7
@@ -74,7 +74,7 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 5.015 13.175 5.925 15.255 ;
+        RECT 12.435 215.175 15.465 217.255 ;
     END
   END t7
   PIN sub
@@ -82,47 +82,47 @@ MACRO res_string
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 7.455 0.415 ;
+        RECT 0.125 0.125 18.055 0.415 ;
     END
   END sub
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 7.455 0.415 ;
-        RECT 0.125 0.415 0.415 15.935 ;
-        RECT 7.165 0.415 7.455 15.935 ;
-        RECT 1.095 1.095 1.445 3.175 ;
-        RECT 1.655 1.095 2.005 3.175 ;
-        RECT 2.215 1.095 2.565 3.175 ;
-        RECT 2.775 1.095 3.125 3.175 ;
-        RECT 3.335 1.095 3.685 3.175 ;
-        RECT 3.895 1.095 4.245 3.175 ;
-        RECT 4.455 1.095 4.805 3.175 ;
-        RECT 5.015 1.095 5.365 3.175 ;
-        RECT 5.575 1.095 5.925 3.175 ;
-        RECT 6.135 1.095 6.485 3.175 ;
-        RECT 1.095 13.175 1.445 15.255 ;
-        RECT 1.655 13.175 2.005 15.255 ;
-        RECT 2.215 13.175 2.565 15.255 ;
-        RECT 2.775 13.175 3.125 15.255 ;
-        RECT 3.335 13.175 3.685 15.255 ;
-        RECT 3.895 13.175 4.245 15.255 ;
-        RECT 4.455 13.175 4.805 15.255 ;
-        RECT 5.015 13.175 5.365 15.255 ;
-        RECT 5.575 13.175 5.925 15.255 ;
-        RECT 6.135 13.175 6.485 15.255 ;
-        RECT 0.125 15.935 7.455 16.225 ;
+        RECT 0.125 0.125 18.055 0.415 ;
+        RECT 0.125 0.415 0.415 217.935 ;
+        RECT 17.765 0.415 18.055 217.935 ;
+        RECT 1.095 1.095 2.505 3.175 ;
+        RECT 2.715 1.095 4.125 3.175 ;
+        RECT 4.335 1.095 5.745 3.175 ;
+        RECT 5.955 1.095 7.365 3.175 ;
+        RECT 7.575 1.095 8.985 3.175 ;
+        RECT 9.195 1.095 10.605 3.175 ;
+        RECT 10.815 1.095 12.225 3.175 ;
+        RECT 12.435 1.095 13.845 3.175 ;
+        RECT 14.055 1.095 15.465 3.175 ;
+        RECT 15.675 1.095 17.085 3.175 ;
+        RECT 1.095 215.175 2.505 217.255 ;
+        RECT 2.715 215.175 4.125 217.255 ;
+        RECT 4.335 215.175 5.745 217.255 ;
+        RECT 5.955 215.175 7.365 217.255 ;
+        RECT 7.575 215.175 8.985 217.255 ;
+        RECT 9.195 215.175 10.605 217.255 ;
+        RECT 10.815 215.175 12.225 217.255 ;
+        RECT 12.435 215.175 13.845 217.255 ;
+        RECT 14.055 215.175 15.465 217.255 ;
+        RECT 15.675 215.175 17.085 217.255 ;
+        RECT 0.125 217.935 18.055 218.225 ;
       LAYER met1 ;
         RECT 0.125 0.415 0.415 1.095 ;
-        RECT 7.165 0.415 7.455 1.095 ;
-        RECT 0.125 1.095 1.445 3.175 ;
-        RECT 6.135 1.095 7.455 3.175 ;
-        RECT 0.125 3.175 0.415 13.175 ;
-        RECT 7.165 3.175 7.455 13.175 ;
-        RECT 0.125 13.175 1.445 15.255 ;
-        RECT 6.135 13.175 7.455 15.255 ;
-        RECT 0.125 15.255 0.415 15.935 ;
-        RECT 7.165 15.255 7.455 15.935 ;
-        RECT 0.125 15.935 7.455 16.225 ;
+        RECT 17.765 0.415 18.055 1.095 ;
+        RECT 0.125 1.095 2.505 3.175 ;
+        RECT 15.675 1.095 18.055 3.175 ;
+        RECT 0.125 3.175 0.415 215.175 ;
+        RECT 17.765 3.175 18.055 215.175 ;
+        RECT 0.125 215.175 2.505 217.255 ;
+        RECT 15.675 215.175 18.055 217.255 ;
+        RECT 0.125 217.255 0.415 217.935 ;
+        RECT 17.765 217.255 18.055 217.935 ;
+        RECT 0.125 217.935 18.055 218.225 ;
   END
 END res_string
 
