@@ -136,6 +136,8 @@ R15 to R17 read "not graded".
      - The 20-sample slope_error_mismatch row of the dc bench, and make mc.
        Not built yet. Both belong to a later part and keep the pending rows
        ``planned:multiplier:bench/dc`` and ``planned:multiplier:make_mc``.
+       The same area rule sizes res_string in this release, at 299 um2 a
+       segment, and its tap error over mismatch is in doc/characterisation.md.
    * - R9. The loads and peak currents of OTA B and OTA C were underestimated.
      - OTA B drives Ron1 in parallel with Ron2 and carries (1 + \|w\|) times
        the input current, up to 70 uA at ff_cold with the plan's R1. OTA C

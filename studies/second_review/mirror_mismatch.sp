@@ -22,6 +22,8 @@ vout hold out 0
 
 .control
 op
+
+* Print the bias of one diode device and each sample's figures
 let id = @m.x1.xdiode.msky130_fd_pr__nfet_01v8[id]
 let gm = @m.x1.xdiode.msky130_fd_pr__nfet_01v8[gm]
 let gm_over_id = gm/id

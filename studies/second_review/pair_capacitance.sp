@@ -19,10 +19,10 @@ xoxide vdd 0 vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=8
 .control
 op
 
-* Print the bias and capacitances of each device
-* BSIM4 gives cgs, cgd and cgb with a negative sign, so they are negated here.
+* Print the bias and capacitances of the device with its well at vdd
+* BSIM4 gives the transcapacitances cgs, cgd and cgb with a negative sign, so they are negated here.
 let well_source_v = v(source_well)
-let well_id = -@m.xwell.msky130_fd_pr__pfet_01v8[id]
+let well_id = @m.xwell.msky130_fd_pr__pfet_01v8[id]
 let well_gm = @m.xwell.msky130_fd_pr__pfet_01v8[gm]
 let well_vth = @m.xwell.msky130_fd_pr__pfet_01v8[vth]
 let well_cgg = @m.xwell.msky130_fd_pr__pfet_01v8[cgg]
@@ -38,8 +38,9 @@ echo "well_cgs = $&well_cgs"
 echo "well_cgd = $&well_cgd"
 echo "well_cgb = $&well_cgb"
 
+* Print the same for the device with its well at its source
 let tied_source_v = v(source_tied)
-let tied_id = -@m.xtied.msky130_fd_pr__pfet_01v8[id]
+let tied_id = @m.xtied.msky130_fd_pr__pfet_01v8[id]
 let tied_gm = @m.xtied.msky130_fd_pr__pfet_01v8[gm]
 let tied_vth = @m.xtied.msky130_fd_pr__pfet_01v8[vth]
 let tied_cgg = @m.xtied.msky130_fd_pr__pfet_01v8[cgg]
@@ -54,6 +55,8 @@ echo "tied_cgg = $&tied_cgg"
 echo "tied_cgs = $&tied_cgs"
 echo "tied_cgd = $&tied_cgd"
 echo "tied_cgb = $&tied_cgb"
+
+* Print the oxide capacitance
 let oxide_cgg = @m.xoxide.msky130_fd_pr__pfet_01v8[cgg]
 echo "oxide_cgg = $&oxide_cgg"
 .endc

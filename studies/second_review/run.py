@@ -213,6 +213,8 @@ def case_mirror() -> list[str]:
         f"| THD (harmonics 2 to 9) at the measured one-sigma D | {decibels(measured_thd):.1f} dB |",
         f"| D that gives the -64 dB THD budget | {100 * budget_step:.3f} % |",
         f"| mirror sigma that gives that D at one sigma (D / sqrt(8)) | {100 * budget_step / math.sqrt(8):.3f} % |",
+        f"| W L a device for that mirror sigma, scaled from 80/2 as 1/sigma squared | "
+        f"{160 * (gain_sigma / (budget_step / math.sqrt(8))) ** 2:.0f} um2 |",
         "",
     ]
 
@@ -265,48 +267,101 @@ def case_pair() -> list[str]:
     return rows
 
 
+def kit_temperature_coefficients() -> tuple[float, float, float, float]:
+    """tc1 = a + b rs, tc2 and tnom of the res_xhigh_po body, as the kit's model file states them."""
+    models = kit_library().parent / "continuous/models_resistors.spice"
+    number = r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)"
+    found = re.search(rf"^\.model resbody r tc1 = \{{{number}-{number}\*sw_sky130_fd_pr__res_xhigh_po_rs\}} "
+                      rf"tc2 = {number} tnom = {number}\s*$", models.read_text(), re.M | re.I)
+    if not found:
+        raise StudyError("the res_xhigh_po body model in models_resistors.spice has changed")
+    return float(found[1]), -float(found[2]), float(found[3]), float(found[4])
+
+
 def case_resistors() -> list[str]:
-    print("cases 3 and 4: res_xhigh_po_0p35 l=2.74 at five corners", flush=True)
-    names = ["peak_voltage", "peak_current", "resistance"]
+    print("cases 3 and 4: res_xhigh_po temperature coefficient and the 0p35 resistor at five corners", flush=True)
+
+    # Show whether ngspice applies a model tc to a voltage-dependent resistor
+    check = {}
+    for temp in (25, 85):
+        corner = Corner(f"tt_{temp}c", "tt", 1.8, temp)
+        check[temp] = run_deck("resistor_temperature.sp", corner, ["constant", "dependent"])
+    constant_change = check[85]["constant"] / check[25]["constant"] - 1
+    dependent_change = check[85]["dependent"] / check[25]["dependent"] - 1
+
+    # Run the kit resistor at each corner
+    names = ["peak_voltage", "peak_current", "resistance", "sheet_resistance"]
     corners = (TT, SS_HOT, SS_HOT_LOW, FF_COLD, FF_HOT_LOW)
     figures = {corner.name: run_deck("resistor_corner.sp", corner, names) for corner in corners}
+
+    # Apply the kit's stated body coefficient by hand
+    # The heads, about 1 % of R, keep their own smaller coefficient, which ngspice does apply.
+    first, slope, second, nominal_temp = kit_temperature_coefficients()
+    corrected = {}
+    for corner in corners:
+        figure = figures[corner.name]
+        tc1 = first + slope * figure["sheet_resistance"]
+        rise = corner.temp - nominal_temp
+        factor = 1 + tc1 * rise + second * rise ** 2
+        corrected[corner.name] = (tc1, factor, figure["resistance"] * factor,
+                                  figure["peak_voltage"] / (figure["resistance"] * factor))
     nominal = figures["tt"]["resistance"]
+    nominal_corrected = corrected["tt"][2]
 
     rows = [
         "## Cases 3 and 4: resistor corners and peak currents",
         "",
-        "One res_xhigh_po_0p35 of l = 2.74 um (about 20 kOhm at tt) holds 0.3 vdd across it, with one end at vdd/2 "
-        "and the substrate at 0 V. The peak current is the current it then carries, 0.3 vdd / R.",
+        "ngspice drops a model's tc1 and tc2 when a resistor's value depends on a node voltage, and the kit's "
+        "res_xhigh_po body is such a resistor. Two 1 kOhm resistors share one model with tc1 = -2.5e-3 and "
+        "tnom = 25, one constant and one written as a function of its own voltage.",
         "",
-        "| corner | conditions | R | R / R(tt) | 0.3 vdd | peak current |",
-        "|---|---|---|---|---|---|",
+        "| resistor | R at 25 C | R at 85 C | change |",
+        "|---|---|---|---|",
+        f"| constant | {check[25]['constant']:.1f} Ohm | {check[85]['constant']:.1f} Ohm | {100 * constant_change:+.2f} % |",
+        f"| voltage-dependent | {check[25]['dependent']:.1f} Ohm | {check[85]['dependent']:.1f} Ohm | "
+        f"{100 * dependent_change:+.2f} % |",
+        "",
+        "One res_xhigh_po_0p35 of l = 2.74 um (about 20 kOhm at tt) holds 0.3 vdd across it, with one end at vdd/2 "
+        "and the substrate at 0 V. The peak current is the current it then carries, 0.3 vdd / R. The columns "
+        f"with the kit tc apply tc1 = {first:g} - {-slope:g} rs, tc2 = {second:g} and tnom = {nominal_temp:g} C "
+        "from the kit's body model to the whole of R, by hand.",
+        "",
+        "| corner | conditions | rs | R, ngspice | R / R(tt), ngspice | peak current, ngspice | tc1 | R, kit tc | "
+        "R / R(tt), kit tc | peak current, kit tc |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         figure = figures[corner.name]
-        rows.append(f"| {corner.name} | {corner.describe()} | {1e-3 * figure['resistance']:.2f} kOhm | "
-                    f"{figure['resistance'] / nominal:.3f} | {figure['peak_voltage']:.3f} V | "
-                    f"{1e6 * figure['peak_current']:.2f} uA |")
+        tc1, factor, resistance, current = corrected[corner.name]
+        rows.append(f"| {corner.name} | {corner.describe()} | {figure['sheet_resistance']:.0f} Ohm | "
+                    f"{1e-3 * figure['resistance']:.2f} kOhm | {figure['resistance'] / nominal:.3f} | "
+                    f"{1e6 * figure['peak_current']:.2f} uA | {1e3 * tc1:.3f}e-3 | {1e-3 * resistance:.2f} kOhm | "
+                    f"{resistance / nominal_corrected:.3f} | {1e6 * current:.2f} uA |")
 
     # Compare with the claims
-    hot = 1e6 * figures["ss_hot"]["peak_current"]
-    hot_low = 1e6 * figures["ss_hot_low"]["peak_current"]
-    cold = 1e6 * figures["ff_cold"]["peak_current"]
-    worst = 1e6 * figures["ff_hot_low"]["peak_current"]
+    def peaks(name: str) -> tuple[float, float]:
+        return 1e6 * figures[name]["peak_current"], 1e6 * corrected[name][3]
+
+    hot, hot_low, cold, worst = peaks("ss_hot"), peaks("ss_hot_low"), peaks("ff_cold"), peaks("ff_hot_low")
     rows += [
         "",
-        "| figure | claim | simulated |",
-        "|---|---|---|",
-        f"| peak current at ss_hot (high resistors) | 21 uA | {hot:.1f} uA |",
-        f"| peak current at ss, 85 C, 1.62 V, low resistors | 28.5 uA | {hot_low:.1f} uA |",
-        f"| ratio of the two | {28.5 / 21:.2f} | {hot_low / hot:.2f} |",
-        f"| saturation margin of arrays sized for 1.5 x 28.6 uA, at the simulated low-resistor peak | 1.50 | "
-        f"{1.5 * 28.6 / hot_low:.2f} |",
-        f"| R1 at ff_cold | 17 kOhm | {1e-3 * figures['ff_cold']['resistance']:.1f} kOhm |",
-        f"| peak current in R2 at ff_cold | 35 uA | {cold:.1f} uA |",
-        f"| OTA D peak current at ff_cold, R2 and the next R1 | 70 uA | {2 * cold:.1f} uA |",
-        f"| OTA D peak current at ff, 85 C, 1.98 V, low resistors | not stated | {2 * worst:.1f} uA |",
+        "| figure | claim | ngspice | kit tc |",
+        "|---|---|---|---|",
+        f"| peak current at ss_hot (high resistors) | 21 uA | {hot[0]:.1f} uA | {hot[1]:.1f} uA |",
+        f"| peak current at ss, 85 C, 1.62 V, low resistors | 28.5 uA | {hot_low[0]:.1f} uA | {hot_low[1]:.1f} uA |",
+        f"| ratio of the two | {28.5 / 21:.2f} | {hot_low[0] / hot[0]:.2f} | {hot_low[1] / hot[1]:.2f} |",
+        f"| saturation margin of arrays sized for 1.5 x 28.6 uA, at that low-resistor peak | 1.50 | "
+        f"{1.5 * 28.6 / hot_low[0]:.2f} | {1.5 * 28.6 / hot_low[1]:.2f} |",
+        f"| R1 at ff_cold | 17 kOhm | {1e-3 * figures['ff_cold']['resistance']:.1f} kOhm | "
+        f"{1e-3 * corrected['ff_cold'][2]:.1f} kOhm |",
+        f"| peak current in R2 at ff_cold | 35 uA | {cold[0]:.1f} uA | {cold[1]:.1f} uA |",
+        f"| OTA D peak current at ff_cold, R2 and the next R1 | 70 uA | {2 * cold[0]:.1f} uA | {2 * cold[1]:.1f} uA |",
+        f"| OTA D peak current at ff, 85 C, 1.98 V, low resistors | not stated | {2 * worst[0]:.1f} uA | "
+        f"{2 * worst[1]:.1f} uA |",
         "",
     ]
+    print(f"  peak current at ss, 85 C, low resistors {hot_low[0]:.1f} uA in ngspice, {hot_low[1]:.1f} uA with the kit tc",
+          flush=True)
     return rows
 
 

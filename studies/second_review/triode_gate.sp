@@ -15,10 +15,13 @@ xlow drain_low low source 0 sky130_fd_pr__nfet_01v8 w=0.5 l=14
 
 .control
 op
+
+* Print the conductance of each unit, drain current over 50 mV
 let full_conductance = -i(vdrain_full)/0.05
 let full_gds = @m.xfull.msky130_fd_pr__nfet_01v8[gds]
 echo "full_conductance = $&full_conductance"
 echo "full_gds = $&full_gds"
+
 let low_conductance = -i(vdrain_low)/0.05
 let low_gds = @m.xlow.msky130_fd_pr__nfet_01v8[gds]
 echo "low_conductance = $&low_conductance"

@@ -30,6 +30,7 @@ The step model below gives the positive half of a sampled sine (4096 points a pe
 | THD (harmonics 2 to 9) at the measured one-sigma D | -47.4 dB |
 | D that gives the -64 dB THD budget | 0.297 % |
 | mirror sigma that gives that D at one sigma (D / sqrt(8)) | 0.105 % |
+| W L a device for that mirror sigma, scaled from 80/2 as 1/sigma squared | 6949 um2 |
 
 ## Case 2: gate capacitance of OTA C's input pair
 
@@ -38,7 +39,7 @@ One pfet_01v8 w=400 l=8 carries 2.5 uA from a current source into its source, wi
 | figure | well at vdd | well at source |
 |---|---|---|
 | source voltage | 1.401 V | 1.303 V |
-| drain current | -2.500 uA | -2.500 uA |
+| drain current | 2.500 uA | 2.500 uA |
 | gm | 44.369 uS | 43.395 uS |
 | vth | 1.158 V | 1.064 V |
 | cgg | 11.128 pF | 11.447 pF |
@@ -57,26 +58,33 @@ One pfet_01v8 w=400 l=8 carries 2.5 uA from a current source into its source, wi
 
 ## Cases 3 and 4: resistor corners and peak currents
 
-One res_xhigh_po_0p35 of l = 2.74 um (about 20 kOhm at tt) holds 0.3 vdd across it, with one end at vdd/2 and the substrate at 0 V. The peak current is the current it then carries, 0.3 vdd / R.
+ngspice drops a model's tc1 and tc2 when a resistor's value depends on a node voltage, and the kit's res_xhigh_po body is such a resistor. Two 1 kOhm resistors share one model with tc1 = -2.5e-3 and tnom = 25, one constant and one written as a function of its own voltage.
 
-| corner | conditions | R | R / R(tt) | 0.3 vdd | peak current |
-|---|---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 19.98 kOhm | 1.000 | 0.540 V | 27.03 uA |
-| ss_hot | ss, 1.62 V, 85 C, high resistors and capacitors | 22.95 kOhm | 1.149 | 0.486 V | 21.18 uA |
-| ss_hot_low | ss, 1.62 V, 85 C, low resistors and capacitors | 16.97 kOhm | 0.850 | 0.486 V | 28.63 uA |
-| ff_cold | ff, 1.98 V, -40 C, low resistors and capacitors | 16.98 kOhm | 0.850 | 0.594 V | 34.99 uA |
-| ff_hot_low | ff, 1.98 V, 85 C, low resistors and capacitors | 16.97 kOhm | 0.849 | 0.594 V | 35.01 uA |
+| resistor | R at 25 C | R at 85 C | change |
+|---|---|---|---|
+| constant | 1000.0 Ohm | 850.0 Ohm | -15.00 % |
+| voltage-dependent | 1000.0 Ohm | 1000.0 Ohm | +0.00 % |
 
-| figure | claim | simulated |
-|---|---|---|
-| peak current at ss_hot (high resistors) | 21 uA | 21.2 uA |
-| peak current at ss, 85 C, 1.62 V, low resistors | 28.5 uA | 28.6 uA |
-| ratio of the two | 1.36 | 1.35 |
-| saturation margin of arrays sized for 1.5 x 28.6 uA, at the simulated low-resistor peak | 1.50 | 1.50 |
-| R1 at ff_cold | 17 kOhm | 17.0 kOhm |
-| peak current in R2 at ff_cold | 35 uA | 35.0 uA |
-| OTA D peak current at ff_cold, R2 and the next R1 | 70 uA | 70.0 uA |
-| OTA D peak current at ff, 85 C, 1.98 V, low resistors | not stated | 70.0 uA |
+One res_xhigh_po_0p35 of l = 2.74 um (about 20 kOhm at tt) holds 0.3 vdd across it, with one end at vdd/2 and the substrate at 0 V. The peak current is the current it then carries, 0.3 vdd / R. The columns with the kit tc apply tc1 = -0.00147 - 5e-07 rs, tc2 = 2.7e-06 and tnom = 25 C from the kit's body model to the whole of R, by hand.
+
+| corner | conditions | rs | R, ngspice | R / R(tt), ngspice | peak current, ngspice | tc1 | R, kit tc | R / R(tt), kit tc | peak current, kit tc |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C | 2000 Ohm | 19.98 kOhm | 1.000 | 27.03 uA | -2.470e-3 | 19.88 kOhm | 1.000 | 27.17 uA |
+| ss_hot | ss, 1.62 V, 85 C, high resistors and capacitors | 2300 Ohm | 22.95 kOhm | 1.149 | 21.18 uA | -2.620e-3 | 19.57 kOhm | 0.984 | 24.84 uA |
+| ss_hot_low | ss, 1.62 V, 85 C, low resistors and capacitors | 1700 Ohm | 16.97 kOhm | 0.850 | 28.63 uA | -2.320e-3 | 14.78 kOhm | 0.743 | 32.89 uA |
+| ff_cold | ff, 1.98 V, -40 C, low resistors and capacitors | 1700 Ohm | 16.98 kOhm | 0.850 | 34.99 uA | -2.320e-3 | 19.73 kOhm | 0.993 | 30.11 uA |
+| ff_hot_low | ff, 1.98 V, 85 C, low resistors and capacitors | 1700 Ohm | 16.97 kOhm | 0.849 | 35.01 uA | -2.320e-3 | 14.77 kOhm | 0.743 | 40.22 uA |
+
+| figure | claim | ngspice | kit tc |
+|---|---|---|---|
+| peak current at ss_hot (high resistors) | 21 uA | 21.2 uA | 24.8 uA |
+| peak current at ss, 85 C, 1.62 V, low resistors | 28.5 uA | 28.6 uA | 32.9 uA |
+| ratio of the two | 1.36 | 1.35 | 1.32 |
+| saturation margin of arrays sized for 1.5 x 28.6 uA, at that low-resistor peak | 1.50 | 1.50 | 1.30 |
+| R1 at ff_cold | 17 kOhm | 17.0 kOhm | 19.7 kOhm |
+| peak current in R2 at ff_cold | 35 uA | 35.0 uA | 30.1 uA |
+| OTA D peak current at ff_cold, R2 and the next R1 | 70 uA | 70.0 uA | 60.2 uA |
+| OTA D peak current at ff, 85 C, 1.98 V, low resistors | not stated | 70.0 uA | 80.4 uA |
 
 ## Case 5: weight inputs 50 mV below vdd
 
