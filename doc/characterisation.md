@@ -16,7 +16,7 @@ Run: `signoff sim signoff/primitives.toml triode`. The row triode_ron is a stret
 
 ## Resistor string
 
-The signed-off res_string has eight res_xhigh_po segments of w = 1.41 um and l = 212 um, so each segment holds 299 um2, the area that design review R8 asks of a matched resistor. Each segment is about 310 kOhm, and the string draws about 0.7 uA from 1.8 V. The string bench drives a at vdd and b and sub at 0 V and prints the worst tap error as a share of the end-to-end voltage.
+The signed-off res_string has eight res_xhigh_po segments of w = 1.41 um and l = 212 um, so each segment holds 299 um2, the area that design review R8 asks of a matched resistor. Each segment is 313 kOhm, and the string draws 0.72 uA from 1.8 V at tt (an operating point of the schematic netlist in plain ngspice with the kit's tt models). The string bench drives a at vdd and b and sub at 0 V and prints the worst tap error as a share of the end-to-end voltage.
 
 | corner | string.tap_inl_pct | limit |
 |---|---|---|
