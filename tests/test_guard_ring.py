@@ -108,3 +108,11 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path, kit):
 def test_rejected_fields(fields, message):
     with pytest.raises(CellError, match=re.escape(message)):
         GuardRing(**fields)
+
+
+def test_command_passes_built_rings_and_fails_a_wrong_net(built, capsys):
+    from hingecells.layout.rings import main
+    assert main([str(built["guard_ring"]["gds"]), "ring", str(built["guard_ring_n"]["gds"]), "ring"]) == 0
+    assert main([str(built["guard_ring"]["gds"]), "vss"]) == 1
+    assert main([str(built["guard_ring"]["gds"])]) == 2
+    assert "FAIL" in capsys.readouterr().out

@@ -87,3 +87,30 @@ def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None) -> 
     if ring_net.name != net:
         raise RingError(f"{top.name}: the ring net is labelled '{ring_net.name or 'nothing'}', not '{net}'")
     return RingReport(top.name, net, pieces, holes, len(on_tap))
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Check built rings: python -m hingecells.layout.rings GDS NET [GDS NET ...]."""
+    import sys
+
+    from hingecells import kits
+
+    arguments = sys.argv[1:] if argv is None else argv
+    if not arguments or len(arguments) % 2:
+        print("usage: python -m hingecells.layout.rings GDS NET [GDS NET ...]", file=sys.stderr)
+        return 2
+    kit = kits.load("sky130")
+    failed = 0
+    for path, net in zip(arguments[::2], arguments[1::2]):
+        try:
+            report = check_ring(Path(path), kit, net)
+        except RingError as error:
+            print(f"FAIL {path}: {error}", flush=True)
+            failed += 1
+        else:
+            print(f"PASS {path}: one closed tap ring on net {report.net}, joined to met1", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
