@@ -1,6 +1,6 @@
 # Second review of the multiplier plan
 
-The multiplier is not built yet. A second review of architecture.md raised five cases against its plan, and this study checks each one with the shortest ngspice run that decides it. Each run is one device or a small sub-circuit at one corner, on the SKY130 models under PDK_ROOT.
+The multiplier is not built yet. A second review of the hingecells architecture raised five cases against its plan, and this study checks each one with the shortest ngspice run that decides it. Each run is one device or a small sub-circuit at one corner, on the SKY130 models under PDK_ROOT.
 
 You make every figure with one command from the top of the repository.
 
@@ -16,7 +16,7 @@ The driver fills the deck templates in this folder with the models of each corne
 | resistor_corner.sp | one res_xhigh_po_0p35 of about 20 kOhm holding 0.3 vdd, at five corners | 3, 4 |
 | triode_gate.sp | one nfet_01v8 0.5/14 triode unit with its gate at vdd and 50 mV below | 5 |
 
-The kit pairs its resistor and capacitor corners with typical transistors only. The driver therefore takes a transistor section of sky130.lib.spice and swaps in the passive files, which is how the project's sign-off builds ss_hot and ff_cold.
+The kit pairs its resistor and capacitor corners with typical transistors only. The driver therefore takes a transistor section of sky130.lib.spice and swaps in the passive files of the corner.
 
 ## Case 1: mismatch between the class-AB half-cycles
 
