@@ -271,4 +271,61 @@ R15 to R17 read "not graded".
 Second review of the plan
 -------------------------
 
-The cases of the second review are entered below once they have been studied.
+A second review of the plan raised five cases after R1 to R18. Each was
+checked with the shortest simulation that decides it, in
+studies/second_review (run ``python3 studies/second_review/run.py``). The
+multiplier is not built yet, so each rule went into doc/multiplier.md and each
+case into a row of signoff/multiplier.toml or the reason of a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 12 40
+
+   * - Case
+     - What the study found
+     - Verdict
+     - Rule and cover
+   * - 1. Half-cycle mismatch in the class-AB mirrors
+     - Forty 80/2 nfet_01v8 mirrors at 27 uA copy with a gain sigma of
+       0.69 %. Four mirrors a half-cycle give a gain difference with a sigma
+       of 1.96 %, and the second harmonic is 0.212 times that difference, so
+       a typical chip sits near -47.6 dB.
+     - holds
+     - The thd bench runs 40 mismatch samples against -60 dB (row
+       thd_mismatch), and the budget counts the half-cycle mismatch
+       (``planned:multiplier:budget``). Not built yet.
+   * - 2. OTA C's noise-sized pair against its loop
+     - One pfet_01v8 400/8 at 2.5 uA with its gate at 0.3 V shows 5.7 to
+       6.5 pF at its gate, against the 0.65 pF that 45 degrees allows at
+       30 uS and 7.3 MHz.
+     - holds
+     - The budget closes noise, loop gain and margin together with the pair's
+       capacitance, and the loop bench prints OTA C's loop gain at 1 kHz
+       (row loop_gain_c). Not built yet.
+   * - 3. Crossings that carry no signal current
+     - The peak input current is 21.2 uA at ss_hot and 28.6 uA at ss, 85 C,
+       1.62 V with low resistors, so the binding case of R17 is not a
+       sign-off corner.
+     - holds
+     - That crossing is a corner of signoff/multiplier.toml
+       (ss_hot_low_res), and the crossings run the dc, thd, noise and loop
+       benches (``planned:multiplier:crossings``). Not built yet.
+   * - 4. No bench loads vout with the next R1
+     - At ff_cold R1 is 17.0 kOhm, so OTA D carries 35 uA into R2 and 35 uA
+       into the next R1. The benches and rows name only 2 pF.
+     - holds
+     - The dc, thd, loop, ac and startup benches load vout with 2 pF and a
+       copy of R1 to vcm (their pending rows). Not built yet.
+   * - 5. Bits that drive the M2 gates directly
+     - A triode unit whose gate sits 50 mV below vdd loses 6.4 % of its
+       conductance at ss_hot and 5.1 % at tt, against the 8 % of the case,
+       and still thirty times the 0.002 share of the divider ratio.
+     - partly holds
+     - The block buffers b0 to b5 on its own vdd, and the dc bench also
+       drives the bits high at vdd - 50 mV (row slope_error_low_bits). Not
+       built yet.
+
+The study also found that ngspice drops the temperature coefficient of the
+res_xhigh_po body, because the kit writes its value as a function of node
+voltages. doc/multiplier.md states what that changes and what the budget must
+do about it.
