@@ -17,6 +17,19 @@ def signed_off() -> list:
         GuardRing(kind="p", width=4.0, height=4.0),
         GuardRing(kind="n", width=4.0, height=4.0),
         ResString(w=1.41, l=212.0, segments=8),
+    ] + size_variants()
+
+
+def size_variants() -> list:
+    """Further sizes that signoff/primitives.toml holds to drc, lvs, pex and lef."""
+    return [
+        TriodeUnit(device="nfet", w=0.42, l=0.15, fingers=1, variant="min"),
+        TriodeUnit(device="nfet", w=1.0, l=0.5, fingers=3, variant="f3"),
+        TriodeUnit(device="nfet", w=0.5, l=14.0, fingers=4, variant="f4"),
+        TriodeUnit(device="pfet", w=0.42, l=0.15, fingers=1, variant="min"),
+        TriodeUnit(device="pfet", w=2.0, l=1.0, fingers=2, variant="f2"),
+        ResString(w=0.35, l=0.51, segments=2, variant="min"),
+        ResString(w=2.85, l=5.0, segments=3, variant="w2p85"),
     ]
 
 

@@ -66,7 +66,7 @@ def test_ring_closed_and_tied_to_sub(built, kit):
     (dict(w=0.4), "not a res_xhigh_po width"),
     (dict(w="0.35"), "must be a number"),
     (dict(l=10.002), "off the 0.005 um grid"),
-    (dict(l=0.45), "under the kit's minimum of 0.5"),
+    (dict(l=0.505), "under the kit's minimum of 0.51"),
     (dict(segments=1), "outside 2 to 64"),
     (dict(segments=8.0), "must be a whole number"),
 ])

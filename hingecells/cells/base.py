@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from hingecells import kits
@@ -40,6 +41,13 @@ def choice(cell: str, field: str, value: object, allowed: tuple[str, ...]) -> st
     if value not in allowed:
         raise CellError(f"{cell}: {field} must be one of {', '.join(allowed)}, not {value!r}")
     return value
+
+
+def variant_name(cell: str, variant: object) -> str:
+    """Check a variant suffix, which names a second size of a cell in one library."""
+    if not isinstance(variant, str) or (variant and not re.fullmatch(r"[a-z0-9]+(_[a-z0-9]+)*", variant)):
+        raise CellError(f"{cell}: variant must be lower-case letters, digits and single underscores, not {variant!r}")
+    return f"{cell}_{variant}" if variant else cell
 
 
 def size(value: float) -> str:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from hingecells.cells.base import Cell, CellError, choice, length
+from hingecells.cells.base import Cell, CellError, choice, length, variant_name
 from hingecells.layout import Box, Drawing
 
 KINDS = ("p", "n")
@@ -72,17 +72,19 @@ class GuardRing(Cell):
     kind: str = "p"
     width: float = 4.0
     height: float = 4.0
+    variant: str = ""
 
     def __post_init__(self) -> None:
         kit = self.kit
         self.kind = choice("guard_ring", "kind", self.kind, KINDS)
+        variant_name("guard_ring", self.variant)
         smallest = 2 * kit.rule("ct.2") + kit.rule("ct.1")
         self.width = length(self.name, "width", self.width, kit, smallest)
         self.height = length(self.name, "height", self.height, kit, smallest)
 
     @property
     def name(self) -> str:
-        return "guard_ring" if self.kind == "p" else "guard_ring_n"
+        return variant_name("guard_ring" if self.kind == "p" else "guard_ring_n", self.variant)
 
     @property
     def ports(self) -> list[str]:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from hingecells.cells.base import Cell, CellError, count, length, number, size
+from hingecells.cells.base import Cell, CellError, count, length, number, size, variant_name
 from hingecells.cells.guard_ring import draw_ring
 from hingecells.layout import Box, Drawing
 
@@ -16,19 +16,23 @@ class ResString(Cell):
     w: float = 1.41
     l: float = 212.0
     segments: int = 8
+    variant: str = ""
 
     def __post_init__(self) -> None:
         kit = self.kit
+        variant_name("res_string", self.variant)
         self.w = number(self.name, "w", self.w)
         if not any(abs(self.w - width) < 1e-9 for width in kit.resistor_widths):
             allowed = ", ".join(f"{width}" for width in kit.resistor_widths)
-            raise CellError(f"res_string: w = {self.w} um is not a res_xhigh_po width ({allowed})")
-        self.l = length(self.name, "l", self.l, kit, kit.rule("res.l_min"))
+            raise CellError(f"{self.name}: w = {self.w} um is not a res_xhigh_po width ({allowed})")
+        # Keep the body that Magic sees, the marker less its overlap of both heads, at its least width
+        shortest = max(kit.rule("res.l_min"), kit.rule("xhrpoly.1a") + 2 * kit.rule("xpc.surround"))
+        self.l = length(self.name, "l", self.l, kit, round(shortest, 6))
         self.segments = count(self.name, "segments", self.segments, 2, 64)
 
     @property
     def name(self) -> str:
-        return "res_string"
+        return variant_name("res_string", self.variant)
 
     @property
     def taps(self) -> list[str]:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from hingecells.cells.base import Cell, choice, count, length, size
+from hingecells.cells.base import Cell, choice, count, length, size, variant_name
 from hingecells.cells.guard_ring import draw_ring
 from hingecells.layout import Box, Drawing
 
@@ -19,17 +19,19 @@ class TriodeUnit(Cell):
     w: float = 0.5
     l: float = 14.0
     fingers: int = 1
+    variant: str = ""
 
     def __post_init__(self) -> None:
         kit = self.kit
         self.device = choice("triode_unit", "device", self.device, DEVICES)
+        variant_name("triode_unit", self.variant)
         self.w = length(self.name, "w", self.w, kit, kit.rule(f"{self.device}.w_min"))
         self.l = length(self.name, "l", self.l, kit, kit.rule(f"{self.device}.l_min"))
         self.fingers = count(self.name, "fingers", self.fingers, 1, 64)
 
     @property
     def name(self) -> str:
-        return "triode_unit" if self.device == "nfet" else "triode_unit_p"
+        return variant_name("triode_unit" if self.device == "nfet" else "triode_unit_p", self.variant)
 
     @property
     def ports(self) -> list[str]:
@@ -111,7 +113,8 @@ class TriodeUnit(Cell):
         cut_left = min(cut.left for cut in gate_cuts)
         cut_right = max(cut.right for cut in gate_cuts)
         drawing.box("npc", Box(cut_left, cut_bottom, cut_right, cut_top).grown(rule("npc.grow")))
-        drawing.box("li1", Box(cut_left - rule("li.5"), cut_bottom, cut_right + rule("li.5"), cut_top))
+        drawing.box("li1", Box(min(bar_left, cut_left - rule("li.5")), cut_bottom,
+                               max(bar_right, cut_right + rule("li.5")), cut_top))
 
         # Tie the gate to a met1 pad above the first source column
         gate_mcon = Box(columns[0], cut_bottom, columns[0] + rule("ct.1"), cut_top)

@@ -44,7 +44,7 @@ MACRO triode_unit
         RECT 15.775 0.415 16.065 2.835 ;
         RECT 0.870 1.330 1.040 1.660 ;
         RECT 15.150 1.330 15.320 1.660 ;
-        RECT 0.805 1.935 15.075 2.105 ;
+        RECT 0.790 1.935 15.095 2.105 ;
         RECT 0.125 2.835 16.065 3.125 ;
       LAYER met1 ;
         RECT 0.125 0.415 0.415 2.835 ;

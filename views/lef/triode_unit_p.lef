@@ -44,7 +44,7 @@ MACRO triode_unit_p
         RECT 15.830 0.470 16.120 2.935 ;
         RECT 0.925 1.385 1.095 1.715 ;
         RECT 15.205 1.385 15.375 1.715 ;
-        RECT 0.860 2.035 15.130 2.205 ;
+        RECT 0.845 2.035 15.150 2.205 ;
         RECT 0.180 2.935 16.120 3.225 ;
       LAYER met1 ;
         RECT 0.180 0.470 0.470 2.935 ;

@@ -1,0 +1,41 @@
+"""The sign-off configuration and the build list agree."""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hingecells.build import signed_off
+from hingecells.cells import CellError, GuardRing, ResString, TriodeUnit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def drawn_cells():
+    configuration = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    return {cell["name"]: cell["ports"].split() for cell in configuration["cell"] if cell.get("layout", None) != ""}
+
+
+def test_every_built_cell_is_signed_off_with_its_ports():
+    cells = drawn_cells()
+    built = {cell.name: cell.ports for cell in signed_off()}
+    assert cells == built
+
+
+def test_every_signed_off_cell_has_committed_views():
+    for cell in signed_off():
+        for kind in ("spice", "lef"):
+            assert (ROOT / "views" / kind / f"{cell.name}.{kind}").is_file(), (cell.name, kind)
+
+
+def test_variant_names():
+    assert TriodeUnit(variant="f3").name == "triode_unit_f3"
+    assert TriodeUnit(device="pfet", variant="min").name == "triode_unit_p_min"
+    assert ResString(variant="w2p85").name == "res_string_w2p85"
+    assert GuardRing(kind="n", variant="wide").name == "guard_ring_n_wide"
+
+
+@pytest.mark.parametrize("variant", ["F3", "f-3", "f3_", "_f3", "f__3", 3])
+def test_rejected_variant(variant):
+    with pytest.raises(CellError, match="variant must be"):
+        TriodeUnit(variant=variant)

@@ -1,0 +1,65 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO triode_unit_f4
+  CLASS BLOCK ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 59.030 BY 3.250 ;
+  PIN d
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 15.090 2.275 43.940 2.565 ;
+    END
+  END d
+  PIN g
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.810 2.275 1.100 2.565 ;
+    END
+  END g
+  PIN s
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.810 0.685 58.220 0.975 ;
+    END
+  END s
+  PIN b
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.125 0.125 58.905 0.415 ;
+    END
+  END b
+  OBS
+      LAYER li1 ;
+        RECT 0.125 0.125 58.905 0.415 ;
+        RECT 0.125 0.415 0.415 2.835 ;
+        RECT 58.615 0.415 58.905 2.835 ;
+        RECT 0.870 1.330 1.040 1.660 ;
+        RECT 15.150 1.330 15.320 1.660 ;
+        RECT 29.430 1.330 29.600 1.660 ;
+        RECT 43.710 1.330 43.880 1.660 ;
+        RECT 57.990 1.330 58.160 1.660 ;
+        RECT 0.790 1.935 57.935 2.105 ;
+        RECT 0.125 2.835 58.905 3.125 ;
+      LAYER met1 ;
+        RECT 0.125 0.415 0.415 2.835 ;
+        RECT 58.615 0.415 58.905 2.835 ;
+        RECT 0.810 0.975 1.100 1.610 ;
+        RECT 29.370 0.975 29.660 1.610 ;
+        RECT 57.930 0.975 58.220 1.610 ;
+        RECT 15.090 1.380 15.380 2.275 ;
+        RECT 43.650 1.380 43.940 2.275 ;
+        RECT 0.810 1.905 1.100 2.275 ;
+        RECT 0.125 2.835 58.905 3.125 ;
+  END
+END triode_unit_f4
+
+END LIBRARY

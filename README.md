@@ -32,6 +32,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
 | `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
 
+Every cell also takes `variant`, a suffix that names a second size of the same generator, so that one library can hold several sizes. `signoff/primitives.toml` holds seven such sizes (for example `triode_unit_f3` and `res_string_min`) to drc, lvs, pex and lef.
+
 Each constructor rejects a size off the 5 nm grid, under the kit's minimum, or of the wrong type with a `CellError`. For example:
 
 ```python

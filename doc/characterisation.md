@@ -47,3 +47,20 @@ Run: `signoff sim signoff/primitives.toml string --corner tt --samples 300`, onc
 | res_string | 18.18 by 218.35 um | 3969.6 | 11.8 |
 
 Run: `signoff run signoff/primitives.toml -v`, lef and pex items.
+
+## Further sizes
+
+signoff/primitives.toml also holds these sizes of the same generators to drc, lvs, pex and lef. They carry no bench. A first run of the list found two faults in the generators, both now mended: the gate li bar did not cover the gate mcon when the gate contacts were centred away from it (triode_unit_f3), and a res_string body of 0.5 um left Magic a resistor 0.34 um long, under the 0.35 um that it extracts (res_string_min). The shortest body is now 0.35 um plus the two 0.08 um overlaps of the heads.
+
+| cell | device | sizes |
+|---|---|---|
+| triode_unit_min | nfet_01v8 | w 0.42, l 0.15, 1 finger |
+| triode_unit_f3 | nfet_01v8 | w 1.0, l 0.5, 3 fingers |
+| triode_unit_f4 | nfet_01v8 | w 0.5, l 14, 4 fingers |
+| triode_unit_p_min | pfet_01v8 | w 0.42, l 0.15, 1 finger |
+| triode_unit_p_f2 | pfet_01v8 | w 2.0, l 1.0, 2 fingers |
+| res_string_min | res_xhigh_po | w 0.35, l 0.51, 2 segments |
+| res_string_w2p85 | res_xhigh_po | w 2.85, l 5, 3 segments |
+
+Run: `signoff run signoff/primitives.toml`.
+
