@@ -101,7 +101,7 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path, kit):
 
 @pytest.mark.parametrize("fields, message", [
     (dict(kind="x"), "must be one of p, n"),
-    (dict(width=0.5), "under the kit's minimum of 0.55"),
+    (dict(width=0.545), "under the kit's minimum of 0.55"),
     (dict(height=4.002), "off the 0.005 um grid"),
     (dict(width="4"), "must be a number"),
 ])
@@ -116,3 +116,10 @@ def test_command_passes_built_rings_and_fails_a_wrong_net(built, capsys):
     assert main([str(built["guard_ring"]["gds"]), "vss"]) == 1
     assert main([str(built["guard_ring"]["gds"])]) == 2
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_smallest_ring_is_closed(tmp_path, kit):
+    for kind in ("p", "n"):
+        cell = GuardRing(kind=kind, width=0.55, height=0.55)
+        path = cell.write(tmp_path)["gds"]
+        assert check_ring(path, kit, "ring", cell.name).tap_holes == 1

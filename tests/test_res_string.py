@@ -73,3 +73,7 @@ def test_ring_closed_and_tied_to_sub(built, kit):
 def test_rejected_fields(fields, message):
     with pytest.raises(CellError, match=re.escape(message)):
         ResString(**fields)
+
+
+def test_shortest_body_is_taken():
+    assert ResString(w=0.35, l=0.51, segments=2).l == 0.51
