@@ -24,7 +24,7 @@ The signed-off res_string has eight res_xhigh_po segments of w = 1.41 um and l =
 | ss_hot | 0.0108 % | 0.2 % |
 | ff_cold | 0.0132 % | 0.2 % |
 
-Run: `signoff run signoff/primitives.toml`. The small error that remains without mismatch comes from the substrate voltage term of the res_xhigh_po model, since the segments near a sit higher above sub.
+Run: `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wire resistance (`parasitics = "rc"`, 285 wire resistors). The small error that remains without mismatch comes from the substrate voltage term of the res_xhigh_po model, since the segments near a sit higher above sub.
 
 The locked row string_inl runs without mismatch. You should still know how the string holds over mismatch, so it was run once with 300 samples at tt.
 
