@@ -3,7 +3,7 @@
 # make          builds every view into build/ (gds, spice, lef)
 # make test     runs the tests
 # make views    rebuilds the committed netlists and LEF under views/
-# make rings    checks the guard ring cells' connectivity
+# make checks   checks guard ring connectivity and resistor head contacts
 # make signoff  runs signoff on every configuration
 
 BASE_PYTHON ?= python3
@@ -11,7 +11,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all views test rings signoff clean
+.PHONY: all views test checks signoff clean
 
 all: $(PYTHON)
 	$(PYTHON) -m hingecells.build --out build
@@ -22,9 +22,10 @@ views: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
-# Check the guard rings that signoff's lvs cannot take
-rings: all
+# Check what signoff's lvs cannot see: device-free guard rings and resistor head contacts
+checks: all
 	$(PYTHON) -m hingecells.layout.rings build/gds/guard_ring.gds ring build/gds/guard_ring_n.gds ring
+	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
 
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

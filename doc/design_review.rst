@@ -169,9 +169,14 @@ R15 to R17 read "not graded".
      - The planted fault removes every contact at one end of an active
        segment. In this release res_string draws each head as its own step,
        so one patch can take out all the contacts of that head.
-     - The fault entry, and a test that the patched terminal has no contact
-       left. Neither is written yet. The fault belongs to a later part and
-       keeps the pending row ``planned:multiplier:fault/resistor_contact``.
+     - In this release the fault resistor_head_contacts of
+       signoff/primitives.toml removes every slot of one res_string head.
+       Signoff's lvs and drc stay clean on it, because Magic reads a
+       res_xhigh_po head as its contact from the poly alone, so the fault is
+       caught by ``make checks`` (hingecells.layout.heads), which
+       tests/test_heads.py covers. The fault on the multiplier's R1 or R2
+       belongs to a later part and keeps the pending row
+       ``planned:multiplier:fault/resistor_contact``.
    * - R12. The bandwidth stretch row needs more OTA C current than budgeted.
      - OTA C closes its loop at a noise gain near 4.8, so 1 MHz into 2 pF
        needs a GBW near 4.6 MHz and an output gm near 130 uS.
