@@ -11,7 +11,14 @@ You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout and `s
 | `make` | creates `.venv`, installs the package with klayout, numpy, scipy, sympy and pytest, and builds every view into `build/gds`, `build/spice` and `build/lef` |
 | `make test` | runs the tests with pytest |
 
-`make views` copies the netlists and LEF just built into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration.
+`make views` copies the netlists and LEF just built into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration. `make checks` runs the project's two layout checks on the built GDS, for what signoff's lvs cannot see.
+
+| check | command | what fails it |
+|---|---|---|
+| guard ring connectivity | `python -m hingecells.layout.rings GDS NET ...` | a tap that is not one closed ring, a ring on more than one net, a ring that reaches no met1, or a ring net without the label NET |
+| resistor head contacts | `python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon, which Magic still reads as a contact, so lvs stays clean |
+
+The guard ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device.
 
 ## Sign-off
 
@@ -49,13 +56,14 @@ print(unit.spice())
 | folder | contents |
 |---|---|
 | `hingecells/kits` | rule tables (`sky130.toml`) and their typed loader |
-| `hingecells/layout` | drawing on klayout.db, the LEF writer and the ring connectivity check |
+| `hingecells/layout` | drawing on klayout.db, the LEF writer and the two layout checks |
 | `hingecells/cells` | the primitives |
 | `benches` | ngspice decks, one for each bench of the specification |
 | `signoff` | configurations, the locked limits copies and the pending list |
 | `views` | committed netlists and LEF, held to the build by signoff's rebuilt check |
-| `doc` | the design review table |
-| `tests` | pytest |
+| `doc` | the design review table, the characterisation page and the rules for the multiplier build |
+| `studies` | short simulation studies, such as the second review of the plan |
+| `tests` | pytest, with planted faults under `tests/faults` |
 
 ## Packages
 
