@@ -8,9 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from hingecells.kits import Kit
+from hingecells.layout.built import BuiltLayout, LayoutCheckError, run_checks
 
 
-class HeadError(ValueError):
+class HeadError(LayoutCheckError):
     """A resistor head without contacts, or a GDS that cannot be read."""
 
 
@@ -28,25 +29,8 @@ def check_heads(path: Path, kit: Kit) -> HeadReport:
     marker alone, so its lvs stays clean when every licon of a head is missing.
     This check reads the drawn GDS instead, which is what the mask shop gets.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise HeadError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise HeadError(f"{path}: not a readable GDS file: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise HeadError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
-
-    def region(name: str) -> db.Region:
-        entry = kit.layer(name)
-        index = layout.find_layer(entry.layer, entry.datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
+    built = BuiltLayout(path, kit, HeadError)
+    layout, top, region = built.layout, built.top, built.region
 
     markers = region("poly_res")
     if markers.is_empty():
@@ -75,23 +59,12 @@ def main(argv: list[str] | None = None) -> int:
     """Check built resistors: python -m hingecells.layout.heads GDS [GDS ...]."""
     import sys
 
-    from hingecells import kits
+    def check(kit: Kit, path: str) -> str:
+        report = check_heads(Path(path), kit)
+        return f"{report.heads} heads of {report.resistors} resistors hold contacts"
 
-    arguments = sys.argv[1:] if argv is None else argv
-    if not arguments:
-        print("usage: python -m hingecells.layout.heads GDS [GDS ...]", file=sys.stderr)
-        return 2
-    kit = kits.load("sky130")
-    failed = 0
-    for path in arguments:
-        try:
-            report = check_heads(Path(path), kit)
-        except HeadError as error:
-            print(f"FAIL {path}: {error}", flush=True)
-            failed += 1
-        else:
-            print(f"PASS {path}: {report.heads} heads of {report.resistors} resistors hold contacts", flush=True)
-    return 1 if failed else 0
+    return run_checks("python -m hingecells.layout.heads GDS [GDS ...]",
+                      sys.argv[1:] if argv is None else argv, 1, check)
 
 
 if __name__ == "__main__":

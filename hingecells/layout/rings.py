@@ -8,9 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from hingecells.kits import Kit
+from hingecells.layout.built import BuiltLayout, LayoutCheckError, run_checks
 
 
-class RingError(ValueError):
+class RingError(LayoutCheckError):
     """A guard ring that is open, split or not tied to its pin."""
 
 
@@ -25,27 +26,10 @@ class RingReport:
 
 def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None) -> RingReport:
     """Check that a GDS holds one closed tap ring, joined to met1 and labelled with the net."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable GDS file: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    built = BuiltLayout(path, kit, RingError)
+    layout, top, region = built.layout, built.top, built.region
     if cell_name is not None and top.name != cell_name:
         raise RingError(f"{path}: top cell is {top.name}, expected {cell_name}")
-
-    def region(name: str) -> db.Region:
-        entry = kit.layer(name)
-        index = layout.find_layer(entry.layer, entry.datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
 
     # Check that the tap is one closed ring
     tap = region("tap")
@@ -58,12 +42,9 @@ def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None) -> 
 
     # Extract nets through licon, li1, mcon and met1
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    label = kit.layer("met1_label")
-    texts = extractor.make_text_layer(layout.layer(label.layer, label.datatype), "met1_label")
-    for name in ("tap", "licon", "li1", "mcon", "met1"):
-        entry = kit.layer(name)
-        layers[name] = extractor.make_polygon_layer(layout.layer(entry.layer, entry.datatype), name)
+    texts = extractor.make_text_layer(built.index("met1_label"), "met1_label")
+    layers = {name: extractor.make_polygon_layer(built.index(name), name)
+              for name in ("tap", "licon", "li1", "mcon", "met1")}
     for name in layers.values():
         extractor.connect(name)
     extractor.connect(layers["tap"], layers["licon"])
@@ -93,23 +74,12 @@ def main(argv: list[str] | None = None) -> int:
     """Check built rings: python -m hingecells.layout.rings GDS NET [GDS NET ...]."""
     import sys
 
-    from hingecells import kits
+    def check(kit: Kit, path: str, net: str) -> str:
+        report = check_ring(Path(path), kit, net)
+        return f"one closed tap ring on net {report.net}, joined to met1"
 
-    arguments = sys.argv[1:] if argv is None else argv
-    if not arguments or len(arguments) % 2:
-        print("usage: python -m hingecells.layout.rings GDS NET [GDS NET ...]", file=sys.stderr)
-        return 2
-    kit = kits.load("sky130")
-    failed = 0
-    for path, net in zip(arguments[::2], arguments[1::2]):
-        try:
-            report = check_ring(Path(path), kit, net)
-        except RingError as error:
-            print(f"FAIL {path}: {error}", flush=True)
-            failed += 1
-        else:
-            print(f"PASS {path}: one closed tap ring on net {report.net}, joined to met1", flush=True)
-    return 1 if failed else 0
+    return run_checks("python -m hingecells.layout.rings GDS NET [GDS NET ...]",
+                      sys.argv[1:] if argv is None else argv, 2, check)
 
 
 if __name__ == "__main__":
