@@ -1,8 +1,5 @@
 """Shared fixtures: the rule table and one build of every signed-off cell."""
 
-from pathlib import Path
-
-import klayout.db as db
 import pytest
 
 from hingecells import kits
@@ -24,12 +21,3 @@ def built(tmp_path_factory):
         views[cell.name] = cell.write(folder)
     return views
 
-
-def region(drawing, layer):
-    return drawing.region(layer)
-
-
-def read_gds(path: Path) -> tuple[db.Layout, db.Cell]:
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cells()[0]

@@ -88,9 +88,6 @@ class Drawing:
     def snap_down(self, value: int) -> int:
         return math.floor(value / self.grid) * self.grid
 
-    def snap_up(self, value: int) -> int:
-        return math.ceil(value / self.grid) * self.grid
-
     def index(self, layer: str) -> int:
         entry = self.kit.layer(layer)
         return self.layout.layer(entry.layer, entry.datatype)
