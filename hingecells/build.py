@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import GuardRing, ResString, TriodeUnit
+from hingecells.cells import CellError, GuardRing, ResString, TriodeTile, TriodeUnit
 
 
 def signed_off() -> list:
@@ -30,7 +30,27 @@ def size_variants() -> list:
         TriodeUnit(device="pfet", w=2.0, l=1.0, fingers=2, variant="f2"),
         ResString(w=0.35, l=0.51, segments=2, variant="min"),
         ResString(w=2.85, l=5.0, segments=3, variant="w2p85"),
-    ]
+    ] + tilings()
+
+
+def tilings() -> list:
+    """Two by two tilings of each unit form, plain and mirrored, which show that the units abut cleanly."""
+    tiles = []
+    for device in ("nfet", "pfet"):
+        for ring in (True, False):
+            unit = TriodeUnit(device=device, w=0.5, l=14.0, fingers=1, ring=ring)
+            for mirror in (False, True):
+                tiles.append(TriodeTile(unit=unit, columns=2, rows=2, mirror=mirror))
+    return tiles
+
+
+def check_names(cells: list) -> None:
+    """Refuse two cells under one name, since the second would overwrite the first's views."""
+    seen = {}
+    for cell in cells:
+        if cell.name in seen and seen[cell.name] != cell:
+            raise CellError(f"two cells are named {cell.name}: {seen[cell.name]!r} and {cell!r}; give one a variant")
+        seen[cell.name] = cell
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -40,8 +60,10 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     out = Path(arguments.out)
-    for cell in signed_off():
-        paths = cell.write(out)
+    cells = signed_off()
+    check_names(cells)
+    for cell in cells:
+        paths = cell.write(out, overwrite=True)
         print(f"built {cell.name}: " + ", ".join(str(path) for path in paths.values()), flush=True)
         if arguments.views:
             views = Path(arguments.views)

@@ -39,3 +39,24 @@ def test_variant_names():
 def test_rejected_variant(variant):
     with pytest.raises(CellError, match="variant must be"):
         TriodeUnit(variant=variant)
+
+
+def makefile_rings():
+    """The cells, nets and ring counts that make checks hands to the ring check."""
+    text = (ROOT / "Makefile").read_text()
+    block = text[text.index("RINGS :="):text.index("\n\n", text.index("RINGS :="))]
+    words = block.replace("RINGS :=", "").replace("\\", " ").split()
+    return {words[index]: (words[index + 1], int(words[index + 2])) for index in range(0, len(words), 3)}
+
+
+def test_make_checks_holds_every_ringed_cell():
+    listed = makefile_rings()
+    for cell in signed_off():
+        drawing = cell.draw()
+        rings = drawing.region("tap").count()
+        print(f"{cell.name}: {rings} ring(s)", flush=True)
+        if rings:
+            assert cell.name in listed, cell.name
+            assert listed[cell.name] == (cell.ports[-1], rings), cell.name
+        else:
+            assert cell.name not in listed, cell.name

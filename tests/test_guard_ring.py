@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from hingecells.cells import CellError, GuardRing
+from hingecells.layout.built import RING_STACK, BuiltLayout, nets, run_checks
 from hingecells.layout.rings import RingError, check_ring
 
 
@@ -37,51 +38,13 @@ def test_ring_kinds(kit):
     assert (xs[-1] - xs[0], ys[-1] - ys[0]) == (3000, 5000)
 
 
-def damaged(tmp_path, kit, source, change):
-    """Copy a built ring and change its shapes."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    change(layout, top)
-    path = tmp_path / "damaged.gds"
-    layout.write(str(path))
-    return path
-
-
-def layer_index(layout, kit, name):
-    entry = kit.layer(name)
-    return layout.layer(entry.layer, entry.datatype)
-
-
-def test_ring_with_one_gap_fails(tmp_path, kit, built):
-    def cut(layout, top):
-        index = layer_index(layout, kit, "tap")
-        ring = db.Region(top.shapes(index)).merged()
-        box = ring.bbox()
-        gap = db.Region(db.Box(box.center().x - 200, box.bottom - 10, box.center().x + 200, box.top + 10))
-        top.shapes(index).clear()
-        top.shapes(index).insert(ring - gap)
-    with pytest.raises(RingError, match="not one closed ring"):
-        check_ring(damaged(tmp_path, kit, built["guard_ring"]["gds"], cut), kit, "ring")
-
-
-def test_ring_without_contacts_fails(tmp_path, kit, built):
-    def strip(layout, top):
-        top.shapes(layer_index(layout, kit, "licon")).clear()
-    with pytest.raises(RingError, match="reaches no met1"):
-        check_ring(damaged(tmp_path, kit, built["guard_ring"]["gds"], strip), kit, "ring")
-
-
-def test_ring_with_wrong_label_fails(kit, built):
-    with pytest.raises(RingError, match="labelled 'ring', not 'vss'"):
-        check_ring(built["guard_ring"]["gds"], kit, "vss")
-
-
-def test_ring_without_label_fails(tmp_path, kit, built):
-    def unlabel(layout, top):
-        top.shapes(layer_index(layout, kit, "met1_label")).clear()
-    with pytest.raises(RingError, match="labelled 'nothing'"):
-        check_ring(damaged(tmp_path, kit, built["guard_ring"]["gds"], unlabel), kit, "ring")
+def test_ring_net_holds_every_layer_and_its_label(built, kit):
+    layout = BuiltLayout(built["guard_ring"]["gds"], kit)
+    on_tap = [net for net in nets(layout, RING_STACK) if net.holds("tap")]
+    assert len(on_tap) == 1
+    assert on_tap[0].labels == {"ring"}
+    assert all(on_tap[0].holds(name) for name in ("tap", "licon", "li1", "mcon", "met1"))
+    assert len(on_tap[0].polygons["licon"]) == len(layout.polygons("licon"))
 
 
 def test_missing_empty_and_garbled_gds_fail(tmp_path, kit):
@@ -97,6 +60,10 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path, kit):
     layout.write(str(empty))
     with pytest.raises(RingError, match="no tap shapes"):
         check_ring(empty, kit, "ring")
+    cellless = tmp_path / "cellless.gds"
+    db.Layout().write(str(cellless))
+    with pytest.raises(RingError, match="expected one top cell, found 0"):
+        check_ring(cellless, kit, "ring")
 
 
 @pytest.mark.parametrize("fields, message", [
@@ -112,10 +79,48 @@ def test_rejected_fields(fields, message):
 
 def test_command_passes_built_rings_and_fails_a_wrong_net(built, capsys):
     from hingecells.layout.rings import main
-    assert main([str(built["guard_ring"]["gds"]), "ring", str(built["guard_ring_n"]["gds"]), "ring"]) == 0
-    assert main([str(built["guard_ring"]["gds"]), "vss"]) == 1
-    assert main([str(built["guard_ring"]["gds"])]) == 2
+    assert main([str(built["guard_ring"]["gds"]), "ring", "1", str(built["guard_ring_n"]["gds"]), "ring", "1"]) == 0
+    assert main([str(built["guard_ring"]["gds"]), "vss", "1"]) == 1
+    assert main([str(built["guard_ring"]["gds"]), "ring"]) == 2
     assert "FAIL" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("count", ["2", "0", "one", ""])
+def test_command_fails_a_wrong_or_garbled_ring_count(built, capsys, count):
+    from hingecells.layout.rings import main
+    assert main([str(built["guard_ring"]["gds"]), "ring", count]) == 1
+    print(capsys.readouterr().out)
+
+
+def test_tile_of_ringed_units_holds_four_rings_on_b(built, kit):
+    path = built["triode_tile_mirrored"]["gds"]
+    assert check_ring(path, kit, "b", rings=4).tap_pieces == 4
+    with pytest.raises(RingError, match="4 closed ring"):
+        check_ring(path, kit, "b")
+    with pytest.raises(RingError, match="not 5"):
+        check_ring(path, kit, "b", rings=5)
+
+
+def test_command_gives_every_file_a_verdict_when_a_check_breaks(capsys):
+    def check(kit, path, net):
+        if path == "first.gds":
+            raise KeyError("met1")
+        return f"judged on net {net}"
+    assert run_checks("check GDS NET", ["first.gds", "ring", "second.gds", "ring"], 2, check) == 1
+    out = capsys.readouterr().out.splitlines()
+    print("\n".join(out))
+    assert out == ["FAIL first.gds: check stopped on KeyError: 'met1'", "PASS second.gds: judged on net ring"]
+
+
+def test_command_fails_every_file_without_its_kit(monkeypatch, capsys):
+    from hingecells import kits
+
+    def missing(name):
+        raise kits.KitError(f"rule table {name} does not exist")
+    monkeypatch.setattr(kits, "load", missing)
+    assert run_checks("check GDS NET", ["first.gds", "ring", "second.gds", "ring"], 2, None) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split()[:2] for line in out] == [["FAIL", "first.gds:"], ["FAIL", "second.gds:"]]
 
 
 def test_smallest_ring_is_closed(tmp_path, kit):

@@ -53,17 +53,41 @@ def test_implant_and_well(device, implant):
         assert (drawing.region("tap") - drawing.region("psdm")).is_empty()
 
 
+@pytest.mark.parametrize("ring", [True, False])
 @pytest.mark.parametrize("fingers", [1, 2, 4])
-def test_pins_on_metal_and_origin(fingers):
-    cell = TriodeUnit(fingers=fingers, l=1.0)
+def test_pins_on_their_metal_and_origin(fingers, ring):
+    cell = TriodeUnit(fingers=fingers, l=1.0, ring=ring)
     drawing = cell.draw()
     box = drawing.cell.bbox()
     assert (box.left, box.bottom) == (0, 0)
     assert sorted(pin.name for pin in drawing.pins) == sorted(cell.ports)
-    metal = drawing.region("met1")
     for pin in drawing.pins:
-        assert pin.layer == "met1"
-        assert (db.Region(pin.box.to_db()) - metal).is_empty(), pin
+        assert pin.layer == ("met1" if pin.name == "b" else "met2"), pin
+        assert (db.Region(pin.box.to_db()) - drawing.region(pin.layer)).is_empty(), pin
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_bare_unit_has_no_ring_and_fills_its_edge(device):
+    cell = TriodeUnit(device=device, ring=False)
+    drawing = cell.draw()
+    assert cell.name == ("triode_unit_bare" if device == "nfet" else "triode_unit_p_bare")
+    assert cell.ports == ["d", "g", "s"] and cell.terminals == ["d", "g", "s", "b"]
+    assert ".subckt triode_unit" in cell.spice() and " d g s b\n" in cell.spice()
+    assert drawing.region("tap").is_empty()
+    implant = drawing.region("nsdm" if device == "nfet" else "psdm")
+    assert implant.bbox() == drawing.cell.bbox()
+    if device == "pfet":
+        assert drawing.region("nwell").bbox() == drawing.cell.bbox()
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_ring_keeps_half_a_tap_spacing_from_the_edge(device):
+    drawing = TriodeUnit(device=device).draw()
+    box = drawing.cell.bbox()
+    tap = drawing.region("tap").bbox()
+    margins = {tap.left - box.left, tap.bottom - box.bottom, box.right - tap.right, box.top - tap.top}
+    assert margins == {135 if device == "nfet" else 180}
+    assert 2 * min(margins) >= 270
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])

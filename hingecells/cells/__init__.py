@@ -3,6 +3,7 @@
 from hingecells.cells.base import Cell, CellError
 from hingecells.cells.guard_ring import GuardRing
 from hingecells.cells.res_string import ResString
+from hingecells.cells.triode_tile import TriodeTile
 from hingecells.cells.triode_unit import TriodeUnit
 
-__all__ = ["Cell", "CellError", "GuardRing", "ResString", "TriodeUnit"]
+__all__ = ["Cell", "CellError", "GuardRing", "ResString", "TriodeTile", "TriodeUnit"]

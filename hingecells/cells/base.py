@@ -2,8 +2,12 @@
 
 from __future__ import annotations
 
+import math
+import numbers
 import re
 from pathlib import Path
+
+import numpy
 
 from hingecells import kits
 from hingecells.layout import Drawing, write_lef
@@ -13,32 +17,49 @@ class CellError(ValueError):
     """A cell field that the kit or the drawing cannot take."""
 
 
-def number(cell: str, field: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+def number(cell: str, field: str, value: object, maximum: float | None = None) -> float:
+    """Check a real number, which may be a numpy scalar, and return it as a float."""
+    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, numbers.Real):
         raise CellError(f"{cell}: {field} must be a number in um, not {type(value).__name__} {value!r}")
-    return float(value)
+
+    # Read a numpy float at its own precision, so that float32 0.42 stays 0.42
+    if isinstance(value, numpy.floating):
+        value = float(numpy.format_float_positional(value, unique=True, trim="-"))
+    value = float(value)
+    if not math.isfinite(value):
+        raise CellError(f"{cell}: {field} = {value} is not a finite number")
+    if maximum is not None and value > maximum + 1e-9:
+        raise CellError(f"{cell}: {field} = {value} um is over the generator's maximum of {maximum} um")
+    return value
 
 
-def length(cell: str, field: str, value: object, kit: kits.Kit, minimum: float) -> float:
-    """Check a length for its type, the kit's grid and the kit's minimum."""
-    value = number(cell, field, value)
+def length(cell: str, field: str, value: object, kit: kits.Kit, minimum: float, maximum: float) -> float:
+    """Check a length for its type, the kit's grid, the kit's minimum and the generator's maximum."""
+    value = number(cell, field, value, maximum)
     if not kit.on_grid(value):
         raise CellError(f"{cell}: {field} = {value} um is off the {kit.grid} um grid")
     if value < minimum - 1e-9:
         raise CellError(f"{cell}: {field} = {value} um is under the kit's minimum of {minimum} um")
-    return value
+    return round(value, 6)
 
 
 def count(cell: str, field: str, value: object, minimum: int, maximum: int) -> int:
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, numbers.Integral):
         raise CellError(f"{cell}: {field} must be a whole number, not {type(value).__name__} {value!r}")
+    value = int(value)
     if not minimum <= value <= maximum:
         raise CellError(f"{cell}: {field} = {value} is outside {minimum} to {maximum}")
     return value
 
 
+def flag(cell: str, field: str, value: object) -> bool:
+    if not isinstance(value, (bool, numpy.bool_)):
+        raise CellError(f"{cell}: {field} must be True or False, not {type(value).__name__} {value!r}")
+    return bool(value)
+
+
 def choice(cell: str, field: str, value: object, allowed: tuple[str, ...]) -> str:
-    if value not in allowed:
+    if not isinstance(value, str) or value not in allowed:
         raise CellError(f"{cell}: {field} must be one of {', '.join(allowed)}, not {value!r}")
     return value
 
@@ -56,9 +77,17 @@ def size(value: float) -> str:
 
 
 class Cell:
-    """A cell that writes its netlist, its layout and its LEF."""
+    """A cell that writes its netlist, its layout and its LEF.
+
+    Cells are frozen dataclasses: every field is checked once, at construction.
+    Use dataclasses.replace to make another size, which checks the new fields.
+    """
 
     kit_name = "sky130"
+
+    def settle(self, field: str, value: object) -> None:
+        """Store a checked field on the frozen instance."""
+        object.__setattr__(self, field, value)
 
     @property
     def kit(self) -> kits.Kit:
@@ -70,7 +99,13 @@ class Cell:
 
     @property
     def ports(self) -> list[str]:
+        """The ports drawn as pins, in the order of the LEF and of the sign-off configuration."""
         raise NotImplementedError
+
+    @property
+    def terminals(self) -> list[str]:
+        """The ports of the netlist's .subckt line, the pins unless a cell says otherwise."""
+        return self.ports
 
     def spice(self) -> str:
         raise NotImplementedError
@@ -81,17 +116,26 @@ class Cell:
     def lef(self, drawing: Drawing | None = None) -> str:
         return write_lef(drawing or self.draw(), self.ports)
 
-    def write(self, build: Path) -> dict[str, Path]:
-        """Write all three views under a build folder."""
+    def write(self, build: Path, overwrite: bool = False) -> dict[str, Path]:
+        """Write all three views under a build folder.
+
+        A netlist already there under the same name that differs from this
+        cell's is another size or form of the cell. It is refused unless
+        overwrite is set, so that one size never silently replaces another.
+        """
         build = Path(build)
         paths = {
             "spice": build / "spice" / f"{self.name}.spice",
             "gds": build / "gds" / f"{self.name}.gds",
             "lef": build / "lef" / f"{self.name}.lef",
         }
+        netlist = self.spice()
+        if not overwrite and paths["spice"].is_file() and paths["spice"].read_text() != netlist:
+            raise CellError(f"{self.name}: {paths['spice']} holds another size or form of {self.name}; "
+                            f"give this cell a variant, or pass overwrite=True to replace it")
         for path in paths.values():
             path.parent.mkdir(parents=True, exist_ok=True)
-        paths["spice"].write_text(self.spice())
+        paths["spice"].write_text(netlist)
         drawing = self.draw()
         drawing.write_gds(paths["gds"])
         paths["lef"].write_text(self.lef(drawing))

@@ -2,12 +2,14 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from hingecells.cells.base import Cell, CellError, choice, length, variant_name
 from hingecells.layout import Box, Drawing
 
 KINDS = ("p", "n")
+SIDE_MAX = 1000.0
 
 
 def ring_width(drawing: Drawing) -> int:
@@ -16,8 +18,27 @@ def ring_width(drawing: Drawing) -> int:
                drawing.rule("ct.1") + 2 * drawing.rule("m1.5"))
 
 
-def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = True) -> Box:
-    """Draw a closed ring whose tap starts at the inner box; return its outer box."""
+def tiling_margin(drawing: Drawing, kind: str) -> int:
+    """Space kept beyond a ring's tap, so that two cells at their LEF pitch keep difftap.3 between rings.
+
+    The ring's implant, and the n-well of an n+ ring, are drawn out to this
+    margin, so that neighbours' implants and wells abut and merge.
+    """
+    half_space = drawing.rule("difftap.3") / 2
+    margin = max(math.ceil(half_space / drawing.grid) * drawing.grid, drawing.rule("psd.5a"))
+    if kind == "n":
+        margin = max(margin, drawing.rule("difftap.10"))
+    return margin
+
+
+def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = True,
+              margin: int | None = None) -> Box:
+    """Draw a closed ring whose tap starts at the inner box; return its outer box.
+
+    With a margin, the implant and the n-well reach that far beyond the tap,
+    which is the cell's edge for tiling. Without one, they keep the least
+    enclosure of the tap.
+    """
     width = ring_width(drawing)
     outer = inner.grown(width)
     sides = [
@@ -35,7 +56,7 @@ def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = Tru
     # Draw the implant ring, and the n-well for an n+ ring
     implant = "psdm" if kind == "p" else "nsdm"
     enclosure = drawing.rule("psd.5a")
-    implant_outer = outer.grown(enclosure)
+    implant_outer = outer.grown(enclosure if margin is None else margin)
     implant_inner = inner.grown(-enclosure)
     for side in (
         Box(implant_outer.left, implant_outer.bottom, implant_outer.right, implant_inner.bottom),
@@ -45,7 +66,7 @@ def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = Tru
     ):
         drawing.box(implant, side)
     if kind == "n":
-        drawing.box("nwell", outer.grown(drawing.rule("difftap.10")))
+        drawing.box("nwell", outer.grown(drawing.rule("difftap.10") if margin is None else margin))
 
     # Place contacts along each side, kept clear of the corners
     for cut, size, space in (("licon", "licon.1", "licon.2"), ("mcon", "ct.1", "ct.2")):
@@ -65,7 +86,7 @@ def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = Tru
     return outer
 
 
-@dataclass
+@dataclass(frozen=True)
 class GuardRing(Cell):
     """A p+ ring in the substrate or an n+ ring in an n-well around an empty box."""
 
@@ -76,11 +97,11 @@ class GuardRing(Cell):
 
     def __post_init__(self) -> None:
         kit = self.kit
-        self.kind = choice("guard_ring", "kind", self.kind, KINDS)
+        self.settle("kind", choice("guard_ring", "kind", self.kind, KINDS))
         variant_name("guard_ring", self.variant)
         smallest = 2 * kit.rule("ct.2") + kit.rule("ct.1")
-        self.width = length(self.name, "width", self.width, kit, smallest)
-        self.height = length(self.name, "height", self.height, kit, smallest)
+        self.settle("width", length(self.name, "width", self.width, kit, smallest, SIDE_MAX))
+        self.settle("height", length(self.name, "height", self.height, kit, smallest, SIDE_MAX))
 
     @property
     def name(self) -> str:

@@ -8,8 +8,11 @@ from hingecells.cells.base import Cell, CellError, count, length, number, size, 
 from hingecells.cells.guard_ring import draw_ring
 from hingecells.layout import Box, Drawing
 
+LENGTH_MAX = 1000.0
+SEGMENTS_MAX = 64
 
-@dataclass
+
+@dataclass(frozen=True)
 class ResString(Cell):
     """Vertical segments joined head to head in a serpentine, one dummy at each end."""
 
@@ -21,14 +24,17 @@ class ResString(Cell):
     def __post_init__(self) -> None:
         kit = self.kit
         variant_name("res_string", self.variant)
-        self.w = number(self.name, "w", self.w)
-        if not any(abs(self.w - width) < 1e-9 for width in kit.resistor_widths):
+        w = number(self.name, "w", self.w)
+        matches = [width for width in kit.resistor_widths if abs(w - width) < 1e-9]
+        if not matches:
             allowed = ", ".join(f"{width}" for width in kit.resistor_widths)
-            raise CellError(f"{self.name}: w = {self.w} um is not a res_xhigh_po width ({allowed})")
+            raise CellError(f"{self.name}: w = {w} um is not a res_xhigh_po width ({allowed})")
+        self.settle("w", matches[0])
+
         # Keep the body that Magic sees, the marker less its overlap of both heads, at its least width
         shortest = max(kit.rule("res.l_min"), kit.rule("xhrpoly.1a") + 2 * kit.rule("xpc.surround"))
-        self.l = length(self.name, "l", self.l, kit, round(shortest, 6))
-        self.segments = count(self.name, "segments", self.segments, 2, 64)
+        self.settle("l", length(self.name, "l", self.l, kit, round(shortest, 6), LENGTH_MAX))
+        self.settle("segments", count(self.name, "segments", self.segments, 2, SEGMENTS_MAX))
 
     @property
     def name(self) -> str:
@@ -95,10 +101,12 @@ class ResString(Cell):
             right_head = heads[junction + 1]
             bridge = Box(left_head.left, left_head.bottom, right_head.right, left_head.top)
             drawing.box("met1", bridge)
-            drawing.pin(nodes[junction], "met1", bridge)
-        drawing.pin("a", "met1", bottom_heads[1])
+            drawing.pin(nodes[junction], "met2", drawing.via_pad(bridge.center_x, bridge.center_y))
+
+        # Bring the ends up to met2 as the taps, since the ring's met1 closes them in
         end_heads = top_heads if self.segments % 2 == 1 else bottom_heads
-        drawing.pin("b", "met1", end_heads[self.segments])
+        for node, head in (("a", bottom_heads[1]), ("b", end_heads[self.segments])):
+            drawing.pin(node, "met2", drawing.via_pad(head.center_x, head.center_y))
 
         # Enclose the string in its ring and tie the dummies to it
         content = poly.grown(rule("urpm.grow"))

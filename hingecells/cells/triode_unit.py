@@ -1,47 +1,65 @@
-"""Triode unit: one MOS drawn for triode use inside its own guard ring."""
+"""Triode unit: one MOS drawn for triode use, in its own guard ring or bare for an array."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from hingecells.cells.base import Cell, choice, count, length, size, variant_name
-from hingecells.cells.guard_ring import draw_ring
+from hingecells.cells.base import Cell, choice, count, flag, length, size, variant_name
+from hingecells.cells.guard_ring import draw_ring, tiling_margin
 from hingecells.layout import Box, Drawing
 
 DEVICES = ("nfet", "pfet")
+WIDTH_MAX = 100.0
+LENGTH_MAX = 100.0
+FINGERS_MAX = 64
 
 
-@dataclass
+@dataclass(frozen=True)
 class TriodeUnit(Cell):
-    """An nfet_01v8 or pfet_01v8 with gates along x, sources and drains in columns."""
+    """An nfet_01v8 or pfet_01v8 with gates along x, sources and drains in columns.
+
+    With ring set, the unit sits in its own guard ring, which is its body tie
+    and its port b. Without it, the unit is bare and its body is tied by the
+    ring that encloses the array it is placed in. Either form tiles at its LEF
+    pitch, also mirrored, because every shape keeps half a spacing from the
+    cell's edge and the implants and wells reach the edge.
+    """
 
     device: str = "nfet"
     w: float = 0.5
     l: float = 14.0
     fingers: int = 1
+    ring: bool = True
     variant: str = ""
 
     def __post_init__(self) -> None:
         kit = self.kit
-        self.device = choice("triode_unit", "device", self.device, DEVICES)
+        self.settle("device", choice("triode_unit", "device", self.device, DEVICES))
+        self.settle("ring", flag("triode_unit", "ring", self.ring))
         variant_name("triode_unit", self.variant)
-        self.w = length(self.name, "w", self.w, kit, kit.rule(f"{self.device}.w_min"))
-        self.l = length(self.name, "l", self.l, kit, kit.rule(f"{self.device}.l_min"))
-        self.fingers = count(self.name, "fingers", self.fingers, 1, 64)
+        self.settle("w", length(self.name, "w", self.w, kit, kit.rule(f"{self.device}.w_min"), WIDTH_MAX))
+        self.settle("l", length(self.name, "l", self.l, kit, kit.rule(f"{self.device}.l_min"), LENGTH_MAX))
+        self.settle("fingers", count(self.name, "fingers", self.fingers, 1, FINGERS_MAX))
 
     @property
     def name(self) -> str:
-        return variant_name("triode_unit" if self.device == "nfet" else "triode_unit_p", self.variant)
+        base = "triode_unit" if self.device == "nfet" else "triode_unit_p"
+        return variant_name(base if self.ring else f"{base}_bare", self.variant)
 
     @property
     def ports(self) -> list[str]:
+        return ["d", "g", "s", "b"] if self.ring else ["d", "g", "s"]
+
+    @property
+    def terminals(self) -> list[str]:
         return ["d", "g", "s", "b"]
 
     def spice(self) -> str:
         model = self.kit.devices[self.device]
+        body = "body tied by its guard ring" if self.ring else "no ring, body tied by the ring around its array"
         lines = [f"* {self.name}: {self.device}_01v8 w={size(self.w)} l={size(self.l)} "
-                 f"in {self.fingers} finger(s), body tied by its guard ring",
-                 f".subckt {self.name} d g s b"]
+                 f"in {self.fingers} finger(s), {body}",
+                 f".subckt {self.name} {' '.join(self.terminals)}"]
         for finger in range(self.fingers):
             lines.append(f"XM{finger + 1} d g s b {model} w={size(self.w)} l={size(self.l)}")
         lines.append(f".ends {self.name}")
@@ -79,7 +97,6 @@ class TriodeUnit(Cell):
         diff = Box(0, 0, x, width)
         drawing.box("diff", diff)
         implant = "nsdm" if self.device == "nfet" else "psdm"
-        drawing.box(implant, diff.grown(rule("psd.5a")))
 
         # Draw source and drain contacts, li and met1 columns
         strips = []
@@ -138,13 +155,34 @@ class TriodeUnit(Cell):
                 drawing.box("met1", Box(strip.left, strip.bottom, strip.right, drain_bus.top))
         drawing.box("met1", source_bus)
         drawing.box("met1", drain_bus)
-        drawing.pin("s", "met1", source_bus)
-        drawing.pin("d", "met1", drain_bus)
-        drawing.pin("g", "met1", Box(gate_pad.left, drain_bus_bottom, gate_pad.right, drain_bus_top))
 
-        # Enclose the device in its guard ring, which is the body tie
-        content = drawing.bbox(["diff", "poly", "li1", "met1", "npc", implant])
-        clearance = max(rule("li.3"), rule("difftap.3"))
-        draw_ring(drawing, "p" if self.device == "nfet" else "n", content.grown(clearance), "b")
+        # Bring s, d and g up to met2 pads, since a ring's met1 closes them in
+        reach = rule("via.1a") // 2 + max(rule("m2.5"), rule("via.5a"))
+        drawing.pin("s", "met2", drawing.via_pad(strips[0].center_x, source_bus.bottom + reach))
+        drawing.pin("d", "met2", drawing.via_pad(strips[1].center_x, drain_bus.top - reach))
+        drawing.pin("g", "met2", drawing.via_pad(gate_pad.center_x, gate_pad.top - reach))
+
+        # Enclose the device in its guard ring, or bound the bare unit for its array
+        content = drawing.bbox(["diff", "poly", "li1", "met1", "met2", "npc"])
+        kind = "p" if self.device == "nfet" else "n"
+        if self.ring:
+            drawing.box(implant, diff.grown(rule("psd.5a")))
+            clearance = max(rule("li.3"), rule("difftap.3"))
+            draw_ring(drawing, kind, content.grown(clearance), "b", margin=tiling_margin(drawing, kind))
+        else:
+            edge = content.grown(bare_margin(drawing, self.device))
+            drawing.box(implant, edge)
+            if self.device == "pfet":
+                drawing.box("nwell", edge)
         drawing.normalise()
         return drawing
+
+
+def bare_margin(drawing: Drawing, device: str) -> int:
+    """Space from a bare unit's content to its edge: half the widest spacing, and the n-well's enclosure."""
+    rule = drawing.rule
+    half_space = max(rule("difftap.3"), rule("poly.2"), rule("li.3"), rule("m1.2"), rule("m2.2"), rule("npc.2")) / 2
+    margin = -(-int(half_space) // drawing.grid) * drawing.grid
+    if device == "pfet":
+        margin = max(margin, rule("difftap.8"))
+    return margin

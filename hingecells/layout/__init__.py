@@ -132,6 +132,21 @@ class Drawing:
                 placed.append(self.box(layer, Box(x, y, x + size, y + size)))
         return placed
 
+    def via_pad(self, center_x: int, center_y: int) -> Box:
+        """Draw a via1 under a met2 pad, both centred on a point; return the pad.
+
+        The pad encloses the via by m2.5 above and below and by m2.4 beside
+        it. The met1 under the point is the caller's, and must enclose the via
+        by via.5a along one axis and via.4a along the other.
+        """
+        via = self.rule("via.1a")
+        along = max(self.rule("m2.5"), self.rule("via.5a"))
+        across = self.rule("m2.4")
+        left = self.snap_down(center_x - via // 2)
+        bottom = self.snap_down(center_y - via // 2)
+        self.box("via", Box(left, bottom, left + via, bottom + via))
+        return self.box("met2", Box(left - across, bottom - along, left + via + across, bottom + via + along))
+
     def pin(self, name: str, metal: str, box: Box) -> Pin:
         """Draw a pin shape and its label on a metal layer."""
         self.box(f"{metal}_pin", box)
@@ -141,6 +156,34 @@ class Drawing:
         pin = Pin(name, metal, box)
         self.pins.append(pin)
         return pin
+
+    def place(self, child: "Drawing", x: int, y: int, mirror_x: bool = False, mirror_y: bool = False) -> list[Pin]:
+        """Place a drawn cell as an instance with its lower-left corner at (x, y); return its moved pins.
+
+        mirror_x flips the child left to right and mirror_y flips it upside down,
+        each about its own centre, so the placed box stays where it was asked.
+        """
+        box = child.cell.bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise DrawingError(f"cell {child.name} must start at the origin before it is placed")
+        if self.layout.has_cell(child.name):
+            target = self.layout.cell(child.name)
+        else:
+            target = self.layout.create_cell(child.name)
+            target.copy_tree(child.cell)
+
+        # Flip about the child's own box, then move it into place
+        rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirror_x, mirror_y)]
+        shift = db.Vector(x + (box.width() if mirror_x else 0), y + (box.height() if mirror_y else 0))
+        transform = db.Trans(rotation, shift)
+        self.cell.insert(db.CellInstArray(target.cell_index(), transform))
+
+        placed = []
+        for pin in child.pins:
+            moved = transform * pin.box.to_db()
+            placed.append(Pin(pin.name, pin.layer, Box(moved.left, moved.bottom, moved.right, moved.top)))
+        return placed
 
     def normalise(self) -> None:
         """Move the cell so that its bounding box starts at the origin."""

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -13,8 +14,28 @@ class LayoutCheckError(ValueError):
     """A built layout that a check refuses, or a GDS that cannot be read."""
 
 
+@dataclass(frozen=True)
+class Cut:
+    """A cut layer that joins a lower conductor to an upper one where it overlaps both."""
+
+    lower: str
+    cut: str
+    upper: str
+
+
+# Tap to met2, the stack of a guard ring and of anything strapped to it
+RING_STACK = (Cut("tap", "licon", "li1"), Cut("li1", "mcon", "met1"), Cut("met1", "via", "met2"))
+
+# Label layers and the conductor that each one names
+LABELS = {"li1_label": "li1", "met1_label": "met1", "met2_label": "met2"}
+
+
 class BuiltLayout:
-    """The single top cell of a built GDS, with merged regions by layer name."""
+    """The single top cell of a built GDS, flattened, with merged regions by layer name.
+
+    Regions are merged with min_coherence, so that two shapes that meet at one
+    corner stay two pieces, as they are on the wafer.
+    """
 
     def __init__(self, path: Path, kit: Kit, error: type[LayoutCheckError] = LayoutCheckError):
         path = Path(path)
@@ -33,6 +54,9 @@ class BuiltLayout:
         self.top = tops[0]
         self.name = self.top.name
 
+        # Flatten the top cell, texts included, so a block of subcells is judged whole
+        self.top.flatten(-1, True)
+
     def index(self, name: str) -> int:
         entry = self.kit.layer(name)
         return self.layout.layer(entry.layer, entry.datatype)
@@ -40,13 +64,141 @@ class BuiltLayout:
     def region(self, name: str) -> db.Region:
         entry = self.kit.layer(name)
         index = self.layout.find_layer(entry.layer, entry.datatype)
+        region = db.Region() if index is None else db.Region(self.top.shapes(index))
+        merged = region.merged(True, 0)
+        merged.min_coherence = True
+        return merged
+
+    def polygons(self, name: str) -> list[db.Polygon]:
+        return [polygon.dup() for polygon in self.region(name).each()]
+
+    def labels(self, name: str) -> list[tuple[str, db.Point]]:
+        """Every text on a label layer, with the point it stands at."""
+        entry = self.kit.layer(name)
+        index = self.layout.find_layer(entry.layer, entry.datatype)
         if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
+            return []
+        return [(shape.text_string, db.Point(shape.text.x, shape.text.y))
+                for shape in self.top.shapes(index).each() if shape.is_text()]
+
+
+class PolygonIndex:
+    """Polygons of one layer, bucketed on a square tile for lookups by box."""
+
+    TILE = 10_000
+
+    def __init__(self, polygons: list[db.Polygon]):
+        self.polygons = polygons
+        self.boxes = [polygon.bbox() for polygon in polygons]
+        self.tiles: dict[tuple[int, int], list[int]] = {}
+        for number, box in enumerate(self.boxes):
+            for tile in self._tiles(box):
+                self.tiles.setdefault(tile, []).append(number)
+
+    def _tiles(self, box: db.Box):
+        for x in range(box.left // self.TILE, box.right // self.TILE + 1):
+            for y in range(box.bottom // self.TILE, box.top // self.TILE + 1):
+                yield x, y
+
+    def near(self, box: db.Box) -> list[int]:
+        """Polygons whose bounding box meets the box, touching included."""
+        found = set()
+        for tile in self._tiles(box):
+            for number in self.tiles.get(tile, ()):
+                if self.boxes[number].touches(box):
+                    found.add(number)
+        return sorted(found)
+
+
+@dataclass
+class Net:
+    """One connected group of conductor polygons, and the labels that stand on it."""
+
+    polygons: dict[str, list[db.Polygon]] = field(default_factory=dict)
+    labels: set[str] = field(default_factory=set)
+
+    def region(self, layer: str) -> db.Region:
+        region = db.Region()
+        for polygon in self.polygons.get(layer, []):
+            region.insert(polygon)
+        return region
+
+    def holds(self, layer: str) -> bool:
+        return bool(self.polygons.get(layer))
+
+
+def overlap_area(*polygons: db.Polygon) -> int:
+    """The area shared by every polygon given, zero where they only touch."""
+    common = db.Region(polygons[0])
+    for polygon in polygons[1:]:
+        common &= db.Region(polygon)
+    return common.area()
+
+
+def nets(built: BuiltLayout, stack: tuple[Cut, ...] = RING_STACK,
+         labels: dict[str, str] = LABELS) -> list[Net]:
+    """Group the conductors of a stack into nets and attach the labels that stand on them.
+
+    A cut joins a lower and an upper polygon only where all three share area;
+    shapes that merely touch stay apart.
+    """
+    layers = []
+    for level in stack:
+        for name in (level.lower, level.cut, level.upper):
+            if name not in layers:
+                layers.append(name)
+    indexes = {name: PolygonIndex(built.polygons(name)) for name in layers}
+
+    # Give every polygon a node of its own
+    parent: dict[tuple[str, int], tuple[str, int]] = {}
+    for name, index in indexes.items():
+        for number in range(len(index.polygons)):
+            parent[name, number] = name, number
+
+    def find(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(first, second):
+        parent[find(first)] = find(second)
+
+    # Join each cut to the lower and upper polygons it overlaps together
+    for level in stack:
+        lower, upper = indexes[level.lower], indexes[level.upper]
+        for number, cut in enumerate(indexes[level.cut].polygons):
+            for below in lower.near(cut.bbox()):
+                for above in upper.near(cut.bbox()):
+                    if overlap_area(cut, lower.polygons[below], upper.polygons[above]) > 0:
+                        join((level.cut, number), (level.lower, below))
+                        join((level.cut, number), (level.upper, above))
+
+    # Collect the polygons of each net
+    grouped: dict[tuple[str, int], Net] = {}
+    for node in parent:
+        name, number = node
+        net = grouped.setdefault(find(node), Net())
+        net.polygons.setdefault(name, []).append(indexes[name].polygons[number])
+
+    # Attach each label to every conductor polygon that holds its point
+    for label_layer, conductor in labels.items():
+        if conductor not in indexes:
+            continue
+        index = indexes[conductor]
+        for text, point in built.labels(label_layer):
+            for number in index.near(db.Box(point, point)):
+                if index.polygons[number].inside(point):
+                    grouped[find((conductor, number))].labels.add(text)
+    return list(grouped.values())
 
 
 def run_checks(usage: str, arguments: list[str], group: int, check) -> int:
-    """Run a check on groups of command-line arguments and print PASS or FAIL for each."""
+    """Run a check on groups of command-line arguments and print PASS or FAIL for each.
+
+    Any failure inside one check is that file's verdict, so the files after it are
+    still judged.
+    """
     import sys
 
     from hingecells import kits
@@ -54,14 +206,26 @@ def run_checks(usage: str, arguments: list[str], group: int, check) -> int:
     if not arguments or len(arguments) % group:
         print(f"usage: {usage}", file=sys.stderr)
         return 2
-    kit = kits.load("sky130")
+    chunks = [arguments[start:start + group] for start in range(0, len(arguments), group)]
+
+    # Load the kit, failing every file when it cannot be read
+    try:
+        kit = kits.load("sky130")
+    except Exception as error:
+        for chunk in chunks:
+            print(f"FAIL {chunk[0]}: kit not loaded: {type(error).__name__}: {error}", flush=True)
+        return 1
+
+    # Judge each file on its own
     failed = 0
-    for start in range(0, len(arguments), group):
-        chunk = arguments[start:start + group]
+    for chunk in chunks:
         try:
             message = check(kit, *chunk)
         except LayoutCheckError as error:
             print(f"FAIL {chunk[0]}: {error}", flush=True)
+            failed += 1
+        except Exception as error:
+            print(f"FAIL {chunk[0]}: check stopped on {type(error).__name__}: {error}", flush=True)
             failed += 1
         else:
             print(f"PASS {chunk[0]}: {message}", flush=True)

@@ -28,43 +28,57 @@ def check_heads(path: Path, kit: Kit) -> HeadReport:
     Magic reads a res_xhigh_po head as a contact from the poly outside the
     marker alone, so its lvs stays clean when every licon of a head is missing.
     This check reads the drawn GDS instead, which is what the mask shop gets.
+    A licon counts only when it lies wholly inside the head and under li1; one
+    that touches the head from the body or from outside contacts nothing.
     """
     built = BuiltLayout(path, kit, HeadError)
-    layout, top, region = built.layout, built.top, built.region
+    name, dbu = built.name, built.layout.dbu
 
-    markers = region("poly_res")
+    markers = built.region("poly_res")
     if markers.is_empty():
-        raise HeadError(f"{top.name}: no resistor marker")
-    poly = region("poly")
-    licon = region("licon")
+        raise HeadError(f"{name}: no resistor marker")
+    poly = built.region("poly")
+    licon = built.region("licon")
+    li1 = built.region("li1")
 
-    # Find the two heads of each resistor, the poly beyond each end of its marker
+    # Keep the licons that li1 covers whole
+    covered = licon.inside(li1)
+
+    # Find both heads of each resistor and a contact in each
     heads = 0
     for marker in [each.dup() for each in markers.each()]:
-        body = marker.bbox()
-        strip = poly.interacting(db.Region(body)) - markers
-        pieces = [each.dup() for each in strip.each()]
-        if len(pieces) != 2:
-            raise HeadError(f"{top.name}: resistor at {body} has {len(pieces)} heads, not 2")
-        for piece in pieces:
-            if licon.interacting(db.Region(piece)).is_empty():
-                where = piece.bbox()
-                raise HeadError(f"{top.name}: resistor head at ({where.left * layout.dbu:.3f}, "
-                                f"{where.bottom * layout.dbu:.3f}) has no contact")
+        for head in resistor_heads(poly, markers, marker, name):
+            if covered.inside(db.Region(head)).is_empty():
+                where = head.bbox()
+                raise HeadError(f"{name}: resistor head at ({where.left * dbu:.3f}, "
+                                f"{where.bottom * dbu:.3f}) has no contact")
             heads += 1
-    return HeadReport(top.name, markers.count(), heads)
+    return HeadReport(name, markers.count(), heads)
+
+
+def resistor_heads(poly: db.Region, markers: db.Region, marker: db.Polygon, cell: str) -> list[db.Polygon]:
+    """The two heads of one resistor: the poly pieces beyond its marker that border it."""
+    body = db.Region(marker)
+    beyond = poly.overlapping(body) - markers
+    beyond.min_coherence = True
+    pieces = [piece.dup() for piece in beyond.merged(True, 0).interacting(body).each()]
+    if len(pieces) != 2:
+        raise HeadError(f"{cell}: resistor at {marker.bbox()} has {len(pieces)} heads, not 2")
+    return pieces
+
+
+def judge(kit: Kit, path: str) -> str:
+    """Check one string for the command line and describe it."""
+    report = check_heads(Path(path), kit)
+    return f"{report.heads} heads of {report.resistors} resistors hold contacts"
 
 
 def main(argv: list[str] | None = None) -> int:
     """Check built resistors: python -m hingecells.layout.heads GDS [GDS ...]."""
     import sys
 
-    def check(kit: Kit, path: str) -> str:
-        report = check_heads(Path(path), kit)
-        return f"{report.heads} heads of {report.resistors} resistors hold contacts"
-
     return run_checks("python -m hingecells.layout.heads GDS [GDS ...]",
-                      sys.argv[1:] if argv is None else argv, 1, check)
+                      sys.argv[1:] if argv is None else argv, 1, judge)
 
 
 if __name__ == "__main__":

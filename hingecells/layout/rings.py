@@ -5,10 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
-
 from hingecells.kits import Kit
-from hingecells.layout.built import BuiltLayout, LayoutCheckError, run_checks
+from hingecells.layout.built import RING_STACK, BuiltLayout, LayoutCheckError, Net, nets, run_checks
 
 
 class RingError(LayoutCheckError):
@@ -24,62 +22,64 @@ class RingReport:
     nets_on_tap: int
 
 
-def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None) -> RingReport:
-    """Check that a GDS holds one closed tap ring, joined to met1 and labelled with the net."""
-    built = BuiltLayout(path, kit, RingError)
-    layout, top, region = built.layout, built.top, built.region
-    if cell_name is not None and top.name != cell_name:
-        raise RingError(f"{path}: top cell is {top.name}, expected {cell_name}")
+def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None,
+               rings: int | None = 1) -> RingReport:
+    """Check that every tap piece of a GDS is a closed ring, joined to met1, on one net labelled with the net alone.
 
-    # Check that the tap is one closed ring
-    tap = region("tap")
+    rings is the number of rings the cell must hold, or None for any number,
+    as in a tile of ringed units whose rings met1 joins.
+    """
+    built = BuiltLayout(path, kit, RingError)
+    name = built.name
+    if cell_name is not None and name != cell_name:
+        raise RingError(f"{path}: top cell is {name}, expected {cell_name}")
+
+    # Check that each tap piece is one closed ring
+    tap = built.region("tap")
     if tap.is_empty():
-        raise RingError(f"{top.name}: no tap shapes")
+        raise RingError(f"{name}: no tap shapes")
     pieces = tap.count()
     holes = sum(polygon.holes() for polygon in tap.each())
-    if pieces != 1 or holes != 1:
-        raise RingError(f"{top.name}: tap is {pieces} piece(s) with {holes} hole(s), not one closed ring")
+    if any(polygon.holes() != 1 for polygon in tap.each()):
+        raise RingError(f"{name}: tap is {pieces} piece(s) with {holes} hole(s), not closed rings")
+    if rings is not None and pieces != rings:
+        raise RingError(f"{name}: tap is {pieces} closed ring(s), not {rings}")
 
-    # Extract nets through licon, li1, mcon and met1
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    texts = extractor.make_text_layer(built.index("met1_label"), "met1_label")
-    layers = {name: extractor.make_polygon_layer(built.index(name), name)
-              for name in ("tap", "licon", "li1", "mcon", "met1")}
-    for name in layers.values():
-        extractor.connect(name)
-    extractor.connect(layers["tap"], layers["licon"])
-    extractor.connect(layers["licon"], layers["li1"])
-    extractor.connect(layers["li1"], layers["mcon"])
-    extractor.connect(layers["mcon"], layers["met1"])
-    extractor.connect(layers["met1"], texts)
-    extractor.extract_netlist()
-
-    netlist = extractor.netlist()
-    circuit = netlist.circuit_by_name(top.name)
-    on_tap = []
-    for each in circuit.each_net():
-        if not extractor.shapes_of_net(each, layers["tap"], True).is_empty():
-            on_tap.append(each)
+    # Find the net of every ring through licon, li1, mcon and met1
+    on_tap = [each for each in nets(built, RING_STACK) if each.holds("tap")]
     if len(on_tap) != 1:
-        raise RingError(f"{top.name}: tap is on {len(on_tap)} nets, not one")
-    ring_net = on_tap[0]
-    if extractor.shapes_of_net(ring_net, layers["met1"], True).is_empty():
-        raise RingError(f"{top.name}: the ring reaches no met1")
-    if ring_net.name != net:
-        raise RingError(f"{top.name}: the ring net is labelled '{ring_net.name or 'nothing'}', not '{net}'")
-    return RingReport(top.name, net, pieces, holes, len(on_tap))
+        raise RingError(f"{name}: the rings are on {len(on_tap)} nets, not one")
+    ring = on_tap[0]
+    if not ring.holds("met1"):
+        raise RingError(f"{name}: the ring reaches no met1")
+    check_label(name, ring, net)
+    return RingReport(name, net, pieces, holes, len(on_tap))
+
+
+def check_label(cell: str, found: Net, net: str) -> None:
+    """Check that a net carries its own label and no label of another net."""
+    others = sorted(found.labels - {net})
+    if net not in found.labels:
+        named = ", ".join(f"'{label}'" for label in others) or "'nothing'"
+        raise RingError(f"{cell}: the ring net is labelled {named}, not '{net}'")
+    if others:
+        raise RingError(f"{cell}: the ring net '{net}' is shorted to {', '.join(others)}")
+
+
+def judge(kit: Kit, path: str, net: str, rings: str) -> str:
+    """Check the rings of one cell for the command line and describe them."""
+    if not rings.isdigit() or int(rings) < 1:
+        raise RingError(f"{path}: the number of rings must be a whole number from 1, not '{rings}'")
+    report = check_ring(Path(path), kit, net, rings=int(rings))
+    return f"{report.tap_pieces} closed tap ring(s) on net {report.net}, joined to met1"
 
 
 def main(argv: list[str] | None = None) -> int:
-    """Check built rings: python -m hingecells.layout.rings GDS NET [GDS NET ...]."""
+    """Check built rings: python -m hingecells.layout.rings GDS NET RINGS [GDS NET RINGS ...]."""
     import sys
 
-    def check(kit: Kit, path: str, net: str) -> str:
-        report = check_ring(Path(path), kit, net)
-        return f"one closed tap ring on net {report.net}, joined to met1"
-
-    return run_checks("python -m hingecells.layout.rings GDS NET [GDS NET ...]",
-                      sys.argv[1:] if argv is None else argv, 2, check)
+    return run_checks("python -m hingecells.layout.rings GDS NET RINGS [GDS NET RINGS ...]",
+                      sys.argv[1:] if argv is None else argv, 3, judge)
 
 
 if __name__ == "__main__":

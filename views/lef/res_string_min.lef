@@ -9,24 +9,24 @@ MACRO res_string_min
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 1.655 1.095 2.005 3.175 ;
+      LAYER met2 ;
+        RECT 1.700 1.975 1.960 2.295 ;
     END
   END a
   PIN b
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 2.215 1.095 2.565 3.175 ;
+      LAYER met2 ;
+        RECT 2.260 1.975 2.520 2.295 ;
     END
   END b
   PIN t1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 1.655 3.685 2.565 5.765 ;
+      LAYER met2 ;
+        RECT 1.980 4.565 2.240 4.885 ;
     END
   END t1
   PIN sub
@@ -55,10 +55,13 @@ MACRO res_string_min
         RECT 0.125 0.415 0.415 1.095 ;
         RECT 3.805 0.415 4.095 1.095 ;
         RECT 0.125 1.095 1.445 3.175 ;
+        RECT 1.655 1.095 2.005 3.175 ;
+        RECT 2.215 1.095 2.565 3.175 ;
         RECT 2.775 1.095 4.095 3.175 ;
         RECT 0.125 3.175 0.415 3.685 ;
         RECT 3.805 3.175 4.095 3.685 ;
         RECT 0.125 3.685 1.445 5.765 ;
+        RECT 1.655 3.685 2.565 5.765 ;
         RECT 2.775 3.685 4.095 5.765 ;
         RECT 0.125 5.765 0.415 6.445 ;
         RECT 3.805 5.765 4.095 6.445 ;

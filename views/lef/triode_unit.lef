@@ -4,29 +4,29 @@ DIVIDERCHAR "/" ;
 MACRO triode_unit
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 16.190 BY 3.250 ;
+  SIZE 15.985 BY 3.270 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 15.090 2.275 15.380 2.565 ;
+      LAYER met2 ;
+        RECT 15.015 2.255 15.275 2.575 ;
     END
   END d
   PIN g
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 2.275 1.100 2.565 ;
+      LAYER met2 ;
+        RECT 0.735 2.255 0.995 2.575 ;
     END
   END g
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 0.685 1.100 0.975 ;
+      LAYER met2 ;
+        RECT 0.735 0.695 0.995 1.015 ;
     END
   END s
   PIN b
@@ -34,25 +34,25 @@ MACRO triode_unit
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 16.065 0.415 ;
+        RECT 0.135 0.135 15.850 0.425 ;
     END
   END b
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 16.065 0.415 ;
-        RECT 0.125 0.415 0.415 2.835 ;
-        RECT 15.775 0.415 16.065 2.835 ;
-        RECT 0.870 1.330 1.040 1.660 ;
-        RECT 15.150 1.330 15.320 1.660 ;
-        RECT 0.790 1.935 15.095 2.105 ;
-        RECT 0.125 2.835 16.065 3.125 ;
+        RECT 0.135 0.135 15.850 0.425 ;
+        RECT 0.135 0.425 0.425 2.845 ;
+        RECT 15.560 0.425 15.850 2.845 ;
+        RECT 0.780 1.340 0.950 1.670 ;
+        RECT 15.060 1.340 15.230 1.670 ;
+        RECT 0.700 1.945 15.005 2.115 ;
+        RECT 0.135 2.845 15.850 3.135 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 2.835 ;
-        RECT 15.775 0.415 16.065 2.835 ;
-        RECT 0.810 0.975 1.100 1.610 ;
-        RECT 15.090 1.380 15.380 2.275 ;
-        RECT 0.810 1.905 1.100 2.275 ;
-        RECT 0.125 2.835 16.065 3.125 ;
+        RECT 0.135 0.425 0.425 2.845 ;
+        RECT 15.560 0.425 15.850 2.845 ;
+        RECT 0.720 0.695 1.010 1.620 ;
+        RECT 15.000 1.390 15.290 2.575 ;
+        RECT 0.720 1.915 1.010 2.575 ;
+        RECT 0.135 2.845 15.850 3.135 ;
   END
 END triode_unit
 

@@ -4,29 +4,29 @@ DIVIDERCHAR "/" ;
 MACRO triode_unit_f3
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.250 BY 3.750 ;
+  SIZE 4.040 BY 3.770 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 1.590 2.775 3.440 3.065 ;
+      LAYER met2 ;
+        RECT 1.510 2.755 1.770 3.075 ;
     END
   END d
   PIN g
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 2.775 1.100 3.065 ;
+      LAYER met2 ;
+        RECT 0.730 2.755 0.990 3.075 ;
     END
   END g
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 0.685 2.660 0.975 ;
+      LAYER met2 ;
+        RECT 0.730 0.695 0.990 1.015 ;
     END
   END s
   PIN b
@@ -34,29 +34,31 @@ MACRO triode_unit_f3
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 4.125 0.415 ;
+        RECT 0.135 0.135 3.905 0.425 ;
     END
   END b
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 4.125 0.415 ;
-        RECT 0.125 0.415 0.415 3.335 ;
-        RECT 3.835 0.415 4.125 3.335 ;
-        RECT 0.870 1.240 1.040 2.250 ;
-        RECT 1.650 1.240 1.820 2.250 ;
-        RECT 2.430 1.240 2.600 2.250 ;
-        RECT 3.210 1.240 3.380 2.250 ;
-        RECT 0.790 2.435 3.155 2.605 ;
-        RECT 0.125 3.335 4.125 3.625 ;
+        RECT 0.135 0.135 3.905 0.425 ;
+        RECT 0.135 0.425 0.425 3.345 ;
+        RECT 3.615 0.425 3.905 3.345 ;
+        RECT 0.775 1.250 0.945 2.260 ;
+        RECT 1.555 1.250 1.725 2.260 ;
+        RECT 2.335 1.250 2.505 2.260 ;
+        RECT 3.115 1.250 3.285 2.260 ;
+        RECT 0.695 2.445 3.060 2.615 ;
+        RECT 0.135 3.345 3.905 3.635 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 3.335 ;
-        RECT 3.835 0.415 4.125 3.335 ;
-        RECT 0.810 0.975 1.100 2.040 ;
-        RECT 2.370 0.975 2.660 2.040 ;
-        RECT 1.590 1.450 1.880 2.775 ;
-        RECT 3.150 1.450 3.440 2.775 ;
-        RECT 0.810 2.405 1.100 2.775 ;
-        RECT 0.125 3.335 4.125 3.625 ;
+        RECT 0.135 0.425 0.425 3.345 ;
+        RECT 3.615 0.425 3.905 3.345 ;
+        RECT 0.715 0.695 2.565 0.985 ;
+        RECT 0.715 0.985 1.005 2.050 ;
+        RECT 2.275 0.985 2.565 2.050 ;
+        RECT 1.495 1.460 1.785 2.785 ;
+        RECT 3.055 1.460 3.345 2.785 ;
+        RECT 0.715 2.415 1.005 3.075 ;
+        RECT 1.495 2.785 3.345 3.075 ;
+        RECT 0.135 3.345 3.905 3.635 ;
   END
 END triode_unit_f3
 

@@ -4,29 +4,29 @@ DIVIDERCHAR "/" ;
 MACRO triode_unit_f4
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 59.030 BY 3.250 ;
+  SIZE 58.825 BY 3.270 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 15.090 2.275 43.940 2.565 ;
+      LAYER met2 ;
+        RECT 15.015 2.255 15.275 2.575 ;
     END
   END d
   PIN g
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 2.275 1.100 2.565 ;
+      LAYER met2 ;
+        RECT 0.735 2.255 0.995 2.575 ;
     END
   END g
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.810 0.685 58.220 0.975 ;
+      LAYER met2 ;
+        RECT 0.735 0.695 0.995 1.015 ;
     END
   END s
   PIN b
@@ -34,31 +34,33 @@ MACRO triode_unit_f4
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.125 58.905 0.415 ;
+        RECT 0.135 0.135 58.690 0.425 ;
     END
   END b
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 58.905 0.415 ;
-        RECT 0.125 0.415 0.415 2.835 ;
-        RECT 58.615 0.415 58.905 2.835 ;
-        RECT 0.870 1.330 1.040 1.660 ;
-        RECT 15.150 1.330 15.320 1.660 ;
-        RECT 29.430 1.330 29.600 1.660 ;
-        RECT 43.710 1.330 43.880 1.660 ;
-        RECT 57.990 1.330 58.160 1.660 ;
-        RECT 0.790 1.935 57.935 2.105 ;
-        RECT 0.125 2.835 58.905 3.125 ;
+        RECT 0.135 0.135 58.690 0.425 ;
+        RECT 0.135 0.425 0.425 2.845 ;
+        RECT 58.400 0.425 58.690 2.845 ;
+        RECT 0.780 1.340 0.950 1.670 ;
+        RECT 15.060 1.340 15.230 1.670 ;
+        RECT 29.340 1.340 29.510 1.670 ;
+        RECT 43.620 1.340 43.790 1.670 ;
+        RECT 57.900 1.340 58.070 1.670 ;
+        RECT 0.700 1.945 57.845 2.115 ;
+        RECT 0.135 2.845 58.690 3.135 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 2.835 ;
-        RECT 58.615 0.415 58.905 2.835 ;
-        RECT 0.810 0.975 1.100 1.610 ;
-        RECT 29.370 0.975 29.660 1.610 ;
-        RECT 57.930 0.975 58.220 1.610 ;
-        RECT 15.090 1.380 15.380 2.275 ;
-        RECT 43.650 1.380 43.940 2.275 ;
-        RECT 0.810 1.905 1.100 2.275 ;
-        RECT 0.125 2.835 58.905 3.125 ;
+        RECT 0.135 0.425 0.425 2.845 ;
+        RECT 58.400 0.425 58.690 2.845 ;
+        RECT 0.720 0.695 58.130 0.985 ;
+        RECT 0.720 0.985 1.010 1.620 ;
+        RECT 29.280 0.985 29.570 1.620 ;
+        RECT 57.840 0.985 58.130 1.620 ;
+        RECT 15.000 1.390 15.290 2.285 ;
+        RECT 43.560 1.390 43.850 2.285 ;
+        RECT 0.720 1.915 1.010 2.575 ;
+        RECT 15.000 2.285 43.850 2.575 ;
+        RECT 0.135 2.845 58.690 3.135 ;
   END
 END triode_unit_f4
 

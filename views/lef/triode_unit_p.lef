@@ -4,29 +4,29 @@ DIVIDERCHAR "/" ;
 MACRO triode_unit_p
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 16.300 BY 3.405 ;
+  SIZE 16.075 BY 3.405 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 15.145 2.375 15.435 2.665 ;
+      LAYER met2 ;
+        RECT 15.060 2.345 15.320 2.665 ;
     END
   END d
   PIN g
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.865 2.375 1.155 2.665 ;
+      LAYER met2 ;
+        RECT 0.780 2.345 1.040 2.665 ;
     END
   END g
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER met1 ;
-        RECT 0.865 0.740 1.155 1.030 ;
+      LAYER met2 ;
+        RECT 0.780 0.740 1.040 1.060 ;
     END
   END s
   PIN b
@@ -34,25 +34,25 @@ MACRO triode_unit_p
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.180 16.120 0.470 ;
+        RECT 0.180 0.180 15.895 0.470 ;
     END
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 16.120 0.470 ;
+        RECT 0.180 0.180 15.895 0.470 ;
         RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.830 0.470 16.120 2.935 ;
-        RECT 0.925 1.385 1.095 1.715 ;
-        RECT 15.205 1.385 15.375 1.715 ;
-        RECT 0.845 2.035 15.150 2.205 ;
-        RECT 0.180 2.935 16.120 3.225 ;
+        RECT 15.605 0.470 15.895 2.935 ;
+        RECT 0.825 1.385 0.995 1.715 ;
+        RECT 15.105 1.385 15.275 1.715 ;
+        RECT 0.745 2.035 15.050 2.205 ;
+        RECT 0.180 2.935 15.895 3.225 ;
       LAYER met1 ;
         RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.830 0.470 16.120 2.935 ;
-        RECT 0.865 1.030 1.155 1.665 ;
-        RECT 15.145 1.435 15.435 2.375 ;
-        RECT 0.865 2.005 1.155 2.375 ;
-        RECT 0.180 2.935 16.120 3.225 ;
+        RECT 15.605 0.470 15.895 2.935 ;
+        RECT 0.765 0.740 1.055 1.665 ;
+        RECT 15.045 1.435 15.335 2.665 ;
+        RECT 0.765 2.005 1.055 2.665 ;
+        RECT 0.180 2.935 15.895 3.225 ;
   END
 END triode_unit_p
 
