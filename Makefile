@@ -6,6 +6,7 @@
 # make checks   checks guard ring connectivity and resistor head contacts
 # make signoff  runs signoff on every configuration
 
+SHELL := /bin/bash
 BASE_PYTHON ?= python3
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
@@ -22,13 +23,28 @@ views: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest tests
 
-# Check what signoff's lvs cannot see: device-free guard rings and resistor head contacts
+# Check what signoff's lvs cannot see: ring connectivity of every ringed cell and resistor head contacts
+RINGS := guard_ring ring 1 guard_ring_n ring 1 \
+	triode_unit b 1 triode_unit_p b 1 triode_unit_min b 1 triode_unit_f3 b 1 triode_unit_f4 b 1 \
+	triode_unit_p_min b 1 triode_unit_p_f2 b 1 \
+	res_string sub 1 res_string_min sub 1 res_string_w2p85 sub 1 \
+	triode_tile b 4 triode_tile_mirrored b 4 triode_tile_p b 4 triode_tile_p_mirrored b 4 \
+	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1
+
 checks: all
-	$(PYTHON) -m hingecells.layout.rings build/gds/guard_ring.gds ring build/gds/guard_ring_n.gds ring
+	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
 
+# Run every configuration, then print each verdict, and fail if any run failed
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; verdicts=""; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config | tee build/signoff-verdict.txt; \
+		code=$${PIPESTATUS[0]}; [ "$$code" -eq 0 ] || status=1; \
+		verdicts="$$verdicts$$config: $$(tail -n 1 build/signoff-verdict.txt)\n"; \
+	done; \
+	printf "\n== verdicts\n$$verdicts"; exit $$status
 
 # Install the package and its test tools into a virtual environment
 $(PYTHON): pyproject.toml

@@ -8,17 +8,95 @@ You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout and `s
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv`, installs the package with klayout, numpy, scipy, sympy and pytest, and builds every view into `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the tests with pytest |
+| `make` | creates the virtual environment `.venv`, installs the package and klayout, numpy, scipy, sympy and pytest into it from the Python package index, and builds every view into `build/gds`, `build/spice` and `build/lef` |
+| `make test` | runs the tests with pytest in `.venv` |
 
-`make views` copies the netlists and LEF just built into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration. `make checks` runs the project's two layout checks on the built GDS, for what signoff's lvs cannot see.
+The other targets work on what `make` built.
+
+| command | what it does |
+|---|---|
+| `make views` | copies the netlists and LEF just built into `views/`, where they are committed |
+| `make checks` | runs the project's two layout checks on the built GDS, for what signoff's lvs cannot see |
+| `make signoff` | runs `signoff run` on every configuration, even after one fails, then prints each configuration's verdict at the end and exits non-zero if any run failed |
+
+## Using the cells
+
+Run your own scripts with the project's interpreter, `.venv/bin/python`, because the package and klayout are installed there and not in the system Python.
+
+```python
+from hingecells.cells import TriodeUnit
+
+unit = TriodeUnit(device="nfet", w=0.5, l=14.0, fingers=1)
+unit.write("mine")           # mine/spice, mine/gds and mine/lef
+print(unit.spice())
+```
+
+A cell is frozen once it is built, and every field is checked then. To get another size, build a new cell or use `dataclasses.replace(unit, w=1.0)`, which checks the new fields again. Each constructor raises `CellError` for a size of the wrong type, off the 5 nm grid, under the kit's minimum, over the generator's maximum, or not finite (NaN or infinity). numpy numbers are taken like Python numbers.
+
+`build/` holds only what `make` builds, and `make` overwrites it. Write your own cells into a folder of your own. `Cell.write` refuses to replace a netlist that describes another size or form under the same name, so two sizes written under one name raise `CellError`. Give the second one a `variant`, or pass `overwrite=True` when you mean to replace it. `make` itself refuses a build list that holds two different cells under one name.
+
+## Cells
+
+| cell | fields | ports | drawn as |
+|---|---|---|---|
+| `TriodeUnit(device="nfet")` (triode_unit) | device, w, l, fingers, ring | d g s b | one nfet_01v8 in its own p+ guard ring, which is the body tie at vss |
+| `TriodeUnit(device="pfet")` (triode_unit_p) | device, w, l, fingers, ring | d g s b | one pfet_01v8 in an n-well with an n+ guard ring |
+| `TriodeUnit(ring=False)` (triode_unit_bare, triode_unit_p_bare) | device, w, l, fingers, ring | d g s | the same device without a ring, for arrays that one ring encloses; its netlist still has the body terminal b |
+| `TriodeTile` (triode_tile and its forms) | unit, columns, rows, mirror | d0 g0 s0 ... b | units abutted at their LEF pitch, with every second column and row flipped when mirror is set |
+| `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
+| `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
+| `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
+
+Every cell also takes `variant`, a suffix that names a second size of the same generator, so that one library can hold several sizes. It is lower-case letters and digits in words joined by single underscores.
+
+### Ranges of the fields
+
+Lengths are in um and lie on the kit's 5 nm grid.
+
+| cell | field | range |
+|---|---|---|
+| TriodeUnit | device | `"nfet"` or `"pfet"` |
+| TriodeUnit | w | 0.42 to 100 |
+| TriodeUnit | l | 0.15 to 100 |
+| TriodeUnit | fingers | 1 to 64 |
+| TriodeUnit | ring | True or False |
+| TriodeTile | unit | a TriodeUnit |
+| TriodeTile | columns, rows | 1 to 8 |
+| TriodeTile | mirror | True or False |
+| GuardRing | kind | `"p"` or `"n"` |
+| GuardRing | width, height | 0.55 to 1000, the inner box |
+| ResString | w | 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that Magic extracts as a sized res_xhigh_po |
+| ResString | l | 0.51 to 1000, the length of each segment's body |
+| ResString | segments | 2 to 64 |
+
+### Pins
+
+Every pin takes at least one via1 with its enclosures (via.4a and via.5a below it, m2.4 and m2.5 above it). The LEF names the layer on which each pin is meant to be reached.
+
+| cell | pins on met2 | pins on met1 |
+|---|---|---|
+| triode_unit, triode_unit_p and their sizes | d, g, s, each a pad over a via1 | b, the ring |
+| triode_unit_bare, triode_unit_p_bare | d, g, s | none |
+| triode tiles | dk, gk, sk of each unit k | b, the first unit's ring or the tile's ring |
+| guard_ring, guard_ring_n | none | ring |
+| res_string and its sizes | a, b and every tap, each a pad over a via1 | sub, the ring |
+
+Pins inside a ring are lifted to met2, because the ring's met1 closes them in and no met1 route can reach them from outside.
+
+### Tiling
+
+Both forms of the triode unit tile at their LEF pitch, also mirrored. Every shape keeps half of the widest spacing from the cell's edge, and the implants and the n-well are drawn out to the edge, so that neighbours' implants and wells merge. Two ringed units then keep difftap.3 between their rings. The triode tiles are the signed-off proof. Each is two by two units, plain and mirrored, of each device and each form, and a planted fault (unit_tiling_margin) shows that drc fails on triode_tile when the ring's margin falls back to the implant's least enclosure. A tile of bare units carries one ring around all of them, which saves about a fifth of the area of ringed units in a two by two tile (166.5 against 209.1 um2 for 0.5/14 nfet units). Place units of one device next to each other only, since nothing keeps an n-well apart from a neighbouring p+ ring.
+
+## Layout checks
+
+`make checks` runs two checks of the project's own on the built GDS. Both flatten the cell, so that a block built of subcells is judged as a whole and labels in subcells count. Shapes that only touch, or meet at a single corner, are not joined, and a cut joins two layers only through the area it shares with both.
 
 | check | command | what fails it |
 |---|---|---|
-| guard ring connectivity | `python -m hingecells.layout.rings GDS NET ...` | a tap that is not one closed ring, a ring on more than one net, a ring that reaches no met1, or a ring net without the label NET |
-| resistor head contacts | `python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon, which Magic still reads as a contact, so lvs stays clean |
+| guard ring connectivity | `python -m hingecells.layout.rings GDS NET RINGS ...` | a tap piece that is not one closed ring, a number of rings other than RINGS, rings on more than one net, a ring that reaches no met1 through licon, li1 and mcon, a ring net without the label NET, or a ring net that also carries another net's label |
+| resistor head contacts | `python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon wholly inside it and under li1, which Magic still reads as a contact, so lvs stays clean |
 
-The guard ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device.
+Every file on the command line gets its own PASS or FAIL line, also when one check breaks. A missing, empty or garbled GDS fails. The ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device. The cases that each check must catch are built from the built GDS by `tests/cases/make_cases.py` and listed in `tests/cases/cases.toml`.
 
 ## Sign-off
 
@@ -26,30 +104,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | configuration | cells | release |
 |---|---|---|
-| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, and the primitives not drawn yet | 0.1 |
+| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
 | `signoff/multiplier.toml` | the multiplier, not drawn yet, so that every row of its table is printed | 0.2 |
-
-## Cells
-
-| cell | fields | ports | drawn as |
-|---|---|---|---|
-| `TriodeUnit(device="nfet")` (triode_unit) | w, l, fingers | d g s b | one nfet_01v8 in its own p+ guard ring, which is the body tie at vss |
-| `TriodeUnit(device="pfet")` (triode_unit_p) | w, l, fingers | d g s b | one pfet_01v8 in an n-well with an n+ guard ring |
-| `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
-| `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
-| `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
-
-Every cell also takes `variant`, a suffix that names a second size of the same generator, so that one library can hold several sizes. `signoff/primitives.toml` holds seven such sizes (for example `triode_unit_f3` and `res_string_min`) to drc, lvs, pex and lef.
-
-Each constructor rejects a size off the 5 nm grid, under the kit's minimum, or of the wrong type with a `CellError`. For example:
-
-```python
-from hingecells.cells import TriodeUnit
-
-unit = TriodeUnit(device="nfet", w=0.5, l=14.0, fingers=1)
-unit.write("build")          # build/spice, build/gds and build/lef
-print(unit.spice())
-```
 
 ## Layout of the repository
 
@@ -63,8 +119,8 @@ print(unit.spice())
 | `views` | committed netlists and LEF, held to the build by signoff's rebuilt check |
 | `doc` | the design review table, the characterisation page and the rules for the multiplier build |
 | `studies` | short simulation studies, such as the second review of the plan |
-| `tests` | pytest, with planted faults under `tests/faults` |
+| `tests` | pytest, with planted faults under `tests/faults` and damaged layout cases under `tests/cases` |
 
 ## Packages
 
-Every Python package that the plan names is served on PyPI and is used as named: klayout, numpy, scipy, sympy and pytest.
+Every Python package that the plan names is served on the Python package index and is used as named: klayout, numpy, scipy, sympy and pytest.

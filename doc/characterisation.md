@@ -1,4 +1,4 @@
-# Characterisation of the Release 0.1 part 1 cells
+# Characterisation of the Release 0.1 cells drawn so far
 
 This page gives you the figures of the cells drawn so far, each with the command that made it. Every figure comes from the extracted netlists that signoff writes, at the three corners of the locked specification (tt at 1.8 V and 27 C, ss_hot at 1.62 V and 85 C with high resistors, ff_cold at 1.98 V and -40 C with low resistors).
 
@@ -40,13 +40,26 @@ Run: `signoff sim signoff/primitives.toml string --corner tt --samples 300`, onc
 
 | cell | size | area_um2 | wiring_fF |
 |---|---|---|---|
-| triode_unit | 16.19 by 3.25 um | 52.6 | 4.6 |
-| triode_unit_p | 16.30 by 3.405 um | 55.5 | 13.9 |
+| triode_unit | 15.985 by 3.27 um | 52.3 | 4.8 |
+| triode_unit_p | 16.075 by 3.405 um | 54.7 | 14.0 |
 | guard_ring | 4.83 by 4.83 um | 23.3 | 0 |
 | guard_ring_n | 4.94 by 4.94 um | 24.4 | 4.3 |
-| res_string | 18.18 by 218.35 um | 3969.6 | 11.8 |
+| res_string | 18.18 by 218.35 um | 3969.6 | 11.9 |
 
-Run: `signoff run signoff/primitives.toml -v`, lef and pex items.
+Run: `signoff run signoff/primitives.toml`, its area_um2 and wiring_fF figures in build/signoff/primitives/report.json. The ringed units keep half of difftap.3 (0.135 um, or the n-well's 0.18 um around an n+ ring) beyond their ring, so that they tile at their LEF pitch, and their d, g and s pins are met2 pads over a via1. The string's ends and taps are met2 pads too. The triode and string figures above did not move with these changes in the same run.
+
+## Tilings
+
+Each triode tile holds two by two units of w = 0.5 um and l = 14 um at their LEF pitch. The mirrored tiles flip every second column left to right and every second row upside down. All eight pass drc, lvs, pex and lef.
+
+| cell | units | area_um2 | area a unit | wiring_fF |
+|---|---|---|---|---|
+| triode_tile, triode_tile_mirrored | ringed nfet | 209.1 | 52.3 | 19.2 |
+| triode_tile_bare, triode_tile_bare_mirrored | bare nfet in one p+ ring | 166.5 | 41.6 | 16.6 to 16.7 |
+| triode_tile_p, triode_tile_p_mirrored | ringed pfet | 218.9 | 54.7 | 50.2 |
+| triode_tile_p_bare, triode_tile_p_bare_mirrored | bare pfet in one n+ ring | 179.1 | 44.8 | 42.9 to 43.3 |
+
+Run: `signoff run signoff/primitives.toml`, as above. A bare unit alone is 14.865 by 2.15 um (32.0 um2 for 7 um2 of gate), so the larger the array, the nearer each unit comes to that. A first draft of the ringed units kept only the implant's 0.125 um beyond the ring, and four of them at their LEF pitch put the rings 0.25 um apart against difftap.3 (0.27 um). The planted fault unit_tiling_margin puts that draft back, and signoff's drc fails on triode_tile with it.
 
 ## Further sizes
 
