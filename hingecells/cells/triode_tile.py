@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from hingecells.cells.base import Cell, CellError, count, flag, variant_name
 from hingecells.cells.guard_ring import draw_ring, ring_width, tiling_margin
-from hingecells.cells.triode_unit import TriodeUnit
+from hingecells.cells.triode_unit import TriodeUnit, bare_margin
 from hingecells.layout import Box, Drawing
 
 SIDE_MAX = 8
@@ -111,8 +111,6 @@ class TriodeTile(Cell):
 
     def _enclose(self, drawing: Drawing, kind: str, pitch_x: int, pitch_y: int) -> None:
         """Draw one ring around bare units, kept from their content as the ringed unit keeps it."""
-        from hingecells.cells.triode_unit import bare_margin
-
         units = Box(0, 0, self.columns * pitch_x, self.rows * pitch_y)
         clearance = max(drawing.rule("li.3"), drawing.rule("difftap.3"))
         inner = units.grown(max(clearance - bare_margin(drawing, self.unit.device), drawing.rule("psd.5a")))
