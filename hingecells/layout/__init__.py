@@ -204,7 +204,7 @@ class Drawing:
         return path
 
 
-LEF_METALS = {"li1": "li1", "met1": "met1", "met2": "met2"}
+LEF_METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 
 
 def write_lef(drawing: Drawing, ports: list[str]) -> str:
