@@ -29,7 +29,8 @@ RINGS := guard_ring ring 1 guard_ring_n ring 1 \
 	triode_unit_p_min b 1 triode_unit_p_f2 b 1 \
 	res_string sub 1 res_string_min sub 1 res_string_w2p85 sub 1 \
 	triode_tile b 4 triode_tile_mirrored b 4 triode_tile_p b 4 triode_tile_p_mirrored b 4 \
-	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1
+	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1 \
+	unit_array b 1
 
 checks: all
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import CellError, GuardRing, ResString, TriodeTile, TriodeUnit
+from hingecells.cells import CellError, GuardRing, ResString, TriodeTile, TriodeUnit, UnitArray
 
 
 def signed_off() -> list:
@@ -17,6 +17,7 @@ def signed_off() -> list:
         GuardRing(kind="p", width=4.0, height=4.0),
         GuardRing(kind="n", width=4.0, height=4.0),
         ResString(w=1.41, l=212.0, segments=8),
+        UnitArray(),
     ] + size_variants()
 
 

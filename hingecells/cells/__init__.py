@@ -5,5 +5,6 @@ from hingecells.cells.guard_ring import GuardRing
 from hingecells.cells.res_string import ResString
 from hingecells.cells.triode_tile import TriodeTile
 from hingecells.cells.triode_unit import TriodeUnit
+from hingecells.cells.unit_array import Group, UnitArray
 
-__all__ = ["Cell", "CellError", "GuardRing", "ResString", "TriodeTile", "TriodeUnit"]
+__all__ = ["Cell", "CellError", "GuardRing", "Group", "ResString", "TriodeTile", "TriodeUnit", "UnitArray"]
