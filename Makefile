@@ -3,7 +3,7 @@
 # make          builds every view into build/ (gds, spice, lef)
 # make test     runs the tests
 # make views    rebuilds the committed netlists and LEF under views/
-# make checks   checks guard ring connectivity and resistor head contacts
+# make checks   checks guard ring connectivity, resistor head contacts, rings around devices and dummies
 # make signoff  runs signoff on every configuration
 
 SHELL := /bin/bash
@@ -12,7 +12,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all views test checks signoff clean
+.PHONY: all views test checks layout-check signoff clean
 
 all: $(PYTHON)
 	$(PYTHON) -m hingecells.build --out build
@@ -32,9 +32,16 @@ RINGS := guard_ring ring 1 guard_ring_n ring 1 \
 	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1 \
 	unit_array b 1
 
-checks: all
+checks: layout-check
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
+
+# Check that every device sits in a closed ring of its kind tied to a pin, and that arrays carry dummies
+ARRAYS := unit_array
+
+layout-check: all
+	$(PYTHON) -m hingecells.check build/gds/*.gds
+	$(PYTHON) -m hingecells.check --dummies $(ARRAYS:%=build/gds/%.gds)
 
 # Run every configuration, then print each verdict, and fail if any run failed
 signoff: all

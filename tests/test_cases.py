@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from hingecells import check
 from hingecells.layout import heads, rings
 from hingecells.layout.built import LayoutCheckError
 
@@ -34,6 +35,10 @@ def judge(case, path, kit):
     try:
         if case["check"] == "rings":
             message = rings.judge(kit, str(path), case["net"], "1")
+        elif case["check"] == "layout":
+            report = check.check_layout(path, kit, case.get("dummies", False))
+            message = f"{report.devices} devices in {report.rings} rings" + (
+                ", every active gate flanked by dummies" if report.dummies else "")
         else:
             message = heads.judge(kit, str(path))
     except LayoutCheckError as error:
@@ -51,7 +56,7 @@ def test_table_is_well_formed():
     assert len(names) == len(set(names))
     for case in TABLE:
         print(f"checking the entry of {case['name']}", flush=True)
-        assert case["check"] in ("rings", "heads")
+        assert case["check"] in ("rings", "heads", "layout")
         assert case["verdict"] in ("pass", "fail")
         assert case["damage"] in maker.DAMAGE
         assert ("net" in case) == (case["check"] == "rings")

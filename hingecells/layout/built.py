@@ -27,7 +27,7 @@ class Cut:
 RING_STACK = (Cut("tap", "licon", "li1"), Cut("li1", "mcon", "met1"), Cut("met1", "via", "met2"))
 
 # Label layers and the conductor that each one names
-LABELS = {"li1_label": "li1", "met1_label": "met1", "met2_label": "met2"}
+LABELS = {"li1_label": "li1", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
 
 
 class BuiltLayout:
@@ -53,15 +53,27 @@ class BuiltLayout:
         self.kit = kit
         self.top = tops[0]
         self.name = self.top.name
+        self.derived: dict[str, db.Region] = {}
+
+        # Note the labels of the top cell itself, which are the cell's pins
+        self.pins = {text for name in LABELS for text, _ in self.labels(name)}
 
         # Flatten the top cell, texts included, so a block of subcells is judged whole
         self.top.flatten(-1, True)
+
+    def define(self, name: str, region: db.Region) -> None:
+        """Add a layer made from others, such as the source and drain diffusion."""
+        merged = region.merged(True, 0)
+        merged.min_coherence = True
+        self.derived[name] = merged
 
     def index(self, name: str) -> int:
         entry = self.kit.layer(name)
         return self.layout.layer(entry.layer, entry.datatype)
 
     def region(self, name: str) -> db.Region:
+        if name in self.derived:
+            return self.derived[name].dup()
         entry = self.kit.layer(name)
         index = self.layout.find_layer(entry.layer, entry.datatype)
         region = db.Region() if index is None else db.Region(self.top.shapes(index))

@@ -189,3 +189,131 @@ damage = "as_subcell"
 check = "heads"
 verdict = "pass"
 message = "resistors hold contacts"
+
+# The guard ring and dummy check (python -m hingecells.check), dummies = true adds --dummies
+
+[[case]]
+name = "unit_ring_one_gap"
+source = "triode_unit"
+damage = "one_gap"
+check = "layout"
+verdict = "fail"
+message = "is not inside a closed p+ ring"
+
+[[case]]
+name = "unit_ring_wrong_kind"
+source = "triode_unit"
+damage = "wrong_kind"
+check = "layout"
+verdict = "fail"
+message = "nfet gate at"
+
+[[case]]
+name = "unit_p_ring_wrong_kind"
+source = "triode_unit_p"
+damage = "wrong_kind"
+check = "layout"
+verdict = "fail"
+message = "pfet gate at"
+
+[[case]]
+name = "unit_p_ring_mixed_kind"
+source = "triode_unit_p"
+damage = "mixed_kind"
+check = "layout"
+verdict = "fail"
+message = "neither p+ in the substrate nor n+ in an n-well"
+
+[[case]]
+name = "unit_ring_mixed_kind"
+source = "triode_unit"
+damage = "mixed_kind"
+check = "layout"
+verdict = "fail"
+message = "neither p+ in the substrate nor n+ in an n-well"
+
+[[case]]
+name = "unit_ring_without_pin"
+source = "triode_unit"
+damage = "no_ring_label"
+check = "layout"
+verdict = "fail"
+message = "tied to no pin"
+
+[[case]]
+name = "unit_gate_floating"
+source = "triode_unit"
+damage = "no_gate_label"
+check = "layout"
+verdict = "fail"
+message = "has a floating gate"
+
+[[case]]
+name = "tile_first_ring_open"
+source = "triode_tile"
+damage = "first_ring_open"
+check = "layout"
+verdict = "fail"
+message = "is not inside a closed p+ ring"
+
+[[case]]
+name = "tile_last_ring_open"
+source = "triode_tile"
+damage = "last_ring_open"
+check = "layout"
+verdict = "fail"
+message = "is not inside a closed p+ ring"
+
+[[case]]
+name = "array_whole"
+source = "unit_array"
+damage = "unchanged"
+check = "layout"
+dummies = true
+verdict = "pass"
+message = "every active gate flanked by dummies"
+
+[[case]]
+name = "array_without_dummies_above"
+source = "unit_array"
+damage = "no_dummies_above"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy above"
+
+[[case]]
+name = "array_without_dummies_below"
+source = "unit_array"
+damage = "no_dummies_below"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy below"
+
+[[case]]
+name = "array_without_dummies_left"
+source = "unit_array"
+damage = "no_dummies_left"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy left"
+
+[[case]]
+name = "array_without_dummies_right"
+source = "unit_array"
+damage = "no_dummies_right"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy right"
+
+[[case]]
+name = "tile_asked_for_dummies"
+source = "triode_tile_bare"
+damage = "unchanged"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy"

@@ -248,10 +248,150 @@ def head_one_contact_in_body(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Ce
     return top
 
 
+# Guard ring and dummy damage
+
+def ring_implant(layout: db.Layout, top: db.Cell, kit: Kit) -> str:
+    """The implant that covers the ring: psdm for a p+ ring, nsdm for an n+ ring."""
+    outer, inner = ring_frame(layout, top, kit)
+    band = db.Region(outer) - db.Region(inner)
+    for name in ("psdm", "nsdm"):
+        if (band - region(top, layer(layout, kit, name))).is_empty():
+            return name
+    raise CaseError(f"{top.name}: the ring has no single implant")
+
+
+def wrong_kind(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Give the ring the other kind: a p+ ring becomes n+ in a well of its own, an n+ ring p+ out of its well."""
+    outer, inner = ring_frame(layout, top, kit)
+    band = db.Region(outer) - db.Region(inner)
+    implant = ring_implant(layout, top, kit)
+    other = "nsdm" if implant == "psdm" else "psdm"
+    index = layer(layout, kit, implant)
+    replace(top, index, region(top, index) - band.sized(125))
+    top.shapes(layer(layout, kit, other)).insert(band)
+    well = layer(layout, kit, "nwell")
+    if other == "nsdm":
+        top.shapes(well).insert(band.sized(180))
+    else:
+        replace(top, well, region(top, well) - band.sized(180))
+    return top
+
+
+def mixed_kind(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take the implant off the ring's top side only, so the ring is of no one kind."""
+    outer, inner = ring_frame(layout, top, kit)
+    index = layer(layout, kit, ring_implant(layout, top, kit))
+    top_side = db.Region(db.Box(outer.left - 200, inner.top, outer.right + 200, outer.top + 200))
+    replace(top, index, region(top, index) - top_side)
+    return top
+
+
+def no_ring_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take away the labels that stand on the ring's met1, so the ring is tied to no pin."""
+    outer, inner = ring_frame(layout, top, kit)
+    band = db.Region(outer) - db.Region(inner)
+    index = layer(layout, kit, "met1_label")
+    doomed = [shape for shape in top.shapes(index).each() if shape.is_text()
+              and band.interacting(db.Region(db.Box(shape.text.x - 1, shape.text.y - 1,
+                                                    shape.text.x + 1, shape.text.y + 1))).count()]
+    if not doomed:
+        raise CaseError(f"{top.name}: no label on the ring")
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    return top
+
+
+def no_gate_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take away the label g, so the gate reaches no pin and floats."""
+    index = layer(layout, kit, "met2_label")
+    doomed = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == "g"]
+    if not doomed:
+        raise CaseError(f"{top.name}: no label g on met2")
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    return top
+
+
+def gate_boxes(layout: db.Layout, top: db.Cell, kit: Kit) -> list[db.Box]:
+    gates = region(top, layer(layout, kit, "poly")) & region(top, layer(layout, kit, "diff"))
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    if not boxes:
+        raise CaseError(f"{top.name}: no gate")
+    return boxes
+
+
+def without_outer_row(layout: db.Layout, top: db.Cell, kit: Kit, side: str) -> db.Cell:
+    """Take the diffusion and poly of the outermost row or column of units on one side."""
+    boxes = gate_boxes(layout, top, kit)
+    pick = {"above": lambda box: box.top, "below": lambda box: -box.bottom,
+            "right": lambda box: box.right, "left": lambda box: -box.left}[side]
+    edge = max(pick(box) for box in boxes)
+    outer = [box for box in boxes if pick(box) == edge]
+    span = outer[0]
+    for box in outer:
+        span += box
+
+    # Reach past the gates to their diffusion ends and contact bars, short of the next unit's diffusion
+    if side in ("above", "below"):
+        height = span.height()
+        doomed = db.Region(db.Box(span.left - 1000, span.bottom - height, span.right + 1000, span.top + height))
+    else:
+        doomed = db.Region(db.Box(span.left - 400, span.bottom - 1000, span.right + 400, span.top + 1000))
+    for name in ("diff", "poly"):
+        index = layer(layout, kit, name)
+        replace(top, index, region(top, index) - doomed)
+    return top
+
+
+def no_dummies_above(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return without_outer_row(layout, top, kit, "above")
+
+
+def no_dummies_below(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return without_outer_row(layout, top, kit, "below")
+
+
+def no_dummies_left(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return without_outer_row(layout, top, kit, "left")
+
+
+def no_dummies_right(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return without_outer_row(layout, top, kit, "right")
+
+
+def tile_rings(layout: db.Layout, top: db.Cell, kit: Kit) -> list[db.Polygon]:
+    rings = sorted((polygon.dup() for polygon in region(top, layer(layout, kit, "tap")).each()
+                    if polygon.holes() == 1), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    if len(rings) < 2:
+        raise CaseError(f"{top.name}: fewer than two rings")
+    return rings
+
+
+def open_ring(layout: db.Layout, top: db.Cell, kit: Kit, ring: db.Polygon) -> db.Cell:
+    """Cut one ring's bottom side at its middle."""
+    outer = ring.bbox()
+    hole = db.Polygon([point for point in ring.each_point_hole(0)]).bbox()
+    width = hole.bottom - outer.bottom
+    middle = outer.center().x
+    gap = db.Box(middle - width // 2, outer.bottom - 1, middle + width // 2, hole.bottom + 1)
+    index = layer(layout, kit, "tap")
+    replace(top, index, region(top, index) - db.Region(gap))
+    return top
+
+
+def first_ring_open(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return open_ring(layout, top, kit, tile_rings(layout, top, kit)[0])
+
+
+def last_ring_open(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    return open_ring(layout, top, kit, tile_rings(layout, top, kit)[-1])
+
+
 DAMAGE = {function.__name__: function for function in (
     unchanged, one_gap, corner_touch, no_contacts, no_label, contacts_outside, short_on_met1, short_on_li1, short_on_met2,
     as_subcell, no_contacts_as_subcell, head_without_contacts, head_with_one_contact,
-    head_contacts_touch_body, head_one_contact_in_body,
+    head_contacts_touch_body, head_one_contact_in_body, wrong_kind, mixed_kind, no_ring_label, no_gate_label,
+    no_dummies_above, no_dummies_below, no_dummies_left, no_dummies_right, first_ring_open, last_ring_open,
 )}
 
 
