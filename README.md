@@ -16,7 +16,8 @@ The other targets work on what `make` built.
 | command | what it does |
 |---|---|
 | `make views` | copies the netlists and LEF just built into `views/`, where they are committed |
-| `make checks` | runs the project's two layout checks on the built GDS, for what signoff's lvs cannot see |
+| `make checks` | runs the project's layout checks on the built GDS, for what signoff's lvs cannot see |
+| `make layout-check` | runs only the guard ring and dummy check, which the planted faults of the rings and dummies use |
 | `make signoff` | runs `signoff run` on every configuration, even after one fails, then prints each configuration's verdict at the end and exits non-zero if any run failed |
 
 ## Using the cells
@@ -43,6 +44,7 @@ A cell is frozen once it is built, and every field is checked then. To get anoth
 | `TriodeUnit(device="pfet")` (triode_unit_p) | device, w, l, fingers, ring | d g s b | one pfet_01v8 in an n-well with an n+ guard ring |
 | `TriodeUnit(ring=False)` (triode_unit_bare, triode_unit_p_bare) | device, w, l, fingers, ring | d g s | the same device without a ring, for arrays that one ring encloses; its netlist still has the body terminal b |
 | `TriodeTile` (triode_tile and its forms) | unit, columns, rows, mirror | d0 g0 s0 ... b | units abutted at their LEF pitch, with every second column and row flipped when mirror is set |
+| `UnitArray` (unit_array) | unit, groups, columns, rows, dummy_rings | d s1 s2 gon g0 g1 g2 g3 g4 b | the multiplier's divider: M1 (31 units, gate gon, terminal s1) and M2's binary groups of 1 to 16 units (gates g0 to g4, terminal s2) in common centroid, with a ring of dummies and one p+ ring |
 | `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
 | `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
 | `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
@@ -63,6 +65,10 @@ Lengths are in um and lie on the kit's 5 nm grid.
 | TriodeTile | unit | a TriodeUnit |
 | TriodeTile | columns, rows | 1 to 8 |
 | TriodeTile | mirror | True or False |
+| UnitArray | unit | a bare nfet TriodeUnit |
+| UnitArray | groups | a tuple of `Group(name, units, gate, terminal)`, which names the ports |
+| UnitArray | columns, rows | 1 to 31, odd, the core without its dummies |
+| UnitArray | dummy_rings | 1 to 3 |
 | GuardRing | kind | `"p"` or `"n"` |
 | GuardRing | width, height | 0.55 to 1000, the inner box |
 | ResString | w | 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that Magic extracts as a sized res_xhigh_po |
@@ -78,6 +84,7 @@ Every pin takes at least one via1 with its enclosures (via.4a and via.5a below i
 | triode_unit, triode_unit_p and their sizes | d, g, s, each a pad over a via1 | b, the ring |
 | triode_unit_bare, triode_unit_p_bare | d, g, s | none |
 | triode tiles | dk, gk, sk of each unit k | b, the first unit's ring or the tile's ring |
+| unit_array | d, s1, s2, gon, g0 to g4, each a bus below the ring | b, the ring's left side |
 | guard_ring, guard_ring_n | none | ring |
 | res_string and its sizes | a, b and every tap, each a pad over a via1 | sub, the ring |
 
@@ -89,14 +96,15 @@ Both forms of the triode unit tile at their LEF pitch, also mirrored. Every shap
 
 ## Layout checks
 
-`make checks` runs two checks of the project's own on the built GDS. Both flatten the cell, so that a block built of subcells is judged as a whole and labels in subcells count. Shapes that only touch, or meet at a single corner, are not joined, and a cut joins two layers only through the area it shares with both.
+`make checks` runs three checks of the project's own on the built GDS. Each flattens the cell, so that a block built of subcells is judged as a whole and labels in subcells count. Shapes that only touch, or meet at a single corner, are not joined, and a cut joins two layers only through the area it shares with both.
 
 | check | command | what fails it |
 |---|---|---|
+| guard rings and dummies | `python -m hingecells.check [--dummies] GDS ...` | a MOS gate or resistor body that is not inside a closed ring of its kind (p+ in the substrate around nfets and resistors, n+ in an n-well around pfets), a ring of neither kind, a ring whose net reaches no pin of the cell, a gate, source or drain that reaches neither a pin nor the ring, and with `--dummies` an active gate with no dummy gate (a gate on the ring's net) between it and the ring on any of its four sides |
 | guard ring connectivity | `python -m hingecells.layout.rings GDS NET RINGS ...` | a tap piece that is not one closed ring, a number of rings other than RINGS, rings on more than one net, a ring that reaches no met1 through licon, li1 and mcon, a ring net without the label NET, or a ring net that also carries another net's label |
 | resistor head contacts | `python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon wholly inside it and under li1, which Magic still reads as a contact, so lvs stays clean |
 
-Every file on the command line gets its own PASS or FAIL line, also when one check breaks. A missing, empty or garbled GDS fails. The ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device. The cases that each check must catch are built from the built GDS by `tests/cases/make_cases.py` and listed in `tests/cases/cases.toml`.
+The first check runs on every built cell, and again with `--dummies` on the arrays that the Makefile lists in `ARRAYS`. It also runs the head check on every cell with resistors. Every file on the command line gets its own PASS or FAIL line, also when one check breaks. A missing, empty or garbled GDS fails. The ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device. The cases that each check must catch are built from the built GDS by `tests/cases/make_cases.py` and listed in `tests/cases/cases.toml`.
 
 ## Sign-off
 
@@ -104,7 +112,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | configuration | cells | release |
 |---|---|---|
-| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
+| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
 | `signoff/multiplier.toml` | the multiplier, not drawn yet, so that every row of its table is printed | 0.2 |
 
 ## Layout of the repository
@@ -112,7 +120,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | folder | contents |
 |---|---|
 | `hingecells/kits` | rule tables (`sky130.toml`) and their typed loader |
-| `hingecells/layout` | drawing on klayout.db, the LEF writer and the two layout checks |
+| `hingecells/layout` | drawing on klayout.db, the LEF writer, and the ring and head checks |
+| `hingecells/check.py` | the guard ring and dummy check |
 | `hingecells/cells` | the primitives |
 | `benches` | ngspice decks, one for each bench of the specification |
 | `signoff` | configurations, the locked limits copies and the pending list |

@@ -61,6 +61,28 @@ Each triode tile holds two by two units of w = 0.5 um and l = 14 um at their LEF
 
 Run: `signoff run signoff/primitives.toml`, as above. A bare unit alone is 14.865 by 2.15 um (32.0 um2 for 7 um2 of gate), so the larger the array, the nearer each unit comes to that. A first draft of the ringed units kept only the implant's 0.125 um beyond the ring, and four of them at their LEF pitch put the rings 0.25 um apart against difftap.3 (0.27 um). The planted fault unit_tiling_margin puts that draft back, and signoff's drc fails on triode_tile with it.
 
+## Unit array
+
+The signed-off unit_array is the multiplier's divider. It holds M1, 31 bare triode units of w = 0.5 um and l = 14 um whose gates are gon and whose terminal is s1, and M2, binary groups of 1, 2, 4, 8 and 16 such units whose gates are g0 to g4 and whose terminal is s2. Every unit's other terminal is the common node d. The 62 units and one spare dummy fill a core of 7 columns by 9 rows in common centroid. The 1-unit group sits on the centre cell, every other group takes cells in pairs mirrored through the centre, and one cell of M1 shares the pair nearest the centre with the spare dummy, so M1's centroid lies 1/31 of a row from the centre and every other group's lies on it. A ring of 36 dummy units surrounds the core, and every dummy has its gate, source and drain on b. One p+ ring around all 99 units is b.
+
+Each unit's d, g and s pads take met2 stubs to met3 tracks, one for each net in each column, which run down across the ring to met2 buses below it. So every unit of every group sees the same stub and via, and the drain and terminal buses are 1 um wide. The array bench holds s1 and s2 at vlo = 0.3 V and d at 0.35 V, turns on gon and one bit at a time, and prints the worst of 31 I(s2)/I(s1) minus the group's weight, in units of one unit.
+
+| corner | array.weight_error_lsb | limit |
+|---|---|---|
+| tt | 0.0027 | 0.1 |
+| ss_hot | 0.0015 | 0.1 |
+| ff_cold | 0.0049 | 0.1 |
+
+Run: `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wire resistance (`parasitics = "rc"`). The same bench on the schematic gives 2.9e-5 at tt (`signoff sim signoff/primitives.toml array --corner tt --schematic`), so nearly all of the error comes from the wiring. In the multiplier's terms the worst figure is a slope error of 0.0049/31, or 1.6e-4, inside the 0.001 that the slope budget gives the layout's series resistance. The planted fault array_msb_unit_missing gives the MSB group 15 units, for which the expected error is -1 LSB by hand, and the bench reads 0.994 to 0.998 LSB in size over the three corners. The row runs no mismatch, so these figures hold the layout, not the matching of the units.
+
+| cell | size | area_um2 | wiring_fF |
+|---|---|---|---|
+| unit_array | 134.885 by 32.85 um | 4431 | 536 |
+
+## Layout check
+
+`python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array to its dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
+
 ## Further sizes
 
 signoff/primitives.toml also holds these sizes of the same generators to drc, lvs, pex and lef. They carry no bench. A first run of the list found two faults in the generators, both now mended: the gate li bar did not cover the gate mcon when the gate contacts were centred away from it (triode_unit_f3), and a res_string body of 0.5 um left Magic a resistor 0.34 um long, under the 0.35 um that it extracts (res_string_min). The shortest body is now 0.35 um plus the two 0.08 um overlaps of the heads.
