@@ -156,10 +156,10 @@ def check_layout(path: Path, kit: Kit, dummies: bool = False) -> CheckReport:
     built.define("source_drain", diff - poly)
     found = nets(built, STACK)
 
-    # Check that every ring is tied to a pin
+    # Check that every ring is tied to a pin; a subcell's own pin labels name its terminals, not the cell's nets
     rings = find_rings(built, found)
     for ring in rings:
-        if not ring.net.labels & built.pins:
+        if not ring.net.claimed & built.pins:
             raise CheckError(f"{built.name}: the {ring.kind} ring at {where(built, ring.polygon.bbox())} is tied "
                              f"to no pin of the cell")
 
@@ -177,11 +177,11 @@ def check_layout(path: Path, kit: Kit, dummies: bool = False) -> CheckReport:
 
     # Check gates and terminals for a net that reaches a pin or the ring
     for device in devices:
-        if device.gate is not None and not device.gate.labels and not any(device.gate is ring.net for ring in rings):
+        if device.gate is not None and not device.gate.claimed and not any(device.gate is ring.net for ring in rings):
             raise CheckError(f"{built.name}: the {device.what} at {where(built, device.box)} has a floating gate")
     for piece in built.polygons("source_drain"):
         net = net_of(found, "source_drain", piece)
-        if not net.labels and not any(net is ring.net for ring in rings):
+        if not net.claimed and not any(net is ring.net for ring in rings):
             raise CheckError(f"{built.name}: the source or drain at {where(built, piece.bbox())} is floating")
 
     # Check the dummies of arrays

@@ -23,8 +23,9 @@ class Cut:
     upper: str
 
 
-# Tap to met2, the stack of a guard ring and of anything strapped to it
-RING_STACK = (Cut("tap", "licon", "li1"), Cut("li1", "mcon", "met1"), Cut("met1", "via", "met2"))
+# Tap to met3, the stack of a guard ring and of anything strapped to it
+RING_STACK = (Cut("tap", "licon", "li1"), Cut("li1", "mcon", "met1"), Cut("met1", "via", "met2"),
+              Cut("met2", "via2", "met3"))
 
 # Label layers and the conductor that each one names
 LABELS = {"li1_label": "li1", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
@@ -56,10 +57,40 @@ class BuiltLayout:
         self.derived: dict[str, db.Region] = {}
 
         # Note the labels of the top cell itself, which are the cell's pins
-        self.pins = {text for name in LABELS for text, _ in self.labels(name)}
+        own = {(text, point.x, point.y) for name in LABELS for text, point in self.labels(name)}
+        self.pins = {text for text, _, _ in own}
+
+        # Note the subcells' terminals, less any that a label of the top cell repeats in place
+        self.terminals = self.subcell_terminals() - own
 
         # Flatten the top cell, texts included, so a block of subcells is judged whole
         self.top.flatten(-1, True)
+
+    def subcell_terminals(self) -> set[tuple[str, int, int]]:
+        """Labels of subcells that stand on their own cell's pin shape, by text and point in the top cell.
+
+        Such a label names a terminal of the subcell, which the block may tie
+        to any of its nets, as a dummy's d, g and s are tied to the ring.
+        """
+        found = set()
+        for label_name, conductor in LABELS.items():
+            entry = self.kit.layer(label_name)
+            index = self.layout.find_layer(entry.layer, entry.datatype)
+            pin = self.kit.layer(f"{conductor}_pin")
+            pin_index = self.layout.find_layer(pin.layer, pin.datatype)
+            if index is None or pin_index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shapes.cell_index() != self.top.cell_index() and shape.is_text():
+                    point = db.Point(shape.text.x, shape.text.y)
+                    held = self.layout.cell(shapes.cell_index()).shapes(pin_index)
+                    if any(other.bbox().contains(point) for other in held.each()):
+                        placed = shapes.trans() * point
+                        found.add((shape.text_string, placed.x, placed.y))
+                shapes.next()
+        return found
 
     def define(self, name: str, region: db.Region) -> None:
         """Add a layer made from others, such as the source and drain diffusion."""
@@ -128,6 +159,7 @@ class Net:
 
     polygons: dict[str, list[db.Polygon]] = field(default_factory=dict)
     labels: set[str] = field(default_factory=set)
+    claimed: set[str] = field(default_factory=set)
 
     def region(self, layer: str) -> db.Region:
         region = db.Region()
@@ -201,7 +233,10 @@ def nets(built: BuiltLayout, stack: tuple[Cut, ...] = RING_STACK,
         for text, point in built.labels(label_layer):
             for number in index.near(db.Box(point, point)):
                 if index.polygons[number].inside(point):
-                    grouped[find((conductor, number))].labels.add(text)
+                    net = grouped[find((conductor, number))]
+                    net.labels.add(text)
+                    if (text, point.x, point.y) not in built.terminals:
+                        net.claimed.add(text)
     return list(grouped.values())
 
 

@@ -57,8 +57,8 @@ def check_ring(path: Path, kit: Kit, net: str, cell_name: str | None = None,
 
 
 def check_label(cell: str, found: Net, net: str) -> None:
-    """Check that a net carries its own label and no label of another net."""
-    others = sorted(found.labels - {net})
+    """Check that a net carries its own label and no label of another net, a subcell's own terminals aside."""
+    others = sorted(found.claimed - {net})
     if net not in found.labels:
         named = ", ".join(f"'{label}'" for label in others) or "'nothing'"
         raise RingError(f"{cell}: the ring net is labelled {named}, not '{net}'")
