@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import CellError, GuardRing, ResString, TriodeTile, TriodeUnit, UnitArray
+from hingecells.cells import CellError, GuardRing, MatchedPair, ResString, TriodeTile, TriodeUnit, UnitArray
 
 
 def signed_off() -> list:
@@ -18,6 +18,8 @@ def signed_off() -> list:
         GuardRing(kind="n", width=4.0, height=4.0),
         ResString(w=1.41, l=212.0, segments=8),
         UnitArray(),
+        MatchedPair(device="pfet", w=10.0, l=8.0, fingers=40),
+        MatchedPair(device="nfet", w=10.0, l=8.0, fingers=40),
     ] + size_variants()
 
 

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from hingecells.build import check_names
-from hingecells.cells import CellError, GuardRing, ResString, TriodeTile, TriodeUnit
+from hingecells.cells import CellError, GuardRing, Group, MatchedPair, ResString, TriodeTile, TriodeUnit, UnitArray
 
 CASES = [
     (TriodeUnit, "w", 100.0, 100.005),
@@ -132,14 +132,19 @@ def readme_ranges():
 
 
 def test_readme_ranges_are_the_generators():
-    kinds = {"TriodeUnit": TriodeUnit, "TriodeTile": TriodeTile, "GuardRing": GuardRing, "ResString": ResString}
+    kinds = {"TriodeUnit": TriodeUnit, "TriodeTile": TriodeTile, "GuardRing": GuardRing, "ResString": ResString,
+             "UnitArray": UnitArray, "MatchedPair": MatchedPair}
+
+    # Give the array one small group, so that its core may shrink to one cell
+    base = {"UnitArray": dict(groups=(Group("a", 1, "ga", "sa"),))}
     for kind, field, low, high in readme_ranges():
         print(f"{kind}.{field}: {low} to {high}", flush=True)
-        whole = isinstance(getattr(kinds[kind](), field), int)
+        fields = base.get(kind, {})
+        whole = isinstance(getattr(kinds[kind](**fields), field), int)
         step = 1 if whole else 0.005
         cast = int if whole else float
         for value in (low, high):
-            assert getattr(kinds[kind](**{field: cast(value)}), field) == value
+            assert getattr(kinds[kind](**fields, **{field: cast(value)}), field) == value
         for value in (low - step, high + step):
             with pytest.raises(CellError):
-                kinds[kind](**{field: cast(round(value, 3))})
+                kinds[kind](**fields, **{field: cast(round(value, 3))})

@@ -3,8 +3,11 @@
 # name      the case, and the name of its GDS
 # source    the built cell it is made from
 # damage    the function of make_cases.py that damages it
-# check     rings (python -m hingecells.layout.rings) or heads (python -m hingecells.layout.heads)
-# net       the net given to the ring check; the head check takes none
+# check     rings (python -m hingecells.layout.rings), heads (python -m hingecells.layout.heads)
+#           or layout (python -m hingecells.check)
+# net       the net given to the ring check; the others take none
+# dummies   true to run the layout check with --dummies
+# flatten   false to damage the cell with its subcells kept, which most cases flatten first
 # verdict   fail or pass
 # message   a fragment of the check's message
 # miss      present only for a case the check still misses, with the reason
@@ -317,3 +320,30 @@ check = "layout"
 dummies = true
 verdict = "fail"
 message = "no dummy"
+
+[[case]]
+name = "tile_gate_reaches_only_its_unit_label"
+source = "triode_tile_bare"
+damage = "no_top_label_g0"
+flatten = false
+check = "layout"
+verdict = "fail"
+message = "has a floating gate"
+
+[[case]]
+name = "pair_whole"
+source = "matched_pair"
+damage = "unchanged"
+check = "layout"
+dummies = true
+verdict = "pass"
+message = "every active gate flanked by dummies"
+
+[[case]]
+name = "pair_n_without_dummies_left"
+source = "matched_pair_n"
+damage = "no_dummies_left"
+check = "layout"
+dummies = true
+verdict = "fail"
+message = "no dummy left"

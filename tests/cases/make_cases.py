@@ -312,6 +312,17 @@ def no_gate_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
     return top
 
 
+def no_top_label_g0(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take the top cell's own label g0 away, and leave the unit subcell's terminal label g in place."""
+    index = layer(layout, kit, "met2_label")
+    doomed = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == "g0"]
+    if not doomed:
+        raise CaseError(f"{top.name}: no label g0 in the top cell")
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    return top
+
+
 def gate_boxes(layout: db.Layout, top: db.Cell, kit: Kit) -> list[db.Box]:
     gates = region(top, layer(layout, kit, "poly")) & region(top, layer(layout, kit, "diff"))
     boxes = [polygon.bbox() for polygon in gates.each()]
@@ -392,6 +403,7 @@ DAMAGE = {function.__name__: function for function in (
     as_subcell, no_contacts_as_subcell, head_without_contacts, head_with_one_contact,
     head_contacts_touch_body, head_one_contact_in_body, wrong_kind, mixed_kind, no_ring_label, no_gate_label,
     no_dummies_above, no_dummies_below, no_dummies_left, no_dummies_right, first_ring_open, last_ring_open,
+    no_top_label_g0,
 )}
 
 
@@ -408,7 +420,8 @@ def make_case(case: dict, gds_folder: Path, out_folder: Path, kit: Kit) -> Path:
     if len(tops) != 1:
         raise CaseError(f"{case['source']}: expected one top cell, found {len(tops)}")
     top = tops[0]
-    top.flatten(-1, True)
+    if case.get("flatten", True):
+        top.flatten(-1, True)
     DAMAGE[case["damage"]](layout, top, kit)
     path = Path(out_folder) / f"{case['name']}.gds"
     layout.write(str(path))
