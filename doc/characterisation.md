@@ -1,6 +1,6 @@
 # Characterisation of the Release 0.1 cells drawn so far
 
-This page gives you the figures of the cells drawn so far, each with the command that made it. Every figure comes from the extracted netlists that signoff writes, at the three corners of the locked specification (tt at 1.8 V and 27 C, ss_hot at 1.62 V and 85 C with high resistors, ff_cold at 1.98 V and -40 C with low resistors).
+This page gives you the figures of the cells drawn so far, each with the command that made it. Unless a section says otherwise, every figure comes from the extracted netlists that signoff writes, at the three corners of the locked specification (tt at 1.8 V and 27 C, ss_hot at 1.62 V and 85 C with high resistors, ff_cold at 1.98 V and -40 C with low resistors). Rows over mismatch run at tt only.
 
 ## Triode unit
 
@@ -79,9 +79,29 @@ Run: `signoff run signoff/primitives.toml`, on the netlist that Magic extracts w
 |---|---|---|---|
 | unit_array | 134.885 by 32.85 um | 4431 | 536 |
 
+## Matched pairs
+
+The signed-off matched_pair is the pfet_01v8 input pair of OTA B and OTA C, and matched_pair_n the nfet_01v8 pair of OTA A, each 400/8 a device as the plan sizes the noise-sized pairs. Each device has 40 fingers of w = 10 um and l = 8 um, split into two halves of 20 fingers placed M1 M2 over M2 M1, so that each device's halves are point images about the quad's centre. A row of narrow dummies (w = 0.42 um, 20 fingers) lies above and below, a column of one-finger dummies left and right, and a dummy in each corner, all tied to b. A finger of 10 um keeps the diffusion on the quad's centre line within the 15 um of a tap that Magic's LU.2 and LU.3 ask, and 12.5 um already fails them. d1, d2, g1, g2 and s run on met3 tracks of equal length, which are the pins, and d1 and d2, and g1 and g2, get the same met2 and met3 area and via2 count.
+
+The pair bench holds g1 at 0.3 V (vlo, the pfet pair's common mode), feeds the common source from vdd with 10 uA, holds both drains at vss, and steers g2 until the drain currents are equal. It prints the offset v(g2) - v(g1). The pair_n bench does the same with the gates at vdd/2 and the tail to vss. The rows take |mean| + 3 sigma over 40 fixed-seed mismatch samples at tt.
+
+| cell | row | limit | 40 samples | 300 samples |
+|---|---|---|---|---|
+| matched_pair | pair_offset | 5 mV | 0.340 mV (sigma 0.111 mV) | 0.394 mV (sigma 0.131 mV) |
+| matched_pair_n | pair_n_offset, a row of the project's own | 5 mV | 0.252 mV (sigma 0.084 mV) | 0.247 mV (sigma 0.082 mV) |
+
+Run: `signoff run signoff/primitives.toml` for 40 samples, and `signoff sim signoff/primitives.toml pair --corner tt --samples 300` (and `pair_n`) for 300. Without mismatch the offset is under 1e-7 mV. A hand estimate agrees. The kit's combined models give the threshold a mismatch of sw_mm_vth0 over the root of w l of each finger, 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, and a device of 3200 um2 in all then has an offset sigma of the root of 2 times Avt over the root of 3200, or 0.146 mV for the pfet pair and 0.084 mV for the nfet pair.
+
+| cell | size | area_um2 | wiring_fF |
+|---|---|---|---|
+| matched_pair | 351.63 by 29.17 um | 10257 | 1971 |
+| matched_pair_n | 351.18 by 28.54 um | 10023 | 663 |
+
+Run: `signoff run signoff/primitives.toml`, as above.
+
 ## Layout check
 
-`python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array to its dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
+`python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array, matched_pair and matched_pair_n to their dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
 
 ## Further sizes
 
