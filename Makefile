@@ -30,14 +30,14 @@ RINGS := guard_ring ring 1 guard_ring_n ring 1 \
 	res_string sub 1 res_string_min sub 1 res_string_w2p85 sub 1 \
 	triode_tile b 4 triode_tile_mirrored b 4 triode_tile_p b 4 triode_tile_p_mirrored b 4 \
 	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1 \
-	unit_array b 1 matched_pair b 1 matched_pair_n b 1
+	unit_array b 1 matched_pair b 1 matched_pair_n b 1 mirror_simple b 1 mirror_simple_p b 1
 
 checks: layout-check
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
 
 # Check that every device sits in a closed ring of its kind tied to a pin, and that arrays carry dummies
-ARRAYS := unit_array matched_pair matched_pair_n
+ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p
 
 layout-check: all
 	$(PYTHON) -m hingecells.check build/gds/*.gds

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import CellError, GuardRing, MatchedPair, ResString, TriodeTile, TriodeUnit, UnitArray
+from hingecells.cells import CellError, GuardRing, MatchedPair, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
 
 
 def signed_off() -> list:
@@ -20,6 +20,8 @@ def signed_off() -> list:
         UnitArray(),
         MatchedPair(device="pfet", w=10.0, l=8.0, fingers=40),
         MatchedPair(device="nfet", w=10.0, l=8.0, fingers=40),
+        MirrorSimple(device="nfet", w=2.5, l=16.0, ratio=1),
+        MirrorSimple(device="pfet", w=6.0, l=16.0, ratio=1),
     ] + size_variants()
 
 

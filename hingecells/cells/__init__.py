@@ -3,9 +3,10 @@
 from hingecells.cells.base import Cell, CellError
 from hingecells.cells.guard_ring import GuardRing
 from hingecells.cells.matched_pair import MatchedPair
+from hingecells.cells.mirror_simple import MirrorSimple
 from hingecells.cells.res_string import ResString
 from hingecells.cells.triode_tile import TriodeTile
 from hingecells.cells.triode_unit import TriodeUnit
 from hingecells.cells.unit_array import Group, UnitArray
 
-__all__ = ["Cell", "CellError", "GuardRing", "Group", "MatchedPair", "ResString", "TriodeTile", "TriodeUnit", "UnitArray"]
+__all__ = ["Cell", "CellError", "GuardRing", "Group", "MatchedPair", "MirrorSimple", "ResString", "TriodeTile", "TriodeUnit", "UnitArray"]

@@ -1,0 +1,350 @@
+"""Device rows: bare units in rings with dummies on every side, routed to buses between the rings."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from hingecells.cells.base import CellError
+from hingecells.cells.guard_ring import draw_ring, ring_width
+from hingecells.cells.triode_unit import TriodeUnit, bare_margin
+from hingecells.layout import Box, Drawing
+
+# Space between neighbouring slots, enough for nsdm.1 and psdm.1 between their implants
+SLOT_GAP = 400
+BUS_WIDTH = 400
+BUS_SPACE = 300
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One device unit of a row and the nets of its drain, gate and source."""
+
+    name: str
+    unit: TriodeUnit
+    d: str
+    g: str
+    s: str
+
+
+@dataclass(frozen=True)
+class Row:
+    """Slots of one device type in one ring; the ring is the body net."""
+
+    device: str
+    body: str
+    slots: tuple[Slot, ...]
+
+
+def dummy_units(row: Row) -> dict[str, TriodeUnit]:
+    """The dummies a row needs, named by size so that no two libraries clash."""
+    kit = row.slots[0].unit.kit
+    narrow = kit.rule(f"{row.device}.w_min")
+    widest = max(slot.unit.w for slot in row.slots)
+    length = row.slots[0].unit.l
+
+    def unit(w: float, fingers: int, l: float) -> TriodeUnit:
+        variant = f"w{_token(w)}_l{_token(l)}_f{fingers}"
+        return TriodeUnit(device=row.device, w=w, l=l, fingers=fingers, ring=False, variant=variant)
+
+    found = {"end": unit(widest, 1, length), "corner": unit(narrow, 1, length)}
+    for slot in row.slots:
+        found[f"cap_{slot.name}"] = unit(narrow, slot.unit.fingers, slot.unit.l)
+    return found
+
+
+def _token(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def check_rows(cell: str, rows: tuple[Row, ...]) -> None:
+    """Refuse rows that the drawing cannot take."""
+    if not rows:
+        raise CellError(f"{cell}: no rows")
+    for row in rows:
+        if not row.slots:
+            raise CellError(f"{cell}: a row without slots")
+        for slot in row.slots:
+            unit = slot.unit
+            if unit.ring or unit.device != row.device:
+                raise CellError(f"{cell}: slot {slot.name} must be a bare {row.device} unit")
+            if unit.l < 0.5 - 1e-9:
+                raise CellError(f"{cell}: slot {slot.name} has l = {unit.l} um, under the 0.5 um that keeps "
+                                f"its gate and drain tracks apart")
+
+
+def spice_lines(rows: tuple[Row, ...]) -> list[str]:
+    """Every unit's .subckt once, then the slots and the dummies of each row, dummies tied to the body."""
+    lines, written = [], set()
+    for row in rows:
+        for unit in [slot.unit for slot in row.slots] + list(dummy_units(row).values()):
+            if unit.name not in written:
+                lines.append(unit.spice().rstrip("\n"))
+                written.add(unit.name)
+    return lines
+
+
+def instance_lines(rows: tuple[Row, ...]) -> list[str]:
+    lines = []
+    for number, row in enumerate(rows):
+        for slot in row.slots:
+            lines.append(f"X{slot.name} {slot.d} {slot.g} {slot.s} {row.body} {slot.unit.name}")
+        dummies = dummy_units(row)
+        body = row.body
+        for index, slot in enumerate(row.slots):
+            for side in ("below", "above"):
+                lines.append(f"XD{number}_{side}_{index} {body} {body} {body} {body} {dummies[f'cap_{slot.name}'].name}")
+        for side in ("left", "right"):
+            lines.append(f"XD{number}_{side} {body} {body} {body} {body} {dummies['end'].name}")
+            for level in ("below", "above"):
+                lines.append(f"XD{number}_{side}_{level} {body} {body} {body} {body} {dummies['corner'].name}")
+    return lines
+
+
+@dataclass
+class Track:
+    """A met3 track from an active pad, at a height in its row's own frame, to a bus field."""
+
+    net: str
+    x: int
+    pad_y: int
+    row: int
+    field: int
+
+
+class RowDrawer:
+    """Draws rows bottom up, each in its ring, with a field of met2 buses below, between and above the rings.
+
+    Each active unit's s pad runs down and its g and d pads run up on met3
+    tracks to the bus of their net in the neighbouring field, or to the ring
+    when the net is the body. Nets with buses in several fields are joined by
+    met3 jumpers left of the rings. Dummies join their pads on met2 and tie to
+    the ring through a via1.
+    """
+
+    def __init__(self, drawing: Drawing, cell: str, rows: tuple[Row, ...], ports: list[str]):
+        self.drawing = drawing
+        self.cell = cell
+        self.rows = rows
+        self.ports = ports
+        rule = drawing.rule
+        self.track = rule("via2.1a") + 2 * rule("m3.4")
+        self.landing = rule("via2.1a") + 2 * rule("via2.4a")
+        self.tracks: list[Track] = []
+        self.ties: list[tuple[dict[str, Box], str, int]] = []
+
+    def draw(self) -> None:
+        drawing = self.drawing
+        rule = drawing.rule
+        fields = len(self.rows) + 1
+        field_nets: list[list[str]] = [[] for _ in range(fields)]
+
+        # Lay out each row's units, to learn its tracks and its height
+        layouts = [self._place_row(number, row) for number, row in enumerate(self.rows)]
+        for track in self.tracks:
+            if track.net not in field_nets[track.field] and track.net not in self._bodies():
+                field_nets[track.field].append(track.net)
+
+        # Stack fields and rings bottom up
+        clearance = max(rule("li.3"), rule("difftap.3"))
+        width = ring_width(drawing)
+        margin = rule("psd.5a") + rule("difftap.10")
+        y = 0
+        buses: dict[tuple[int, str], Box] = {}
+        rings = []
+        left = -len(self._jumper_nets(field_nets)) * (self.track + rule("m3.2")) - rule("m3.2")
+        right = max(layout["width"] for layout in layouts)
+        for number in range(fields):
+            nets = self._order(number, field_nets[number])
+            y += BUS_SPACE if number else 0
+            for net in nets:
+                buses[number, net] = Box(left - BUS_WIDTH, y, right, y + BUS_WIDTH)
+                y += BUS_WIDTH + BUS_SPACE
+            if number == len(self.rows):
+                break
+            row = self.rows[number]
+            layout = layouts[number]
+            spacing = max(clearance - bare_margin(drawing, row.device), rule("psd.5a"))
+            inner_bottom = y + margin + width
+            units_bottom = inner_bottom + spacing
+            inner = Box(-spacing, inner_bottom, layout["width"] + spacing, units_bottom + layout["height"] + spacing)
+            layout["offset"] = units_bottom
+            rings.append(inner)
+            y = inner.top + width + margin
+
+        # Draw rings and units, then route
+        for number, row in enumerate(self.rows):
+            inner = rings[number]
+            draw_ring(drawing, "p" if row.device == "nfet" else "n", inner, row.body, pin=False)
+            if row.body in self.ports:
+                drawing.pin(row.body, "met1", Box(inner.left - width, inner.bottom, inner.left, inner.top))
+            for unit_drawing, x, y_unit in layouts[number]["places"]:
+                drawing.place(unit_drawing, x, y_unit + layouts[number]["offset"])
+        self._route(layouts, rings, buses, field_nets)
+
+        # Pin each port on its first bus
+        for net in self.ports:
+            if net in self._bodies():
+                continue
+            found = sorted((number, box) for (number, name), box in buses.items() if name == net)
+            if not found:
+                raise CellError(f"{self.cell}: port {net} reaches no bus")
+            drawing.pin(net, "met2", found[0][1])
+
+    def _bodies(self) -> set[str]:
+        return {row.body for row in self.rows}
+
+    def _order(self, number: int, nets: list[str]) -> list[str]:
+        """Put the nets that only the row above uses on top of a field and those of the row below at its foot.
+
+        A track from above then never passes a track from below at the same x.
+        """
+        from_above = {track.net for track in self.tracks if track.field == number and track.row == number}
+        from_below = {track.net for track in self.tracks if track.field == number and track.row == number - 1}
+        shared = [net for net in nets if net in from_above and net in from_below]
+        below_only = [net for net in nets if net in from_below and net not in from_above]
+        above_only = [net for net in nets if net in from_above and net not in from_below]
+        return below_only + shared + above_only
+
+    def _jumper_nets(self, field_nets: list[list[str]]) -> list[str]:
+        seen: dict[str, int] = {}
+        for nets in field_nets:
+            for net in nets:
+                seen[net] = seen.get(net, 0) + 1
+        return sorted(net for net, times in seen.items() if times > 1)
+
+    def _place_row(self, number: int, row: Row) -> dict:
+        """Place a row's units in the row's own frame and note the tracks of its active pads."""
+        dummies = dummy_units(row)
+        drawn = {name: unit.draw() for name, unit in dummies.items()}
+        corner = drawn["corner"].cell.bbox()
+        end = drawn["end"].cell.bbox()
+        slot_drawings = [slot.unit.draw() for slot in row.slots]
+        slot_height = max(end.height(), *(item.cell.bbox().height() for item in slot_drawings))
+        cap_height = corner.height()
+        places = []
+
+        def put(item: Drawing, x: int, y: int, net_map: dict[str, str] | None, side: str) -> None:
+            places.append((item, x, y))
+            pins = {pin.name: Box(pin.box.left + x, pin.box.bottom + y, pin.box.right + x, pin.box.top + y)
+                    for pin in item.pins}
+            if net_map is None:
+                self.ties.append((pins, side, number))
+                return
+            for pin_name, net in net_map.items():
+                field = number if pin_name == "s" else number + 1
+                box = pins[pin_name]
+                self.tracks.append(Track(net, box.center_x, box.center_y, number, field))
+
+        # Left end column, slots with their caps, right end column
+        x = 0
+        put(drawn["corner"], x, 0, None, "left")
+        put(drawn["end"], x, cap_height, None, "left")
+        put(drawn["corner"], x, cap_height + slot_height, None, "left")
+        x += end.width() + SLOT_GAP
+        for slot, item in zip(row.slots, slot_drawings):
+            cap = drawn[f"cap_{slot.name}"]
+            put(cap, x, 0, None, "below")
+            put(item, x, cap_height, {"d": slot.d, "g": slot.g, "s": slot.s}, "")
+            put(cap, x, cap_height + slot_height, None, "above")
+            x += item.cell.bbox().width() + SLOT_GAP
+        put(drawn["corner"], x, 0, None, "right")
+        put(drawn["end"], x, cap_height, None, "right")
+        put(drawn["corner"], x, cap_height + slot_height, None, "right")
+        x += end.width()
+        return {"places": places, "width": x, "height": 2 * cap_height + slot_height}
+
+    def _route(self, layouts: list[dict], rings: list[Box], buses: dict, field_nets: list[list[str]]) -> None:
+        drawing = self.drawing
+        rule = drawing.rule
+        half_track = self.track // 2
+        width = ring_width(drawing)
+        drawn_tracks: list[tuple[Box, str]] = []
+
+        # Run each active pad's track to its bus, or to its ring for the body
+        for track in self.tracks:
+            number = track.row
+            pad_y = track.pad_y + layouts[number]["offset"]
+            row = self.rows[number]
+            ring = rings[number]
+            self._via2(track.x, pad_y)
+            if track.net == row.body:
+                side_y = ring.bottom - width // 2 if track.field == number else ring.top + width // 2
+                self._via_stack(track.x, side_y)
+                end_y = side_y
+            elif track.net in self._bodies():
+                raise CellError(f"{self.cell}: {track.net} is the body of another row")
+            else:
+                bus = buses[track.field, track.net]
+                self._via2(track.x, bus.center_y)
+                end_y = bus.center_y
+            low, high = sorted((pad_y, end_y))
+            box = Box(track.x - half_track, low - half_track, track.x + half_track, high + half_track)
+            for other, net in drawn_tracks:
+                if net != track.net and other.right + rule("m3.2") > box.left and box.right + rule("m3.2") > other.left \
+                        and other.top + rule("m3.2") > box.bottom and box.top + rule("m3.2") > other.bottom:
+                    raise CellError(f"{self.cell}: the tracks of {net} and {track.net} meet at x = {track.x} nm")
+            drawing.box("met3", box)
+            drawn_tracks.append((box, track.net))
+
+        # Tie every dummy to its ring
+        for pins, side, number in self.ties:
+            self._tie(pins, side, rings[number], layouts[number]["offset"])
+
+        # Join buses of one net in several fields
+        pitch = self.track + rule("m3.2")
+        for index, net in enumerate(self._jumper_nets(field_nets)):
+            x = -(index + 1) * pitch - BUS_WIDTH
+            boxes = [box for (number, name), box in buses.items() if name == net]
+            low = min(box.center_y for box in boxes)
+            high = max(box.center_y for box in boxes)
+            for box in boxes:
+                self._via2(x, box.center_y)
+            drawing.box("met3", Box(x - half_track, low - half_track, x + half_track, high + half_track))
+
+        # Draw the buses
+        for box in buses.values():
+            drawing.box("met2", box)
+
+    def _tie(self, pins: dict[str, Box], side: str, ring: Box, offset: int) -> None:
+        """Join a dummy's pads on met2 and run to a via1 on the ring beside it."""
+        drawing = self.drawing
+        width = ring_width(drawing)
+        moved = {name: Box(box.left, box.bottom + offset, box.right, box.top + offset) for name, box in pins.items()}
+        source, gate, drain = moved["s"], moved["g"], moved["d"]
+        drawing.box("met2", source.union(gate))
+        drawing.box("met2", gate.union(drain))
+        middle = (gate.center_x + drain.center_x) // 2
+        middle -= middle % drawing.grid
+        half = gate.width // 2
+        if side == "below":
+            pad = drawing.via_pad(middle, ring.bottom - width // 2)
+            drawing.box("met2", Box(middle - half, pad.bottom, middle + half, gate.top))
+        elif side == "above":
+            pad = drawing.via_pad(middle, ring.top + width // 2)
+            drawing.box("met2", Box(middle - half, gate.bottom, middle + half, pad.top))
+        elif side == "left":
+            pad = drawing.via_pad(ring.left - width // 2, gate.center_y)
+            drawing.box("met2", Box(pad.left, gate.bottom, gate.right, gate.top))
+        else:
+            pad = drawing.via_pad(ring.right + width // 2, drain.center_y)
+            drawing.box("met2", Box(drain.left, drain.bottom, pad.right, drain.top))
+
+    def _via2(self, x: int, y: int) -> None:
+        drawing = self.drawing
+        cut = drawing.rule("via2.1a") // 2
+        landing = self.landing // 2
+        drawing.box("via2", Box(x - cut, y - cut, x + cut, y + cut))
+        drawing.box("met2", Box(x - landing, y - landing, x + landing, y + landing))
+
+    def _via_stack(self, x: int, y: int) -> None:
+        """Drop from a track to the ring's met1 through a via2 and a via1 in one met2 landing."""
+        drawing = self.drawing
+        via1 = drawing.rule("via.1a") // 2
+        drawing.box("via", Box(x - via1, y - via1, x + via1, y + via1))
+        self._via2(x, y)
+
+
+def draw_rows(drawing: Drawing, cell: str, rows: tuple[Row, ...], ports: list[str]) -> None:
+    """Draw the rows into a drawing, pin its ports and move it to the origin."""
+    RowDrawer(drawing, cell, rows, ports).draw()
+    drawing.normalise()

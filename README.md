@@ -47,6 +47,8 @@ A cell is frozen once it is built, and every field is checked then. To get anoth
 | `UnitArray` (unit_array) | unit, groups, columns, rows, dummy_rings | d s1 s2 gon g0 g1 g2 g3 g4 b | the multiplier's divider: M1 (31 units, gate gon, terminal s1) and M2's binary groups of 1 to 16 units (gates g0 to g4, terminal s2) in common centroid, with a ring of dummies and one p+ ring |
 | `MatchedPair(device="pfet")` (matched_pair) | device, w, l, fingers | d1 d2 g1 g2 s b | two pfet_01v8, M1 and M2, as a common-centroid quad M1 M2 over M2 M1 with dummies on all four sides, in an n+ ring in an n-well that is b |
 | `MatchedPair(device="nfet")` (matched_pair_n) | device, w, l, fingers | d1 d2 g1 g2 s b | the same with nfet_01v8 in a p+ ring |
+| `MirrorSimple(device="nfet")` (mirror_simple) | device, w, l, ratio | in out s b | a 1:ratio nfet_01v8 mirror: a reference of two units and a copy of 2 ratio units interleaved symmetrically in one row, with dummies on every side, in a p+ ring that is b |
+| `MirrorSimple(device="pfet")` (mirror_simple_p) | device, w, l, ratio | in out s b | the same with pfet_01v8 in an n+ ring in an n-well |
 | `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
 | `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
 | `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
@@ -75,6 +77,10 @@ Lengths are in um and lie on the kit's 5 nm grid.
 | MatchedPair | w | 0.42 to 11, the width of one finger |
 | MatchedPair | l | 2 to 100 |
 | MatchedPair | fingers | 2 to 128, even, the fingers of each device |
+| MirrorSimple | device | `"nfet"` or `"pfet"` |
+| MirrorSimple | w | 0.42 to 10, the width of one unit |
+| MirrorSimple | l | 0.5 to 20 |
+| MirrorSimple | ratio | 1 to 8 |
 | GuardRing | kind | `"p"` or `"n"` |
 | GuardRing | width, height | 0.55 to 1000, the inner box |
 | ResString | w | 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that Magic extracts as a sized res_xhigh_po |
@@ -92,6 +98,7 @@ Every pin takes at least one via1 with its enclosures (via.4a and via.5a below i
 | triode tiles | dk, gk, sk of each unit k | b, the first unit's ring or the tile's ring |
 | unit_array | d, s1, s2, gon, g0 to g4, each a bus below the ring | b, the ring's left side |
 | matched_pair, matched_pair_n | d1, d2, g1, g2 and s on met3 tracks over the quad | b, the ring |
+| mirror_simple, mirror_simple_p | s on a bus below the ring, in and out on buses above it | b, the ring's left side |
 | guard_ring, guard_ring_n | none | ring |
 | res_string and its sizes | a, b and every tap, each a pad over a via1 | sub, the ring |
 
@@ -119,7 +126,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | configuration | cells | release |
 |---|---|---|
-| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
+| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, mirror_simple, mirror_simple_p, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
 | `signoff/multiplier.toml` | the multiplier, not drawn yet, so that every row of its table is printed | 0.2 |
 
 ## Layout of the repository
