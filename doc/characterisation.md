@@ -99,6 +99,18 @@ Run: `signoff run signoff/primitives.toml` for 40 samples, and `signoff sim sign
 
 Run: `signoff run signoff/primitives.toml`, as above.
 
+## Bias mirrors
+
+The signed-off mirror_simple is a 1:1 nfet_01v8 mirror and mirror_simple_p a 1:1 pfet_01v8 mirror. Each device is two units of one finger, 2.5/16 for the nfet and 6/16 for the pfet, interleaved reference, copy, copy, reference in one row, with a narrow dummy above and below each unit, a full-width dummy at each end and a dummy in each corner, all tied to the ring b. The long gate keeps the drain-voltage error small, since the input diode sits at its own Vgs while the output is held at vdd/2. The mirror benches sweep the input from 1 uA to 15 uA and print the worst |iout/iin - 1|.
+
+| corner | mirror.ratio_error_pct | mirror_p.ratio_error_pct | limit |
+|---|---|---|---|
+| tt | 0.510 % | 0.557 % | 1 % |
+| ss_hot | 0.666 % | 0.914 % | 1 % |
+| ff_cold | 0.879 % | 0.577 % | 1 % |
+
+Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row mirror_p_ratio, since the locked mirror_ratio holds the nfet mirror only. doc/crossings.md gives both at the two crossings. The first sizes, 4/8 and 8/8 a unit, missed with 2.05 % and 1.04 % at ff_cold (`signoff sim signoff/primitives.toml mirror --corner ff_cold`), because at 1 uA the units sit in weak inversion, where the 0.4 V between the diode's drain and the output moves the current by several percent a volt even at l = 8 um.
+
 ## Layout check
 
 `python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array, matched_pair and matched_pair_n to their dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
