@@ -175,13 +175,24 @@ def check_layout(path: Path, kit: Kit, dummies: bool = False) -> CheckReport:
                              f"{device.kind} ring")
         held.setdefault(id(ring), []).append(device)
 
-    # Check gates and terminals for a net that reaches a pin or the ring
-    for device in devices:
-        if device.gate is not None and not device.gate.claimed and not any(device.gate is ring.net for ring in rings):
+    # Check gates and terminals for a net that reaches a pin, the ring or another device
+    terminals = [(piece, net_of(found, "source_drain", piece)) for piece in built.polygons("source_drain")]
+    gates = [device for device in devices if device.gate is not None]
+    beside: dict[int, set[int]] = {}
+    for piece, net in terminals:
+        grown = piece.bbox().enlarged(1, 1)
+        beside.setdefault(id(net), set()).update(id(device.gate) for device in gates if grown.overlaps(device.box))
+
+    def tied(net: Net) -> bool:
+        return bool(net.claimed) or any(net is ring.net for ring in rings)
+
+    # A source or drain also counts as tied when it drives a gate or meets the gates of two nets, as a node between
+    # two devices does, while the fingers of one device alone, all on one gate, tie nothing
+    for device in gates:
+        if not tied(device.gate) and id(device.gate) not in beside:
             raise CheckError(f"{built.name}: the {device.what} at {where(built, device.box)} has a floating gate")
-    for piece in built.polygons("source_drain"):
-        net = net_of(found, "source_drain", piece)
-        if not net.claimed and not any(net is ring.net for ring in rings):
+    for piece, net in terminals:
+        if not (tied(net) or net.holds("poly") or len(beside.get(id(net), ())) >= 2):
             raise CheckError(f"{built.name}: the source or drain at {where(built, piece.bbox())} is floating")
 
     # Check the dummies of arrays

@@ -313,15 +313,15 @@ class RowDrawer:
         source, gate, drain = moved["s"], moved["g"], moved["d"]
         drawing.box("met2", source.union(gate))
         drawing.box("met2", gate.union(drain))
-        middle = (gate.center_x + drain.center_x) // 2
-        middle -= middle % drawing.grid
-        half = gate.width // 2
+
+        # Run caps straight down or up their source and gate column. An active track over that column
+        # is met3 and passes, or is the body and lands on the same via.
         if side == "below":
-            pad = drawing.via_pad(middle, ring.bottom - width // 2)
-            drawing.box("met2", Box(middle - half, pad.bottom, middle + half, gate.top))
+            pad = drawing.via_pad(source.center_x, ring.bottom - width // 2)
+            drawing.box("met2", Box(source.left, pad.bottom, source.right, source.top))
         elif side == "above":
-            pad = drawing.via_pad(middle, ring.top + width // 2)
-            drawing.box("met2", Box(middle - half, gate.bottom, middle + half, pad.top))
+            pad = drawing.via_pad(gate.center_x, ring.top + width // 2)
+            drawing.box("met2", Box(gate.left, gate.bottom, gate.right, pad.top))
         elif side == "left":
             pad = drawing.via_pad(ring.left - width // 2, gate.center_y)
             drawing.box("met2", Box(pad.left, gate.bottom, gate.right, gate.top))

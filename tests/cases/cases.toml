@@ -347,3 +347,11 @@ check = "layout"
 dummies = true
 verdict = "fail"
 message = "no dummy left"
+
+[[case]]
+name = "unit_f3_drain_floating"
+source = "triode_unit_f3"
+damage = "no_drain_label"
+check = "layout"
+verdict = "fail"
+message = "is floating"

@@ -301,15 +301,24 @@ def no_ring_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
     return top
 
 
-def no_gate_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
-    """Take away the label g, so the gate reaches no pin and floats."""
+def without_label(layout: db.Layout, top: db.Cell, kit: Kit, name: str) -> db.Cell:
     index = layer(layout, kit, "met2_label")
-    doomed = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == "g"]
+    doomed = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == name]
     if not doomed:
-        raise CaseError(f"{top.name}: no label g on met2")
+        raise CaseError(f"{top.name}: no label {name} on met2")
     for shape in doomed:
         top.shapes(index).erase(shape)
     return top
+
+
+def no_gate_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take away the label g, so the gate reaches no pin and floats."""
+    return without_label(layout, top, kit, "g")
+
+
+def no_drain_label(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
+    """Take away the label d, so the drains reach only the fingers of their own device."""
+    return without_label(layout, top, kit, "d")
 
 
 def no_top_label_g0(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
@@ -401,7 +410,7 @@ def last_ring_open(layout: db.Layout, top: db.Cell, kit: Kit) -> db.Cell:
 DAMAGE = {function.__name__: function for function in (
     unchanged, one_gap, corner_touch, no_contacts, no_label, contacts_outside, short_on_met1, short_on_li1, short_on_met2,
     as_subcell, no_contacts_as_subcell, head_without_contacts, head_with_one_contact,
-    head_contacts_touch_body, head_one_contact_in_body, wrong_kind, mixed_kind, no_ring_label, no_gate_label,
+    head_contacts_touch_body, head_one_contact_in_body, wrong_kind, mixed_kind, no_ring_label, no_gate_label, no_drain_label,
     no_dummies_above, no_dummies_below, no_dummies_left, no_dummies_right, first_ring_open, last_ring_open,
     no_top_label_g0,
 )}

@@ -156,15 +156,11 @@ MACRO mirror_simple
         RECT 87.155 8.925 87.445 9.585 ;
         RECT 0.275 9.855 104.285 10.145 ;
       LAYER met2 ;
-        RECT 26.270 0.990 26.530 3.045 ;
-        RECT 43.530 0.990 43.790 3.045 ;
-        RECT 60.790 0.990 61.050 3.045 ;
-        RECT 78.050 0.990 78.310 3.045 ;
+        RECT 18.130 0.990 18.390 3.045 ;
+        RECT 35.390 0.990 35.650 3.045 ;
+        RECT 52.650 0.990 52.910 3.045 ;
+        RECT 69.910 0.990 70.170 3.045 ;
         RECT 0.870 1.565 1.130 3.045 ;
-        RECT 18.130 1.565 18.390 3.045 ;
-        RECT 35.390 1.565 35.650 3.045 ;
-        RECT 52.650 1.565 52.910 3.045 ;
-        RECT 69.910 1.565 70.170 3.045 ;
         RECT 87.170 1.565 87.430 3.045 ;
         RECT 0.290 3.045 17.410 3.365 ;
         RECT 18.130 3.045 34.670 3.365 ;
@@ -200,10 +196,10 @@ MACRO mirror_simple
         RECT 52.650 9.265 69.190 9.585 ;
         RECT 69.910 9.265 86.450 9.585 ;
         RECT 87.170 9.265 104.270 9.585 ;
-        RECT 26.270 9.585 26.530 10.160 ;
-        RECT 43.530 9.585 43.790 10.160 ;
-        RECT 60.790 9.585 61.050 10.160 ;
-        RECT 78.050 9.585 78.310 10.160 ;
+        RECT 18.130 9.585 18.390 10.160 ;
+        RECT 35.390 9.585 35.650 10.160 ;
+        RECT 52.650 9.585 52.910 10.160 ;
+        RECT 69.910 9.585 70.170 10.160 ;
       LAYER met3 ;
         RECT 18.095 0.035 18.425 3.960 ;
         RECT 35.355 0.035 35.685 3.960 ;

@@ -156,15 +156,11 @@ MACRO mirror_simple_p
         RECT 87.650 12.775 87.940 13.435 ;
         RECT 0.285 13.740 104.815 14.030 ;
       LAYER met2 ;
-        RECT 26.405 0.990 26.665 3.125 ;
-        RECT 43.755 0.990 44.015 3.125 ;
-        RECT 61.105 0.990 61.365 3.125 ;
-        RECT 78.455 0.990 78.715 3.125 ;
+        RECT 18.265 0.990 18.525 3.125 ;
+        RECT 35.615 0.990 35.875 3.125 ;
+        RECT 52.965 0.990 53.225 3.125 ;
+        RECT 70.315 0.990 70.575 3.125 ;
         RECT 0.915 1.600 1.175 3.125 ;
-        RECT 18.265 1.600 18.525 3.125 ;
-        RECT 35.615 1.600 35.875 3.125 ;
-        RECT 52.965 1.600 53.225 3.125 ;
-        RECT 70.315 1.600 70.575 3.125 ;
         RECT 87.665 1.600 87.925 3.125 ;
         RECT 0.300 3.125 17.455 3.445 ;
         RECT 18.265 3.125 34.805 3.445 ;
@@ -200,10 +196,10 @@ MACRO mirror_simple_p
         RECT 52.965 13.115 69.505 13.435 ;
         RECT 70.315 13.115 86.855 13.435 ;
         RECT 87.665 13.115 104.800 13.435 ;
-        RECT 26.405 13.435 26.665 14.045 ;
-        RECT 43.755 13.435 44.015 14.045 ;
-        RECT 61.105 13.435 61.365 14.045 ;
-        RECT 78.455 13.435 78.715 14.045 ;
+        RECT 18.265 13.435 18.525 14.045 ;
+        RECT 35.615 13.435 35.875 14.045 ;
+        RECT 52.965 13.435 53.225 14.045 ;
+        RECT 70.315 13.435 70.575 14.045 ;
       LAYER met3 ;
         RECT 18.230 0.035 18.560 4.130 ;
         RECT 35.580 0.035 35.910 4.130 ;

@@ -1,0 +1,79 @@
+"""Device rows: two rings of units with internal nodes, routed through fields of buses."""
+
+from dataclasses import dataclass
+
+import pytest
+
+from hingecells.cells.base import Cell, CellError
+from hingecells.cells.rows import Row, Slot, check_rows, draw_rows, instance_lines, spice_lines
+from hingecells.cells.triode_unit import TriodeUnit
+from hingecells.check import check_layout
+from hingecells.layout import Drawing
+
+
+def unit(device, w, l):
+    return TriodeUnit(device=device, w=w, l=l, fingers=1, ring=False, variant=f"test_w{int(w * 100)}_l{int(l * 100)}")
+
+
+@dataclass(frozen=True)
+class Stacks(Cell):
+    """Two cascoded nfet stacks under two cascoded pfet stacks, with unlabelled nodes between the devices."""
+
+    @property
+    def name(self):
+        return "stacks"
+
+    @property
+    def ports(self):
+        return ["x", "out", "gn", "gp", "cn", "cp", "vdd", "vss"]
+
+    def rows(self):
+        main_n, cascode_n = unit("nfet", 4.0, 2.0), unit("nfet", 4.0, 0.5)
+        main_p, cascode_p = unit("pfet", 8.0, 2.0), unit("pfet", 8.0, 0.5)
+        return (Row("nfet", "vss", (Slot("MN1", main_n, "n1", "gn", "vss"), Slot("MNC1", cascode_n, "x", "cn", "n1"),
+                                    Slot("MN2", main_n, "n2", "gn", "vss"), Slot("MNC2", cascode_n, "out", "cn", "n2"))),
+                Row("pfet", "vdd", (Slot("MP1", main_p, "p1", "gp", "vdd"), Slot("MPC1", cascode_p, "x", "cp", "p1"),
+                                    Slot("MP2", main_p, "p2", "gp", "vdd"), Slot("MPC2", cascode_p, "out", "cp", "p2"))))
+
+    def spice(self):
+        rows = self.rows()
+        return "\n".join([*spice_lines(rows), f".subckt stacks {' '.join(self.ports)}", *instance_lines(rows),
+                          ".ends stacks"]) + "\n"
+
+    def draw(self):
+        drawing = Drawing(self.kit, self.name)
+        draw_rows(drawing, self.name, self.rows(), self.ports)
+        return drawing
+
+
+def test_two_rows_pass_the_layout_check_with_dummies(tmp_path, kit):
+    cell = Stacks()
+    path = cell.write(tmp_path)["gds"]
+    report = check_layout(path, kit, dummies=True)
+    print(f"stacks: {report.devices} devices, {report.rings} rings, {report.dummies} dummies", flush=True)
+    assert (report.rings, report.devices) == (2, 36)
+
+
+def test_every_port_is_pinned_once():
+    drawing = Stacks().draw()
+    names = [pin.name for pin in drawing.pins]
+    assert sorted(names) == sorted(Stacks().ports)
+    assert {pin.layer for pin in drawing.pins if pin.name in ("vdd", "vss")} == {"met1"}
+
+
+def test_netlist_ties_each_row_s_dummies_to_its_body():
+    text = Stacks().spice()
+    dummies = [line.split() for line in text.splitlines() if line.startswith("XD")]
+    assert {tuple(line[1:5]) for line in dummies} == {("vss",) * 4, ("vdd",) * 4}
+    assert len(dummies) == 2 * (2 * 4 + 6)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ((), "no rows"),
+    ((Row("nfet", "b", ()),), "a row without slots"),
+    ((Row("nfet", "b", (Slot("M", unit("pfet", 1.0, 1.0), "d", "g", "s"),)),), "must be a bare nfet unit"),
+    ((Row("nfet", "b", (Slot("M", unit("nfet", 1.0, 0.3), "d", "g", "s"),)),), "under the 0.5 um"),
+])
+def test_rows_that_cannot_be_drawn_are_refused(rows, message):
+    with pytest.raises(CellError, match=message):
+        check_rows("test", rows)
