@@ -40,7 +40,11 @@ R15 to R17 read "not graded".
        case to ss at 85 C).
      - In this release triode_unit is drawn in the substrate with its body at
        vss and no deep n-well, as the plan assumes. The triode bench prints
-       triode.ron_ohm for the budgets and so covers the finding in part. The
+       triode.ron_ohm for the budgets and so covers the finding in part.
+       unit_array draws the divider in the substrate too, and its array bench
+       weighs the groups with s1 and s2 at vlo = 0.3 V and the gates at vdd,
+       the operating point that this fix sets. Its saturation current against
+       the peak is not measured by any bench of this release. The
        dc and thd benches at ss_hot and at the crossing of ss, -40 C and low
        passives, with the dc bench printing v(d) and v(s1), are not built
        yet. They belong to a later part and keep their pending rows
