@@ -77,3 +77,29 @@ def test_netlist_ties_each_row_s_dummies_to_its_body():
 def test_rows_that_cannot_be_drawn_are_refused(rows, message):
     with pytest.raises(CellError, match=message):
         check_rows("test", rows)
+
+
+@dataclass(frozen=True)
+class Flipped(Stacks):
+    """The same stacks with every cascode upside down, so that its source runs up to the node above."""
+
+    @property
+    def name(self):
+        return "flipped"
+
+    def rows(self):
+        flipped = []
+        for row in super().rows():
+            slots = tuple(Slot(slot.name, slot.unit, slot.d, slot.g, slot.s, flip=slot.name.startswith(("MNC", "MPC")))
+                          for slot in row.slots)
+            flipped.append(Row(row.device, row.body, slots))
+        return tuple(flipped)
+
+    def spice(self):
+        return super().spice().replace(".subckt stacks", ".subckt flipped").replace(".ends stacks", ".ends flipped")
+
+
+def test_flipped_units_route_and_pass_the_layout_check(tmp_path, kit):
+    path = Flipped().write(tmp_path)["gds"]
+    report = check_layout(path, kit, dummies=True)
+    assert (report.rings, report.devices) == (2, 36)

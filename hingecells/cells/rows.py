@@ -17,13 +17,14 @@ BUS_SPACE = 300
 
 @dataclass(frozen=True)
 class Slot:
-    """One device unit of a row and the nets of its drain, gate and source."""
+    """One device unit of a row and the nets of its drain, gate and source; flip turns it upside down."""
 
     name: str
     unit: TriodeUnit
     d: str
     g: str
     s: str
+    flip: bool = False
 
 
 @dataclass(frozen=True)
@@ -111,14 +112,20 @@ class Track:
     field: int
 
 
+# Shifts tried for each row above the first, in steps of 50 nm, until its tracks clear those below
+SHIFT_STEP = 50
+SHIFT_STEPS = 200
+
+
 class RowDrawer:
     """Draws rows bottom up, each in its ring, with a field of met2 buses below, between and above the rings.
 
-    Each active unit's s pad runs down and its g and d pads run up on met3
-    tracks to the bus of their net in the neighbouring field, or to the ring
-    when the net is the body. Nets with buses in several fields are joined by
-    met3 jumpers left of the rings. Dummies join their pads on met2 and tie to
-    the ring through a via1.
+    Each active unit's s pad runs to the field below its row and its g and d
+    pads to the field above, on met3 tracks, and a flipped unit does the
+    reverse. A pad on the body net lands on the ring instead. Nets with buses
+    in several fields are joined by met3 jumpers left of the rings. Dummies join
+    their pads on met2 and tie to the ring through a via1. A row above the
+    first moves right until none of its tracks meets a track of another net.
     """
 
     def __init__(self, drawing: Drawing, cell: str, rows: tuple[Row, ...], ports: list[str]):
@@ -129,6 +136,7 @@ class RowDrawer:
         rule = drawing.rule
         self.track = rule("via2.1a") + 2 * rule("m3.4")
         self.landing = rule("via2.1a") + 2 * rule("via2.4a")
+        self.space = rule("m3.2")
         self.tracks: list[Track] = []
         self.ties: list[tuple[dict[str, Box], str, int]] = []
 
@@ -149,15 +157,12 @@ class RowDrawer:
         width = ring_width(drawing)
         margin = rule("psd.5a") + rule("difftap.10")
         y = 0
-        buses: dict[tuple[int, str], Box] = {}
-        rings = []
-        left = -len(self._jumper_nets(field_nets)) * (self.track + rule("m3.2")) - rule("m3.2")
-        right = max(layout["width"] for layout in layouts)
+        bus_heights: dict[tuple[int, str], int] = {}
+        rings: list[Box] = []
         for number in range(fields):
-            nets = self._order(number, field_nets[number])
             y += BUS_SPACE if number else 0
-            for net in nets:
-                buses[number, net] = Box(left - BUS_WIDTH, y, right, y + BUS_WIDTH)
+            for net in self._order(number, field_nets[number]):
+                bus_heights[number, net] = y
                 y += BUS_WIDTH + BUS_SPACE
             if number == len(self.rows):
                 break
@@ -165,21 +170,44 @@ class RowDrawer:
             layout = layouts[number]
             spacing = max(clearance - bare_margin(drawing, row.device), rule("psd.5a"))
             inner_bottom = y + margin + width
-            units_bottom = inner_bottom + spacing
-            inner = Box(-spacing, inner_bottom, layout["width"] + spacing, units_bottom + layout["height"] + spacing)
-            layout["offset"] = units_bottom
-            rings.append(inner)
-            y = inner.top + width + margin
+            layout["offset"] = inner_bottom + spacing
+            layout["spacing"] = spacing
+            rings.append(Box(-spacing, inner_bottom, layout["width"] + spacing,
+                             layout["offset"] + layout["height"] + spacing))
+            y = rings[-1].top + width + margin
 
-        # Draw rings and units, then route
+        # Move each row above the first until its tracks clear the rows below
+        placed: list[tuple[Box, str]] = []
+        for number, layout in enumerate(layouts):
+            for step in range(SHIFT_STEPS if number else 1):
+                shift = step * SHIFT_STEP
+                boxes = self._track_boxes(number, shift, layouts, rings, bus_heights)
+                if not any(self._meets(box, net, placed) for box, net in boxes):
+                    break
+            else:
+                raise CellError(f"{self.cell}: no shift of row {number} keeps its tracks clear of the rows below")
+            layout["shift"] = shift
+            rings[number] = Box(rings[number].left + shift, rings[number].bottom, rings[number].right + shift,
+                                rings[number].top)
+            placed += boxes
+
+        # Draw rings and units
         for number, row in enumerate(self.rows):
             inner = rings[number]
             draw_ring(drawing, "p" if row.device == "nfet" else "n", inner, row.body, pin=False)
             if row.body in self.ports:
                 drawing.pin(row.body, "met1", Box(inner.left - width, inner.bottom, inner.left, inner.top))
-            for unit_drawing, x, y_unit in layouts[number]["places"]:
-                drawing.place(unit_drawing, x, y_unit + layouts[number]["offset"])
-        self._route(layouts, rings, buses, field_nets)
+            layout = layouts[number]
+            for unit_drawing, x, y_unit, flip in layout["places"]:
+                drawing.place(unit_drawing, x + layout["shift"], y_unit + layout["offset"], mirror_y=flip)
+
+        # Lay the buses from the jumpers to the right end of the widest row
+        jumpers = self._jumper_nets(field_nets)
+        pitch = self.track + self.space
+        left = -len(jumpers) * pitch - self.space - BUS_WIDTH
+        right = max(layout["width"] + layout["shift"] for layout in layouts)
+        buses = {key: Box(left, bottom, right, bottom + BUS_WIDTH) for key, bottom in bus_heights.items()}
+        self._route(layouts, rings, buses, jumpers, placed)
 
         # Pin each port on its first bus
         for net in self.ports:
@@ -194,9 +222,9 @@ class RowDrawer:
         return {row.body for row in self.rows}
 
     def _order(self, number: int, nets: list[str]) -> list[str]:
-        """Put the nets that only the row above uses on top of a field and those of the row below at its foot.
+        """Put the nets that only the row below uses at the foot of a field and those of the row above on top.
 
-        A track from above then never passes a track from below at the same x.
+        A track from below then ends under every track from above, save those of shared nets.
         """
         from_above = {track.net for track in self.tracks if track.field == number and track.row == number}
         from_below = {track.net for track in self.tracks if track.field == number and track.row == number - 1}
@@ -212,6 +240,34 @@ class RowDrawer:
                 seen[net] = seen.get(net, 0) + 1
         return sorted(net for net, times in seen.items() if times > 1)
 
+    def _track_boxes(self, number: int, shift: int, layouts: list[dict], rings: list[Box],
+                     bus_heights: dict[tuple[int, str], int]) -> list[tuple[Box, str]]:
+        """The met3 of every track of one row, with the row moved right by a shift."""
+        width = ring_width(self.drawing)
+        half = self.track // 2
+        boxes = []
+        for track in self.tracks:
+            if track.row != number:
+                continue
+            x = track.x + shift
+            pad_y = track.pad_y + layouts[number]["offset"]
+            ring = rings[number]
+            if track.net == self.rows[number].body:
+                end_y = ring.bottom - width // 2 if track.field == number else ring.top + width // 2
+            elif track.net in self._bodies():
+                raise CellError(f"{self.cell}: {track.net} is the body of another row")
+            else:
+                end_y = bus_heights[track.field, track.net] + BUS_WIDTH // 2
+            low, high = sorted((pad_y, end_y))
+            boxes.append((Box(x - half, low - half, x + half, high + half), track.net))
+        return boxes
+
+    def _meets(self, box: Box, net: str, others: list[tuple[Box, str]]) -> bool:
+        space = self.space
+        return any(other_net != net and other.right + space > box.left and box.right + space > other.left
+                   and other.top + space > box.bottom and box.top + space > other.bottom
+                   for other, other_net in others)
+
     def _place_row(self, number: int, row: Row) -> dict:
         """Place a row's units in the row's own frame and note the tracks of its active pads."""
         dummies = dummy_units(row)
@@ -223,17 +279,20 @@ class RowDrawer:
         cap_height = corner.height()
         places = []
 
-        def put(item: Drawing, x: int, y: int, net_map: dict[str, str] | None, side: str) -> None:
-            places.append((item, x, y))
-            pins = {pin.name: Box(pin.box.left + x, pin.box.bottom + y, pin.box.right + x, pin.box.top + y)
-                    for pin in item.pins}
+        def put(item: Drawing, x: int, y: int, net_map: dict[str, str] | None, side: str, flip: bool = False) -> None:
+            places.append((item, x, y, flip))
+            height = item.cell.bbox().height()
+            pins = {}
+            for pin in item.pins:
+                bottom, top = (height - pin.box.top, height - pin.box.bottom) if flip else (pin.box.bottom, pin.box.top)
+                pins[pin.name] = Box(pin.box.left + x, bottom + y, pin.box.right + x, top + y)
             if net_map is None:
                 self.ties.append((pins, side, number))
                 return
             for pin_name, net in net_map.items():
-                field = number if pin_name == "s" else number + 1
+                downward = (pin_name == "s") != flip
                 box = pins[pin_name]
-                self.tracks.append(Track(net, box.center_x, box.center_y, number, field))
+                self.tracks.append(Track(net, box.center_x, box.center_y, number, number if downward else number + 1))
 
         # Left end column, slots with their caps, right end column
         x = 0
@@ -244,7 +303,7 @@ class RowDrawer:
         for slot, item in zip(row.slots, slot_drawings):
             cap = drawn[f"cap_{slot.name}"]
             put(cap, x, 0, None, "below")
-            put(item, x, cap_height, {"d": slot.d, "g": slot.g, "s": slot.s}, "")
+            put(item, x, cap_height, {"d": slot.d, "g": slot.g, "s": slot.s}, "", slot.flip)
             put(cap, x, cap_height + slot_height, None, "above")
             x += item.cell.bbox().width() + SLOT_GAP
         put(drawn["corner"], x, 0, None, "right")
@@ -253,63 +312,50 @@ class RowDrawer:
         x += end.width()
         return {"places": places, "width": x, "height": 2 * cap_height + slot_height}
 
-    def _route(self, layouts: list[dict], rings: list[Box], buses: dict, field_nets: list[list[str]]) -> None:
+    def _route(self, layouts: list[dict], rings: list[Box], buses: dict, jumpers: list[str],
+               placed: list[tuple[Box, str]]) -> None:
         drawing = self.drawing
-        rule = drawing.rule
         half_track = self.track // 2
         width = ring_width(drawing)
-        drawn_tracks: list[tuple[Box, str]] = []
 
-        # Run each active pad's track to its bus, or to its ring for the body
-        for track in self.tracks:
+        # Draw each active pad's track with its via2 at the pad, and at its bus or ring
+        for track, (box, net) in zip([track for number in range(len(self.rows))
+                                      for track in self.tracks if track.row == number], placed):
             number = track.row
+            x = track.x + layouts[number]["shift"]
             pad_y = track.pad_y + layouts[number]["offset"]
-            row = self.rows[number]
             ring = rings[number]
-            self._via2(track.x, pad_y)
-            if track.net == row.body:
-                side_y = ring.bottom - width // 2 if track.field == number else ring.top + width // 2
-                self._via_stack(track.x, side_y)
-                end_y = side_y
-            elif track.net in self._bodies():
-                raise CellError(f"{self.cell}: {track.net} is the body of another row")
+            self._via2(x, pad_y)
+            if net == self.rows[number].body:
+                self._via_stack(x, ring.bottom - width // 2 if track.field == number else ring.top + width // 2)
             else:
-                bus = buses[track.field, track.net]
-                self._via2(track.x, bus.center_y)
-                end_y = bus.center_y
-            low, high = sorted((pad_y, end_y))
-            box = Box(track.x - half_track, low - half_track, track.x + half_track, high + half_track)
-            for other, net in drawn_tracks:
-                if net != track.net and other.right + rule("m3.2") > box.left and box.right + rule("m3.2") > other.left \
-                        and other.top + rule("m3.2") > box.bottom and box.top + rule("m3.2") > other.bottom:
-                    raise CellError(f"{self.cell}: the tracks of {net} and {track.net} meet at x = {track.x} nm")
+                self._via2(x, buses[track.field, net].center_y)
             drawing.box("met3", box)
-            drawn_tracks.append((box, track.net))
 
         # Tie every dummy to its ring
         for pins, side, number in self.ties:
-            self._tie(pins, side, rings[number], layouts[number]["offset"])
+            self._tie(pins, side, rings[number], layouts[number]["offset"], layouts[number]["shift"])
 
         # Join buses of one net in several fields
-        pitch = self.track + rule("m3.2")
-        for index, net in enumerate(self._jumper_nets(field_nets)):
-            x = -(index + 1) * pitch - BUS_WIDTH
+        pitch = self.track + self.space
+        for index, net in enumerate(jumpers):
+            x = -(index + 1) * pitch
             boxes = [box for (number, name), box in buses.items() if name == net]
-            low = min(box.center_y for box in boxes)
-            high = max(box.center_y for box in boxes)
             for box in boxes:
                 self._via2(x, box.center_y)
+            low = min(box.center_y for box in boxes)
+            high = max(box.center_y for box in boxes)
             drawing.box("met3", Box(x - half_track, low - half_track, x + half_track, high + half_track))
 
-        # Draw the buses
         for box in buses.values():
             drawing.box("met2", box)
 
-    def _tie(self, pins: dict[str, Box], side: str, ring: Box, offset: int) -> None:
+    def _tie(self, pins: dict[str, Box], side: str, ring: Box, offset: int, shift: int) -> None:
         """Join a dummy's pads on met2 and run to a via1 on the ring beside it."""
         drawing = self.drawing
         width = ring_width(drawing)
-        moved = {name: Box(box.left, box.bottom + offset, box.right, box.top + offset) for name, box in pins.items()}
+        moved = {name: Box(box.left + shift, box.bottom + offset, box.right + shift, box.top + offset)
+                 for name, box in pins.items()}
         source, gate, drain = moved["s"], moved["g"], moved["d"]
         drawing.box("met2", source.union(gate))
         drawing.box("met2", gate.union(drain))
