@@ -144,26 +144,28 @@ class RowDrawer:
         drawing = self.drawing
         rule = drawing.rule
         fields = len(self.rows) + 1
-        field_nets: list[list[str]] = [[] for _ in range(fields)]
 
         # Lay out each row's units, to learn its tracks and its height
         layouts = [self._place_row(number, row) for number, row in enumerate(self.rows)]
+        keys = []
         for track in self.tracks:
-            if track.net not in field_nets[track.field] and track.net not in self._bodies():
-                field_nets[track.field].append(track.net)
+            key = self._bus(track)
+            if key not in keys and track.net not in self._bodies():
+                keys.append(key)
 
         # Stack fields and rings bottom up
         clearance = max(rule("li.3"), rule("difftap.3"))
         width = ring_width(drawing)
         margin = rule("psd.5a") + rule("difftap.10")
         y = 0
-        bus_heights: dict[tuple[int, str], int] = {}
+        bus_heights: dict[tuple[int, str, str], int] = {}
         rings: list[Box] = []
         for number in range(fields):
             y += BUS_SPACE if number else 0
-            for net in self._order(number, field_nets[number]):
-                bus_heights[number, net] = y
-                y += BUS_WIDTH + BUS_SPACE
+            for zone in ("below", "above"):
+                for key in [key for key in keys if key[0] == number and key[2] == zone]:
+                    bus_heights[key] = y
+                    y += BUS_WIDTH + BUS_SPACE
             if number == len(self.rows):
                 break
             row = self.rows[number]
@@ -202,7 +204,7 @@ class RowDrawer:
                 drawing.place(unit_drawing, x + layout["shift"], y_unit + layout["offset"], mirror_y=flip)
 
         # Lay the buses from the jumpers to the right end of the widest row
-        jumpers = self._jumper_nets(field_nets)
+        jumpers = self._jumper_nets(keys)
         pitch = self.track + self.space
         left = -len(jumpers) * pitch - self.space - BUS_WIDTH
         right = max(layout["width"] + layout["shift"] for layout in layouts)
@@ -213,7 +215,7 @@ class RowDrawer:
         for net in self.ports:
             if net in self._bodies():
                 continue
-            found = sorted((number, box) for (number, name), box in buses.items() if name == net)
+            found = sorted((box.bottom, box) for (number, name, zone), box in buses.items() if name == net)
             if not found:
                 raise CellError(f"{self.cell}: port {net} reaches no bus")
             drawing.pin(net, "met2", found[0][1])
@@ -221,27 +223,23 @@ class RowDrawer:
     def _bodies(self) -> set[str]:
         return {row.body for row in self.rows}
 
-    def _order(self, number: int, nets: list[str]) -> list[str]:
-        """Put the nets that only the row below uses at the foot of a field and those of the row above on top.
+    def _bus(self, track: Track) -> tuple[int, str, str]:
+        """The bus a track ends on: its field, its net and the zone of the field it comes from.
 
-        A track from below then ends under every track from above, save those of shared nets.
+        Tracks from the row below end on buses in the lower zone of a field and
+        tracks from the row above in the upper zone, so the two never cross.
+        A net that both rows reach has a bus in each zone, joined by a jumper.
         """
-        from_above = {track.net for track in self.tracks if track.field == number and track.row == number}
-        from_below = {track.net for track in self.tracks if track.field == number and track.row == number - 1}
-        shared = [net for net in nets if net in from_above and net in from_below]
-        below_only = [net for net in nets if net in from_below and net not in from_above]
-        above_only = [net for net in nets if net in from_above and net not in from_below]
-        return below_only + shared + above_only
+        return track.field, track.net, "below" if track.row < track.field else "above"
 
-    def _jumper_nets(self, field_nets: list[list[str]]) -> list[str]:
+    def _jumper_nets(self, keys: list[tuple[int, str, str]]) -> list[str]:
         seen: dict[str, int] = {}
-        for nets in field_nets:
-            for net in nets:
-                seen[net] = seen.get(net, 0) + 1
+        for _, net, _ in keys:
+            seen[net] = seen.get(net, 0) + 1
         return sorted(net for net, times in seen.items() if times > 1)
 
     def _track_boxes(self, number: int, shift: int, layouts: list[dict], rings: list[Box],
-                     bus_heights: dict[tuple[int, str], int]) -> list[tuple[Box, str]]:
+                     bus_heights: dict[tuple[int, str, str], int]) -> list[tuple[Box, str]]:
         """The met3 of every track of one row, with the row moved right by a shift."""
         width = ring_width(self.drawing)
         half = self.track // 2
@@ -257,7 +255,7 @@ class RowDrawer:
             elif track.net in self._bodies():
                 raise CellError(f"{self.cell}: {track.net} is the body of another row")
             else:
-                end_y = bus_heights[track.field, track.net] + BUS_WIDTH // 2
+                end_y = bus_heights[self._bus(track)] + BUS_WIDTH // 2
             low, high = sorted((pad_y, end_y))
             boxes.append((Box(x - half, low - half, x + half, high + half), track.net))
         return boxes
@@ -329,7 +327,7 @@ class RowDrawer:
             if net == self.rows[number].body:
                 self._via_stack(x, ring.bottom - width // 2 if track.field == number else ring.top + width // 2)
             else:
-                self._via2(x, buses[track.field, net].center_y)
+                self._via2(x, buses[self._bus(track)].center_y)
             drawing.box("met3", box)
 
         # Tie every dummy to its ring
@@ -340,7 +338,7 @@ class RowDrawer:
         pitch = self.track + self.space
         for index, net in enumerate(jumpers):
             x = -(index + 1) * pitch
-            boxes = [box for (number, name), box in buses.items() if name == net]
+            boxes = [box for (number, name, zone), box in buses.items() if name == net]
             for box in boxes:
                 self._via2(x, box.center_y)
             low = min(box.center_y for box in boxes)
