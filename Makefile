@@ -37,7 +37,7 @@ checks: layout-check
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
 
 # Check that every device sits in a closed ring of its kind tied to a pin, and that arrays carry dummies
-ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p
+ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p mirror_class_ab
 
 layout-check: all
 	$(PYTHON) -m hingecells.check build/gds/*.gds

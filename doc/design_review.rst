@@ -89,10 +89,13 @@ R15 to R17 read "not graded".
        so a main device and its copy drain at the same voltage whichever node
        their cascodes drive.
      - The mirror_ab_ratio and mirror_ab_thd rows on both branches up to
-       30 uA, and slope_error at code 111111 at every corner. Not built yet.
-       These belong to a later part and keep the pending rows
-       ``planned:primitives:cell/mirror_class_ab`` and
-       ``planned:multiplier:bench/dc``.
+       30 uA, and slope_error at code 111111 at every corner. In this release
+       mirror_class_ab cascodes every device with the shared biases cn and
+       cp, and its mirror_ab bench meets mirror_ab_ratio on both branches at
+       every corner with out held at vlo (worst 0.510 % at ss_hot). The
+       mirror_ab_thd row keeps its pending row
+       ``primitives:spec:mirror_ab_thd``, and the slope row belongs to a
+       later part with ``planned:multiplier:bench/dc``.
    * - R5. A plain deck cannot break a loop in the extracted netlist.
      - Signoff simulates the flat extracted netlist, and a deck can only probe
        its nets. At x, s1 and s2 an OTA input gate sits on its own loop node,

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import CellError, GuardRing, MatchedPair, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
+from hingecells.cells import CellError, GuardRing, MatchedPair, MirrorClassAB, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
 
 
 def signed_off() -> list:
@@ -22,6 +22,7 @@ def signed_off() -> list:
         MatchedPair(device="nfet", w=10.0, l=8.0, fingers=40),
         MirrorSimple(device="nfet", w=2.5, l=16.0, ratio=1),
         MirrorSimple(device="pfet", w=6.0, l=16.0, ratio=1),
+        MirrorClassAB(),
     ] + size_variants()
 
 

@@ -25,7 +25,8 @@ def test_every_cell_with_dummies_is_held_to_them():
     assert ARRAYS <= names
     assert "unit_array" in ARRAYS
     for cell in signed_off():
-        dummies = [line for line in cell.spice().splitlines() if line.split()[1:5] == ["b", "b", "b", "b"]]
+        dummies = [line for line in cell.spice().splitlines()
+                   if line.startswith("X") and len(set(line.split()[1:5])) == 1 and line.split()[1] in ("b", "vss", "vdd")]
         print(f"{cell.name}: {len(dummies)} dummy lines", flush=True)
         assert (cell.name in ARRAYS) == bool(dummies), cell.name
 

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from hingecells.build import check_names
-from hingecells.cells import CellError, GuardRing, Group, MatchedPair, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
+from hingecells.cells import CellError, GuardRing, Group, MatchedPair, MirrorClassAB, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
 
 CASES = [
     (TriodeUnit, "w", 100.0, 100.005),
@@ -133,7 +133,8 @@ def readme_ranges():
 
 def test_readme_ranges_are_the_generators():
     kinds = {"TriodeUnit": TriodeUnit, "TriodeTile": TriodeTile, "GuardRing": GuardRing, "ResString": ResString,
-             "UnitArray": UnitArray, "MatchedPair": MatchedPair, "MirrorSimple": MirrorSimple}
+             "UnitArray": UnitArray, "MatchedPair": MatchedPair, "MirrorSimple": MirrorSimple,
+             "MirrorClassAB": MirrorClassAB}
 
     # Give the array one small group, so that its core may shrink to one cell
     base = {"UnitArray": dict(groups=(Group("a", 1, "ga", "sa"),))}

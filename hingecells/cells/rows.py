@@ -193,12 +193,21 @@ class RowDrawer:
                                 rings[number].top)
             placed += boxes
 
-        # Draw rings and units
+        # Draw rings and units, pinning each body on its lowest ring and joining the next ring of it on met1
+        pinned: dict[str, Box] = {}
         for number, row in enumerate(self.rows):
             inner = rings[number]
             draw_ring(drawing, "p" if row.device == "nfet" else "n", inner, row.body, pin=False)
-            if row.body in self.ports:
-                drawing.pin(row.body, "met1", Box(inner.left - width, inner.bottom, inner.left, inner.top))
+            left_side = Box(inner.left - width, inner.bottom, inner.left, inner.top)
+            if row.body in pinned:
+                below = pinned[row.body]
+                low, high = max(below.left, left_side.left), min(below.right, left_side.right)
+                if high - low < width:
+                    raise CellError(f"{self.cell}: the rings of {row.body} do not line up to be joined")
+                drawing.box("met1", Box(low, below.top, high, left_side.bottom))
+            elif row.body in self.ports:
+                drawing.pin(row.body, "met1", left_side)
+            pinned[row.body] = left_side
             layout = layouts[number]
             for unit_drawing, x, y_unit, flip in layout["places"]:
                 drawing.place(unit_drawing, x + layout["shift"], y_unit + layout["offset"], mirror_y=flip)

@@ -49,6 +49,7 @@ A cell is frozen once it is built, and every field is checked then. To get anoth
 | `MatchedPair(device="nfet")` (matched_pair_n) | device, w, l, fingers | d1 d2 g1 g2 s b | the same with nfet_01v8 in a p+ ring |
 | `MirrorSimple(device="nfet")` (mirror_simple) | device, w, l, ratio | in out s b | a 1:ratio nfet_01v8 mirror: a reference of two units and a copy of 2 ratio units interleaved symmetrically in one row, with dummies on every side, in a p+ ring that is b |
 | `MirrorSimple(device="pfet")` (mirror_simple_p) | device, w, l, ratio | in out s b | the same with pfet_01v8 in an n+ ring in an n-well |
+| `MirrorClassAB` (mirror_class_ab) | nfet and pfet sizes and units, cascode lengths and units, switch_w, inverter_w | in gn gp out sel cn cp vdd vss | the sign circuit: a cascoded complementary input pair driven on gn and gp, whose drains meet at in, with an inverting branch that sinks the input current and a straight branch that sources it through a second cascoded mirror pair; sel = 0 passes the straight branch to out. cn and cp bias the cascodes and come from the block. Three rows of units with dummies on every side, two in p+ rings at vss and one in an n+ ring at vdd |
 | `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
 | `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
 | `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |
@@ -81,6 +82,10 @@ Lengths are in um and lie on the kit's 5 nm grid.
 | MirrorSimple | w | 0.42 to 10, the width of one unit |
 | MirrorSimple | l | 0.5 to 20 |
 | MirrorSimple | ratio | 1 to 8 |
+| MirrorClassAB | nfet_w, pfet_w, switch_w, inverter_w | 0.42 to 10, the width of one unit |
+| MirrorClassAB | nfet_l, nfet_cascode_l, pfet_l, pfet_cascode_l | 0.5 to 20 |
+| MirrorClassAB | nfet_units, nfet_cascode_units | 2 to 32, even |
+| MirrorClassAB | pfet_units, pfet_cascode_units | even, from 2 to 32, and equal to each other |
 | GuardRing | kind | `"p"` or `"n"` |
 | GuardRing | width, height | 0.55 to 1000, the inner box |
 | ResString | w | 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that Magic extracts as a sized res_xhigh_po |
@@ -99,6 +104,7 @@ Every pin takes at least one via1 with its enclosures (via.4a and via.5a below i
 | unit_array | d, s1, s2, gon, g0 to g4, each a bus below the ring | b, the ring's left side |
 | matched_pair, matched_pair_n | d1, d2, g1, g2 and s on met3 tracks over the quad | b, the ring |
 | mirror_simple, mirror_simple_p | s on a bus below the ring, in and out on buses above it | b, the ring's left side |
+| mirror_class_ab | in, gn, gp, out, sel, cn and cp, each a bus between or beside the rings | vss and vdd, the left side of the lowest ring of each |
 | guard_ring, guard_ring_n | none | ring |
 | res_string and its sizes | a, b and every tap, each a pad over a via1 | sub, the ring |
 
@@ -126,7 +132,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | configuration | cells | release |
 |---|---|---|
-| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, mirror_simple, mirror_simple_p, seven more sizes, eight triode tiles, and the primitives not drawn yet | 0.1 |
+| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, mirror_simple, mirror_simple_p, mirror_class_ab, seven more sizes and eight triode tiles | 0.1 |
 | `signoff/multiplier.toml` | the multiplier, not drawn yet, so that every row of its table is printed | 0.2 |
 
 ## Layout of the repository
@@ -140,7 +146,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | `benches` | ngspice decks, one for each bench of the specification |
 | `signoff` | configurations, the locked limits copies and the pending list |
 | `views` | committed netlists and LEF, held to the build by signoff's rebuilt check |
-| `doc` | the design review table, the characterisation page and the rules for the multiplier build |
+| `doc` | the primitives guide (`primitives.md`), the design review table, the characterisation and crossings pages, and the rules for the multiplier build |
 | `studies` | short simulation studies, such as the second review of the plan |
 | `tests` | pytest, with planted faults under `tests/faults` and damaged layout cases under `tests/cases` |
 

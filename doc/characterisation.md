@@ -111,6 +111,24 @@ The signed-off mirror_simple is a 1:1 nfet_01v8 mirror and mirror_simple_p a 1:1
 
 Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row mirror_p_ratio, since the locked mirror_ratio holds the nfet mirror only. doc/crossings.md gives both at the two crossings. The first sizes, 4/8 and 8/8 a unit, missed with 2.05 % and 1.04 % at ff_cold (`signoff sim signoff/primitives.toml mirror --corner ff_cold`), because at 1 uA the units sit in weak inversion, where the 0.4 V between the diode's drain and the output moves the current by several percent a volt even at l = 8 um.
 
+## Class-AB mirror
+
+The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side: the nfet devices and their cascodes each in a p+ ring at vss, and the pfet devices beside their cascodes in an n+ ring at vdd. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes were chosen from schematic runs of candidate sizes at the three corners and at ss, -40 C, 1.62 V, a study that is not committed with this change.
+
+The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch.
+
+| corner | mirror_ab.ratio_error_pct | limit | mirror_ab.ratio_error_10na_pct (stretch) |
+|---|---|---|---|
+| tt | 0.212 % | 1 % | 14.7 % |
+| ss_hot | 0.510 % | 1 % | 38.0 % |
+| ff_cold | 0.250 % | 1 % | 7.8 % |
+
+Run: `signoff run signoff/primitives.toml`, on the extracted netlist. The stretch row at 10 nA misses at every corner. The bench's 1 kHz record is left out for now: a first attempt that recorded 30 uA peak on each branch gave -70.9 dB on the straight branch and -67.3 dB on the inverting branch at tt, against -60 dB, but its transient on the extracted cell ran past 25 minutes at ss_hot and ff_cold and was stopped, so row mirror_ab_thd stands in signoff/pending with those figures. The THD measure it will use, hingecells.measure.thd, is tested on its own against known harmonics and against a least-squares fit.
+
+| cell | size | area_um2 |
+|---|---|---|
+| mirror_class_ab | 380.44 by 78.455 um | 29848 |
+
 ## Layout check
 
 `python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array, matched_pair and matched_pair_n to their dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
