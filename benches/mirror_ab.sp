@@ -1,6 +1,4 @@
-* mirror_ab bench: copy ratio of mirror_class_ab, straight and inverting branch, from 1 uA to 30 uA and at 10 nA
-* The 1 kHz record for thd_db is left out: on the extracted cell its transient ran past 25 minutes at
-* ss_hot and ff_cold, so row mirror_ab_thd stays pending (see signoff/pending).
+* mirror_ab bench: copy ratio and 1 kHz distortion of mirror_class_ab, straight and inverting branch
 Xdut in gn gp out sel cn cp vdd 0 mirror_class_ab
 Vsupply vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
@@ -55,16 +53,16 @@ XRP10 rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2
 XRP11 rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2
 XRP12 rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2
 
-* OTA A in two modes. Mode 0, for the sweeps, is solved for its output offset delta, so no loop
-* is left for Newton's method. Mode 1, for the sine, closes the loop around in with A = 1e4, and
-* Cloop (A x 0.5 pF) is its dominant pole; Vport reads the current that reaches in.
+* OTA A, gn = vgn0 + A (v(x) - vdd/2) and gp = vgp0 + A (v(x) - vdd/2) with A = 1e4, in two modes.
+* Mode 0, for the sweeps: the gates take vgn0 + delta and vgp0 + delta, Bhold sets x to
+* vdd/2 + delta/A through 1 S (30 uV low at 30 uA), and no loop is left for Newton's method.
+* Mode 1, for the sine: the loop closes around in, and Cloop (A x 0.5 pF) is its dominant pole.
+* Vport reads the current that reaches in.
 Vmode mode 0 0
 Vdelta delta 0 0
-Bgn gn 0 V = v(rn) + v(delta) + v(mode) * 1e4 * (v(in) - v(vcm))
-Bgp gp 0 V = v(rp) + v(delta) + v(mode) * 1e4 * (v(in) - v(vcm))
-* In mode 0, Bhold holds in at vdd/2 + delta/A through 1 S, 30 uV off at 30 uA
-Bhold 0 hold I = (1 - v(mode)) * (v(vcm) + v(delta) / 1e4 - v(in))
-Vhold hold in 0
+Egn gn rn poly(3) delta 0 x vcm mode 0 0 1 0 0 0 0 0 0 1e4 0
+Egp gp rp poly(3) delta 0 x vcm mode 0 0 1 0 0 0 0 0 0 1e4 0
+Bhold 0 x I = (1 - v(mode)) * (v(vcm) + v(delta) / 1e4 - v(x))
 Isig 0 x sin(0 30u 1k)
 Vport x in 0
 Cloop x vcm 5n
@@ -75,7 +73,7 @@ foreach branch 0 1
 
   * Sweep past the rated current both ways and take the worst ratio from 1 uA to 30 uA
   dc vdelta -0.3 0.25 5m
-  let iin = i(vhold)
+  let iin = i(vport)
   let iout = i(vout)
   let sign = 1 - 2 * $branch
   let band = (abs(iin) ge 1u) and (abs(iin) le 30u)
@@ -111,7 +109,7 @@ foreach branch 0 1
 
   * Resolve 10 nA both ways around the rest point
   dc vdelta $fine_low $fine_high 0.2m
-  let iin = i(vhold)
+  let iin = i(vport)
   let iout = i(vout)
   meas dc small_positive find iout when iin=10n
   meas dc small_negative find iout when iin=-10n
@@ -132,5 +130,16 @@ let ratio_error_10na_pct = (a + b + abs(a - b)) / 2
 print ratio_error_pct
 print ratio_error_10na_pct
 
+* Run the sine on each branch and write two whole periods after one of settling
+alter vdelta dc = 0
+alter vmode dc = 1
+alter vbranch dc = 0
+tran 0.9765625u 3m 1m 0.9765625u
+linearize i(vout) i(vport)
+wrdata mirror_ab_thd_0.txt i(vout) i(vport)
+alter vbranch dc = 1
+tran 0.9765625u 3m 1m 0.9765625u
+linearize i(vout) i(vport)
+wrdata mirror_ab_thd_1.txt i(vout) i(vport)
 .endc
 .end

@@ -113,17 +113,19 @@ Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row
 
 ## Class-AB mirror
 
-The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side: the nfet devices and their cascodes each in a p+ ring at vss, and the pfet devices beside their cascodes in an n+ ring at vdd. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes were chosen from schematic runs of candidate sizes at the three corners and at ss, -40 C, 1.62 V, a study that is not committed with this change.
+The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side: the nfet devices and their cascodes each in a p+ ring at vss, and the pfet devices beside their cascodes in an n+ ring at vdd. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`python3 studies/mirror_ab/run.py`).
 
-The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch.
+The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch. For thd_db it then closes OTA A's loop around in with a gain of 1e4, drives a 1 kHz sine of 30 uA peak into in, and writes two whole periods after one of settling, 1024 points a period, for each branch. hingecells.measure.thd prints one figure a branch, straight first.
 
-| corner | mirror_ab.ratio_error_pct | limit | mirror_ab.ratio_error_10na_pct (stretch) |
-|---|---|---|---|
-| tt | 0.212 % | 1 % | 14.7 % |
-| ss_hot | 0.510 % | 1 % | 38.0 % |
-| ff_cold | 0.250 % | 1 % | 7.8 % |
+| corner | mirror_ab.ratio_error_pct | limit | thd_db, straight | thd_db, inverting | limit | mirror_ab.ratio_error_10na_pct (stretch) |
+|---|---|---|---|---|---|---|
+| tt | 0.212 % | 1 % | -71.1 dB | -67.4 dB | -60 dB | 14.7 % |
+| ss_hot | 0.510 % | 1 % | -69.3 dB | -68.8 dB | -60 dB | 38.0 % |
+| ff_cold | 0.250 % | 1 % | -70.9 dB | -64.4 dB | -60 dB | 7.8 % |
 
-Run: `signoff run signoff/primitives.toml`, on the extracted netlist. The stretch row at 10 nA misses at every corner. The bench's 1 kHz record is left out for now: a first attempt that recorded 30 uA peak on each branch gave -70.9 dB on the straight branch and -67.3 dB on the inverting branch at tt, against -60 dB, but its transient on the extracted cell ran past 25 minutes at ss_hot and ff_cold and was stopped, so row mirror_ab_thd stands in signoff/pending with those figures. The THD measure it will use, hingecells.measure.thd, is tested on its own against known harmonics and against a least-squares fit.
+Run: `signoff run signoff/primitives.toml`, on the extracted netlist, 618 s in all on 8 cores. The stretch rows miss at every corner, mirror_ab_small at 10 nA and mirror_ab_thd_low against the paper's -80 dB. The worst THD, -64.4 dB on the inverting branch at ff_cold, comes from the difference between the nfet and the pfet half-cycle. studies/mirror_ab traces it to the drain mismatch of the nfet copies, which drain at vlo behind their cascodes.
+
+A first attempt wrote OTA A's gate drive as B sources. Its 1 kHz run finished at tt but ran past 25 minutes at ss_hot and ff_cold and was stopped. The bench now writes the gate drive as polynomial E sources, as studies/mirror_ab recommends, and one corner of the whole bench takes about 6 minutes on the extracted cell (`signoff sim signoff/primitives.toml mirror_ab --corner ff_cold`, 402 s).
 
 | cell | size | area_um2 |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Release 0.1 primitives
 
-This page is your guide to the seven primitives of Release 0.1 on SKY130, the cells that the multiplier is built from. Each is a frozen dataclass whose fields are its sizes, and each writes its netlist, GDS and LEF. The README gives the range of every field and the layer of every pin. The release is not cut yet: signoff/pending still holds three primitives rows, listed at the end.
+This page is your guide to the seven primitives of Release 0.1 on SKY130, the cells that the multiplier is built from. Each is a frozen dataclass whose fields are its sizes, and each writes its netlist, GDS and LEF. The README gives the range of every field and the layer of every pin. Every row of the primitives specification is met. The release is still not cut, because signoff/pending holds two primitives rows, both 'tool:' rows where signoff's lvs cannot judge a guard ring. They are listed at the end.
 
 ## Cells
 
@@ -28,6 +28,7 @@ Each figure is the worst over the three corners of the locked specification, fro
 | mirror_ratio | mirror_simple | 0.879 % at ff_cold | 1 % |
 | mirror_p_ratio (project row) | mirror_simple_p | 0.914 % at ss_hot | 1 % |
 | mirror_ab_ratio | mirror_class_ab | 0.510 % at ss_hot | 1 % |
+| mirror_ab_thd | mirror_class_ab | -64.4 dB at ff_cold, inverting branch | -60 dB |
 | string_inl | res_string | 0.0132 % at ff_cold | 0.2 % |
 
 doc/characterisation.md gives every figure at every corner, the sizes and wiring of each cell, and the hand estimates they were checked against. doc/crossings.md gives the bias mirrors at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V, where both still meet their row.
@@ -41,6 +42,5 @@ Place a cell at its LEF size. Triode units of one device tile at that pitch, als
 | row | why |
 |---|---|
 | primitives:lvs:guard_ring, primitives:lvs:guard_ring_n | signoff's lvs refuses a schematic without a device, and a guard ring is one net. The ring check of `make checks` stands in |
-| primitives:spec:mirror_ab_thd | the 1 kHz record of mirror_class_ab did not finish at ss_hot and ff_cold on the extracted cell. At tt it gave -70.9 and -67.3 dB against -60 dB |
 
-The stretch rows are printed and gate nothing. mirror_ab_small misses at every corner (7.8 % to 38 % at 10 nA against 1 %), mirror_ab_thd_low is not measured, and triode_ron is printed for the budgets.
+The stretch rows are printed and gate nothing. mirror_ab_small misses at every corner (7.8 % to 38 % at 10 nA against 1 %), mirror_ab_thd_low misses at every corner (-64.4 dB to -71.1 dB against -80 dB), and triode_ron is printed for the budgets.
