@@ -1,0 +1,1 @@
+"""Analog neuron blocks built from the primitives."""
