@@ -4,6 +4,7 @@
 # make test     runs the tests
 # make views    rebuilds the committed netlists and LEF under views/
 # make checks   checks guard ring connectivity, resistor head contacts, rings around devices and dummies
+# make budget   prints the multiplier budget for each candidate topology
 # make signoff  runs signoff on every configuration
 
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all views test checks layout-check signoff clean
+.PHONY: all views test checks layout-check budget signoff clean
 
 all: $(PYTHON)
 	$(PYTHON) -m hingecells.build --out build
@@ -35,6 +36,10 @@ RINGS := guard_ring ring 1 guard_ring_n ring 1 \
 checks: layout-check
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
+
+# Print every budget row at every corner; fails when the device data is missing or garbled
+budget: $(PYTHON)
+	$(PYTHON) -m hingecells.analysis
 
 # Check that every device sits in a closed ring of its kind tied to a pin, and that arrays carry dummies
 ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p mirror_class_ab

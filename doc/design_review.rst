@@ -341,3 +341,82 @@ The study also found that ngspice drops the temperature coefficient of the
 res_xhigh_po body, because the kit writes its value as a function of node
 voltages. doc/multiplier.md states what that changes and what the budget must
 do about it.
+
+Review of the revised plan
+--------------------------
+
+After the second review the plan changed in four places: OTA C holds s2 at
+s1, the bits are buffered inside the block, vout carries 2 pF and a copy of R1
+in every bench, and the conveyor topology is left to the sympy budget. One
+pass reviewed that revision and raised R19 to R23. Release 0.2 part 1 covers
+each with a row of the budget (``make budget``, written in
+hingecells/analysis) or a test, and the benches of later parts cover them
+again on the drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19. The pfet copy that matches well enough cannot carry the peak.
+     - A 1000 um2 pfet_01v8 copy of 55/18 matches to 0.074 % at tt but
+       carries only 14.6 uA at ss, -40 C, 1.62 V with its gate at 0.1 V,
+       against a 26 uA peak. The smallest 1000 um2 copy that carries it,
+       100/10, matches to 0.126 %.
+     - serious
+     - Every copy is sized for its peak at ss, -40 C, 1.62 V with OTA A's
+       real swing, and its sigma is taken from the kit's mismatch section at
+       that size.
+     - The budget's row copy_drive (each candidate's copies at ss_cold with
+       their gates 0.10 V from the rail, from studies/devices) and its
+       thd_mismatch row, which takes each copy's sigma from the mismatch
+       data. The transistor-level check in studies/conveyor sweeps both
+       conveyors to the peak at ss_cold with clamped gate drive.
+   * - R20. OTA C's pair loads s2 with 7 to 8 pF and s1 with 4 to 8 pF.
+     - A 400/8 pfet pair at 2.5 uA a side loads one gate with 7.1 to 8.0 pF,
+       and its noise lets it shrink by at most 2.14 times, while 45 degrees
+       at 30 uS allows 0.65 pF. The other gate puts a pole at 2.7 to 5 MHz
+       into OTA B's loop.
+     - serious
+     - OTA C is compensated against the measured C_s2, and OTA B's margin
+       counts the s1 pole.
+     - The budget's phase_margin row (every loop at codes 000000, 000001
+       and 011111, at rest and at the peak, with C_s2 and C_s1 built from
+       the pair's measured gate capacitance) and its loop_gain_c row. The
+       loop bench of a later part (``planned:multiplier:bench/loop``).
+   * - R21. The THD-over-mismatch row left no room for the systematic part.
+     - At D = 0.47 % the second harmonic is 0.1 %, and with the systematic
+       -64 dB the sum is -58.5 dB or -55.8 dB in phase.
+     - serious
+     - The limit is split, and the budget adds the worst of 40 samples in
+       phase with the systematic D.
+     - The budget's thd and thd_mismatch rows, with the step model and the
+       worst-of-40 factor tested in tests/test_budget.py. Row thd_mismatch of
+       signoff/multiplier.toml on the drawn block.
+   * - R22. The resistor temperature paragraph named the wrong model set.
+     - The combined set that signoff simulates drops the res_xhigh_po
+       coefficients, while libs.tech/ngspice keeps them (1.110 and 0.924 of
+       the 27 C value at -40 and 85 C). A hand correction on top of a value
+       that carries them would count R1 at ff_cold 1.23 times instead of 1.11.
+     - serious
+     - The budget states every absolute resistor figure as simulated and
+       with the kit's tc1 and tc2 applied once.
+     - studies/devices simulates the resistor in both model sets and reads
+       tc1 and tc2 from the kit's files. tests/test_budget.py holds one
+       resistor at -40, 27 and 85 C in both treatments, so that a double or
+       a missing correction fails. ``make budget`` prints every row under
+       both treatments.
+   * - R23. The top of the vlo window is about 0.33 V for the noise-sized pair.
+     - At ss, -40 C, 1.62 V the 400/8 pair at 2.5 uA has its tail at 1.487 V
+       with its gates at 0.3 V, which leaves about 0.13 V for the tail.
+     - minor
+     - vlo is budgeted against the chosen pair with OTA B's offset, and the
+       startup bench runs at ss, -40 C, 1.62 V among the crossings.
+     - The budget's vlo_window row (the pair's source voltage at ss_cold from
+       studies/devices, OTA B's offset at 3 sigma, and the floor of d at
+       ss_hot_low_res). The startup bench of a later part
+       (``planned:multiplier:bench/startup``).

@@ -1,0 +1,17 @@
+"""Sympy budget of the multiplier and the device data it reads."""
+
+from __future__ import annotations
+
+from hingecells.analysis.data import DataError, DeviceData, load
+
+
+def check_figures(corner: str, data: DeviceData | None = None) -> dict:
+    """The budget's figures for the chosen conveyor that studies/conveyor compares with transistor level."""
+    from hingecells.analysis.budget import Budget
+    from hingecells.blocks.sizing import chosen
+
+    budget = Budget(data or load(), chosen())
+    return budget.check_figures(corner)
+
+
+__all__ = ["DataError", "DeviceData", "check_figures", "load"]

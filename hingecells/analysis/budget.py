@@ -1,0 +1,840 @@
+"""Sympy budget of the multiplier: one expression a row, evaluated at every corner."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+import sympy as sp
+
+from hingecells.analysis.data import DataError, DeviceData
+from hingecells.blocks.sizing import Amplifier, Conveyor, Device, Multiplier
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+LOW_FREQUENCY = 10.0
+HIGH_FREQUENCY = 1e5
+SIGNAL_FREQUENCY = 1e3
+DC_FREQUENCY = 1e-3
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res")
+CROSSING = "ss_cold"
+SWING = 0.3
+STEPS = 31
+
+# The divider's residual weight error, from unit_array's array_weight_error in
+# `signoff run signoff/primitives.toml` (worst 0.0049 LSB at ff_cold, with rc).
+ARRAY_WEIGHT_ERROR_LSB = 0.0049
+
+# Step model of a gain difference D between the half-cycles: harmonics 2 to 9
+# of |sin| summed in power, over the fundamental, per unit of D (the second
+# harmonic alone is 2 / (3 pi) = 0.2122).
+STEP_THD = (2 / math.pi) * math.sqrt(sum(1 / (4 * k * k - 1) ** 2 for k in range(1, 5)))
+
+# The median of the largest |z| of 40 standard normal samples: (2 Phi(z) - 1)^40 = 1/2
+WORST_OF_40 = 2.3826
+
+# Codes and input levels at which every loop is held
+CODES = {"000000": 0, "000001": 1, "011111": 31}
+
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    unit: str
+    maximum: float | None = None
+    minimum: float | None = None
+    about: str = ""
+
+    def margin(self, value: float) -> float:
+        """Positive when the figure meets the limit, in the row's unit."""
+        margins = []
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        return min(margins)
+
+
+LIMITS = {
+    "quiescent_current": Limit("quiescent_current", "uA", maximum=30, about="supply_current row"),
+    "noise": Limit("noise", "uV", maximum=60, about="noise row, w = 1, 10 Hz to 100 kHz"),
+    "slope_error": Limit("slope_error", "", maximum=0.01, about="slope_error row at w = 1"),
+    "thd": Limit("thd", "dB", maximum=-60, about="thd row at w = 1"),
+    "thd_mismatch": Limit("thd_mismatch", "dB", maximum=-60, about="thd_mismatch row, worst of 40 samples"),
+    "offset": Limit("offset", "mV", maximum=10, about="offset_w0 rows, 3 sigma"),
+    "phase_margin": Limit("phase_margin", "deg", minimum=45, about="phase_margin row, worst loop, code and level"),
+    "loop_gain_c": Limit("loop_gain_c", "", minimum=1000, about="loop_gain_c row, code 011111"),
+    "saturation_margin": Limit("saturation_margin", "", minimum=1.5, about="plan: M1 saturation current over the peak"),
+    "lowest_vd": Limit("lowest_vd", "V", minimum=0.05, about="plan: OTA B sinks its peak with d at 0.05 V"),
+    "vlo_window": Limit("vlo_window", "mV", minimum=0, about="smaller margin of vlo to either edge of its window"),
+    "peak_input": Limit("peak_input", "uA", maximum=30, about="mirror_class_ab is rated for 30 uA"),
+    "copy_drive": Limit("copy_drive", "", minimum=1, about="R19: weakest copy's current at ss_cold with its gate "
+                        "at OTA A's swing limit, over the peak there"),
+    "ota_b_peak": Limit("ota_b_peak", "uA", about="OTA B's output rating"),
+    "ota_d_peak": Limit("ota_d_peak", "uA", about="OTA D's output rating"),
+}
+
+
+class BudgetError(Exception):
+    """A budget that cannot be evaluated: a size or corner the data does not hold."""
+
+
+@dataclass
+class Row:
+    """One row at one corner: its figure, its limit and its named terms."""
+
+    name: str
+    value: float
+    limit: Limit
+    terms: dict[str, float] = field(default_factory=dict)
+    note: str = ""
+
+    @property
+    def margin(self) -> float:
+        return self.limit.margin(self.value)
+
+    @property
+    def met(self) -> bool:
+        return self.margin >= 0
+
+
+# Symbols of the expressions
+k, T, B, f1, f2 = sp.symbols("k T B f_1 f_2", positive=True)
+R1, R2, G1, G2 = sp.symbols("R_1 R_2 G_1 G_2", positive=True)
+white, kf, ef, f = sp.symbols("S_w k_f e_f f", positive=True)
+
+
+def thermal_density(resistance):
+    """Voltage noise density of a resistor, V^2/Hz."""
+    return 4 * k * T * resistance
+
+
+def integrated(density_white, coefficient, exponent, low=f1, high=f2):
+    """Integral of S_w + k_f / f^e_f from f_1 to f_2."""
+    flicker = sp.Piecewise((coefficient * sp.log(high / low), sp.Eq(exponent, 1)),
+                           (coefficient * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent), True))
+    return density_white * (high - low) + flicker
+
+
+def integrated_number(noise: dict, low: float = LOW_FREQUENCY, high: float = HIGH_FREQUENCY) -> float:
+    """Integrated current noise of a density fit, A^2."""
+    expression = integrated(white, kf, ef)
+    return float(expression.subs({white: noise["white"], kf: noise["kf"], ef: noise["ef"], f1: low, f2: high}))
+
+
+def step_thd(difference: float) -> float:
+    """Harmonic amplitude (2 to 9) of a half-cycle gain difference, relative to the fundamental."""
+    return STEP_THD * abs(difference)
+
+
+def decibel(amplitude: float) -> float:
+    return 20 * math.log10(amplitude) if amplitude > 0 else -math.inf
+
+
+@dataclass
+class Corner:
+    """The values of one corner under one resistor treatment."""
+
+    name: str
+    vdd: float
+    temp: float
+    treatment: str
+    r1: float
+    ron1: float
+    unit_conductance: float
+
+    @property
+    def kelvin(self) -> float:
+        return self.temp + KELVIN
+
+    @property
+    def vcm(self) -> float:
+        return self.vdd / 2
+
+    @property
+    def peak(self) -> float:
+        return SWING * self.vdd / self.r1
+
+
+class Budget:
+    """Every row of one candidate at every corner."""
+
+    def __init__(self, data: DeviceData, sizes: Multiplier):
+        self.data = data
+        self.sizes = sizes
+
+    # Resistors
+    def resistance(self, corner: str, treatment: str = "simulated") -> float:
+        """R1 at a corner. 'silicon' applies the kit's tc1 and tc2 once, to a simulated value that lacks them."""
+        lengths = self.data.raw("resistor", "lengths")
+        values = self.data.raw("resistor", "simulated", corner)
+        if len(lengths) != 2 or len(values) != 2:
+            raise DataError(f"{self.data.where('resistor')}: two lengths and two values needed")
+        (l_short, l_long), (r_short, r_long) = lengths, values
+        per_um = (r_long - r_short) / (l_long - l_short)
+        simulated = r_short + per_um * (self.sizes.resistor_length - l_short)
+        if treatment == "simulated":
+            return simulated
+        if treatment != "silicon":
+            raise BudgetError(f"resistor treatment {treatment!r} is neither simulated nor silicon")
+        return simulated * temperature_factor(self.data, self.data.corner(corner)["temp"])
+
+    # Divider
+    def unit_conductance(self, corner: str, vlo: float | None = None) -> float:
+        vlo = self.sizes.vlo if vlo is None else vlo
+        table = self.data.raw("points", "divider_unit", corner, "conductance")
+        levels = sorted(float(level) for level in table)
+        values = [self.data.value("points", "divider_unit", corner, "conductance", key) for key in
+                  sorted(table, key=float)]
+        if not levels[0] <= vlo <= levels[-1]:
+            raise BudgetError(f"vlo {vlo} V lies outside the data's {levels[0]} V to {levels[-1]} V")
+        return float(np.interp(vlo, levels, values))
+
+    def corner(self, name: str, treatment: str = "simulated") -> Corner:
+        values = self.data.corner(name)
+        unit = self.unit_conductance(name)
+        return Corner(name, values["vdd"], values["temp"], treatment, self.resistance(name, treatment),
+                      1 / (self.sizes.m1_units * unit), unit)
+
+    def m1_curve(self, corner: str, vlo: float) -> tuple[np.ndarray, np.ndarray]:
+        """Current of M1 out of d as d falls below s1 at vlo, scaled from the data's 31 units."""
+        curves = self.data.raw("points", "divider_unit", corner, "m1_curve")
+        levels = sorted(curves, key=float)
+        numbers = [float(level) for level in levels]
+        if not numbers[0] <= vlo <= numbers[-1]:
+            raise BudgetError(f"vlo {vlo} V lies outside the M1 curves' {numbers[0]} V to {numbers[-1]} V")
+        upper = next(index for index, level in enumerate(numbers) if level >= vlo - 1e-12)
+        lower = max(upper - 1, 0) if numbers[upper] > vlo + 1e-12 else upper
+        shares = []
+        for index in {lower, upper}:
+            pairs = np.array(curves[levels[index]], dtype=float)
+            if pairs.ndim != 2 or pairs.shape[1] != 2 or len(pairs) < 3 or not np.all(np.isfinite(pairs)):
+                raise DataError(f"{self.data.where('points', 'divider_unit', corner, 'm1_curve', levels[index])} "
+                                "is not a list of [voltage, current] pairs")
+            order = np.argsort(pairs[:, 0])
+            shares.append((numbers[index], pairs[order, 0] - numbers[index], pairs[order, 1]))
+        scale = self.sizes.m1_units / 31
+        if len(shares) == 1:
+            _, drop, current = shares[0]
+            return vlo + drop, np.abs(current) * scale
+        (low_level, low_drop, low_current), (high_level, high_drop, high_current) = sorted(shares)
+        weight = (vlo - low_level) / (high_level - low_level)
+        drop = np.linspace(max(low_drop.min(), high_drop.min()), 0, 64)
+        current = ((1 - weight) * np.interp(drop, low_drop, np.abs(low_current))
+                   + weight * np.interp(drop, high_drop, np.abs(high_current)))
+        return vlo + drop, current * scale
+
+    def lowest_vd(self, corner: str, vlo: float, peak: float) -> tuple[float, float]:
+        """v(d) at which M1 carries the peak, and M1's current with d at 0 V over the peak."""
+        voltage, current = self.m1_curve(corner, vlo)
+        order = np.argsort(current)
+        saturation = float(current.max())
+        if peak >= saturation:
+            return float(voltage.min()), saturation / peak
+        return float(np.interp(peak, current[order], voltage[order])), saturation / peak
+
+    # Devices
+    def device(self, device: Device, corner: str, current: float) -> dict:
+        """Fields of a device of units copies at a total current: the sweep's unit at current / units, scaled."""
+        if device.w != 10:
+            raise BudgetError(f"{device.describe()}: the sweep holds w = 10 um units only")
+        unit = self.data.density(corner, device.kind, device.l, current / device.units)
+        scaled = dict(unit)
+        for key in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "white", "kf"):
+            scaled[key] = unit[key] * device.units
+        return scaled
+
+    def find(self, section: str, device: Device, current: float, tolerance: float = 2.0) -> str:
+        """The entry of a data section measured at this size whose current is nearest, within a factor of tolerance."""
+        best, distance = None, math.inf
+        for name, entry in self.data.raw(section).items():
+            if not isinstance(entry, dict):
+                continue
+            if (entry.get("device"), entry.get("w"), entry.get("l"), entry.get("units")) != \
+                    (device.kind, device.w, device.l, device.units):
+                continue
+            measured = entry.get("current")
+            if not isinstance(measured, (int, float)) or measured <= 0:
+                continue
+            gap = abs(math.log(measured / current))
+            if gap < distance:
+                best, distance = name, gap
+        if best is None or distance > math.log(tolerance):
+            raise BudgetError(f"{section} of {self.data.source.name} holds no {device.describe()} near "
+                              f"{current * 1e6:.3g} uA; add a point to studies/devices/points.toml and re-run it")
+        return best
+
+    def device_at(self, device: Device, corner: str, current: float) -> dict:
+        """Fields at this exact current from the sweep where it holds the size, else the nearest measured point."""
+        lengths = self.data.raw("density", corner, device.kind)
+        if device.w == 10 and f"{device.l:g}" in lengths:
+            return self.device(device, corner, current)
+        return self.copy_point(device, corner, current)
+
+    def copy_point(self, device: Device, corner: str, current: float) -> dict:
+        """Fields of a measured point of this size within 20 % of the current, else the sweep, else the nearest point."""
+        try:
+            name = self.find("points", device, current, tolerance=1.2)
+        except BudgetError:
+            lengths = self.data.raw("density", corner, device.kind)
+            if device.w == 10 and f"{device.l:g}" in lengths:
+                return self.device(device, corner, current)
+            name = self.find("points", device, current)
+        return self.data.point(name, corner)
+
+    def stage_point(self, device: Device, corner: str, current: float) -> dict:
+        """The measured point of this size nearest the current, at the drain voltage the stage sees.
+
+        A copy's gds depends on its drain voltage far more than on its current, so the stage
+        errors take the named points (nfet copies at 0.15 V, pfet copies at 0.5 V) within a
+        factor of 2 rather than the sweep at 0.5 V.
+        """
+        try:
+            return self.data.point(self.find("points", device, current), corner)
+        except BudgetError:
+            return self.device_at(device, corner, current)
+
+    def copy_sigma(self, device: Device, current: float, key: str = "sigma_copy") -> float:
+        """A mismatch figure of this size, interpolated in log current between the measured currents.
+
+        A pair's offset voltage is the threshold spread and hardly moves with the current in weak
+        inversion, so sigma_offset is taken at the nearest measured current within a factor of 2.5.
+        """
+        if key == "sigma_offset":
+            return self.data.mismatch(self.find("mismatch", device, current, tolerance=2.5), key)
+        entries = [(float(entry["current"]), name) for name, entry in self.data.raw("mismatch").items()
+                   if isinstance(entry, dict) and (entry.get("device"), entry.get("w"), entry.get("l"),
+                                                   entry.get("units")) == (device.kind, device.w, device.l, device.units)
+                   and isinstance(entry.get("current"), (int, float)) and entry["current"] > 0]
+        if not entries:
+            raise BudgetError(f"mismatch of {self.data.source.name} holds no {device.describe()}; add it to "
+                              "studies/devices/points.toml and re-run it")
+        entries.sort()
+        currents = np.log([value for value, _ in entries])
+        values = [self.data.mismatch(name, key) for _, name in entries]
+        if len(entries) == 1 or not currents[0] - math.log(1.2) <= math.log(current) <= currents[-1] + math.log(1.2):
+            if len(entries) == 1 and abs(math.log(current) - currents[0]) <= math.log(1.2):
+                return values[0]
+            raise BudgetError(f"mismatch of {self.data.source.name} holds {device.describe()} only from "
+                              f"{entries[0][0] * 1e6:.3g} uA to {entries[-1][0] * 1e6:.3g} uA, not at {current * 1e6:.3g} uA")
+        return float(np.interp(math.log(current), currents, values))
+
+    # Amplifier noise
+    def amplifier_noise(self, amplifier: Amplifier, corner: str) -> list[dict]:
+        """Input-referred noise fits of an OTA, V^2/Hz: both pair devices and both loads over the pair's gm.
+
+        A load degenerated by a source resistor Rs passes its device's noise divided by
+        (1 + gm Rs)^2 and adds the resistor's 4 k T / Rs.
+        """
+        pair = self.copy_point(amplifier.pair, corner, amplifier.side_current)
+        load = dict(self.copy_point(amplifier.load, corner, amplifier.side_current))
+        if amplifier.load_resistance > 0:
+            kelvin = self.data.corner(corner)["temp"] + KELVIN
+            shrink = (1 + load["gm"] * amplifier.load_resistance) ** 2
+            load = {"white": load["white"] / shrink + 4 * BOLTZMANN * kelvin / amplifier.load_resistance,
+                    "kf": load["kf"] / shrink, "ef": load["ef"]}
+        scale = 2 / pair["gm"] ** 2
+        return [{"white": scale * part["white"], "kf": scale * part["kf"], "ef": part["ef"]} for part in (pair, load)]
+
+    def amplifier_noise_squared(self, amplifier: Amplifier, corner: str) -> float:
+        return sum(integrated_number(part) for part in self.amplifier_noise(amplifier, corner))
+
+    # Conveyors
+    def conveyor_current(self, conveyor: Conveyor) -> float:
+        """Rest current a device: class A carries a bias of 1.1 times the largest peak of any corner."""
+        if conveyor.topology != "class_a":
+            return conveyor.rest_current
+        peaks = [self.corner(name, treatment).peak for name in CORNERS for treatment in ("simulated", "silicon")]
+        return 1.1 * max(peaks)
+
+    def conveyor_noise_squared(self, conveyor: Conveyor, corner: str) -> float:
+        """Output current noise of a conveyor's straight branch at rest: every device's drain noise at unity gain."""
+        current = self.conveyor_current(conveyor)
+        total = 0.0
+        for device in (conveyor.copy_n, conveyor.copy_p):
+            noise = self.copy_point(device, corner, current)
+            total += conveyor.noise_devices / 2 * integrated_number(noise)
+        return total
+
+    def stage_error(self, main: Device, cascode: Device, corner: str, current: float, drain_step: float) -> float:
+        """Copy error of one cascoded stage whose copy's cascode drains drain_step above the main one's.
+
+        The step moves the cascode's source by drain_step gds / (gm + gmb) and so the main device's
+        drain, which changes its current by gds / Id of that. For a pfet stage drain_step is taken
+        towards vss, so a positive step always means more current in the copy.
+        """
+        main_point = self.stage_point(main, corner, current)
+        cascode_point = self.stage_point(cascode, corner, current)
+        shield = cascode_point["gds"] / (cascode_point["gm"] + cascode_point["gmb"])
+        return main_point["gds"] / main_point["id"] * shield * drain_step
+
+    def half_cycle_errors(self, conveyor: Conveyor, corner: Corner, input_node: float, output_node: float,
+                          current: float) -> tuple[float, float]:
+        """Gain error of the positive and the negative half-cycle of a straight branch at one current.
+
+        The positive half passes the nfet copy (main at input_node, copy at the pfet mirror's
+        diode, vdd - vsg) and the pfet mirror (diode at vdd - vsg, copy at output_node). The
+        negative half passes the pfet copy (main at input_node, copy at the nfet diode, vgs)
+        and the nfet mirror (diode at vgs, copy at output_node).
+        """
+        n_point = self.stage_point(conveyor.copy_n, corner.name, current)
+        p_point = self.stage_point(conveyor.copy_p, corner.name, current)
+        pgate = corner.vdd - abs(p_point["vgs"])
+        ngate = abs(n_point["vgs"])
+        positive = (self.stage_error(conveyor.copy_n, conveyor.cascode_n, corner.name, current, pgate - input_node)
+                    + self.stage_error(conveyor.copy_p, conveyor.cascode_p, corner.name, current, pgate - output_node))
+        negative = (self.stage_error(conveyor.copy_p, conveyor.cascode_p, corner.name, current, input_node - ngate)
+                    + self.stage_error(conveyor.copy_n, conveyor.cascode_n, corner.name, current, output_node - ngate))
+        return positive, negative
+
+    def conveyor_errors(self, corner: Corner) -> dict:
+        """Half-cycle gain errors of both conveyors at the peak current of w = 1."""
+        sizes = self.sizes
+        peak = corner.peak
+        result = {}
+        for name, conveyor, input_node, output_node in (
+                ("input", sizes.input_conveyor, corner.vcm, sizes.vlo),
+                ("output", sizes.output_conveyor, sizes.vlo, corner.vcm)):
+            if conveyor.topology == "class_a":
+                current = self.conveyor_current(conveyor)
+                error = sum(self.half_cycle_errors(conveyor, corner, input_node, output_node, current)) / 2
+                result[name] = (error, error)
+            else:
+                result[name] = self.half_cycle_errors(conveyor, corner, input_node, output_node, peak)
+        return result
+
+    def gate_harmonics(self, conveyor: Conveyor, corner: Corner, peak: float) -> float:
+        """Harmonics 2 to 9 of the pair's gate drive along a sine of the peak current, in V.
+
+        A class-AB pair in weak inversion needs v = n kT/q asinh(i / 2 Iq), a class-A device
+        v = n kT/q ln(1 + i / Ib); n comes from gm / Id at rest.
+        """
+        current = self.conveyor_current(conveyor)
+        rest = self.copy_point(conveyor.copy_n, corner.name, current if conveyor.topology == "class_a"
+                               else conveyor.rest_current)
+        slope = rest["id"] / rest["gm"]
+        angle = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+        signal = peak * np.sin(angle)
+        if conveyor.topology == "class_a":
+            drive = slope * np.log1p(signal / current)
+        else:
+            drive = slope * np.arcsinh(signal / (2 * current))
+        spectrum = np.abs(np.fft.rfft(drive)) * 2 / angle.size
+        return float(math.sqrt(float(np.sum(spectrum[2:10] ** 2))))
+
+    # Figures for the transistor-level check
+    def check_figures(self, corner_name: str) -> dict:
+        """D of each conveyor, sigma of D, THD and the lowest v(d), as studies/conveyor measures them."""
+        corner = self.corner(corner_name)
+        errors = self.conveyor_errors(corner)
+        sigma, _ = self.mismatch_sigma(corner)
+        low = self.corner("ss_hot_low_res")
+        lowest, _ = self.lowest_vd("ss_hot_low_res", self.sizes.vlo, low.peak)
+        return {"d_input": errors["input"][0] - errors["input"][1],
+                "d_output": errors["output"][0] - errors["output"][1],
+                "sigma_d": sigma, "thd_db": self.thd_row(corner).value,
+                "thd_mismatch_db": self.thd_mismatch_row(corner).value,
+                "lowest_vd": lowest, "peak": corner.peak}
+
+    # Loops
+    def loop_gain(self, loop: str, corner: Corner, code: int, level: str) -> LoopModel:
+        return loop_model(self, loop, corner, code, level)
+
+    # Rows
+    def rows(self, corner_name: str, treatment: str = "simulated") -> dict[str, Row]:
+        corner = self.corner(corner_name, treatment)
+        return {row.name: row for row in (
+            self.quiescent_row(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
+            self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
+            self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
+            self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner))}
+
+    def quiescent_row(self, corner: Corner) -> Row:
+        sizes = self.sizes
+        terms = {"bias and vlo": sizes.bias_current, "cascode bias": sizes.cascode_bias_current}
+        for amplifier in (sizes.ota_a, sizes.ota_b, sizes.ota_c, sizes.ota_d):
+            terms[f"OTA {amplifier.name}"] = amplifier.quiescent
+        for name, conveyor in (("input conveyor", sizes.input_conveyor), ("output conveyor", sizes.output_conveyor)):
+            terms[name] = conveyor.stacks * self.conveyor_current(conveyor)
+        symbols = sp.symbols(" ".join(f"I_{index}" for index in range(len(terms))), positive=True)
+        expression = sp.Add(*symbols)
+        value = float(expression.subs(dict(zip(symbols, terms.values()))))
+        return Row("quiescent_current", value * 1e6, LIMITS["quiescent_current"],
+                   {name: term * 1e6 for name, term in terms.items()})
+
+    def noise_row(self, corner: Corner) -> Row:
+        sizes = self.sizes
+        values = {k: BOLTZMANN, T: corner.kelvin, f1: LOW_FREQUENCY, f2: HIGH_FREQUENCY, R1: corner.r1,
+                  R2: corner.r1, G1: 1 / corner.ron1, G2: 1 / corner.ron1}
+        band = f2 - f1
+        gain_c = R1 * G1
+        terms = {
+            "R1": thermal_density(R1) * band,
+            "R2": thermal_density(R2) * band,
+            "M1 channel": 4 * k * T * G1 * R1 ** 2 * band,
+            "M2 channel": 4 * k * T * G2 * R1 ** 2 * band,
+        }
+        numbers = {name: float(expression.subs(values)) for name, expression in terms.items()}
+
+        # Conveyors, referred to the input through R1
+        for name, conveyor in (("input conveyor", sizes.input_conveyor), ("output conveyor", sizes.output_conveyor)):
+            numbers[name] = corner.r1 ** 2 * self.conveyor_noise_squared(conveyor, corner.name)
+
+        # Amplifiers
+        gain = float(gain_c.subs(values))
+        numbers["OTA A"] = self.amplifier_noise_squared(sizes.ota_a, corner.name)
+        numbers["OTA D"] = self.amplifier_noise_squared(sizes.ota_d, corner.name)
+        numbers["OTA C"] = gain ** 2 * self.amplifier_noise_squared(sizes.ota_c, corner.name)
+        if sizes.ota_c_reference == "s1":
+            numbers["OTA B, first order"] = 0.0
+            numbers["OTA B, second order"] = self.second_order_b(corner)
+        else:
+            numbers["OTA B, first order"] = gain ** 2 * self.amplifier_noise_squared(sizes.ota_b, corner.name)
+            numbers["OTA B, second order"] = 0.0
+        total = math.sqrt(sum(numbers.values()))
+        return Row("noise", total * 1e6, LIMITS["noise"], {name: math.sqrt(value) * 1e6 for name, value in numbers.items()},
+                   note="terms in uVrms, summed in power")
+
+    def second_order_b(self, corner: Corner) -> float:
+        """OTA B's residual with OTA C on s1: a current j w (C_s2 - w C_s1) e_B reaches the input through R1."""
+        imbalance = self.sizes.wiring_capacitance
+        weight = (2 * math.pi * corner.r1 * imbalance) ** 2
+        expression = weight * (white * (f2 ** 3 - f1 ** 3) / 3 + integrated(0, kf, ef - 2))
+        return sum(float(expression.subs({white: part["white"], kf: part["kf"], ef: part["ef"],
+                                          f1: LOW_FREQUENCY, f2: HIGH_FREQUENCY}))
+                   for part in self.amplifier_noise(self.sizes.ota_b, corner.name))
+
+    def slope_row(self, corner: Corner) -> Row:
+        errors = self.conveyor_errors(corner)
+        terms = {"divider ratio": ARRAY_WEIGHT_ERROR_LSB / STEPS}
+        for name, (positive, negative) in errors.items():
+            terms[f"{name} conveyor"] = (positive + negative) / 2
+        # Take each loop's gain near DC, since the dc bench fits a DC sweep
+        for loop in ("A", "C", "D"):
+            model = self.loop_gain(loop, corner, 31, "rest")
+            terms[f"OTA {loop} loop gain"] = 1 / model.magnitude(DC_FREQUENCY)
+        value = abs(terms["divider ratio"]) + abs(sum(value for name, value in terms.items() if "conveyor" in name)) \
+            + sum(value for name, value in terms.items() if "loop" in name)
+        return Row("slope_error", value, LIMITS["slope_error"], terms,
+                   note="conveyor terms signed and summed, the others added by magnitude")
+
+    def distortion_terms(self, corner: Corner) -> dict[str, float]:
+        """Harmonic amplitudes at w = 1 relative to the fundamental, all taken in phase."""
+        sizes = self.sizes
+        errors = self.conveyor_errors(corner)
+        difference = sum(positive - negative for positive, negative in errors.values())
+        terms = {"half-cycle difference, both conveyors": step_thd(difference)}
+        peak = corner.peak
+        for loop, conveyor, resistance in (("A", sizes.input_conveyor, corner.r1),
+                                           ("C", sizes.output_conveyor, corner.ron1)):
+            model = self.loop_gain(loop, corner, 31, "rest")
+            gain = model.forward_magnitude(SIGNAL_FREQUENCY)
+            terms[f"OTA {loop} gate drive"] = self.gate_harmonics(conveyor, corner, peak) / (gain * resistance * peak)
+        return terms
+
+    def thd_row(self, corner: Corner) -> Row:
+        terms = self.distortion_terms(corner)
+        value = decibel(sum(terms.values()))
+        return Row("thd", value, LIMITS["thd"], {name: decibel(term) for name, term in terms.items()},
+                   note="terms in dB, summed as amplitudes")
+
+    def mismatch_sigma(self, corner: Corner) -> tuple[float, dict]:
+        """Sigma of the half-cycle difference D over both conveyors, from the copies' sigma at the peak."""
+        sizes = self.sizes
+        sigmas = {}
+        total = 0.0
+        for name, conveyor in (("input", sizes.input_conveyor), ("output", sizes.output_conveyor)):
+            if conveyor.topology == "class_a":
+                sigmas[name] = 0.0
+                continue
+            part = 0.0
+            for device in (conveyor.copy_n, conveyor.copy_p):
+                sigma = self.copy_sigma(device, corner.peak)
+                part += 2 * sigma ** 2
+            sigmas[name] = math.sqrt(part)
+            total += part
+        return math.sqrt(total), sigmas
+
+    def thd_mismatch_row(self, corner: Corner) -> Row:
+        terms = self.distortion_terms(corner)
+        sigma, parts = self.mismatch_sigma(corner)
+        errors = self.conveyor_errors(corner)
+        difference = sum(positive - negative for positive, negative in errors.values())
+        worst = STEP_THD * (abs(difference) + WORST_OF_40 * sigma)
+        amplitude = worst + sum(value for name, value in terms.items() if "gate drive" in name)
+        return Row("thd_mismatch", decibel(amplitude), LIMITS["thd_mismatch"],
+                   {"sigma of D": sigma, "worst D of 40": abs(difference) + WORST_OF_40 * sigma,
+                    **{f"sigma of D, {name} conveyor": value for name, value in parts.items()}},
+                   note="D as a fraction; the worst of 40 samples is taken in phase with the systematic D")
+
+    def offset_row(self, corner: Corner) -> Row:
+        sizes = self.sizes
+        conveyor = sizes.output_conveyor
+        pair = sizes.ota_d
+        offset_sigma = self.copy_sigma(pair.pair, pair.side_current, "sigma_offset")
+        current = self.conveyor_current(conveyor)
+        copy_sigma = math.sqrt(sum(2 * self.copy_sigma(device, current) ** 2
+                                   for device in (conveyor.copy_n, conveyor.copy_p)))
+        conveyor_sigma = corner.r1 * current * copy_sigma
+        mean = corner.r1 * current * abs(self.copy_sigma(conveyor.copy_n, current, "mean_copy_error")
+                                         - self.copy_sigma(conveyor.copy_p, current, "mean_copy_error"))
+        sigma = math.sqrt(offset_sigma ** 2 + conveyor_sigma ** 2)
+        value = mean + 3 * sigma
+        return Row("offset", value * 1e3, LIMITS["offset"],
+                   {"OTA D pair, sigma": offset_sigma * 1e3, "output conveyor rest current through R2, sigma":
+                    conveyor_sigma * 1e3, "mean copy error through R2": mean * 1e3},
+                   note="mismatch at tt, R2 at this corner; terms in mV")
+
+    def phase_margin_row(self, corner: Corner) -> Row:
+        terms = {}
+        for loop in ("A", "B", "C", "D"):
+            for code_name, code in CODES.items():
+                for level in ("rest", "peak"):
+                    model = self.loop_gain(loop, corner, code, level)
+                    terms[f"{loop} {code_name} {level}"] = model.phase_margin()
+        worst = min(terms, key=terms.get)
+        return Row("phase_margin", terms[worst], LIMITS["phase_margin"], terms, note=f"worst: loop {worst}")
+
+    def loop_gain_c_row(self, corner: Corner) -> Row:
+        model = self.loop_gain("C", corner, 31, "rest")
+        return Row("loop_gain_c", model.magnitude(SIGNAL_FREQUENCY), LIMITS["loop_gain_c"])
+
+    def divider_rows(self, corner: Corner) -> tuple[Row, Row]:
+        lowest, saturation = self.lowest_vd(corner.name, self.sizes.vlo, corner.peak)
+        return (Row("saturation_margin", saturation, LIMITS["saturation_margin"]),
+                Row("lowest_vd", lowest, LIMITS["lowest_vd"]))
+
+    def vlo_window(self) -> dict[str, float]:
+        """Both edges of the vlo window: the pair's tail at ss_cold and the floor of d at ss_hot_low_res."""
+        sizes = self.sizes
+        crossing = self.data.corner(CROSSING)
+        name = self.find("points", sizes.ota_c.pair, sizes.ota_c.side_current)
+        source = self.data.field(name, CROSSING, "source")
+        gate = self.data.value("points", name, "gate")
+        offset = 3 * self.offset_sigma_b()
+        upper = gate + crossing["vdd"] - source - sizes.tail_headroom - offset
+        lower = self.vlo_floor("ss_hot_low_res", "silicon")
+        return {"upper": upper, "lower": lower, "offset_b": offset}
+
+    def offset_sigma_b(self) -> float:
+        """OTA B's offset sigma, scaled from the measured 400/8 pair by the root of the gate area."""
+        reference = self.sizes.ota_c.pair
+        sigma = self.copy_sigma(reference, self.sizes.ota_c.side_current, "sigma_offset")
+        return sigma * math.sqrt(reference.area / self.sizes.ota_b.pair.area)
+
+    def vlo_floor(self, corner: str, treatment: str) -> float:
+        """The lowest vlo at which d stays above its floor at the peak current."""
+        levels = sorted(float(level) for level in self.data.raw("points", "divider_unit", corner, "m1_curve"))
+        grid = np.linspace(levels[0], levels[-1], 41)
+        margins = []
+        for vlo in grid:
+            peak = self.corner(corner, treatment).peak
+            lowest, _ = self.lowest_vd(corner, float(vlo), peak)
+            margins.append(lowest - self.sizes.d_floor)
+        margins = np.array(margins)
+        if margins[0] >= 0:
+            return float(grid[0])
+        if margins[-1] < 0:
+            return math.inf
+        index = int(np.argmax(margins >= 0))
+        return float(np.interp(0, margins[index - 1:index + 1], grid[index - 1:index + 1]))
+
+    def vlo_row(self, corner: Corner) -> Row:
+        window = self.vlo_window()
+        below = (self.sizes.vlo - window["lower"]) * 1e3
+        above = (window["upper"] - self.sizes.vlo) * 1e3
+        return Row("vlo_window", min(below, above), LIMITS["vlo_window"],
+                   {"lowest vlo, ss_hot_low_res with silicon resistors": window["lower"],
+                    "highest vlo, ss_cold": window["upper"], "OTA B offset, 3 sigma": window["offset_b"]},
+                   note="the same window is printed at every corner; it is taken at its two crossings")
+
+    def copy_drive_row(self) -> Row:
+        """Design review R19: every copy carries the peak at ss, -40 C, 1.62 V from OTA A's real swing."""
+        sizes = self.sizes
+        peak = max(self.corner(CROSSING, treatment).peak for treatment in ("simulated", "silicon"))
+        terms = {}
+        for name, conveyor in (("input", sizes.input_conveyor), ("output", sizes.output_conveyor)):
+            for device in (conveyor.copy_n, conveyor.copy_p):
+                point = self.find("points", device, 30e-6)
+                limits = self.data.raw("points", point, CROSSING, "current_at_gate_limit")
+                current = self.gate_limit_current(limits, sizes.swing_limit, point)
+                terms[f"{name} conveyor, {device.describe()}"] = current / peak
+        worst = min(terms.values())
+        return Row("copy_drive", worst, LIMITS["copy_drive"], terms,
+                   note=f"peak at {CROSSING} {peak * 1e6:.3g} uA; gate {sizes.swing_limit:g} V from the rail")
+
+    def gate_limit_current(self, limits, step: float, point: str) -> float:
+        """The drain current at a gate step from the far rail, from the data's list or table of steps."""
+        if isinstance(limits, dict):
+            table = {float(key): value for key, value in limits.items()}
+        elif isinstance(limits, list):
+            table = {float(pair[0]): pair[1] for pair in limits}
+        else:
+            raise DataError(f"{self.data.where('points', point, CROSSING, 'current_at_gate_limit')} is not a table")
+        for key, value in table.items():
+            if abs(key - step) < 1e-9:
+                return abs(float(value))
+        raise DataError(f"{self.data.where('points', point, CROSSING, 'current_at_gate_limit')} has no step of {step} V")
+
+    def peak_input_row(self, corner: Corner) -> Row:
+        return Row("peak_input", corner.peak * 1e6, LIMITS["peak_input"])
+
+    def peak_rows(self, corner: Corner) -> tuple[Row, Row]:
+        sizes = self.sizes
+        peak = corner.peak
+        swing = SWING * corner.vdd
+        ota_d = swing / corner.r1 + swing / corner.r1 + 2 * math.pi * SIGNAL_FREQUENCY * sizes.load_capacitance * swing
+        ota_b = (1 + 1) * peak
+        return (Row("ota_b_peak", ota_b * 1e6, replace(LIMITS["ota_b_peak"], maximum=sizes.ota_b.output_rating * 1e6)),
+                Row("ota_d_peak", ota_d * 1e6, replace(LIMITS["ota_d_peak"], maximum=sizes.ota_d.output_rating * 1e6)))
+
+
+def temperature_factor(data: DeviceData, temp: float) -> float:
+    """The kit's 1 + tc1 dT + tc2 dT^2 for the res_xhigh_po body."""
+    tc1 = data.value("resistor", "tc1")
+    tc2 = data.value("resistor", "tc2")
+    tnom = data.value("resistor", "tnom")
+    step = temp - tnom
+    return 1 + tc1 * step + tc2 * step ** 2
+
+
+# Loop models
+s = sp.symbols("s")
+gm1_, gh_, ch_, gm2_, go_, co_, cc_ = sp.symbols("g_m1 g_h C_h g_m2 G_o C_o C_c", positive=True)
+miller_ = sp.symbols("phi", nonnegative=True)
+
+
+def two_stage_expression():
+    """v_o / v_in of a transconductor into node h (g_h, C_h) and a second one into node o (G_o, C_o), compensated by C_c.
+
+    With phi = 1, C_c is a Miller capacitor from o to h. With phi = 0 its current
+    reaches h through a common-gate buffer (cascode compensation), which removes
+    the feed-forward path and so the right-half-plane zero at g_m2 / C_c.
+    """
+    vh, vo = sp.symbols("v_h v_o")
+    first = sp.Eq(gm1_ + (gh_ + s * ch_) * vh + s * cc_ * (miller_ * vh - vo), 0)
+    second = sp.Eq(gm2_ * vh + (go_ + s * co_) * vo + s * cc_ * (vo - miller_ * vh), 0)
+    solution = sp.solve([first, second], [vh, vo], dict=True)[0]
+    return sp.simplify(solution[vo])
+
+
+TWO_STAGE = two_stage_expression()
+TWO_STAGE_FUNCTION = sp.lambdify((s, gm1_, gh_, ch_, gm2_, go_, co_, cc_, miller_), TWO_STAGE, "numpy")
+
+
+@dataclass
+class LoopModel:
+    """A loop as a two-stage transfer times extra real poles (in Hz), evaluated numerically."""
+
+    name: str
+    parameters: dict
+    poles: tuple[float, ...] = ()
+
+    def response(self, frequency):
+        values = np.atleast_1d(np.asarray(frequency, dtype=float))
+        laplace = 2j * math.pi * values
+        p = self.parameters
+        gain = TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"], p["go"], p["co"], p["cc"],
+                                  p.get("miller", 1.0))
+        for pole in self.poles:
+            gain = gain / (1 + 1j * values / pole)
+        return gain
+
+    def magnitude(self, frequency: float) -> float:
+        return float(np.abs(self.response(frequency))[0])
+
+    def forward_magnitude(self, frequency: float) -> float:
+        """The gain from the loop's error to the driven gates, where the pair's drive is formed."""
+        p = self.parameters
+        laplace = 2j * math.pi * frequency
+        first = p["gm1"] / (p["gh"] + laplace * (p["ch"] + p["cc"]))
+        return float(abs(first))
+
+    def phase_margin(self) -> float:
+        frequency = np.logspace(-3, 10, 5201)
+        response = self.response(frequency)
+        magnitude = np.abs(response)
+        if magnitude[0] <= 1:
+            raise BudgetError(f"loop {self.name} has a gain of {magnitude[0]:.3g} at 1 mHz, under one")
+        if response[0].real <= 0:
+            raise BudgetError(f"loop {self.name} feeds back positively at 1 mHz")
+        crossing = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+        if crossing.size == 0:
+            raise BudgetError(f"loop {self.name} does not cross unity gain below 10 GHz")
+        index = crossing[0]
+
+        # Interpolate the crossover in log frequency and the phase, unwrapped from its value at 1 mHz
+        phase = np.unwrap(np.angle(response))
+        share = (math.log(magnitude[index])) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
+        at_crossing = phase[index] + share * (phase[index + 1] - phase[index])
+        return float(180 + math.degrees(at_crossing))
+
+
+def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str) -> LoopModel:
+    """The loop of OTA A (x), B (s1), C (s2) or D (y) at a code (0 to 31) and input level (rest or peak)."""
+    sizes = budget.sizes
+    data = budget.data
+    name = corner.name
+    weight = code / STEPS
+    peak = corner.peak
+    unit = data.point("divider_unit", name)
+    unit_gate = unit["cgg"]
+    array_side = sizes.m1_units * unit_gate / 2
+    g2 = code * corner.unit_conductance
+
+    def pair_gm(conveyor: Conveyor, current: float) -> float:
+        """The pair's gm at rest, or the conducting device's at the level's current, the larger of the two kinds."""
+        rest = budget.conveyor_current(conveyor)
+        if conveyor.topology == "class_a":
+            carried = rest + (current if level == "peak" else 0.0)
+            return budget.device_at(conveyor.copy_n, name, carried)["gm"]
+        if level == "rest" or current <= rest:
+            return (budget.device_at(conveyor.copy_n, name, rest)["gm"]
+                    + budget.device_at(conveyor.copy_p, name, rest)["gm"])
+        return max(budget.device_at(conveyor.copy_n, name, current)["gm"],
+                   budget.device_at(conveyor.copy_p, name, current)["gm"])
+
+    def gates(conveyor: Conveyor, copies: int) -> float:
+        current = budget.conveyor_current(conveyor)
+        return copies * budget.copy_point(conveyor.copy_n, name, current)["cgg"]
+
+    def amplifier(amp: Amplifier) -> tuple[float, float]:
+        pair = budget.copy_point(amp.pair, name, amp.side_current)
+        return pair["gm"], pair["cgs"] / 2 + pair["cgb"] + pair["cgd"]
+
+    gm_a, gate_a = amplifier(sizes.ota_a)
+    gm_b, gate_b = amplifier(sizes.ota_b)
+    gm_c, gate_c = amplifier(sizes.ota_c)
+    gm_d, gate_d = amplifier(sizes.ota_d)
+    wiring = sizes.wiring_capacitance
+    c_s1 = gate_c + array_side + wiring + (gate_b if sizes.ota_c_reference == "s1" else gate_b)
+    c_s2 = gate_c + array_side * weight + wiring
+    c_d = 2 * array_side + wiring
+
+    if loop == "A":
+        stage = sizes.ota_a
+        parameters = dict(gm1=gm_a, gh=gm_a / stage.gain_stage, ch=gates(sizes.input_conveyor, 3),
+                          gm2=pair_gm(sizes.input_conveyor, peak), go=1 / corner.r1, co=gate_a + wiring,
+                          cc=stage.miller(code), miller=0.0 if stage.cascode_compensation else 1.0)
+        return LoopModel("A", parameters)
+    if loop == "B":
+        stage = sizes.ota_b
+        parameters = dict(gm1=gm_b, gh=gm_b / stage.gain_stage, ch=wiring,
+                          gm2=stage.output_gm, go=g2 + 1e-9, co=c_d, cc=stage.miller(code))
+        return LoopModel("B", parameters, poles=(1 / (2 * math.pi * corner.ron1 * c_s1),))
+    if loop == "C":
+        stage = sizes.ota_c
+        parameters = dict(gm1=gm_c, gh=gm_c / stage.gain_stage, ch=gates(sizes.output_conveyor, 2) + wiring,
+                          gm2=pair_gm(sizes.output_conveyor, weight * peak), go=g2 + 1e-9, co=c_s2,
+                          cc=stage.miller(code), miller=0.0 if stage.cascode_compensation else 1.0)
+        return LoopModel("C", parameters)
+    if loop == "D":
+        stage = sizes.ota_d
+        c_y = gate_d + wiring
+        parameters = dict(gm1=gm_d, gh=gm_d / stage.gain_stage, ch=wiring,
+                          gm2=stage.output_gm, go=2 / corner.r1, co=sizes.load_capacitance + wiring,
+                          cc=stage.miller(code))
+        return LoopModel("D", parameters, poles=(1 / (2 * math.pi * corner.r1 * c_y),))
+    raise BudgetError(f"no loop {loop!r}; the loops are A, B, C and D")

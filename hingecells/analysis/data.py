@@ -1,0 +1,118 @@
+"""Device data of the multiplier budget, read from studies/devices."""
+
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+DEFAULT = Path(__file__).with_name("devices.json")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res", "ss_cold")
+FIELDS = ("id", "vgs", "vth", "gm", "gds", "gmb", "gm_over_id", "cgg", "cgs", "cgd", "cgb", "white", "kf", "ef")
+SECTIONS = ("generated", "corners", "density", "points", "mismatch", "resistor")
+
+
+class DataError(Exception):
+    """A device data file that is missing, empty, garbled or short of a value the budget needs."""
+
+
+def number(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DataError(f"{where} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise DataError(f"{where} is {value}, not a finite number")
+    return float(value)
+
+
+def entry(mapping, key, where: str):
+    if not isinstance(mapping, dict):
+        raise DataError(f"{where} is not a table")
+    if key not in mapping:
+        raise DataError(f"{where} has no '{key}'")
+    return mapping[key]
+
+
+class DeviceData:
+    """Accessors over the data file, each failing with a DataError that names what is missing."""
+
+    def __init__(self, table: dict, source: Path):
+        self.table = table
+        self.source = source
+        for section in SECTIONS:
+            entry(table, section, str(source))
+
+    def where(self, *keys) -> str:
+        return f"{self.source.name}: " + ".".join(str(key) for key in keys)
+
+    # Corners
+    def corner(self, name: str) -> dict:
+        corner = entry(self.table["corners"], name, self.where("corners"))
+        return {key: number(entry(corner, key, self.where("corners", name)), self.where("corners", name, key))
+                for key in ("vdd", "temp")}
+
+    # Named operating points
+    def point(self, name: str, corner: str) -> dict:
+        point = entry(self.table["points"], name, self.where("points"))
+        values = entry(point, corner, self.where("points", name))
+        return {key: number(entry(values, key, self.where("points", name, corner)), self.where("points", name, corner, key))
+                for key in FIELDS if key in values} | {"source": values.get("source")}
+
+    def field(self, name: str, corner: str, key: str) -> float:
+        point = entry(self.table["points"], name, self.where("points"))
+        values = entry(point, corner, self.where("points", name))
+        return number(entry(values, key, self.where("points", name, corner)), self.where("points", name, corner, key))
+
+    def raw(self, *keys):
+        value = self.table
+        for position, key in enumerate(keys):
+            value = entry(value, key, self.where(*keys[:position]))
+        return value
+
+    def value(self, *keys) -> float:
+        return number(self.raw(*keys), self.where(*keys))
+
+    # Current-density sweeps
+    def density(self, corner: str, device: str, length: float, current: float) -> dict:
+        """Fields of one w = 10 um device of the sweep at this current, by log interpolation between points."""
+        points = self.raw("density", corner, device, f"{length:g}")
+        if not isinstance(points, list) or len(points) < 2:
+            raise DataError(f"{self.where('density', corner, device, length)} holds fewer than two points")
+        currents = np.array([number(entry(point, "id", self.where("density", corner, device, length)), "id")
+                             for point in points])
+        if not np.all(np.diff(currents) > 0):
+            raise DataError(f"{self.where('density', corner, device, length)}: currents do not rise")
+        if not currents[0] <= current <= currents[-1]:
+            raise DataError(f"{self.where('density', corner, device, length)}: {current:.3g} A lies outside "
+                            f"{currents[0]:.3g} A to {currents[-1]:.3g} A")
+        result = {}
+        for key in FIELDS:
+            values = np.array([number(entry(point, key, self.where("density", corner, device, length, "point")), key)
+                               for point in points])
+            if key in ("id", "gm", "gds", "gmb", "white", "kf", "cgg", "cgs", "cgd", "cgb") and np.all(values > 0):
+                result[key] = float(np.exp(np.interp(np.log(current), np.log(currents), np.log(values))))
+            else:
+                result[key] = float(np.interp(np.log(current), np.log(currents), values))
+        return result
+
+    # Mismatch at tt
+    def mismatch(self, name: str, key: str) -> float:
+        return self.value("mismatch", name, key)
+
+
+def load(path: Path | str = DEFAULT) -> DeviceData:
+    """Read the data file, refusing one that is missing, empty or not the generator's JSON."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"device data file {path} is missing; run python3 studies/devices/run.py")
+    text = path.read_text()
+    if not text.strip():
+        raise DataError(f"device data file {path} is empty; run python3 studies/devices/run.py")
+    try:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DataError(f"device data file {path} is garbled: {error}") from None
+    if not isinstance(table, dict):
+        raise DataError(f"device data file {path} is garbled: it holds no table")
+    return DeviceData(table, path)

@@ -1,0 +1,184 @@
+"""Multiplier sizes, one set for each candidate topology of the budget."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+
+
+@dataclass(frozen=True)
+class Device:
+    """A device drawn as units parallel copies of one w/l, in um."""
+
+    kind: str
+    w: float
+    l: float
+    units: int
+
+    @property
+    def width(self) -> float:
+        return self.w * self.units
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l * self.units
+
+    def describe(self) -> str:
+        return f"{self.kind} {self.units} x {self.w:g}/{self.l:g}"
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """One OTA of the block: its input pair, current per side, load devices and output stage.
+
+    quiescent is the whole current the OTA draws from vdd, in A. gain_stage is the
+    DC voltage gain of the first stage, output_gm the transconductance of the
+    output stage (OTA B and OTA D; the conveyor pair is the second stage of OTA A
+    and OTA C), and compensation the Miller capacitor in F from the loop's output
+    node to the first stage's output. Below code low_codes the Miller capacitor is
+    compensation_low instead. With cascode_compensation the capacitor's current
+    reaches the first stage through a common-gate buffer, so it has no
+    feed-forward zero. Each load device has load_resistance (ohm) of res_xhigh_po
+    in its source, which cuts its noise. output_rating is the peak current that
+    the class-AB output is sized to give.
+    """
+
+    name: str
+    pair: Device
+    side_current: float
+    load: Device
+    quiescent: float
+    compensation: float
+    gain_stage: float
+    output_rating: float
+    output_gm: float = 0.0
+    compensation_low: float = 0.0
+    low_codes: int = 0
+    cascode_compensation: bool = False
+    load_resistance: float = 0.0
+
+    def miller(self, code: int) -> float:
+        """The Miller capacitor at a code: compensation_low below low_codes, where a bit switches it out."""
+        return self.compensation_low if code < self.low_codes else self.compensation
+
+
+@dataclass(frozen=True)
+class Conveyor:
+    """A current conveyor: its copies, cascodes, rest current and topology.
+
+    copies_positive and copies_negative count the mirror copies that the two
+    half-cycles pass through the straight branch. stacks counts the branches that
+    carry the rest current from vdd to vss.
+    """
+
+    topology: str
+    copy_n: Device
+    copy_p: Device
+    cascode_n: Device
+    cascode_p: Device
+    rest_current: float
+    stacks: int
+    copies_positive: int = 2
+    copies_negative: int = 2
+    noise_devices: int = 8
+
+
+@dataclass(frozen=True)
+class Multiplier:
+    """Every size of the multiplier that the budget decides."""
+
+    name: str
+    about: str
+    resistor_model: str
+    resistor_length: float
+    vlo: float
+    unit: Device
+    m1_units: int
+    ota_a: Amplifier
+    ota_b: Amplifier
+    ota_c: Amplifier
+    ota_d: Amplifier
+    input_conveyor: Conveyor
+    output_conveyor: Conveyor
+    ota_c_reference: str = "s1"
+    bias_current: float = 2e-6
+    cascode_bias_current: float = 2e-6
+    swing_limit: float = 0.10
+    load_capacitance: float = 2e-12
+    wiring_capacitance: float = 0.2e-12
+    tail_headroom: float = 0.10
+    d_floor: float = 0.05
+    saturation_ratio: float = 1.5
+    peak_rating: float = 30e-6
+    extra: dict = field(default_factory=dict)
+
+
+# Divider unit and resistors
+UNIT = Device("nfet_01v8", 0.5, 14, 1)
+RESISTOR = "res_xhigh_po_5p73"
+
+# Amplifiers
+LOAD_N = Device("nfet_01v8", 2, 20, 1)
+LOAD_P = Device("pfet_01v8", 2, 20, 1)
+OTA_A = Amplifier("A", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P,
+                  quiescent=3.5e-6, compensation=10e-12, gain_stage=1000.0, output_rating=5e-6,
+                  cascode_compensation=True, load_resistance=320e3)
+OTA_B = Amplifier("B", Device("pfet_01v8", 10, 2, 2), 1.0e-6, LOAD_N,
+                  quiescent=5.0e-6, compensation=6e-12, gain_stage=300.0, output_rating=80e-6,
+                  output_gm=50e-6, load_resistance=400e3)
+OTA_C = Amplifier("C", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N,
+                  quiescent=6.5e-6, compensation=1e-12, gain_stage=3000.0, output_rating=5e-6,
+                  compensation_low=20e-12, low_codes=4, cascode_compensation=True, load_resistance=200e3)
+OTA_D = Amplifier("D", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P,
+                  quiescent=3.5e-6, compensation=8e-12, gain_stage=1000.0, output_rating=80e-6,
+                  output_gm=100e-6, load_resistance=320e3)
+
+# Conveyors
+CASCODED = Conveyor("class_ab_cascoded",
+                    copy_n=Device("nfet_01v8", 10, 2, 16), copy_p=Device("pfet_01v8", 10, 2, 12),
+                    cascode_n=Device("nfet_01v8", 10, 1, 32), cascode_p=Device("pfet_01v8", 10, 1, 12),
+                    rest_current=0.5e-6, stacks=5)
+STRONG = replace(CASCODED, topology="class_ab_strong",
+                 copy_n=Device("nfet_01v8", 10, 4, 32), copy_p=Device("pfet_01v8", 10, 10, 10))
+CLASS_A = Conveyor("class_a",
+                   copy_n=Device("nfet_01v8", 10, 2, 16), copy_p=Device("pfet_01v8", 10, 2, 12),
+                   cascode_n=Device("nfet_01v8", 10, 1, 32), cascode_p=Device("pfet_01v8", 10, 1, 12),
+                   rest_current=0.0, stacks=4, copies_positive=2, copies_negative=2, noise_devices=8)
+
+
+def output_side(conveyor: Conveyor) -> Conveyor:
+    """The output conveyor: no inverting copy, so one stack fewer, and 1 uA at rest for OTA C's loop gain."""
+    return replace(conveyor, stacks=conveyor.stacks - 1, rest_current=1.0e-6)
+
+
+CANDIDATES: dict[str, Multiplier] = {}
+
+
+def candidate(multiplier: Multiplier) -> Multiplier:
+    CANDIDATES[multiplier.name] = multiplier
+    return multiplier
+
+
+BASE = candidate(Multiplier(
+    name="cascoded",
+    about="cascoded class-AB conveyors as drawn in mirror_class_ab, OTA C referenced to s1",
+    resistor_model=RESISTOR, resistor_length=67.0, vlo=0.30, unit=UNIT, m1_units=31,
+    ota_a=OTA_A, ota_b=OTA_B, ota_c=OTA_C, ota_d=OTA_D,
+    input_conveyor=CASCODED, output_conveyor=output_side(CASCODED)))
+
+candidate(replace(BASE, name="strong",
+                  about="class-AB conveyors with longer copies, in strong inversion where the headroom allows",
+                  input_conveyor=STRONG, output_conveyor=output_side(STRONG)))
+
+candidate(replace(BASE, name="class_a",
+                  about="class-A conveyors biased at the peak current, with R1 raised to keep the bias inside the current row",
+                  resistor_length=2100.0, input_conveyor=CLASS_A, output_conveyor=replace(CLASS_A, stacks=3)))
+
+candidate(replace(BASE, name="cascoded_vlo",
+                  about="as cascoded, with OTA C referenced to vlo instead of s1",
+                  ota_c_reference="vlo"))
+
+CHOSEN = "cascoded"
+
+
+def chosen() -> Multiplier:
+    return CANDIDATES[CHOSEN]

@@ -1,0 +1,367 @@
+"""Tests of the multiplier budget against hand calculations."""
+
+from __future__ import annotations
+
+import json
+import math
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from hingecells.analysis import budget as model
+from hingecells.analysis.__main__ import main, table
+from hingecells.analysis.budget import (LIMITS, STEP_THD, WORST_OF_40, Budget, Limit, LoopModel, Row,
+                                        integrated_number, step_thd, temperature_factor, thermal_density)
+from hingecells.analysis.data import DataError, DeviceData, load
+from hingecells.blocks.sizing import chosen
+
+
+# Noise terms
+def test_thermal_noise_of_18_kohm_over_the_band_is_5_46_uvrms():
+    values = {model.k: model.BOLTZMANN, model.T: 27 + model.KELVIN, model.f1: 10, model.f2: 1e5}
+    power = (thermal_density(18e3) * (model.f2 - model.f1)).subs(values)
+    assert math.sqrt(float(power)) * 1e6 == pytest.approx(5.46, abs=0.01)
+
+
+def test_flicker_integral_matches_a_numerical_sum():
+    noise = {"white": 1e-24, "kf": 3e-21, "ef": 0.9}
+    frequency = np.logspace(1, 5, 200001)
+    density = noise["white"] + noise["kf"] / frequency ** noise["ef"]
+    numeric = float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency)))
+    assert integrated_number(noise) == pytest.approx(numeric, rel=1e-4)
+
+
+def test_flicker_integral_of_exponent_one_is_a_logarithm():
+    noise = {"white": 0.0, "kf": 1e-20, "ef": 1.0}
+    assert integrated_number(noise) == pytest.approx(1e-20 * math.log(1e4), rel=1e-9)
+
+
+def test_channel_noise_of_a_triode_array_is_a_resistor_of_r1_times_r1_over_ron():
+    values = {model.k: model.BOLTZMANN, model.T: 300.15, model.f1: 10, model.f2: 1e5,
+              model.R1: 18e3, model.G1: 1 / 4.737e3}
+    array = (4 * model.k * model.T * model.G1 * model.R1 ** 2 * (model.f2 - model.f1)).subs(values)
+    resistor = (thermal_density(18e3 * 18e3 / 4.737e3) * (model.f2 - model.f1)).subs(values)
+    assert float(array) == pytest.approx(float(resistor), rel=1e-9)
+
+
+# Distortion terms
+def test_step_model_gives_a_second_harmonic_of_two_over_three_pi():
+    angle = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    difference = 0.01
+    signal = np.sin(angle) * np.where(np.sin(angle) >= 0, 1 + difference / 2, 1 - difference / 2)
+    spectrum = np.abs(np.fft.rfft(signal)) * 2 / angle.size
+    assert spectrum[2] / spectrum[1] / difference == pytest.approx(2 / (3 * math.pi), rel=1e-3)
+    harmonics = math.sqrt(float(np.sum(spectrum[2:10] ** 2))) / spectrum[1]
+    assert step_thd(difference) == pytest.approx(harmonics, rel=1e-3)
+    assert step_thd(-difference) == step_thd(difference)
+
+
+def test_worst_of_40_is_the_median_of_the_largest_of_40_normal_samples():
+    generator = np.random.default_rng(1)
+    largest = np.abs(generator.standard_normal((20000, 40))).max(axis=1)
+    assert float(np.median(largest)) == pytest.approx(WORST_OF_40, abs=0.03)
+
+
+# Resistor treatment
+def resistor_table(tc1=-1.47e-3, tc2=2.7e-6, tnom=27.0):
+    corners = {"cold": {"vdd": 1.8, "temp": -40}, "room": {"vdd": 1.8, "temp": 27}, "hot": {"vdd": 1.8, "temp": 85}}
+    return {"generated": "test table", "corners": corners, "density": {}, "points": {}, "mismatch": {},
+            "resistor": {"tc1": tc1, "tc2": tc2, "tnom": tnom, "lengths": [20.0, 50.0],
+                         "simulated": {name: [7000.0, 17000.0] for name in corners}}}
+
+
+@pytest.mark.parametrize("corner, factor", [("cold", 1.110), ("room", 1.0), ("hot", 0.924)])
+def test_resistor_simulated_and_silicon_at_three_temperatures(corner, factor, tmp_path):
+    data = DeviceData(resistor_table(), tmp_path / "devices.json")
+    budget = Budget(data, chosen())
+    simulated = budget.resistance(corner, "simulated")
+    silicon = budget.resistance(corner, "silicon")
+
+    # Combined models drop the coefficient, so the simulated value does not move
+    assert simulated == pytest.approx(7000 + 1000 / 3 * (chosen().resistor_length - 20), rel=1e-9)
+    assert silicon / simulated == pytest.approx(factor, abs=0.001)
+
+    # A double correction or a missing one would be off by the factor again
+    if corner != "room":
+        assert abs(silicon / simulated - factor ** 2) > 0.005
+        assert abs(silicon / simulated - 1) > 0.05
+
+
+def test_temperature_factor_uses_the_kit_nominal(tmp_path):
+    data = DeviceData(resistor_table(tnom=25.0), tmp_path / "devices.json")
+    assert temperature_factor(data, 25.0) == 1.0
+    assert temperature_factor(data, 85.0) == pytest.approx(1 - 1.47e-3 * 60 + 2.7e-6 * 3600, rel=1e-12)
+
+
+def test_an_unknown_resistor_treatment_is_refused(tmp_path):
+    data = DeviceData(resistor_table(), tmp_path / "devices.json")
+    with pytest.raises(model.BudgetError, match="neither simulated nor silicon"):
+        Budget(data, chosen()).resistance("room", "measured")
+
+
+# Limits and the worst pick
+def test_a_row_just_past_its_limit_fails():
+    assert Row("noise", 60.001, LIMITS["noise"]).met is False
+    assert Row("noise", 59.999, LIMITS["noise"]).met is True
+    assert Row("phase_margin", 44.99, LIMITS["phase_margin"]).met is False
+    assert Row("phase_margin", 45.01, LIMITS["phase_margin"]).met is True
+    both = Limit("window", "mV", maximum=10, minimum=-10)
+    assert both.margin(10.5) == pytest.approx(-0.5)
+    assert both.margin(-10.5) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_table_picks_the_worst_corner_in_either_order(order):
+    figures = {"a": 55.0, "b": 61.0}
+    tables = {corner: {"noise": Row("noise", figures[corner], LIMITS["noise"])} for corner in order}
+    line = table(tables)[-1]
+    assert "MISSED at b" in line
+    assert line.split()[-4] == "-1"
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_table_picks_the_least_margin_when_both_meet(order):
+    figures = {"a": 50.0, "b": 48.0}
+    tables = {corner: {"phase_margin": Row("phase_margin", figures[corner], LIMITS["phase_margin"])}
+              for corner in order}
+    line = table(tables)[-1]
+    assert line.endswith("met")
+    assert line.split()[-2] == "3"
+
+
+# Loops
+def test_a_two_pole_loop_with_its_second_pole_at_crossover_has_45_degrees():
+    # One stage into C_h, a unity-gain second stage, and a pole at the crossover of the first
+    gm, capacitance = 1e-4, 1e-12
+    crossover = gm / capacitance / (2 * math.pi)
+    loop = LoopModel("test", dict(gm1=gm, gh=gm / 1e5, ch=capacitance, gm2=1e-3, go=1e-3, co=1e-18, cc=0.0),
+                     poles=(crossover,))
+    # The crossover sits where |T| = 1, a little under gm / (2 pi C) because of the pole
+    assert loop.phase_margin() == pytest.approx(51.8, abs=0.3)
+    single = LoopModel("single", dict(gm1=gm, gh=gm / 1e5, ch=capacitance, gm2=1e-3, go=1e-3, co=1e-18, cc=0.0))
+    assert single.phase_margin() == pytest.approx(90, abs=0.2)
+    assert single.magnitude(1e3) == pytest.approx(crossover / 1e3, rel=0.015)
+
+
+def test_the_two_stage_expression_is_the_miller_textbook_form():
+    s, gm1, gh, ch, gm2, go, co, cc, phi = (model.s, model.gm1_, model.gh_, model.ch_, model.gm2_, model.go_,
+                                            model.co_, model.cc_, model.miller_)
+    dc = sp.limit(model.TWO_STAGE, s, 0)
+    assert sp.simplify(dc - gm1 * gm2 / (gh * go)) == 0
+
+    # Miller compensation has the right-half-plane zero at gm2 / Cc, cascode compensation none
+    miller = sp.numer(sp.together(model.TWO_STAGE.subs(phi, 1)))
+    assert sp.solve(miller, s) == [gm2 / cc]
+    cascode = sp.numer(sp.together(model.TWO_STAGE.subs(phi, 0)))
+    assert sp.solve(cascode, s) == []
+
+
+def test_miller_compensation_splits_the_poles_as_the_textbook_says():
+    # Large second-stage gain: GBW near gm1 / Cc, second pole near gm2 / C_o, zero at gm2 / Cc
+    gm1, gm2, cc, co = 50e-6, 500e-6, 2e-12, 5e-12
+    loop = LoopModel("miller", dict(gm1=gm1, gh=gm1 / 1e3, ch=0.1e-12, gm2=gm2, go=gm2 / 1e3, co=co, cc=cc,
+                                    miller=1.0))
+    unity = gm1 / cc / (2 * math.pi)
+    second = gm2 / co / (2 * math.pi)
+    zero = gm2 / cc / (2 * math.pi)
+    expected = 90 - math.degrees(math.atan(unity / second)) - math.degrees(math.atan(unity / zero))
+    assert loop.phase_margin() == pytest.approx(expected, abs=3)
+
+    # Cascode compensation removes the zero and so gains its phase back
+    cascode = LoopModel("cascode", dict(loop.parameters, miller=0.0))
+    assert cascode.phase_margin() > loop.phase_margin() + 5
+
+
+def test_a_loop_without_gain_is_refused():
+    loop = LoopModel("flat", dict(gm1=1e-6, gh=1e-3, ch=1e-12, gm2=1e-6, go=1e-3, co=1e-12, cc=0.0))
+    with pytest.raises(model.BudgetError, match="under one"):
+        loop.phase_margin()
+
+
+# Device data file
+def test_a_missing_data_file_fails_with_its_name(tmp_path):
+    with pytest.raises(DataError, match="missing"):
+        load(tmp_path / "devices.json")
+
+
+def test_an_empty_data_file_fails(tmp_path):
+    path = tmp_path / "devices.json"
+    path.write_text("  \n")
+    with pytest.raises(DataError, match="empty"):
+        load(path)
+
+
+def test_a_garbled_data_file_fails(tmp_path):
+    path = tmp_path / "devices.json"
+    path.write_text('{"generated": "x", "corners": {')
+    with pytest.raises(DataError, match="garbled"):
+        load(path)
+
+
+def test_a_data_file_without_a_section_fails(tmp_path):
+    path = tmp_path / "devices.json"
+    table = resistor_table()
+    del table["mismatch"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(DataError, match="mismatch"):
+        load(path)
+
+
+def test_a_value_that_is_not_a_number_fails(tmp_path):
+    table = resistor_table()
+    table["resistor"]["tc1"] = "fast"
+    data = DeviceData(table, tmp_path / "devices.json")
+    with pytest.raises(DataError, match="tc1"):
+        temperature_factor(data, 85)
+
+
+@pytest.mark.parametrize("content", [None, "", "[1, 2]", "{\"generated\": 1"])
+def test_make_budget_exits_non_zero_on_bad_data(content, tmp_path, capsys):
+    path = tmp_path / "devices.json"
+    if content is not None:
+        path.write_text(content)
+    assert main(["--data", str(path)]) == 1
+    assert "python -m hingecells.analysis" in capsys.readouterr().err
+
+
+def test_step_constant_is_close_to_the_second_harmonic_alone():
+    assert STEP_THD == pytest.approx(0.2174, abs=0.0005)
+
+
+# Terms against hand calculations on the committed device data
+@pytest.fixture(scope="module")
+def chosen_budget():
+    return Budget(load(), chosen())
+
+
+def band_integral(white_density, coefficient, exponent, low=10.0, high=1e5):
+    flicker = coefficient * math.log(high / low) if exponent == 1 else \
+        coefficient * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+    return white_density * (high - low) + flicker
+
+
+def test_amplifier_noise_is_pair_and_degenerated_load_over_gm(chosen_budget):
+    amplifier = chosen_budget.sizes.ota_c
+    pair = chosen_budget.copy_point(amplifier.pair, "tt", amplifier.side_current)
+    load = chosen_budget.copy_point(amplifier.load, "tt", amplifier.side_current)
+    shrink = (1 + load["gm"] * amplifier.load_resistance) ** 2
+    resistor = 4 * model.BOLTZMANN * (27 + model.KELVIN) / amplifier.load_resistance
+    expected = 2 / pair["gm"] ** 2 * (band_integral(pair["white"], pair["kf"], pair["ef"])
+                                      + band_integral(load["white"] / shrink + resistor, load["kf"] / shrink, load["ef"]))
+    assert chosen_budget.amplifier_noise_squared(amplifier, "tt") == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_row_refers_ota_c_through_r1_over_ron1(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    row = chosen_budget.noise_row(corner)
+    own = math.sqrt(chosen_budget.amplifier_noise_squared(chosen_budget.sizes.ota_c, "tt")) * 1e6
+    assert row.terms["OTA C"] == pytest.approx(own * corner.r1 / corner.ron1, rel=1e-6)
+    assert row.terms["OTA B, first order"] == 0
+    assert row.value == pytest.approx(math.sqrt(sum(term ** 2 for term in row.terms.values())), rel=1e-9)
+
+
+def test_second_order_of_ota_b_is_the_f_squared_integral(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    parts = chosen_budget.amplifier_noise(chosen_budget.sizes.ota_b, "tt")
+    weight = (2 * math.pi * corner.r1 * chosen_budget.sizes.wiring_capacitance) ** 2
+    expected = 0.0
+    for part in parts:
+        expected += weight * part["white"] * (1e15 - 1e3) / 3
+        exponent = 3 - part["ef"]
+        expected += weight * part["kf"] * (1e5 ** exponent - 10 ** exponent) / exponent
+    assert chosen_budget.second_order_b(corner) == pytest.approx(expected, rel=1e-6)
+
+
+def test_conveyor_noise_counts_eight_devices_at_rest(chosen_budget):
+    conveyor = chosen_budget.sizes.input_conveyor
+    total = 0.0
+    for device in (conveyor.copy_n, conveyor.copy_p):
+        point = chosen_budget.copy_point(device, "tt", conveyor.rest_current)
+        total += 4 * band_integral(point["white"], point["kf"], point["ef"])
+    assert chosen_budget.conveyor_noise_squared(conveyor, "tt") == pytest.approx(total, rel=1e-6)
+
+
+def test_stage_error_is_the_drain_step_through_the_cascode(chosen_budget):
+    conveyor = chosen_budget.sizes.input_conveyor
+    main = chosen_budget.stage_point(conveyor.copy_n, "tt", 30e-6)
+    cascode = chosen_budget.stage_point(conveyor.cascode_n, "tt", 30e-6)
+    step = 0.6
+    expected = main["gds"] / main["id"] * cascode["gds"] / (cascode["gm"] + cascode["gmb"]) * step
+    error = chosen_budget.stage_error(conveyor.copy_n, conveyor.cascode_n, "tt", 30e-6, step)
+    assert error == pytest.approx(expected, rel=1e-9)
+    assert chosen_budget.stage_error(conveyor.copy_n, conveyor.cascode_n, "tt", 30e-6, -step) == pytest.approx(-error)
+
+
+def test_gate_harmonics_match_the_cubic_term_of_asinh_at_small_signal(chosen_budget):
+    conveyor = chosen_budget.sizes.input_conveyor
+    corner = chosen_budget.corner("tt")
+    rest = chosen_budget.copy_point(conveyor.copy_n, "tt", conveyor.rest_current)
+    slope = rest["id"] / rest["gm"]
+    amplitude = 0.2
+    peak = amplitude * 2 * conveyor.rest_current
+
+    # asinh(x) = x - x^3 / 6, and sin^3 holds sin(3 t) / 4 with a minus sign
+    third = slope * amplitude ** 3 / 24
+    assert chosen_budget.gate_harmonics(conveyor, corner, peak) == pytest.approx(third, rel=0.03)
+
+
+def test_mismatch_sigma_of_d_sums_eight_copies(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    sigma, parts = chosen_budget.mismatch_sigma(corner)
+    conveyor = chosen_budget.sizes.input_conveyor
+    one = 2 * (chosen_budget.copy_sigma(conveyor.copy_n, corner.peak) ** 2
+               + chosen_budget.copy_sigma(conveyor.copy_p, corner.peak) ** 2)
+    assert parts["input"] == pytest.approx(math.sqrt(one), rel=1e-9)
+    assert sigma == pytest.approx(math.sqrt(2 * one), rel=1e-9)
+
+
+def test_offset_row_is_mean_plus_three_sigma(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    row = chosen_budget.offset_row(corner)
+    pair = row.terms["OTA D pair, sigma"]
+    conveyor = row.terms["output conveyor rest current through R2, sigma"]
+    mean = row.terms["mean copy error through R2"]
+    assert row.value == pytest.approx(mean + 3 * math.sqrt(pair ** 2 + conveyor ** 2), rel=1e-9)
+    assert pair == pytest.approx(chosen_budget.copy_sigma(chosen_budget.sizes.ota_d.pair, 1.25e-6, "sigma_offset") * 1e3)
+
+
+def test_lowest_vd_reads_the_m1_curve_at_the_peak(chosen_budget):
+    voltage, current = chosen_budget.m1_curve("tt", 0.30)
+    order = np.argsort(current)
+    peak = 20e-6
+    lowest, saturation = chosen_budget.lowest_vd("tt", 0.30, peak)
+    assert lowest == pytest.approx(float(np.interp(peak, current[order], voltage[order])), abs=1e-9)
+    assert saturation == pytest.approx(current.max() / peak)
+
+    # A larger peak pulls d lower
+    assert chosen_budget.lowest_vd("tt", 0.30, 2 * peak)[0] < lowest
+
+
+def test_peak_currents_of_ota_b_and_ota_d(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    ota_b, ota_d = chosen_budget.peak_rows(corner)
+    swing = 0.3 * 1.8
+    assert ota_b.value == pytest.approx(2 * swing / corner.r1 * 1e6, rel=1e-9)
+    capacitor = 2 * math.pi * 1e3 * 2e-12 * swing
+    assert ota_d.value == pytest.approx((2 * swing / corner.r1 + capacitor) * 1e6, rel=1e-9)
+
+
+def test_quiescent_row_sums_its_terms(chosen_budget):
+    row = chosen_budget.quiescent_row(chosen_budget.corner("tt"))
+    assert row.value == pytest.approx(sum(row.terms.values()), rel=1e-12)
+    assert row.terms["input conveyor"] == pytest.approx(5 * 0.5)
+    assert row.terms["output conveyor"] == pytest.approx(4 * 1.0)
+
+
+@pytest.mark.parametrize("order", [("strong", "cascoded"), ("cascoded", "strong")])
+def test_the_side_by_side_summary_keeps_each_candidates_worst(order):
+    from hingecells.analysis.__main__ import report
+    from hingecells.blocks.sizing import CANDIDATES
+    data = load()
+    budgets = {name: Budget(data, CANDIDATES[name]) for name in order}
+    lines, misses = report(budgets, "cascoded")
+    thd = next(line for line in lines if line.startswith("thd ") and "x" in line.split()[-2:] + line.split()[-3:])
+    cells = thd.split()
+    assert ("strong" in misses and "thd" in misses["strong"])
+    assert "thd" not in misses["cascoded"]

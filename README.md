@@ -18,6 +18,7 @@ The other targets work on what `make` built.
 | `make views` | copies the netlists and LEF just built into `views/`, where they are committed |
 | `make checks` | runs the project's layout checks on the built GDS, for what signoff's lvs cannot see |
 | `make layout-check` | runs only the guard ring and dummy check, which the planted faults of the rings and dummies use |
+| `make budget` | prints the multiplier's sympy budget, every row at every corner for each candidate topology, from the committed device data (doc/multiplier.md) |
 | `make signoff` | runs `signoff run` on every configuration, even after one fails, then prints each configuration's verdict at the end and exits non-zero if any run failed |
 
 ## Using the cells

@@ -1,8 +1,126 @@
-# Multiplier: rules for the Release 0.2 build
+# Multiplier: topology, sizes and budget
 
-The multiplier is not built yet. This page holds the rules that its build must follow beyond the hingecells architecture, so that you find them in one place when you draw the block, write its budget and write its benches. Each rule comes from a case of the second review of the plan, checked by the study in studies/second_review (run `python3 studies/second_review/run.py`). Where a rule can be a row, it is a row of signoff/multiplier.toml and stands in signoff/pending until the block meets it.
+The multiplier is not drawn yet. This page gives you the conveyor topology that the budget chose, the sizes that the OTA, conveyor and layout parts draw from, the budget's figures, and the rules that the build must follow beyond the hingecells architecture.
 
-## Rules
+The budget is sympy code in hingecells/analysis. It reads the device data in hingecells/analysis/devices.json, which `python3 studies/devices/run.py` writes from ngspice runs of single devices at every corner, and the sizes in hingecells/blocks/sizing.py, the one sizing source that later parts import. You print it with
+
+    make budget
+
+which prints every row at every corner of signoff/multiplier.toml for each candidate, first with the resistors as signoff simulates them and then with the kit's temperature coefficients applied (see the last section), with limits and margins. It exits non-zero when the device data is missing or garbled. Every figure on this page comes from that command unless it names another.
+
+## Topology
+
+The budget compares four candidates on every row. Each keeps the divider (31 units of 0.5/14 in M1, unit_array as signed off), R1 and R2 of res_xhigh_po_5p73, vlo = 0.30 V and the four OTAs of the plan.
+
+| candidate | conveyors | OTA C reference |
+|---|---|---|
+| cascoded (chosen) | class-AB, the drawn mirror_class_ab: nfet 16 x 10/2 and pfet 12 x 10/2 under cascodes of 32 x 10/1 and 12 x 10/1 | s1 |
+| strong | class-AB with longer copies, nfet 32 x 10/4 and pfet 10 x 10/10, in strong inversion where the headroom allows | s1 |
+| class_a | class-A, one device a branch biased at 1.1 times the largest peak, R1 raised to 740 kOhm so that the bias fits the current row | s1 |
+| cascoded_vlo | as cascoded | vlo |
+
+Each row's worst figure over the four corners and both resistor treatments, where x marks a miss:
+
+| row | limit | cascoded | strong | class_a | cascoded_vlo |
+|---|---|---|---|---|---|
+| quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 29 |
+| noise | <= 60 uV | 57.89 | 57.36 | 1780 x | 125.2 x |
+| slope_error | <= 0.01 | 0.00603 | 0.00699 | 0.00465 | 0.00603 |
+| thd | <= -60 dB | -65.62 | -55.94 x | -50.02 x | -65.62 |
+| thd_mismatch | <= -60 dB | -39.49 x | -45.37 x | -50.02 x | -39.49 x |
+| offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 |
+| phase_margin | >= 45 deg | 49.76 | 49.76 | 5.693 x | 49.76 |
+| loop_gain_c | >= 1000 | 308.3 x | 94.14 x | 189.7 x | 308.3 x |
+| saturation_margin | >= 1.5 | 1.652 | 1.652 | 51.71 | 1.652 |
+| lowest_vd | >= 0.05 V | 0.1066 | 0.1066 | 0.293 | 0.1066 |
+| vlo_window | >= 0 mV | 47.08 | 47.08 | 47.08 | 47.08 |
+| peak_input | <= 30 uA | 29.57 | 29.57 | 0.9445 | 29.57 |
+| copy_drive | >= 1 | 14.87 | 2.336 | 465.4 | 14.87 |
+| ota_b_peak | <= 80 uA | 59.13 | 59.13 | 1.889 | 59.13 |
+| ota_d_peak | <= 80 uA | 59.14 | 59.14 | 1.896 | 59.14 |
+
+You choose the cascoded class-AB conveyors with OTA C referenced to s1, for these reasons.
+
+- It misses the fewest rows, two, and both are missed by every candidate.
+- It meets noise and quiescent current together, at 57.9 uV and 29 uA. class_a cannot, because a bias of the peak current fits the current row only with R1 near 740 kOhm, whose thermal noise alone is several times the noise row.
+- It meets thd with 5.6 dB to spare. strong misses it, because its larger copies put more gate capacitance on OTA A and OTA C, which lowers their gain at 1 kHz, and its half-cycle gain difference is larger. At tt its three terms sit at -68 to -69 dB each and add to -59.0 dB.
+- Referring OTA C to vlo puts OTA B's noise into the input through R1/Ron1, which more than doubles the noise.
+- It is the cell that Release 0.1 drew and signed off, so the conveyors need no new layout.
+
+No candidate meets thd_mismatch. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between them. For the chosen sizes D has a sigma of 1.9 %, while the row needs about 0.155 % (design review R21). strong reaches 0.72 % with four times the nfet and the pfet gate area. class_a has no half-cycle mismatch, but its systematic distortion alone reads -50.0 dB, because a class-A device's gate drive bends far more over the signal than a class-AB pair's. This is the first recorded attempt at thd_mismatch. The best figure is -50.0 dB (class_a), the best class-AB figure -45.4 dB (strong), and the chosen topology reads -39.5 dB.
+
+No candidate meets loop_gain_c either. OTA C drives the gates of the output conveyor's pair, whose transconductance at rest against Ron2 gives a second-stage gain of only 0.14 to 0.31 at code 011111, and the gate capacitance sets a pole near 1 kHz in OTA C's single stage. The output conveyor therefore rests at 1 uA a device instead of 0.5 uA, which doubles the figure to 308 at ff_cold, against 1000. A two-stage OTA C with a gain-bandwidth of about 7 MHz would reach it, and the OTA part must budget that stage. This is the first recorded attempt at loop_gain_c.
+
+## Sizes
+
+hingecells/blocks/sizing.py holds these sizes as `chosen()`. The OTA figures are allocations that the OTA part must meet, not yet designs: the first-stage gain, the output stage's transconductance, the compensation and the current.
+
+| block | size |
+|---|---|
+| R1, R2 | res_xhigh_po_5p73, l = 67 um: 23.6 kOhm at tt as simulated, 20.1 kOhm at ff_cold |
+| divider | unit nfet_01v8 0.5/14, M1 of 31 units, M2 of 1 to 16 (unit_array) |
+| vlo | 0.30 V, inside a window of 0.229 V to 0.347 V |
+| input conveyor | mirror_class_ab, 0.5 uA a device at rest, both branches |
+| output conveyor | the same devices, straight branch only, 1.0 uA a device at rest |
+| OTA A | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 2/20 over 320 kOhm, 3.5 uA, first-stage gain 1000, 10 pF from x by cascode compensation |
+| OTA B | pfet pair 2 x 10/2 at 1 uA a side, nfet loads 2/20 over 400 kOhm, 5 uA, first-stage gain 300, class-AB output of 50 uS rated for 80 uA, 6 pF Miller |
+| OTA C | pfet pair 40 x 10/8 at 2.5 uA a side, nfet loads 2/20 over 200 kOhm, 6.5 uA, first-stage gain 3000, cascode compensation of 1 pF, 20 pF while b4, b3 and b2 are low |
+| OTA D | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 2/20 over 320 kOhm, 3.5 uA, first-stage gain 1000, class-AB output of 100 uS rated for 80 uA, 8 pF Miller |
+| bias | 2 uA for ibias and vlo, 2 uA for the cascode bias of both conveyors |
+
+The loads sit over source resistors because the kit's noise model gives a long, narrow load device a flicker noise near the input pair's. With 200 kOhm under OTA C's loads the noise row moves from 76 uV to 57.9 uV at ff_cold.
+
+## Figures of the chosen topology
+
+Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the resistors as simulated and with the kit's coefficients applied.
+
+| row | limit | figure | where | verdict |
+|---|---|---|---|---|
+| quiescent_current | <= 30 uA | 29 uA | every corner | met |
+| noise | <= 60 uV | 57.89 uV | ff_cold, silicon | met |
+| slope_error | <= 0.01 | 0.00603 | ff_cold, simulated | met |
+| thd | <= -60 dB | -65.62 dB | ss_hot_low_res, silicon | met |
+| thd_mismatch | <= -60 dB | -39.49 dB | ss_hot, simulated | missed |
+| offset | <= 10 mV | 1.385 mV | ss_hot, simulated | met |
+| phase_margin | >= 45 deg | 49.76 deg | ff_cold, OTA B at code 000000 | met |
+| loop_gain_c | >= 1000 | 308.3 | ff_cold | missed |
+| saturation_margin | >= 1.5 | 1.652 | ss_hot_low_res, silicon | met |
+| lowest_vd | >= 0.05 V | 0.1066 V | ss_hot_low_res, silicon | met |
+| vlo_window | >= 0 mV | 47.08 mV | the two crossings | met |
+| peak_input | <= 30 uA | 29.57 uA | ff_cold, simulated | met |
+| copy_drive | >= 1 | 14.87 | ss_cold | met |
+| ota_b_peak | <= 80 uA | 59.13 uA | ff_cold, simulated | met |
+| ota_d_peak | <= 80 uA | 59.14 uA | ff_cold, simulated | met |
+
+## How each row is computed
+
+| row | expression |
+|---|---|
+| quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current |
+| noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits |
+| slope_error | the divider's signed-off residual (0.0049 LSB over 31), each conveyor's copy error from the cascodes' drain steps (gds/Id of the copy times gds/(gm + gmb) of the cascode times the step), and 1/T at DC of the loops of OTA A, C and D |
+| thd | the step model 0.217 D of the systematic half-cycle difference D of both conveyors, plus the harmonics of the pair's gate drive (n kT/q asinh(i / 2 Iq)) over OTA A's and OTA C's gain at 1 kHz, all in phase |
+| thd_mismatch | as thd with D raised by 2.38 sigma of D, the median of the worst of 40 normal samples, and sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies |
+| offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt |
+| phase_margin | each loop as two stages (the OTA's first stage into its high-impedance node, then the OTA's output stage or the conveyor pair into the loop node) with extra poles, at codes 000000, 000001 and 011111, at rest and at the peak, solved numerically; the worst of OTA A at x, OTA B at s1 with the pole of Ron1 and C_s1, OTA C at s2 and OTA D at y with the pole of R2 and C_y |
+| loop_gain_c | the magnitude of OTA C's loop at 1 kHz at code 011111 at rest |
+| saturation_margin, lowest_vd | M1's current curve from the device data at vlo, against the peak current 0.3 vdd / R1 |
+| vlo_window | the top where OTA C's pair leaves its tail 0.10 V at ss, -40 C, 1.62 V with OTA B's offset at 3 sigma, the bottom where d falls to 0.05 V at ss_hot_low_res with the silicon resistors |
+| peak_input | 0.3 vdd / R1, against the 30 uA rating of mirror_class_ab |
+| copy_drive | each copy's current at ss, -40 C, 1.62 V with its gate 0.10 V from the rail, over the peak there (design review R19) |
+| ota_b_peak, ota_d_peak | (1 + w) times the peak at w = 1 for OTA B, and the current of R2, the next R1 and 2 pF for OTA D |
+
+The budget leaves out junction capacitance and leakage (the device data has no drain areas), the M2 leakage term of the offset row, and the noise of the cascode bias, which the cascodes degenerate.
+
+## What the device data showed
+
+studies/devices/README.md describes the data. Three of its findings change hand estimates.
+
+- The kit's noise model gives 1.74 times 2qI in weak inversion and 3.2 times 4kT (2/3) gm in strong inversion, so a hand noise estimate with the textbook factors reads low.
+- The kit's mismatch is a threshold shift only. Each copy's sigma agrees with sqrt(2) gm/Id times the threshold sigma within 0.99 to 1.12.
+- At ss, -40 C, 1.62 V with the gates at 0.3 V, the 400/8 pfet pair at 2.5 uA has its source at 1.469 V and the 20/2 at 1 uA at 1.487 V. The plan gives the two voltages the other way round. The vlo window above uses the simulated figure.
+
+## Rules from the second review
 
 | case | rule | row or pending item |
 |---|---|---|
@@ -27,6 +145,8 @@ The multiplier is not built yet. This page holds the rules that its build must f
 
 All figures come from `python3 studies/second_review/run.py`, and studies/second_review/README.md says how each was simulated and what was not.
 
-## Hazard in the resistor model
+## Resistor temperature in simulation
 
-ngspice drops the temperature coefficient of a resistor whose value depends on a node voltage, and the kit writes the res_xhigh_po body that way. In simulation R1 and R2 therefore do not move with temperature, while the kit's model file states about -2.5e-3 per kelvin. With that coefficient applied by hand, the peak current at the binding crossing rises from 28.6 uA to 32.9 uA, and OTA D's worst case moves to 85 C, 1.98 V with low resistors at about 80 uA. The budget must apply the coefficient by hand until the simulator keeps it. A ratio of matched resistors, such as R2/R1 or the taps of res_string, is not affected.
+signoff simulates with the kit's combined model set, libs.tech/combined, which writes the res_xhigh_po body as a function of node voltages. ngspice then drops the body's temperature coefficients, so R1 and R2 read the same value at -40, 27 and 85 C. The kit's other set, libs.tech/ngspice, keeps them as tc1 = -1.47e-3 and tc2 = 2.7e-6, which give 1.110 and 0.924 of the 27 C value at -40 and 85 C (design review R22). An earlier version of this page applied about -2.5e-3 a kelvin by hand, which was wrong.
+
+The budget therefore states every figure that hangs on an absolute resistor value twice. "Simulated" uses the combined set's value, for the cross-checks against the benches. "Silicon" applies the kit's tc1 and tc2 once to that value, for the chip. No value that already carries the coefficients gets them again, and a test holds one resistor at -40, 27 and 85 C in both treatments. A ratio of matched resistors, such as R2/R1 or the taps of res_string, is not affected.
