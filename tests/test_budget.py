@@ -365,3 +365,47 @@ def test_the_side_by_side_summary_keeps_each_candidates_worst(order):
     cells = thd.split()
     assert ("strong" in misses and "thd" in misses["strong"])
     assert "thd" not in misses["cascoded"]
+
+
+def test_vlo_window_edges(chosen_budget):
+    sizes = chosen_budget.sizes
+    window = chosen_budget.vlo_window()
+    name = chosen_budget.find("points", sizes.ota_c.pair, sizes.ota_c.side_current)
+    data = chosen_budget.data
+    source = data.field(name, "ss_cold", "source")
+    offset = 3 * chosen_budget.offset_sigma_b()
+    expected = data.value("points", name, "gate") + 1.62 - source - sizes.tail_headroom - offset
+    assert window["upper"] == pytest.approx(expected, abs=1e-9)
+
+    # At the lower edge d sits on its floor at the silicon peak of ss_hot_low_res
+    peak = chosen_budget.corner("ss_hot_low_res", "silicon").peak
+    lowest, _ = chosen_budget.lowest_vd("ss_hot_low_res", window["lower"], peak)
+    assert lowest == pytest.approx(sizes.d_floor, abs=2e-3)
+
+
+def test_ota_b_offset_scales_with_the_root_of_gate_area(chosen_budget):
+    sizes = chosen_budget.sizes
+    reference = chosen_budget.copy_sigma(sizes.ota_c.pair, sizes.ota_c.side_current, "sigma_offset")
+    ratio = math.sqrt(sizes.ota_c.pair.area / sizes.ota_b.pair.area)
+    assert chosen_budget.offset_sigma_b() == pytest.approx(reference * ratio, rel=1e-12)
+    assert ratio == pytest.approx(math.sqrt(3200 / 40))
+
+
+def test_copy_drive_is_the_gate_limited_current_over_the_peak(chosen_budget):
+    row = chosen_budget.copy_drive_row()
+    conveyor = chosen_budget.sizes.input_conveyor
+    name = chosen_budget.find("points", conveyor.copy_p, 30e-6)
+    limits = chosen_budget.data.raw("points", name, "ss_cold", "current_at_gate_limit")
+    current = abs(float(limits["0.1"]))
+    peak = max(chosen_budget.corner("ss_cold", treatment).peak for treatment in ("simulated", "silicon"))
+    assert row.terms[f"input conveyor, {conveyor.copy_p.describe()}"] == pytest.approx(current / peak, rel=1e-9)
+    assert row.value == min(row.terms.values())
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_the_worst_loop_is_the_least_margin_in_either_order(order, chosen_budget, monkeypatch):
+    margins = iter([order[0], order[1]] + [90.0] * 100)
+    monkeypatch.setattr(LoopModel, "phase_margin", lambda self: next(margins))
+    row = chosen_budget.phase_margin_row(chosen_budget.corner("tt"))
+    assert row.value == 1.0
+    assert row.met is False
