@@ -420,3 +420,90 @@ again on the drawn block.
        studies/devices, OTA B's offset at 3 sigma, and the floor of d at
        ss_hot_low_res). The startup bench of a later part
        (``planned:multiplier:bench/startup``).
+
+Review of the chosen topology
+-----------------------------
+
+The budget chose the cascoded class-AB conveyors with OTA C on s1
+(doc/multiplier.md). One reviewer who had no part in the budget got only the
+plan, the locked limits, doc/multiplier.md and the printed budget, and worked
+cases through it with short ngspice runs of single devices, OTA stages and a
+lumped copy of the conveyor at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V. It
+did not run the loops, start-up, noise or mismatch, because no OTA is designed
+yet. Its six findings are R24 to R29. The figures after each fix come from
+``make budget``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24. The OTA loads did not fit between the rails.
+     - The pfet 2/20 load over 320 kOhm of OTA A and OTA D needed 2.07 V at
+       ss, -40 C, 1.62 V, and OTA C's nfet diode sat above its pfet pair's
+       source at every corner. The first-stage gains that the budget assumed
+       described stages that could not bias.
+     - blocker
+     - The loads are now pfet 4 x 10/8 over 40 kOhm (OTA A, OTA D) and nfet
+       2 x 10/8 over 100 kOhm (OTA B) and 200 kOhm (OTA C). The budget gained
+       the row ota_headroom, each pair's drain-source voltage beyond vdsat at
+       every corner and at ss, -40 C, 1.62 V, with a 50 mV floor. It reads
+       0.091 V at worst, and noise stays met at 57.2 uV.
+     - Row ota_headroom of ``make budget`` and its hand checks in
+       tests/test_budget.py. The OTA part draws these loads.
+   * - R25. The output conveyor's switch did not conduct at vcm.
+     - At ss, -40 C, 1.62 V the 5/0.5 transmission gate into y at 0.81 V had
+       neither device on. The output conveyor alone then gave half-cycle
+       differences of 0.16 % to 0.32 % and THD of -66.4 to -60.3 dB at peaks
+       of 21.8 to 26 uA, and -87.1 dB with the gate shorted.
+     - serious
+     - The output conveyor is a straight-only variant of the generator with
+       no switches (``switched=False`` in hingecells/blocks/sizing.py).
+     - ``planned:multiplier:cell/output_conveyor``, and the thd bench at the
+       crossings (``planned:multiplier:crossings``).
+   * - R26. The drawn output conveyor drew more than budgeted.
+     - With sel tied, the inverting branch of mirror_class_ab still conducts
+       through its floating node, 4.79 to 4.93 uA against the 4 uA budgeted,
+       which left 0.1 to 0.2 uA of the current row.
+     - serious
+     - The same straight-only variant, which has four stacks, as the budget
+       counts them.
+     - ``planned:multiplier:cell/output_conveyor`` and the supply bench.
+   * - R27. OTA D's output transconductance could not be reached.
+     - 100 uS needs more than the 1 uA left after OTA D's pair. The slope
+       term and OTA D's margin rested on it.
+     - serious
+     - The budget reads each class-AB output stage's transconductance from
+       the device data at its rest current (37 to 51 uS for OTA D at 1 uA).
+       slope_error becomes 0.00699 and the worst margin 56.3 degrees, OTA D
+       at ff_cold, both met.
+     - Rows slope_error and phase_margin of ``make budget``, and the loop
+       bench of a later part.
+   * - R28. The top of the vlo window ignored OTA B's pair.
+     - OTA B's 20/2 pair has its source at 1.487 V at ss, -40 C, 1.62 V,
+       which puts the top of the window at 0.333 V, 33 mV above vlo, not
+       47 mV.
+     - minor
+     - The window's top is the lower of OTA B's and OTA C's edges.
+     - Row vlo_window of ``make budget`` (32.6 mV) and its hand check in
+       tests/test_budget.py.
+   * - R29. The area stretch row was not in the budget and is exceeded.
+     - The three 400/8 pairs take 19,200 um2 and the capacitors about
+       5,400 um2 before the conveyors, the divider and routing.
+     - minor
+     - The budget prints the stretch row area. It reads 85,400 um2 against
+       20,000 um2, most of it the two conveyors. A stretch row gates nothing,
+       and the miss is listed in doc/multiplier.md.
+     - Row area of ``make budget``, and the stretch row area of
+       signoff/multiplier.toml on the drawn block.
+
+Cases that held in the review: the input conveyor's THD alone (-99.1 dB at
+ss, -40 C, -77.9 dB at ss_hot_low_res, -81.6 dB at ff_cold with the best
+cascode bias), the output conveyor's nfet stack at s2 = 0.3 V, the input
+conveyor's gate drive inside the rails at ss, -40 C, OTA C's pair source
+(1.467 V against the budget's 1.469 V), OTA A's and OTA D's tail headroom, and
+a cascode bias window of about 50 mV each way.

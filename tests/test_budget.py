@@ -370,12 +370,16 @@ def test_the_side_by_side_summary_keeps_each_candidates_worst(order):
 def test_vlo_window_edges(chosen_budget):
     sizes = chosen_budget.sizes
     window = chosen_budget.vlo_window()
-    name = chosen_budget.find("points", sizes.ota_c.pair, sizes.ota_c.side_current)
     data = chosen_budget.data
-    source = data.field(name, "ss_cold", "source")
     offset = 3 * chosen_budget.offset_sigma_b()
-    expected = data.value("points", name, "gate") + 1.62 - source - sizes.tail_headroom - offset
-    assert window["upper"] == pytest.approx(expected, abs=1e-9)
+    edges = []
+    for amplifier, shift in ((sizes.ota_c, offset), (sizes.ota_b, 0.0)):
+        name = chosen_budget.find("points", amplifier.pair, amplifier.side_current)
+        source = data.field(name, "ss_cold", "source")
+        edges.append(data.value("points", name, "gate") + 1.62 - source - sizes.tail_headroom - shift)
+    assert window["upper_c"] == pytest.approx(edges[0], abs=1e-9)
+    assert window["upper_b"] == pytest.approx(edges[1], abs=1e-9)
+    assert window["upper"] == min(edges)
 
     # At the lower edge d sits on its floor at the silicon peak of ss_hot_low_res
     peak = chosen_budget.corner("ss_hot_low_res", "silicon").peak
@@ -400,6 +404,21 @@ def test_copy_drive_is_the_gate_limited_current_over_the_peak(chosen_budget):
     peak = max(chosen_budget.corner("ss_cold", treatment).peak for treatment in ("simulated", "silicon"))
     assert row.terms[f"input conveyor, {conveyor.copy_p.describe()}"] == pytest.approx(current / peak, rel=1e-9)
     assert row.value == min(row.terms.values())
+
+
+def test_headroom_of_an_nfet_pair_by_hand(chosen_budget):
+    amplifier = chosen_budget.sizes.ota_a
+    name = chosen_budget.find("points", amplifier.pair, amplifier.side_current)
+    data = chosen_budget.data
+    load = chosen_budget.device_at(amplifier.load, "ss_cold", amplifier.side_current)
+    expected = (1.62 - abs(load["vgs"]) - amplifier.side_current * amplifier.load_resistance
+                - data.field(name, "ss_cold", "source") - abs(data.field(name, "ss_cold", "vdsat")))
+    assert chosen_budget.headroom(amplifier, "ss_cold") == pytest.approx(expected, abs=1e-9)
+
+    # A larger source resistor eats the headroom one for one
+    from dataclasses import replace
+    heavier = replace(amplifier, load_resistance=amplifier.load_resistance + 100e3)
+    assert chosen_budget.headroom(heavier, "ss_cold") == pytest.approx(expected - 0.125, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])

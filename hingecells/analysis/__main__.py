@@ -44,7 +44,8 @@ def table(tables: dict[str, dict[str, Row]]) -> list[str]:
     for name in names:
         rows = [tables[corner][name] for corner in tables]
         worst = min(rows, key=lambda row: row.margin)
-        verdict = "met" if worst.met else f"MISSED at {next(corner for corner in tables if tables[corner][name] is worst)}"
+        where = next(corner for corner in tables if tables[corner][name] is worst)
+        verdict = "met" if worst.met else (f"missed at {where} (stretch)" if worst.limit.stretch else f"MISSED at {where}")
         lines.append(f"{name:<20} {limit_text(rows[0]):<14}" + "".join(f"{figure(row.value):>16}" for row in rows)
                      + f"{figure(worst.margin):>15}  {verdict}")
     return lines
@@ -86,7 +87,7 @@ def report(budgets: dict[str, Budget], chosen: str) -> tuple[list[str], dict[str
             lines += terms(results[treatment])
             for row_name in results[treatment][CORNERS[0]]:
                 rows = [results[treatment][corner][row_name] for corner in CORNERS]
-                if not all(row.met for row in rows) and row_name not in missed:
+                if not all(row.met for row in rows) and not rows[0].limit.stretch and row_name not in missed:
                     missed.append(row_name)
         misses[name] = missed
         summary[name] = {row_name: min((results[treatment][corner][row_name] for treatment in TREATMENTS
@@ -101,8 +102,9 @@ def report(budgets: dict[str, Budget], chosen: str) -> tuple[list[str], dict[str
     for row_name in summary[names[0]]:
         rows = [summary[name][row_name] for name in names]
         cells = "".join(f"{figure(row.value) + ('' if row.met else ' x'):>16}" for row in rows)
-        lines.append(f"{row_name:<20} {limit_text(rows[0]):<14}{cells}")
-    lines.append("x marks a miss")
+        stretch = " (stretch)" if rows[0].limit.stretch else ""
+        lines.append(f"{row_name + stretch:<20} {limit_text(rows[0]):<14}{cells}")
+    lines.append("x marks a miss; a stretch row gates nothing")
     return lines, misses
 
 

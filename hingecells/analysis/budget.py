@@ -9,7 +9,7 @@ import numpy as np
 import sympy as sp
 
 from hingecells.analysis.data import DataError, DeviceData
-from hingecells.blocks.sizing import Amplifier, Conveyor, Device, Multiplier
+from hingecells.blocks.sizing import OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -35,6 +35,14 @@ STEP_THD = (2 / math.pi) * math.sqrt(sum(1 / (4 * k * k - 1) ** 2 for k in range
 # The median of the largest |z| of 40 standard normal samples: (2 Phi(z) - 1)^40 = 1/2
 WORST_OF_40 = 2.3826
 
+# Drawn areas of the signed-off cells in um2, from `signoff run signoff/primitives.toml`
+DRAWN_AREA = {"mirror_class_ab": 29847.0, "unit_array": 4431.0}
+
+# Gate capacitance of a MOS capacitor in F/um2 (sky130 tox of 4.1 nm), and the width of
+# the narrow res_xhigh_po that the load resistors use
+MOS_CAPACITANCE = 8.4e-15
+RESISTOR_WIDTH = 0.35
+
 # Codes and input levels at which every loop is held
 CODES = {"000000": 0, "000001": 1, "011111": 31}
 
@@ -46,6 +54,7 @@ class Limit:
     maximum: float | None = None
     minimum: float | None = None
     about: str = ""
+    stretch: bool = False
 
     def margin(self, value: float) -> float:
         """Positive when the figure meets the limit, in the row's unit."""
@@ -70,6 +79,8 @@ LIMITS = {
     "lowest_vd": Limit("lowest_vd", "V", minimum=0.05, about="plan: OTA B sinks its peak with d at 0.05 V"),
     "vlo_window": Limit("vlo_window", "mV", minimum=0, about="smaller margin of vlo to either edge of its window"),
     "peak_input": Limit("peak_input", "uA", maximum=30, about="mirror_class_ab is rated for 30 uA"),
+    "ota_headroom": Limit("ota_headroom", "V", minimum=0.05, about="each OTA input pair keeps 50 mV beyond vdsat"),
+    "area": Limit("area", "um2", maximum=20000, about="stretch row area", stretch=True),
     "copy_drive": Limit("copy_drive", "", minimum=1, about="R19: weakest copy's current at ss_cold with its gate "
                         "at OTA A's swing limit, over the peak there"),
     "ota_b_peak": Limit("ota_b_peak", "uA", about="OTA B's output rating"),
@@ -341,6 +352,32 @@ class Budget:
     def amplifier_noise_squared(self, amplifier: Amplifier, corner: str) -> float:
         return sum(integrated_number(part) for part in self.amplifier_noise(amplifier, corner))
 
+    def output_gm(self, amplifier: Amplifier, corner: str) -> float:
+        """The class-AB output stage's transconductance at its rest current, both devices conducting."""
+        if amplifier.output_current <= 0:
+            raise BudgetError(f"OTA {amplifier.name} has no output stage")
+        return (self.device_at(OUTPUT_N, corner, amplifier.output_current)["gm"]
+                + self.device_at(OUTPUT_P, corner, amplifier.output_current)["gm"])
+
+    def headroom(self, amplifier: Amplifier, corner: str) -> float:
+        """Drain-source voltage left to the input pair beyond its vdsat, with its gates at their common mode.
+
+        A pfet pair (OTA B and OTA C, gates at vlo) drains into its nfet loads, whose
+        diode sits vgs plus the source resistor's drop above vss. An nfet pair (OTA A
+        and OTA D, gates at vcm) drains into pfet loads hanging the same way from vdd.
+        The pair's source voltage comes from the data at 0.3 V or vdd/2 on the gates.
+        """
+        name = self.find("points", amplifier.pair, amplifier.side_current, tolerance=1.2)
+        source = self.data.field(name, corner, "source")
+        vdsat = abs(self.data.field(name, corner, "vdsat"))
+        load = self.device_at(amplifier.load, corner, amplifier.side_current)
+        stack = abs(load["vgs"]) + amplifier.side_current * amplifier.load_resistance
+        if amplifier.pair.kind.startswith("pfet"):
+            source += self.sizes.vlo - self.data.value("points", name, "gate")
+            return source - vdsat - stack
+        vdd = self.data.corner(corner)["vdd"]
+        return vdd - stack - source - vdsat
+
     # Conveyors
     def conveyor_current(self, conveyor: Conveyor) -> float:
         """Rest current a device: class A carries a bias of 1.1 times the largest peak of any corner."""
@@ -449,7 +486,8 @@ class Budget:
             self.quiescent_row(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
-            self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner))}
+            self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
+            self.headroom_row(corner), self.area_row())}
 
     def quiescent_row(self, corner: Corner) -> Row:
         sizes = self.sizes
@@ -607,16 +645,22 @@ class Budget:
                 Row("lowest_vd", lowest, LIMITS["lowest_vd"]))
 
     def vlo_window(self) -> dict[str, float]:
-        """Both edges of the vlo window: the pair's tail at ss_cold and the floor of d at ss_hot_low_res."""
+        """Both edges of the vlo window: the pfet pairs' tails at ss_cold and the floor of d at ss_hot_low_res.
+
+        OTA C's gates sit at s1, vlo plus OTA B's offset, and OTA B's at vlo itself.
+        """
         sizes = self.sizes
         crossing = self.data.corner(CROSSING)
-        name = self.find("points", sizes.ota_c.pair, sizes.ota_c.side_current)
-        source = self.data.field(name, CROSSING, "source")
-        gate = self.data.value("points", name, "gate")
         offset = 3 * self.offset_sigma_b()
-        upper = gate + crossing["vdd"] - source - sizes.tail_headroom - offset
+        edges = {}
+        for amplifier, shift in ((sizes.ota_c, offset), (sizes.ota_b, 0.0)):
+            name = self.find("points", amplifier.pair, amplifier.side_current, tolerance=1.2)
+            source = self.data.field(name, CROSSING, "source")
+            gate = self.data.value("points", name, "gate")
+            edges[amplifier.name] = gate + crossing["vdd"] - source - sizes.tail_headroom - shift
         lower = self.vlo_floor("ss_hot_low_res", "silicon")
-        return {"upper": upper, "lower": lower, "offset_b": offset}
+        return {"upper": min(edges.values()), "upper_c": edges["C"], "upper_b": edges["B"], "lower": lower,
+                "offset_b": offset}
 
     def offset_sigma_b(self) -> float:
         """OTA B's offset sigma, scaled from the measured 400/8 pair by the root of the gate area."""
@@ -647,7 +691,9 @@ class Budget:
         above = (window["upper"] - self.sizes.vlo) * 1e3
         return Row("vlo_window", min(below, above), LIMITS["vlo_window"],
                    {"lowest vlo, ss_hot_low_res with silicon resistors": window["lower"],
-                    "highest vlo, ss_cold": window["upper"], "OTA B offset, 3 sigma": window["offset_b"]},
+                    "highest vlo for OTA C's pair, ss_cold": window["upper_c"],
+                    "highest vlo for OTA B's pair, ss_cold": window["upper_b"],
+                    "OTA B offset, 3 sigma": window["offset_b"]},
                    note="the same window is printed at every corner; it is taken at its two crossings")
 
     def copy_drive_row(self) -> Row:
@@ -677,6 +723,41 @@ class Budget:
             if abs(key - step) < 1e-9:
                 return abs(float(value))
         raise DataError(f"{self.data.where('points', point, CROSSING, 'current_at_gate_limit')} has no step of {step} V")
+
+    def headroom_row(self, corner: Corner) -> Row:
+        """The least drain-source margin of the four OTAs' input pairs at this corner and at ss_cold."""
+        terms = {}
+        for amplifier in (self.sizes.ota_a, self.sizes.ota_b, self.sizes.ota_c, self.sizes.ota_d):
+            for where in (corner.name, CROSSING):
+                terms[f"OTA {amplifier.name} at {where}"] = self.headroom(amplifier, where)
+        return Row("ota_headroom", min(terms.values()), LIMITS["ota_headroom"], terms,
+                   note="V beyond the pair's vdsat, with the loads' source resistors")
+
+    def area_row(self) -> Row:
+        """Drawn and gate area of the block, a stretch row: cells as signed off, pairs, loads, capacitors and resistors."""
+        sizes = self.sizes
+        terms = {"input conveyor": self.conveyor_area(sizes.input_conveyor, 5),
+                 "output conveyor": self.conveyor_area(sizes.output_conveyor, 4),
+                 "unit_array (drawn)": DRAWN_AREA["unit_array"]}
+        for amplifier in (sizes.ota_a, sizes.ota_b, sizes.ota_c, sizes.ota_d):
+            gates = 2 * (amplifier.pair.area + amplifier.load.area)
+            capacitors = max(amplifier.compensation, amplifier.compensation_low) / MOS_CAPACITANCE
+            terms[f"OTA {amplifier.name} pair, loads and capacitors"] = gates + capacitors
+        squares = self.data.value("resistor", "split", "tt", "body_per_square")
+        width = self.data.value("resistor", "w")
+        terms["R1 and R2"] = 2 * width * sizes.resistor_length
+        terms["load resistors"] = sum(2 * amplifier.load_resistance / squares * RESISTOR_WIDTH ** 2
+                                      for amplifier in (sizes.ota_a, sizes.ota_b, sizes.ota_c, sizes.ota_d))
+        return Row("area", sum(terms.values()), LIMITS["area"], terms,
+                   note="um2; active and drawn areas only, no routing")
+
+    def conveyor_area(self, conveyor: Conveyor, stacks: int) -> float:
+        """The drawn mirror_class_ab's area, scaled by this conveyor's gate area over the drawn cell's."""
+        def gates(side: Conveyor, count: int) -> float:
+            return count * (side.copy_n.area + side.copy_p.area + side.cascode_n.area + side.cascode_p.area)
+        drawn = Conveyor("drawn", Device("nfet_01v8", 10, 2, 16), Device("pfet_01v8", 10, 2, 12),
+                         Device("nfet_01v8", 10, 1, 32), Device("pfet_01v8", 10, 1, 12), 0.5e-6, 5)
+        return DRAWN_AREA["mirror_class_ab"] * gates(conveyor, stacks) / gates(drawn, 5)
 
     def peak_input_row(self, corner: Corner) -> Row:
         return Row("peak_input", corner.peak * 1e6, LIMITS["peak_input"])
@@ -822,7 +903,7 @@ def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str)
     if loop == "B":
         stage = sizes.ota_b
         parameters = dict(gm1=gm_b, gh=gm_b / stage.gain_stage, ch=wiring,
-                          gm2=stage.output_gm, go=g2 + 1e-9, co=c_d, cc=stage.miller(code))
+                          gm2=budget.output_gm(stage, name), go=g2 + 1e-9, co=c_d, cc=stage.miller(code))
         return LoopModel("B", parameters, poles=(1 / (2 * math.pi * corner.ron1 * c_s1),))
     if loop == "C":
         stage = sizes.ota_c
@@ -834,7 +915,7 @@ def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str)
         stage = sizes.ota_d
         c_y = gate_d + wiring
         parameters = dict(gm1=gm_d, gh=gm_d / stage.gain_stage, ch=wiring,
-                          gm2=stage.output_gm, go=2 / corner.r1, co=sizes.load_capacitance + wiring,
+                          gm2=budget.output_gm(stage, name), go=2 / corner.r1, co=sizes.load_capacitance + wiring,
                           cc=stage.miller(code))
         return LoopModel("D", parameters, poles=(1 / (2 * math.pi * corner.r1 * c_y),))
     raise BudgetError(f"no loop {loop!r}; the loops are A, B, C and D")

@@ -28,36 +28,42 @@ class Device:
 
 @dataclass(frozen=True)
 class Amplifier:
-    """One OTA of the block: its input pair, current per side, load devices and output stage.
+    """One OTA of the block: its input pair, current per side, loads, output stage and compensation.
 
-    quiescent is the whole current the OTA draws from vdd, in A. gain_stage is the
-    DC voltage gain of the first stage, output_gm the transconductance of the
-    output stage (OTA B and OTA D; the conveyor pair is the second stage of OTA A
-    and OTA C), and compensation the Miller capacitor in F from the loop's output
-    node to the first stage's output. Below code low_codes the Miller capacitor is
-    compensation_low instead. With cascode_compensation the capacitor's current
-    reaches the first stage through a common-gate buffer, so it has no
-    feed-forward zero. Each load device has load_resistance (ohm) of res_xhigh_po
-    in its source, which cuts its noise. output_rating is the peak current that
-    the class-AB output is sized to give.
+    Each load device has load_resistance (ohm) of res_xhigh_po in its source, which
+    cuts its noise at the cost of headroom (0.05 V in OTA A and OTA D, 0.1 V in
+    OTA B, 0.5 V in OTA C, whose pfet pair leaves room). gain_stage is the DC voltage gain of the
+    first stage. OTA B and OTA D have a class-AB output stage of OUTPUT_N and
+    OUTPUT_P biased at output_current, whose transconductance the budget reads from
+    the device data; the conveyor pair is the second stage of OTA A and OTA C.
+    extra_current is the rest of the OTA's current (bias and cascode branches).
+    compensation is the capacitor in F from the loop's output node to the first
+    stage's output, compensation_low the one below code low_codes, where a bit
+    switches it. With cascode_compensation the capacitor's current reaches the
+    first stage through a common-gate buffer, so it has no feed-forward zero.
+    output_rating is the peak current that the class-AB output is sized to give.
     """
 
     name: str
     pair: Device
     side_current: float
     load: Device
-    quiescent: float
-    compensation: float
+    load_resistance: float
     gain_stage: float
-    output_rating: float
-    output_gm: float = 0.0
+    compensation: float
+    extra_current: float
+    output_current: float = 0.0
+    output_rating: float = 0.0
     compensation_low: float = 0.0
     low_codes: int = 0
     cascode_compensation: bool = False
-    load_resistance: float = 0.0
+
+    @property
+    def quiescent(self) -> float:
+        return 2 * self.side_current + self.output_current + self.extra_current
 
     def miller(self, code: int) -> float:
-        """The Miller capacitor at a code: compensation_low below low_codes, where a bit switches it out."""
+        """The compensation capacitor at a code: compensation_low below low_codes."""
         return self.compensation_low if code < self.low_codes else self.compensation
 
 
@@ -67,7 +73,10 @@ class Conveyor:
 
     copies_positive and copies_negative count the mirror copies that the two
     half-cycles pass through the straight branch. stacks counts the branches that
-    carry the rest current from vdd to vss.
+    carry the rest current from vdd to vss. A switched conveyor selects its branch
+    with sel through transmission gates, as mirror_class_ab does. The output
+    conveyor is a straight-only variant without them, because a 5/0.5 gate into
+    y at vcm conducts neither way at ss, -40 C, 1.62 V.
     """
 
     topology: str
@@ -80,6 +89,7 @@ class Conveyor:
     copies_positive: int = 2
     copies_negative: int = 2
     noise_devices: int = 8
+    switched: bool = True
 
 
 @dataclass(frozen=True)
@@ -117,20 +127,19 @@ UNIT = Device("nfet_01v8", 0.5, 14, 1)
 RESISTOR = "res_xhigh_po_5p73"
 
 # Amplifiers
-LOAD_N = Device("nfet_01v8", 2, 20, 1)
-LOAD_P = Device("pfet_01v8", 2, 20, 1)
-OTA_A = Amplifier("A", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P,
-                  quiescent=3.5e-6, compensation=10e-12, gain_stage=1000.0, output_rating=5e-6,
-                  cascode_compensation=True, load_resistance=320e3)
-OTA_B = Amplifier("B", Device("pfet_01v8", 10, 2, 2), 1.0e-6, LOAD_N,
-                  quiescent=5.0e-6, compensation=6e-12, gain_stage=300.0, output_rating=80e-6,
-                  output_gm=50e-6, load_resistance=400e3)
-OTA_C = Amplifier("C", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N,
-                  quiescent=6.5e-6, compensation=1e-12, gain_stage=3000.0, output_rating=5e-6,
-                  compensation_low=20e-12, low_codes=4, cascode_compensation=True, load_resistance=200e3)
-OTA_D = Amplifier("D", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P,
-                  quiescent=3.5e-6, compensation=8e-12, gain_stage=1000.0, output_rating=80e-6,
-                  output_gm=100e-6, load_resistance=320e3)
+LOAD_N = Device("nfet_01v8", 10, 8, 2)
+LOAD_P = Device("pfet_01v8", 10, 8, 4)
+OUTPUT_N = Device("nfet_01v8", 10, 1, 4)
+OUTPUT_P = Device("pfet_01v8", 10, 1, 8)
+OTA_A = Amplifier("A", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P, load_resistance=40e3, gain_stage=1000.0,
+                  compensation=10e-12, extra_current=1.0e-6, output_rating=5e-6, cascode_compensation=True)
+OTA_B = Amplifier("B", Device("pfet_01v8", 10, 2, 2), 1.0e-6, LOAD_N, load_resistance=100e3, gain_stage=300.0,
+                  compensation=6e-12, extra_current=1.0e-6, output_current=2.0e-6, output_rating=80e-6)
+OTA_C = Amplifier("C", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N, load_resistance=200e3, gain_stage=3000.0,
+                  compensation=1e-12, extra_current=1.5e-6, output_rating=5e-6, compensation_low=20e-12,
+                  low_codes=4, cascode_compensation=True)
+OTA_D = Amplifier("D", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P, load_resistance=40e3, gain_stage=1000.0,
+                  compensation=8e-12, extra_current=0.0, output_current=1.0e-6, output_rating=80e-6)
 
 # Conveyors
 CASCODED = Conveyor("class_ab_cascoded",
@@ -146,8 +155,8 @@ CLASS_A = Conveyor("class_a",
 
 
 def output_side(conveyor: Conveyor) -> Conveyor:
-    """The output conveyor: no inverting copy, so one stack fewer, and 1 uA at rest for OTA C's loop gain."""
-    return replace(conveyor, stacks=conveyor.stacks - 1, rest_current=1.0e-6)
+    """The output conveyor: straight only, with no inverting copy and no switches, and 1 uA at rest for OTA C."""
+    return replace(conveyor, stacks=conveyor.stacks - 1, rest_current=1.0e-6, switched=False)
 
 
 CANDIDATES: dict[str, Multiplier] = {}
@@ -171,7 +180,7 @@ candidate(replace(BASE, name="strong",
 
 candidate(replace(BASE, name="class_a",
                   about="class-A conveyors biased at the peak current, with R1 raised to keep the bias inside the current row",
-                  resistor_length=2100.0, input_conveyor=CLASS_A, output_conveyor=replace(CLASS_A, stacks=3)))
+                  resistor_length=2100.0, input_conveyor=CLASS_A, output_conveyor=replace(CLASS_A, stacks=3, switched=False)))
 
 candidate(replace(BASE, name="cascoded_vlo",
                   about="as cascoded, with OTA C referenced to vlo instead of s1",

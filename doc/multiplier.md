@@ -19,33 +19,35 @@ The budget compares four candidates on every row. Each keeps the divider (31 uni
 | class_a | class-A, one device a branch biased at 1.1 times the largest peak, R1 raised to 740 kOhm so that the bias fits the current row | s1 |
 | cascoded_vlo | as cascoded | vlo |
 
-Each row's worst figure over the four corners and both resistor treatments, where x marks a miss:
+Each row's worst figure over the four corners and both resistor treatments, where x marks a miss. area is a stretch row and gates nothing.
 
 | row | limit | cascoded | strong | class_a | cascoded_vlo |
 |---|---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 29 |
-| noise | <= 60 uV | 57.89 | 57.36 | 1780 x | 125.2 x |
-| slope_error | <= 0.01 | 0.00603 | 0.00699 | 0.00465 | 0.00603 |
+| noise | <= 60 uV | 57.16 | 56.62 | 1730 x | 140.2 x |
+| slope_error | <= 0.01 | 0.00699 | 0.0088 | 0.00468 | 0.00699 |
 | thd | <= -60 dB | -65.62 | -55.94 x | -50.02 x | -65.62 |
 | thd_mismatch | <= -60 dB | -39.49 x | -45.37 x | -50.02 x | -39.49 x |
 | offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 |
-| phase_margin | >= 45 deg | 49.76 | 49.76 | 5.693 x | 49.76 |
+| phase_margin | >= 45 deg | 56.32 | 53.18 | 0.7324 x | 56.32 |
 | loop_gain_c | >= 1000 | 308.3 x | 94.14 x | 189.7 x | 308.3 x |
 | saturation_margin | >= 1.5 | 1.652 | 1.652 | 51.71 | 1.652 |
 | lowest_vd | >= 0.05 V | 0.1066 | 0.1066 | 0.293 | 0.1066 |
-| vlo_window | >= 0 mV | 47.08 | 47.08 | 47.08 | 47.08 |
+| vlo_window | >= 0 mV | 32.59 | 32.59 | 32.59 | 32.59 |
 | peak_input | <= 30 uA | 29.57 | 29.57 | 0.9445 | 29.57 |
 | copy_drive | >= 1 | 14.87 | 2.336 | 465.4 | 14.87 |
 | ota_b_peak | <= 80 uA | 59.13 | 59.13 | 1.889 | 59.13 |
 | ota_d_peak | <= 80 uA | 59.14 | 59.14 | 1.896 | 59.14 |
+| ota_headroom | >= 0.05 V | 0.09074 | 0.09074 | 0.09074 | 0.09074 |
+| area (stretch) | <= 20000 um2 | 85400 x | 178000 x | 109000 x | 85400 x |
 
 You choose the cascoded class-AB conveyors with OTA C referenced to s1, for these reasons.
 
 - It misses the fewest rows, two, and both are missed by every candidate.
-- It meets noise and quiescent current together, at 57.9 uV and 29 uA. class_a cannot, because a bias of the peak current fits the current row only with R1 near 740 kOhm, whose thermal noise alone is several times the noise row.
+- It meets noise and quiescent current together, at 57.2 uV and 29 uA. class_a cannot, because a bias of the peak current fits the current row only with R1 near 740 kOhm, whose thermal noise alone is several times the noise row.
 - It meets thd with 5.6 dB to spare. strong misses it, because its larger copies put more gate capacitance on OTA A and OTA C, which lowers their gain at 1 kHz, and its half-cycle gain difference is larger. At tt its three terms sit at -68 to -69 dB each and add to -59.0 dB.
 - Referring OTA C to vlo puts OTA B's noise into the input through R1/Ron1, which more than doubles the noise.
-- It is the cell that Release 0.1 drew and signed off, so the conveyors need no new layout.
+- Its input conveyor is the cell that Release 0.1 drew and signed off. The output conveyor needs a straight-only variant of the same generator, without the inverting copy and the switches, because a 5/0.5 transmission gate into y at vcm conducts neither way at ss, -40 C, 1.62 V (see the review in doc/design_review.rst).
 
 No candidate meets thd_mismatch. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between them. For the chosen sizes D has a sigma of 1.9 %, while the row needs about 0.155 % (design review R21). strong reaches 0.72 % with four times the nfet and the pfet gate area. class_a has no half-cycle mismatch, but its systematic distortion alone reads -50.0 dB, because a class-A device's gate drive bends far more over the signal than a class-AB pair's. This is the first recorded attempt at thd_mismatch. The best figure is -50.0 dB (class_a), the best class-AB figure -45.4 dB (strong), and the chosen topology reads -39.5 dB.
 
@@ -59,16 +61,16 @@ hingecells/blocks/sizing.py holds these sizes as `chosen()`. The OTA figures are
 |---|---|
 | R1, R2 | res_xhigh_po_5p73, l = 67 um: 23.6 kOhm at tt as simulated, 20.1 kOhm at ff_cold |
 | divider | unit nfet_01v8 0.5/14, M1 of 31 units, M2 of 1 to 16 (unit_array) |
-| vlo | 0.30 V, inside a window of 0.229 V to 0.347 V |
+| vlo | 0.30 V, inside a window of 0.229 V to 0.333 V |
 | input conveyor | mirror_class_ab, 0.5 uA a device at rest, both branches |
-| output conveyor | the same devices, straight branch only, 1.0 uA a device at rest |
-| OTA A | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 2/20 over 320 kOhm, 3.5 uA, first-stage gain 1000, 10 pF from x by cascode compensation |
-| OTA B | pfet pair 2 x 10/2 at 1 uA a side, nfet loads 2/20 over 400 kOhm, 5 uA, first-stage gain 300, class-AB output of 50 uS rated for 80 uA, 6 pF Miller |
-| OTA C | pfet pair 40 x 10/8 at 2.5 uA a side, nfet loads 2/20 over 200 kOhm, 6.5 uA, first-stage gain 3000, cascode compensation of 1 pF, 20 pF while b4, b3 and b2 are low |
-| OTA D | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 2/20 over 320 kOhm, 3.5 uA, first-stage gain 1000, class-AB output of 100 uS rated for 80 uA, 8 pF Miller |
+| output conveyor | the same devices in a straight-only variant, no inverting copy and no switches, 1.0 uA a device at rest |
+| OTA A | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 4 x 10/8 over 40 kOhm, 3.5 uA, first-stage gain 1000, 10 pF from x by cascode compensation |
+| OTA B | pfet pair 2 x 10/2 at 1 uA a side, nfet loads 2 x 10/8 over 100 kOhm, 5 uA, first-stage gain 300, class-AB output of nfet 4 x 10/1 and pfet 8 x 10/1 at 2 uA, rated for 80 uA, 6 pF Miller |
+| OTA C | pfet pair 40 x 10/8 at 2.5 uA a side, nfet loads 2 x 10/8 over 200 kOhm, 6.5 uA, first-stage gain 3000, cascode compensation of 1 pF, 20 pF while b4, b3 and b2 are low |
+| OTA D | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 4 x 10/8 over 40 kOhm, 3.5 uA, first-stage gain 1000, class-AB output as OTA B's at 1 uA, rated for 80 uA, 8 pF Miller |
 | bias | 2 uA for ibias and vlo, 2 uA for the cascode bias of both conveyors |
 
-The loads sit over source resistors because the kit's noise model gives a long, narrow load device a flicker noise near the input pair's. With 200 kOhm under OTA C's loads the noise row moves from 76 uV to 57.9 uV at ff_cold.
+The budget reads the output stages' transconductance from the device data at their rest current (37 to 51 uS for OTA D, 72 to 100 uS for OTA B). The loads sit over source resistors because the kit's noise model gives a load device of the pair's current a noise near the pair's own. Each load stack is held to the headroom of its pair by row ota_headroom, at every corner and at ss, -40 C, 1.62 V.
 
 ## Figures of the chosen topology
 
@@ -77,20 +79,22 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 | row | limit | figure | where | verdict |
 |---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 uA | every corner | met |
-| noise | <= 60 uV | 57.89 uV | ff_cold, silicon | met |
-| slope_error | <= 0.01 | 0.00603 | ff_cold, simulated | met |
+| noise | <= 60 uV | 57.16 uV | ff_cold, silicon | met |
+| slope_error | <= 0.01 | 0.00699 | ff_cold, simulated | met |
 | thd | <= -60 dB | -65.62 dB | ss_hot_low_res, silicon | met |
 | thd_mismatch | <= -60 dB | -39.49 dB | ss_hot, simulated | missed |
 | offset | <= 10 mV | 1.385 mV | ss_hot, simulated | met |
-| phase_margin | >= 45 deg | 49.76 deg | ff_cold, OTA B at code 000000 | met |
+| phase_margin | >= 45 deg | 56.32 deg | ff_cold, silicon, OTA D | met |
 | loop_gain_c | >= 1000 | 308.3 | ff_cold | missed |
 | saturation_margin | >= 1.5 | 1.652 | ss_hot_low_res, silicon | met |
 | lowest_vd | >= 0.05 V | 0.1066 V | ss_hot_low_res, silicon | met |
-| vlo_window | >= 0 mV | 47.08 mV | the two crossings | met |
+| vlo_window | >= 0 mV | 32.59 mV | the two crossings | met |
 | peak_input | <= 30 uA | 29.57 uA | ff_cold, simulated | met |
 | copy_drive | >= 1 | 14.87 | ss_cold | met |
 | ota_b_peak | <= 80 uA | 59.13 uA | ff_cold, simulated | met |
 | ota_d_peak | <= 80 uA | 59.14 uA | ff_cold, simulated | met |
+| ota_headroom | >= 0.05 V | 0.0907 V | ss_cold, OTA A and OTA D | met |
+| area (stretch) | <= 20000 um2 | 85400 um2 | drawn and gate area | missed |
 
 ## How each row is computed
 
@@ -105,10 +109,12 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 | phase_margin | each loop as two stages (the OTA's first stage into its high-impedance node, then the OTA's output stage or the conveyor pair into the loop node) with extra poles, at codes 000000, 000001 and 011111, at rest and at the peak, solved numerically; the worst of OTA A at x, OTA B at s1 with the pole of Ron1 and C_s1, OTA C at s2 and OTA D at y with the pole of R2 and C_y |
 | loop_gain_c | the magnitude of OTA C's loop at 1 kHz at code 011111 at rest |
 | saturation_margin, lowest_vd | M1's current curve from the device data at vlo, against the peak current 0.3 vdd / R1 |
-| vlo_window | the top where OTA C's pair leaves its tail 0.10 V at ss, -40 C, 1.62 V with OTA B's offset at 3 sigma, the bottom where d falls to 0.05 V at ss_hot_low_res with the silicon resistors |
+| vlo_window | the top where OTA C's pair (gates at vlo plus OTA B's offset at 3 sigma) or OTA B's pair leaves its tail 0.10 V at ss, -40 C, 1.62 V, the bottom where d falls to 0.05 V at ss_hot_low_res with the silicon resistors |
 | peak_input | 0.3 vdd / R1, against the 30 uA rating of mirror_class_ab |
 | copy_drive | each copy's current at ss, -40 C, 1.62 V with its gate 0.10 V from the rail, over the peak there (design review R19) |
 | ota_b_peak, ota_d_peak | (1 + w) times the peak at w = 1 for OTA B, and the current of R2, the next R1 and 2 pF for OTA D |
+| ota_headroom | each input pair's drain-source voltage beyond its vdsat, with its gates at vlo or vcm and its loads' vgs and source-resistor drop from the data |
+| area (stretch) | the drawn unit_array and mirror_class_ab (scaled by gate area for other conveyors), the OTAs' pairs and loads, MOS capacitors at 8.4 fF/um2, and the resistors |
 
 The budget leaves out junction capacitance and leakage (the device data has no drain areas), the M2 leakage term of the offset row, and the noise of the cascode bias, which the cascodes degenerate.
 
