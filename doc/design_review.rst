@@ -463,7 +463,7 @@ yet. Its six findings are R24 to R29. The figures after each fix come from
      - serious
      - The output conveyor is a straight-only variant of the generator with
        no switches (``switched=False`` in hingecells/blocks/sizing.py).
-     - ``planned:multiplier:cell/output_conveyor``, and the thd bench at the
+     - ``planned:multiplier:cell/multiplier``, and the thd bench at the
        crossings (``planned:multiplier:crossings``).
    * - R26. The drawn output conveyor drew more than budgeted.
      - With sel tied, the inverting branch of mirror_class_ab still conducts
@@ -472,7 +472,7 @@ yet. Its six findings are R24 to R29. The figures after each fix come from
      - serious
      - The same straight-only variant, which has four stacks, as the budget
        counts them.
-     - ``planned:multiplier:cell/output_conveyor`` and the supply bench.
+     - ``planned:multiplier:cell/multiplier`` and the supply bench.
    * - R27. OTA D's output transconductance could not be reached.
      - 100 uS needs more than the 1 uA left after OTA D's pair. The slope
        term and OTA D's margin rested on it.
