@@ -118,6 +118,25 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 
 The budget leaves out junction capacitance and leakage (the device data has no drain areas), the M2 leakage term of the offset row, and the noise of the cascode bias, which the cascodes degenerate.
 
+## Transistor-level check
+
+studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level (the drawn mirror_class_ab), R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. You run it with `.venv/bin/python studies/conveyor/run.py`, which takes about 15 minutes and writes studies/conveyor/results.md. It compares each figure with the budget's `hingecells.analysis.check_figures`, and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV.
+
+| figure | simulated | budget | verdict |
+|---|---|---|---|
+| sigma of the path's D, 40 samples at tt | 1.80 % | 1.92 % | agrees |
+| worst THD of 40 samples at tt | -39.7 dB | -39.6 dB | agrees |
+| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -65.5 / -62.5 / -67.7 / -62.5 dB | -65.8 / -66.4 / -65.8 / -65.8 dB | agrees at every corner |
+| lowest v(d), held terminals, ss_hot_low_res | 119.8 mV | 119.8 mV | agrees |
+| D of the input conveyor, tt / ff_cold | +0.036 / +0.062 % | +0.030 / +0.040 % | agrees |
+| D of the input conveyor, ss_hot / ss_hot_low_res | +0.027 / +0.040 % | +0.010 / +0.010 % | misses, ratio 2.6 and 3.9 |
+| D of the output conveyor, tt / ff_cold | -0.040 / -0.073 % | +0.030 / +0.040 % | misses, sign differs |
+| D of the output conveyor, ss_hot / ss_hot_low_res | +0.014 / +0.067 % | +0.010 / +0.010 % | agrees at ss_hot, misses at ss_hot_low_res (ratio 6.5) |
+
+The figures that decide rows agree. The check does not agree on the systematic D of each conveyor, which is under 0.08 % everywhere and so 25 times smaller than one sigma of mismatch. The budget's first-order model of the cascodes' drain steps gives both conveyors the same D, because the step is linear in the two node voltages, while the simulated conveyors differ in sign at tt and ff_cold. These five comparisons are listed misses of the budget's D term. They leave thd and thd_mismatch unchanged at the precision that counts, since the mismatch term and the gate drive terms dominate both.
+
+The check simulates the drawn cell for both conveyors, with the switches and 0.5 uA at rest, not the straight-only output conveyor at 1.0 uA that the sizes choose, because that variant is not drawn yet. At ss, -40 C, 1.62 V every copy carries the peak of that corner (24.19 uA) with the gates clamped 0.10 V from each rail, and the gates stay inside 0.32 V to 0.72 V (design review R19).
+
 ## What the device data showed
 
 studies/devices/README.md describes the data. Three of its findings change hand estimates.
