@@ -68,7 +68,7 @@ def resistor_table(tc1=-1.47e-3, tc2=2.7e-6, tnom=27.0):
     corners = {"cold": {"vdd": 1.8, "temp": -40}, "room": {"vdd": 1.8, "temp": 27}, "hot": {"vdd": 1.8, "temp": 85}}
     return {"generated": "test table", "corners": corners, "density": {}, "points": {}, "mismatch": {},
             "resistor": {"tc1": tc1, "tc2": tc2, "tnom": tnom, "lengths": [20.0, 50.0],
-                         "simulated": {name: [7000.0, 17000.0] for name in corners}}}
+                         "simulated": {name: [7000.0, 17000.0] for name in corners}}, "stages": {}}
 
 
 @pytest.mark.parametrize("corner, factor", [("cold", 1.110), ("room", 1.0), ("hot", 0.924)])
@@ -282,15 +282,128 @@ def test_conveyor_noise_counts_eight_devices_at_rest(chosen_budget):
     assert chosen_budget.conveyor_noise_squared(conveyor, "tt") == pytest.approx(total, rel=1e-6)
 
 
-def test_stage_error_is_the_drain_step_through_the_cascode(chosen_budget):
-    conveyor = chosen_budget.sizes.input_conveyor
-    main = chosen_budget.stage_point(conveyor.copy_n, "tt", 30e-6)
-    cascode = chosen_budget.stage_point(conveyor.cascode_n, "tt", 30e-6)
-    step = 0.6
-    expected = main["gds"] / main["id"] * cascode["gds"] / (cascode["gm"] + cascode["gmb"]) * step
-    error = chosen_budget.stage_error(conveyor.copy_n, conveyor.cascode_n, "tt", 30e-6, step)
-    assert error == pytest.approx(expected, rel=1e-9)
-    assert chosen_budget.stage_error(conveyor.copy_n, conveyor.cascode_n, "tt", 30e-6, -step) == pytest.approx(-error)
+# Cascoded stages on a made-up table whose copy current rises linearly with the drain
+STAGE_CURRENTS = [1e-6, 10e-6, 30e-6]
+STAGE_DRAIN = [0.05 + 0.05 * step for step in range(34)]
+
+
+def stage_table(slope_n=0.002, slope_p=-0.001, growth=0.0, corner="room"):
+    """A data table with both stages of the chosen input conveyor at one corner.
+
+    At current i the copy carries i (1 + slope (1 + growth i / 30 uA) v) with its drain at v, and the
+    diode nodes sit at 0.5 V (nfet) and 1.2 V (pfet).
+    """
+    table = resistor_table()
+    conveyor = chosen().input_conveyor
+    for name, copy, cascode, slope, diode in (("n", conveyor.copy_n, conveyor.cascode_n, slope_n, 0.5),
+                                              ("p", conveyor.copy_p, conveyor.cascode_p, slope_p, 1.2)):
+        curves = [[current * (1 + slope * (1 + growth * current / 30e-6) * drain) for drain in STAGE_DRAIN]
+                  for current in STAGE_CURRENTS]
+        table["stages"][f"stage_{name}"] = {
+            "device": copy.kind, "w": copy.w, "l": copy.l, "units": copy.units, "cascode_w": cascode.w,
+            "cascode_l": cascode.l, "cascode_units": cascode.units, "currents": STAGE_CURRENTS,
+            corner: {"drain": STAGE_DRAIN, "diode": [diode] * len(STAGE_CURRENTS), "current": curves}}
+    return table
+
+
+def room_corner() -> model.Corner:
+    return model.Corner("room", 1.8, 27.0, "simulated", r1=20e3, ron1=5e3, unit_conductance=1 / 155e3)
+
+
+def stage_budget(tmp_path, **options) -> Budget:
+    return Budget(DeviceData(stage_table(**options), tmp_path / "devices.json"), chosen())
+
+
+def test_copy_error_is_the_ratio_along_one_curve(tmp_path):
+    budget = stage_budget(tmp_path)
+    conveyor = chosen().input_conveyor
+    error = budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", 10e-6, 1.2, 0.9)
+    assert error == pytest.approx((1 + 0.002 * 1.2) / (1 + 0.002 * 0.9) - 1, rel=1e-9)
+
+    # Swapping the two drains swaps the sign
+    swapped = budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", 10e-6, 0.9, 1.2)
+    assert swapped == pytest.approx(-error, rel=1e-2)
+
+
+def test_copy_error_is_interpolated_in_current(tmp_path):
+    budget = stage_budget(tmp_path, growth=1.0)
+    conveyor = chosen().input_conveyor
+
+    def hand(current):
+        slope = 0.002 * (1 + current / 30e-6)
+        return (1 + slope * 1.2) / (1 + slope * 0.3) - 1
+
+    middle = budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", 20e-6, 1.2, 0.3)
+    assert middle == pytest.approx((hand(10e-6) + hand(30e-6)) / 2, rel=1e-9)
+
+
+def test_path_gain_of_an_error_growing_with_current_is_its_value_at_the_peak(tmp_path, monkeypatch):
+    budget = stage_budget(tmp_path)
+    corner = room_corner()
+
+    # An error of k i gives i + k i^2, whose least-squares slope over 0 to the peak is 1 + k peak
+    monkeypatch.setattr(Budget, "path_errors", lambda self, conveyor, corner, a, b, current: (500 * current, 0.0))
+    nfet, pfet = budget.path_gains(chosen().input_conveyor, corner, 0.9, 0.3, 20e-6)
+    assert nfet == pytest.approx(500 * 20e-6, rel=1e-9)
+    assert pfet == pytest.approx(0.0, abs=1e-15)
+
+
+def test_path_errors_follow_the_mirror_nodes(tmp_path):
+    budget = stage_budget(tmp_path)
+    corner = room_corner()
+    nfet, pfet = budget.path_errors(chosen().input_conveyor, corner, 0.9, 0.3, 10e-6)
+
+    # nfet copy from x (0.9 V) to the pfet diode (1.2 V), pfet copy from its diode to s1 (0.3 V)
+    expected_nfet = ((1 + 0.002 * 1.2) / (1 + 0.002 * 0.9) - 1) + ((1 - 0.001 * 0.3) / (1 - 0.001 * 1.2) - 1)
+    # pfet copy from x to the nfet diode (0.5 V), nfet copy from its diode to s1
+    expected_pfet = ((1 - 0.001 * 0.5) / (1 - 0.001 * 0.9) - 1) + ((1 + 0.002 * 0.3) / (1 + 0.002 * 0.5) - 1)
+    assert nfet == pytest.approx(expected_nfet, rel=1e-9)
+    assert pfet == pytest.approx(expected_pfet, rel=1e-9)
+    assert nfet > 0
+
+
+@pytest.mark.parametrize("gains", [(0.01, 0.02), (0.02, 0.01)])
+def test_the_output_conveyors_positive_half_is_its_pfet_path(gains, tmp_path, monkeypatch):
+    budget = stage_budget(tmp_path)
+    monkeypatch.setattr(Budget, "path_gains", lambda self, conveyor, corner, a, b, peak: gains)
+    errors = budget.conveyor_errors(room_corner())
+    assert errors["input"] == gains
+    assert errors["output"] == gains[::-1]
+
+
+def test_a_stage_the_data_lacks_is_refused(tmp_path):
+    table = stage_table()
+    del table["stages"]["stage_p"]
+    budget = Budget(DeviceData(table, tmp_path / "devices.json"), chosen())
+    conveyor = chosen().input_conveyor
+    with pytest.raises(model.BudgetError, match="stages of devices.json hold no pfet_01v8"):
+        budget.copy_error(conveyor.copy_p, conveyor.cascode_p, "room", 10e-6, 0.5, 0.9)
+
+
+@pytest.mark.parametrize("damage", ["short row", "negative", "falling currents", "text"])
+def test_a_garbled_stage_fails(damage, tmp_path):
+    table = stage_table()
+    entry = table["stages"]["stage_n"]
+    if damage == "short row":
+        entry["room"]["current"][1] = entry["room"]["current"][1][:-1]
+    elif damage == "negative":
+        entry["room"]["current"][0][3] = -1e-6
+    elif damage == "falling currents":
+        entry["currents"] = [30e-6, 10e-6, 1e-6]
+    else:
+        entry["room"]["diode"] = "half a volt"
+    budget = Budget(DeviceData(table, tmp_path / "devices.json"), chosen())
+    conveyor = chosen().input_conveyor
+    with pytest.raises(DataError, match="stage_n"):
+        budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", 10e-6, 1.2, 0.9)
+
+
+@pytest.mark.parametrize("current, drain", [(31e-6, 0.9), (10e-6, 1.9), (10e-6, 0.01)])
+def test_a_current_or_drain_past_the_stage_data_is_refused(current, drain, tmp_path):
+    budget = stage_budget(tmp_path)
+    conveyor = chosen().input_conveyor
+    with pytest.raises(model.BudgetError, match="stage data|up to 30"):
+        budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", current, drain, 0.9)
 
 
 def test_gate_harmonics_match_the_cubic_term_of_asinh_at_small_signal(chosen_budget):
@@ -304,6 +417,34 @@ def test_gate_harmonics_match_the_cubic_term_of_asinh_at_small_signal(chosen_bud
     # asinh(x) = x - x^3 / 6, and sin^3 holds sin(3 t) / 4 with a minus sign
     third = slope * amplitude ** 3 / 24
     assert chosen_budget.gate_harmonics(conveyor, corner, peak) == pytest.approx(third, rel=0.03)
+
+
+def test_gate_drive_error_takes_each_harmonic_at_its_own_frequency(chosen_budget):
+    conveyor = chosen_budget.sizes.input_conveyor
+    corner = chosen_budget.corner("tt")
+    spectrum = chosen_budget.gate_spectrum(conveyor, corner, corner.peak)
+    assert spectrum[1] > 10 * spectrum[0], "the class-AB drive is odd, so its third harmonic leads"
+
+    # An integrating loop of gain 1000 at 1 kHz passes harmonic k with a gain k times lower
+    def integrator(frequency):
+        return 1000 * 1e3 / frequency
+
+    value = chosen_budget.gate_drive_distortion(conveyor, corner, integrator, 20e3, 0.0)
+    hand = math.sqrt(sum((amplitude * order / 1000 / 20e3) ** 2
+                         for order, amplitude in zip(range(2, 10), spectrum))) / corner.peak
+    assert value == pytest.approx(hand, rel=1e-9)
+    flat = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0, 20e3, 0.0)
+    assert flat == pytest.approx(chosen_budget.gate_harmonics(conveyor, corner, corner.peak) / (1000 * 20e3 * corner.peak),
+                                 rel=1e-9)
+    assert value > 3 * flat
+
+    # A node capacitance of 1 / (2 pi 3 kHz R) doubles the third harmonic's current in power
+    capacitance = 1 / (2 * math.pi * 3e3 * 20e3)
+    loaded = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0, 20e3, capacitance)
+    third = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0 if frequency == 3e3 else 1e30,
+                                                20e3, capacitance)
+    assert third == pytest.approx(math.sqrt(2) * spectrum[1] / (1000 * 20e3 * corner.peak), rel=1e-9)
+    assert loaded > flat
 
 
 def test_mismatch_sigma_of_d_sums_eight_copies(chosen_budget):
@@ -354,17 +495,16 @@ def test_quiescent_row_sums_its_terms(chosen_budget):
     assert row.terms["output conveyor"] == pytest.approx(4 * 1.0)
 
 
-@pytest.mark.parametrize("order", [("strong", "cascoded"), ("cascoded", "strong")])
+@pytest.mark.parametrize("order", [("cascoded_vlo", "cascoded"), ("cascoded", "cascoded_vlo")])
 def test_the_side_by_side_summary_keeps_each_candidates_worst(order):
     from hingecells.analysis.__main__ import report
     from hingecells.blocks.sizing import CANDIDATES
     data = load()
     budgets = {name: Budget(data, CANDIDATES[name]) for name in order}
     lines, misses = report(budgets, "cascoded")
-    thd = next(line for line in lines if line.startswith("thd ") and "x" in line.split()[-2:] + line.split()[-3:])
-    cells = thd.split()
-    assert ("strong" in misses and "thd" in misses["strong"])
-    assert "thd" not in misses["cascoded"]
+    assert any(line.startswith("noise ") for line in lines)
+    assert "noise" in misses["cascoded_vlo"]
+    assert "noise" not in misses["cascoded"]
 
 
 def test_vlo_window_edges(chosen_budget):

@@ -30,6 +30,26 @@ def drawn(study):
     return study.drawn_groups(study.CONVEYOR.read_text(), "mirror_class_ab")
 
 
+@pytest.fixture(scope="module")
+def straight_text(study):
+    return study.straight_variant(study.CONVEYOR.read_text())
+
+
+@pytest.fixture(scope="module")
+def straight(study, straight_text):
+    return study.drawn_groups(study.CONVEYOR.read_text() + "\n" + straight_text, study.STRAIGHT)
+
+
+def instances(text: str, name: str) -> list[list[str]]:
+    """The instance lines of one subcircuit, split into words."""
+    body = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0]
+    return [line.split() for line in body.splitlines() if line.startswith("X")]
+
+
+def is_dummy(words: list[str]) -> bool:
+    return len(set(words[1:5])) == 1 and words[1] in ("vdd", "vss")
+
+
 def drawn_conveyor(study, drawn) -> Conveyor:
     return Conveyor(study.TOPOLOGY, copy_n=study.drawn_device(drawn, "MN1"), copy_p=study.drawn_device(drawn, "MP1"),
                     cascode_n=study.drawn_device(drawn, "MNC1"), cascode_p=study.drawn_device(drawn, "MPC1"),
@@ -76,6 +96,67 @@ def test_static_thd_refuses_a_transfer_short_of_the_peak(study):
         study.static_thd(level[:-5], response[:-5], 0.0, 1.0)
 
 
+# Straight-only variant of the output conveyor
+
+def test_the_variant_drops_the_inverting_copy_and_the_switches(study, straight_text):
+    header = next(line for line in straight_text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[1:] == ["mirror_straight", "in", "gn", "gp", "out", "cn", "cp", "vdd", "vss"]
+    print(f"derived {header}")
+    for words in instances(straight_text, study.STRAIGHT):
+        assert not {"oinv", "sel", "selb", "n2", "p2", "ostr"} & set(words[1:5]), words
+        assert words[0].split("_")[0][1:] not in study.INVERTING_GROUPS + study.SWITCH_GROUPS, words
+
+
+def test_the_variant_keeps_the_straight_path_and_every_dummy(study, straight_text):
+    drawn_text = study.CONVEYOR.read_text()
+    drawn_lines = instances(drawn_text, "mirror_class_ab")
+    kept_lines = instances(straight_text, study.STRAIGHT)
+    drawn_groups = study.drawn_groups(drawn_text, "mirror_class_ab")
+    kept_groups = study.drawn_groups(drawn_text + "\n" + straight_text, study.STRAIGHT)
+    for group in study.STRAIGHT_GROUPS:
+        assert len(kept_groups[group]) == len(drawn_groups[group]), group
+    dummies = [words for words in drawn_lines if is_dummy(words)]
+    assert dummies == [words for words in kept_lines if is_dummy(words)]
+    print(f"kept {len(kept_lines)} of {len(drawn_lines)} instances, {len(dummies)} of them dummies")
+
+
+def test_the_straight_copies_drive_out(study, drawn, straight_text):
+    tied = [words for words in instances(straight_text, study.STRAIGHT) if "out" in words[1:5]]
+    assert all(words[1] == "out" and words[0].split("_")[0] in ("XMNC5", "XMPC5") for words in tied)
+    assert len(tied) == len(drawn["MNC5"]) + len(drawn["MPC5"])
+
+
+def test_the_variant_matches_the_output_conveyor(study, straight):
+    study.check_conveyor(study.chosen().output_conveyor, "output", straight, study.STRAIGHT)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMNV out sel oinv", "XMNW out sel oinv"),
+    ("XMPC2_1 oinv", "XMPX_1 oinv"),
+    ("XMNC5_1 ostr", "XMNC5_1 oinv"),
+    (".subckt mirror_class_ab in gn gp out sel", ".subckt mirror_class_ab in gn gp out"),
+], ids=["switch renamed", "inverting copy renamed", "straight copy moved", "port dropped"])
+def test_an_unexpected_drawn_cell_stops_the_derivation(study, old, new):
+    text = study.CONVEYOR.read_text()
+    assert old in text
+    with pytest.raises(study.StudyError, match="cannot be derived"):
+        study.straight_variant(text.replace(old, new, 1))
+
+
+def test_a_missing_device_line_stops_the_derivation(study):
+    text = study.CONVEYOR.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMPI "))
+    with pytest.raises(study.StudyError, match="draws no MPI"):
+        study.straight_variant(text.replace(line + "\n", "", 1))
+
+
+def test_the_output_replicas_carry_the_given_current(study):
+    section = study.output_references(1.25e-6)
+    assert study.replica_current(section, "Ign_output", "section") == pytest.approx(1.25e-6)
+    assert "Igp_output rp_output 0 1.25u" in section.splitlines()
+    assert not any(" rn " in f" {line} " or " rp " in f" {line} " for line in section.splitlines()[1:])
+
+
 # Guards on the sizes
 
 def test_the_drawn_conveyor_passes(study, drawn):
@@ -96,6 +177,24 @@ def test_another_size_stops(study, drawn, field):
         study.check_conveyor(replace(conveyor, **{field: replace(device, units=device.units + 1)}), "input", drawn)
     with pytest.raises(study.StudyError, match="wrong circuit"):
         study.check_conveyor(replace(conveyor, **{field: replace(device, l=device.l * 2)}), "input", drawn)
+
+
+def test_the_chosen_sizes_pass(study):
+    sizes, _, _ = study.check_sizes()
+    print(f"input conveyor at {1e6 * sizes.input_conveyor.rest_current:g} uA, "
+          f"output conveyor at {1e6 * sizes.output_conveyor.rest_current:g} uA")
+
+
+def test_a_switched_output_conveyor_stops(study):
+    conveyor = replace(study.chosen().output_conveyor, switched=True)
+    with pytest.raises(study.StudyError, match="simulates it straight-only"):
+        study.check_variant(conveyor, "output", False, conveyor.rest_current, "path.cir")
+
+
+def test_another_rest_current_stops(study):
+    conveyor = study.chosen().output_conveyor
+    with pytest.raises(study.StudyError, match="rests at"):
+        study.check_variant(conveyor, "output", False, 0.5e-6, "path.cir")
 
 
 def test_the_drawn_divider_counts_m1(study):

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "hingecells" / "analysis" / "devices.json"
 
-SECTIONS = ("generated", "models", "corners", "density", "density_omitted", "points", "mismatch", "resistor")
+SECTIONS = ("generated", "models", "corners", "density", "density_omitted", "points", "mismatch", "resistor",
+            "stages")
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 85), "ff_cold": ("ff", 1.98, -40),
            "ss_hot_low_res": ("ss", 1.62, 85), "ss_cold": ("ss", 1.62, -40)}
 DEVICES = ("nfet_01v8", "pfet_01v8")
@@ -28,6 +29,7 @@ MISMATCH = tuple(f"{copy}_{label}" for copy in COPIES if copy.startswith("copy")
 MISMATCH_FIELDS = ("samples", "seed", "sigma_copy", "sigma_vth", "mean_copy_error", "gm_over_id", "sigma_beta")
 VLO_LEVELS = ("0.15", "0.2", "0.25", "0.3", "0.35", "0.4")
 GATE_STEPS = ("0.1", "0.15", "0.2")
+STAGES = ("stage_n_10_2x16", "stage_p_10_2x12", "stage_n_10_4x32", "stage_p_10_10x10")
 
 
 @pytest.fixture(scope="module")
@@ -205,3 +207,28 @@ def test_resistor_at_tt_follows_its_sheet(data):
         expected = 2000 * length / resistor["w"] + 2 * head
         print(f"l = {length:g} um: {value:.1f} ohm against {expected:.1f} ohm", flush=True)
         assert value == pytest.approx(expected, rel=0.2)
+
+
+@pytest.mark.parametrize("name", STAGES)
+def test_stage(data, name):
+    stage = data["stages"][name]
+    currents = [finite(current, f"stages.{name}.currents") for current in stage["currents"]]
+    assert currents == sorted(currents) and currents[0] <= 0.25e-6 and currents[-1] >= 32e-6
+    sign = 1 if stage["device"] == "nfet_01v8" else -1
+    for corner, (_, vdd, _) in CORNERS.items():
+        values = stage[corner]
+        drain = values["drain"]
+        assert drain[0] == pytest.approx(0.05) and drain[-1] == pytest.approx(vdd - 0.05, abs=0.025)
+        assert len(values["diode"]) == len(currents) == len(values["current"])
+        diodes = [finite(node, f"stages.{name}.{corner}.diode") for node in values["diode"]]
+        assert all(sign * (later - earlier) > 0 for earlier, later in zip(diodes, diodes[1:])), \
+            f"stages.{name}.{corner}: the diode node does not move with more current"
+        for current, curve in zip(currents, values["current"]):
+            assert len(curve) == len(drain)
+            middle = min(range(len(drain)), key=lambda index: abs(drain[index] - vdd / 2))
+            assert 0.8 < curve[middle] / current < 1.25, f"stages.{name}.{corner} at {current:.3g} A"
+
+            # Take the saturated stretch, where the current moves with the drain the way its type does
+            inner = curve[middle - 8:middle + 9]
+            assert all(sign * (later - earlier) >= 0 for earlier, later in zip(inner, inner[1:])), \
+                f"stages.{name}.{corner} at {current:.3g} A"

@@ -32,6 +32,9 @@ ARRAY_WEIGHT_ERROR_LSB = 0.0049
 # harmonic alone is 2 / (3 pi) = 0.2122).
 STEP_THD = (2 / math.pi) * math.sqrt(sum(1 / (4 * k * k - 1) ** 2 for k in range(1, 5)))
 
+# Harmonics that every THD figure sums, 2 to 9
+HARMONICS = list(range(2, 10))
+
 # The median of the largest |z| of 40 standard normal samples: (2 Phi(z) - 1)^40 = 1/2
 WORST_OF_40 = 2.3826
 
@@ -42,6 +45,9 @@ DRAWN_AREA = {"mirror_class_ab": 29847.0, "unit_array": 4431.0}
 # the narrow res_xhigh_po that the load resistors use
 MOS_CAPACITANCE = 8.4e-15
 RESISTOR_WIDTH = 0.35
+
+# Steps a half-cycle at which the conveyors' gains are fitted, as in the study's 41-point sweep
+SLOPE_STEPS = 20
 
 # Codes and input levels at which every loop is held
 CODES = {"000000": 0, "000001": 1, "011111": 31}
@@ -175,6 +181,7 @@ class Budget:
     def __init__(self, data: DeviceData, sizes: Multiplier):
         self.data = data
         self.sizes = sizes
+        self._stages: dict = {}
 
     # Resistors
     def resistance(self, corner: str, treatment: str = "simulated") -> float:
@@ -295,18 +302,6 @@ class Budget:
             name = self.find("points", device, current)
         return self.data.point(name, corner)
 
-    def stage_point(self, device: Device, corner: str, current: float) -> dict:
-        """The measured point of this size nearest the current, at the drain voltage the stage sees.
-
-        A copy's gds depends on its drain voltage far more than on its current, so the stage
-        errors take the named points (nfet copies at 0.15 V, pfet copies at 0.5 V) within a
-        factor of 2 rather than the sweep at 0.5 V.
-        """
-        try:
-            return self.data.point(self.find("points", device, current), corner)
-        except BudgetError:
-            return self.device_at(device, corner, current)
-
     def copy_sigma(self, device: Device, current: float, key: str = "sigma_copy") -> float:
         """A mismatch figure of this size, interpolated in log current between the measured currents.
 
@@ -395,55 +390,121 @@ class Budget:
             total += conveyor.noise_devices / 2 * integrated_number(noise)
         return total
 
-    def stage_error(self, main: Device, cascode: Device, corner: str, current: float, drain_step: float) -> float:
-        """Copy error of one cascoded stage whose copy's cascode drains drain_step above the main one's.
+    def stage_entry(self, copy: Device, cascode: Device) -> str:
+        """The name of the data's cascoded stage of this copy and cascode size."""
+        size = (copy.kind, copy.w, copy.l, copy.units, cascode.w, cascode.l, cascode.units)
+        for name, entry in self.data.raw("stages").items():
+            if isinstance(entry, dict) and tuple(entry.get(key) for key in (
+                    "device", "w", "l", "units", "cascode_w", "cascode_l", "cascode_units")) == size:
+                return name
+        raise BudgetError(f"stages of {self.data.source.name} hold no {copy.describe()} under {cascode.describe()}; "
+                          "add it to studies/devices/points.toml and re-run it")
 
-        The step moves the cascode's source by drain_step gds / (gm + gmb) and so the main device's
-        drain, which changes its current by gds / Id of that. For a pfet stage drain_step is taken
-        towards vss, so a positive step always means more current in the copy.
+    def stage_curves(self, copy: Device, cascode: Device, corner: str) -> tuple[np.ndarray, ...]:
+        """Currents, drain grid, diode nodes and the current matrix of one stage at one corner."""
+        key = (copy, cascode, corner)
+        if key not in self._stages:
+            self._stages[key] = self.read_stage(copy, cascode, corner)
+        return self._stages[key]
+
+    def read_stage(self, copy: Device, cascode: Device, corner: str) -> tuple[np.ndarray, ...]:
+        name = self.stage_entry(copy, cascode)
+        where = self.data.where("stages", name, corner)
+        try:
+            currents = np.array(self.data.raw("stages", name, "currents"), dtype=float)
+            values = self.data.raw("stages", name, corner)
+            drain = np.array(values["drain"], dtype=float)
+            diode = np.array(values["diode"], dtype=float)
+            matrix = np.array(values["current"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise DataError(f"{where} is not a stage table of drain, diode and current") from None
+        if (currents.ndim != 1 or len(currents) < 2 or not np.all(np.diff(currents) > 0)
+                or drain.ndim != 1 or len(drain) < 3 or not np.all(np.diff(drain) > 0)
+                or diode.shape != currents.shape or matrix.shape != (len(currents), len(drain))
+                or not np.all(np.isfinite(matrix)) or not np.all(matrix > 0) or not np.all(np.isfinite(diode))):
+            raise DataError(f"{where} does not hold one positive curve over the drain grid for each rising current")
+        return currents, drain, diode, matrix
+
+    def copy_error(self, copy: Device, cascode: Device, corner: str, current: float, copy_drain: float,
+                   main_drain: float) -> float:
+        """A copy's current over its main device's, less 1, with the two cascodes' drains at the given nodes.
+
+        Both stages share the gate, so the ratio is read along one measured curve at each current
+        and interpolated linearly in current. Below the lowest measured current the lowest curve stands.
         """
-        main_point = self.stage_point(main, corner, current)
-        cascode_point = self.stage_point(cascode, corner, current)
-        shield = cascode_point["gds"] / (cascode_point["gm"] + cascode_point["gmb"])
-        return main_point["gds"] / main_point["id"] * shield * drain_step
+        currents, drain, _, matrix = self.stage_curves(copy, cascode, corner)
+        if current > currents[-1] * (1 + 1e-9):
+            raise BudgetError(f"the stages hold {copy.describe()} up to {currents[-1] * 1e6:.3g} uA, "
+                              f"not {current * 1e6:.3g} uA")
+        for node in (copy_drain, main_drain):
+            if not drain[0] <= node <= drain[-1]:
+                raise BudgetError(f"a drain of {node:.3f} V lies outside the stage data's {drain[0]:g} V to {drain[-1]:g} V")
+        errors = [np.interp(copy_drain, drain, row) / np.interp(main_drain, drain, row) - 1 for row in matrix]
+        return float(np.interp(current, currents, errors))
 
-    def half_cycle_errors(self, conveyor: Conveyor, corner: Corner, input_node: float, output_node: float,
-                          current: float) -> tuple[float, float]:
-        """Gain error of the positive and the negative half-cycle of a straight branch at one current.
+    def diode_node(self, copy: Device, cascode: Device, corner: str, current: float) -> float:
+        """The node voltage of a diode-connected stage at a current."""
+        currents, _, diode, _ = self.stage_curves(copy, cascode, corner)
+        return float(np.interp(current, currents, diode))
 
-        The positive half passes the nfet copy (main at input_node, copy at the pfet mirror's
-        diode, vdd - vsg) and the pfet mirror (diode at vdd - vsg, copy at output_node). The
-        negative half passes the pfet copy (main at input_node, copy at the nfet diode, vgs)
-        and the nfet mirror (diode at vgs, copy at output_node).
+    def path_errors(self, conveyor: Conveyor, corner: Corner, input_node: float, output_node: float,
+                    current: float) -> tuple[float, float]:
+        """Copy errors of the nfet path and the pfet path of a straight branch at one current.
+
+        The nfet path passes the nfet copy (main at input_node, copy at the pfet diode a) and the pfet
+        mirror (diode at a, copy at output_node). The pfet path passes the pfet copy (main at input_node,
+        copy at the nfet diode c) and the nfet mirror (diode at c, copy at output_node).
         """
-        n_point = self.stage_point(conveyor.copy_n, corner.name, current)
-        p_point = self.stage_point(conveyor.copy_p, corner.name, current)
-        pgate = corner.vdd - abs(p_point["vgs"])
-        ngate = abs(n_point["vgs"])
-        positive = (self.stage_error(conveyor.copy_n, conveyor.cascode_n, corner.name, current, pgate - input_node)
-                    + self.stage_error(conveyor.copy_p, conveyor.cascode_p, corner.name, current, pgate - output_node))
-        negative = (self.stage_error(conveyor.copy_p, conveyor.cascode_p, corner.name, current, input_node - ngate)
-                    + self.stage_error(conveyor.copy_n, conveyor.cascode_n, corner.name, current, output_node - ngate))
-        return positive, negative
+        n, p = (conveyor.copy_n, conveyor.cascode_n), (conveyor.copy_p, conveyor.cascode_p)
+        name = corner.name
+        a = self.diode_node(*p, name, current)
+        c = self.diode_node(*n, name, current)
+        nfet = self.copy_error(*n, name, current, a, input_node) + self.copy_error(*p, name, current, output_node, a)
+        pfet = self.copy_error(*p, name, current, c, input_node) + self.copy_error(*n, name, current, output_node, c)
+        return nfet, pfet
+
+    def path_gains(self, conveyor: Conveyor, corner: Corner, input_node: float, output_node: float,
+                   peak: float) -> tuple[float, float]:
+        """Gain errors of the nfet and pfet paths as the least-squares slope over a half-cycle up to the peak.
+
+        Each half is sampled at SLOPE_STEPS + 1 evenly spaced currents from 0 to the peak and fitted with
+        an offset, as studies/conveyor fits its DC sweep.
+        """
+        currents = peak * np.arange(SLOPE_STEPS + 1) / SLOPE_STEPS
+        errors = np.array([(0.0, 0.0)] + [self.path_errors(conveyor, corner, input_node, output_node, current)
+                                          for current in currents[1:]])
+        design = np.vstack([currents, np.ones_like(currents)]).T
+        slopes = []
+        for column in range(2):
+            output = currents * (1 + errors[:, column])
+            slopes.append(float(np.linalg.lstsq(design, output, rcond=None)[0][0]) - 1)
+        return slopes[0], slopes[1]
 
     def conveyor_errors(self, corner: Corner) -> dict:
-        """Half-cycle gain errors of both conveyors at the peak current of w = 1."""
+        """Gain errors of the path's positive and negative half-cycle through each conveyor at w = 1.
+
+        On the path's positive half, current enters x and M2 draws it from s2. The input conveyor
+        sinks it from x with its nfet pair device, but the output conveyor supplies s2 with its pfet
+        pair device. So the input conveyor's positive half is its nfet path and the output conveyor's
+        is its pfet path, and their systematic differences partly cancel. A class-A conveyor carries
+        both halves in one device at its bias, so its two halves share one error.
+        """
         sizes = self.sizes
-        peak = corner.peak
         result = {}
         for name, conveyor, input_node, output_node in (
                 ("input", sizes.input_conveyor, corner.vcm, sizes.vlo),
                 ("output", sizes.output_conveyor, sizes.vlo, corner.vcm)):
             if conveyor.topology == "class_a":
                 current = self.conveyor_current(conveyor)
-                error = sum(self.half_cycle_errors(conveyor, corner, input_node, output_node, current)) / 2
+                error = sum(self.path_errors(conveyor, corner, input_node, output_node, current)) / 2
                 result[name] = (error, error)
-            else:
-                result[name] = self.half_cycle_errors(conveyor, corner, input_node, output_node, peak)
+                continue
+            nfet, pfet = self.path_gains(conveyor, corner, input_node, output_node, corner.peak)
+            result[name] = (nfet, pfet) if name == "input" else (pfet, nfet)
         return result
 
-    def gate_harmonics(self, conveyor: Conveyor, corner: Corner, peak: float) -> float:
-        """Harmonics 2 to 9 of the pair's gate drive along a sine of the peak current, in V.
+    def gate_spectrum(self, conveyor: Conveyor, corner: Corner, peak: float) -> np.ndarray:
+        """Amplitudes of harmonics 2 to 9 of the pair's gate drive along a sine of the peak current, in V.
 
         A class-AB pair in weak inversion needs v = n kT/q asinh(i / 2 Iq), a class-A device
         v = n kT/q ln(1 + i / Ib); n comes from gm / Id at rest.
@@ -459,11 +520,36 @@ class Budget:
         else:
             drive = slope * np.arcsinh(signal / (2 * current))
         spectrum = np.abs(np.fft.rfft(drive)) * 2 / angle.size
-        return float(math.sqrt(float(np.sum(spectrum[2:10] ** 2))))
+        return spectrum[HARMONICS]
+
+    def gate_harmonics(self, conveyor: Conveyor, corner: Corner, peak: float) -> float:
+        """Harmonics 2 to 9 of the pair's gate drive summed in power, in V."""
+        return float(np.sqrt(np.sum(self.gate_spectrum(conveyor, corner, peak) ** 2)))
+
+    def gate_drive_distortion(self, conveyor: Conveyor, corner: Corner, gain, resistance: float,
+                              capacitance: float) -> float:
+        """Harmonic current error of a loop that drives the pair's gates, relative to the peak current.
+
+        Harmonic k of the gate drive needs an error of v_k / |G(k f)| at the loop's node, where G is the
+        gain from that node to the gates at the harmonic's own frequency. The error drives current into
+        the node's resistance and capacitance, which the conveyor then misses.
+        """
+        peak = corner.peak
+        spectrum = self.gate_spectrum(conveyor, corner, peak)
+        errors = []
+        for order, amplitude in zip(HARMONICS, spectrum):
+            frequency = order * SIGNAL_FREQUENCY
+            admittance = abs(1 / resistance + 2j * math.pi * frequency * capacitance)
+            errors.append(amplitude / gain(frequency) * admittance)
+        return float(np.sqrt(np.sum(np.square(errors)))) / peak
 
     # Figures for the transistor-level check
-    def check_figures(self, corner_name: str) -> dict:
-        """D of each conveyor, sigma of D, THD and the lowest v(d), as studies/conveyor measures them."""
+    def check_figures(self, corner_name: str, amplifier: dict | None = None) -> dict:
+        """D of each conveyor, sigma of D, THD and the lowest v(d), as studies/conveyor measures them.
+
+        amplifier, a dict of gain and capacitance, evaluates the THD with the study's behavioural
+        OTA A and OTA C instead of the budget's loop models.
+        """
         corner = self.corner(corner_name)
         errors = self.conveyor_errors(corner)
         sigma, _ = self.mismatch_sigma(corner)
@@ -471,8 +557,8 @@ class Budget:
         lowest, _ = self.lowest_vd("ss_hot_low_res", self.sizes.vlo, low.peak)
         return {"d_input": errors["input"][0] - errors["input"][1],
                 "d_output": errors["output"][0] - errors["output"][1],
-                "sigma_d": sigma, "thd_db": self.thd_row(corner).value,
-                "thd_mismatch_db": self.thd_mismatch_row(corner).value,
+                "sigma_d": sigma, "thd_db": self.thd_row(corner, amplifier).value,
+                "thd_mismatch_db": self.thd_mismatch_row(corner, amplifier).value,
                 "lowest_vd": lowest, "peak": corner.peak}
 
     # Loops
@@ -558,22 +644,29 @@ class Budget:
         return Row("slope_error", value, LIMITS["slope_error"], terms,
                    note="conveyor terms signed and summed, the others added by magnitude")
 
-    def distortion_terms(self, corner: Corner) -> dict[str, float]:
-        """Harmonic amplitudes at w = 1 relative to the fundamental, all taken in phase."""
+    def distortion_terms(self, corner: Corner, amplifier: dict | None = None) -> dict[str, float]:
+        """Harmonic amplitudes at w = 1 relative to the fundamental, all taken in phase.
+
+        amplifier replaces OTA A's and OTA C's loop models by a flat gain into the gates and a
+        capacitance at the loop's node, as studies/conveyor models them behaviourally.
+        """
         sizes = self.sizes
         errors = self.conveyor_errors(corner)
         difference = sum(positive - negative for positive, negative in errors.values())
         terms = {"half-cycle difference, both conveyors": step_thd(difference)}
-        peak = corner.peak
         for loop, conveyor, resistance in (("A", sizes.input_conveyor, corner.r1),
                                            ("C", sizes.output_conveyor, corner.ron1)):
             model = self.loop_gain(loop, corner, 31, "rest")
-            gain = model.forward_magnitude(SIGNAL_FREQUENCY)
-            terms[f"OTA {loop} gate drive"] = self.gate_harmonics(conveyor, corner, peak) / (gain * resistance * peak)
+            if amplifier is None:
+                gain, capacitance = model.forward_magnitude, model.parameters["co"]
+            else:
+                gain, capacitance = (lambda frequency: amplifier["gain"]), amplifier["capacitance"]
+            terms[f"OTA {loop} gate drive"] = self.gate_drive_distortion(conveyor, corner, gain, resistance,
+                                                                          capacitance)
         return terms
 
-    def thd_row(self, corner: Corner) -> Row:
-        terms = self.distortion_terms(corner)
+    def thd_row(self, corner: Corner, amplifier: dict | None = None) -> Row:
+        terms = self.distortion_terms(corner, amplifier)
         value = decibel(sum(terms.values()))
         return Row("thd", value, LIMITS["thd"], {name: decibel(term) for name, term in terms.items()},
                    note="terms in dB, summed as amplitudes")
@@ -595,8 +688,8 @@ class Budget:
             total += part
         return math.sqrt(total), sigmas
 
-    def thd_mismatch_row(self, corner: Corner) -> Row:
-        terms = self.distortion_terms(corner)
+    def thd_mismatch_row(self, corner: Corner, amplifier: dict | None = None) -> Row:
+        terms = self.distortion_terms(corner, amplifier)
         sigma, parts = self.mismatch_sigma(corner)
         errors = self.conveyor_errors(corner)
         difference = sum(positive - negative for positive, negative in errors.values())

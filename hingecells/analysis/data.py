@@ -11,7 +11,7 @@ import numpy as np
 DEFAULT = Path(__file__).with_name("devices.json")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res", "ss_cold")
 FIELDS = ("id", "vgs", "vth", "gm", "gds", "gmb", "gm_over_id", "cgg", "cgs", "cgd", "cgb", "white", "kf", "ef")
-SECTIONS = ("generated", "corners", "density", "points", "mismatch", "resistor")
+SECTIONS = ("generated", "corners", "density", "points", "mismatch", "resistor", "stages")
 
 
 class DataError(Exception):

@@ -15,6 +15,8 @@ XRpeak peak vcm 0 %RESISTOR% l=%LENGTH%
 
 %REFERENCES%
 
+%OUTPUT_REFERENCES%
+
 * OTA A holds x at vcm, and Cx makes x the dominant pole of its loop
 %OTA_A%
 Cx x vcm %CLOOP%
@@ -31,7 +33,7 @@ Xdivider d s1 s2 vdd vdd vdd vdd vdd vdd 0 unit_array
 %OTA_C%
 Cs2 s2 %REFERENCE% %CLOOP%
 Vport2 s2 in2 0
-Xoutput in2 gn2 gp2 out2 0 cn cp vdd 0 mirror_class_ab
+Xoutput in2 gn2 gp2 out2 cn cp vdd 0 mirror_straight
 Vout2 y out2 0
 
 * OTA D holds y at vcm through R2

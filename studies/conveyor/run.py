@@ -1,4 +1,4 @@
-"""Transistor-level check of the multiplier's chosen conveyor: the signal path at w = 1 with two mirror_class_ab."""
+"""Transistor-level check of the multiplier's chosen conveyor path at w = 1."""
 
 from __future__ import annotations
 
@@ -32,6 +32,8 @@ BENCH = ROOT / "benches/mirror_ab.sp"
 CONFIGURATION = ROOT / "signoff/multiplier.toml"
 
 TOPOLOGY = "class_ab_cascoded"
+STRAIGHT = "mirror_straight"
+OUTPUT_SUFFIX = "_output"
 SEED = 1
 SAMPLES = 40
 WORKERS = 3
@@ -47,6 +49,16 @@ RAMP_SETTLE = 1e-3
 RAMP_TIME = 20e-3
 RAMP_POINTS = 201
 HARMONICS = range(2, 10)
+
+# Device groups of mirror_class_ab and what the straight-only variant keeps of them
+DRAWN_PORTS = ("in", "gn", "gp", "out", "sel", "cn", "cp", "vdd", "vss")
+STRAIGHT_PORTS = tuple(port for port in DRAWN_PORTS if port != "sel")
+STRAIGHT_GROUPS = ("MN1", "MN3", "MN4", "MN5", "MNC1", "MNC3", "MNC4", "MNC5",
+                   "MP1", "MP3", "MP4", "MP5", "MPC1", "MPC3", "MPC4", "MPC5")
+INVERTING_GROUPS = ("MN2", "MNC2", "MP2", "MPC2")
+SWITCH_GROUPS = ("MNI", "MPI", "MNS", "MPS", "MNV", "MPV")
+DROPPED_NODES = {"out", "oinv", "sel", "selb", "n2", "p2"}
+DEVICE_PREFIXES = {"copy_n": "MN", "copy_p": "MP", "cascode_n": "MNC", "cascode_p": "MPC"}
 
 # Budget tolerances
 RATIO_RANGE = (0.6, 1.6)
@@ -128,30 +140,95 @@ def drawn_groups(text: str, name: str) -> dict[str, list[Device]]:
     return groups
 
 
-def drawn_device(groups: dict[str, list[Device]], group: str) -> Device:
+def drawn_device(groups: dict[str, list[Device]], group: str, cell: str = "mirror_class_ab") -> Device:
     """One group as units of a single unit device."""
     members = groups.get(group)
     if not members:
-        raise StudyError(f"mirror_class_ab has no device group {group}")
+        raise StudyError(f"{cell} has no device group {group}")
     if len(set(members)) != 1:
-        raise StudyError(f"mirror_class_ab mixes unit sizes in {group}")
+        raise StudyError(f"{cell} mixes unit sizes in {group}")
     return Device(members[0].kind, members[0].w, members[0].l, len(members))
 
 
-def check_conveyor(conveyor: Conveyor, role: str, drawn: dict[str, list[Device]]) -> None:
-    """Stop unless the conveyor is the cascoded topology with the sizes of the drawn mirror_class_ab."""
+def straight_variant(text: str) -> str:
+    """mirror_straight: the drawn mirror_class_ab without its inverting copy and switches, ostr renamed out.
+
+    The dummies stay, so the variant carries the parasitic load of the drawn cell.
+    """
+    found = re.search(r"(?ms)^\.subckt mirror_class_ab (.*?)$(.*?)^\.ends mirror_class_ab", text)
+    if not found:
+        raise StudyError("no subcircuit mirror_class_ab in the drawn netlist")
+    if found[1].split() != list(DRAWN_PORTS):
+        raise StudyError(f"mirror_class_ab has the ports {found[1].strip()}, not {' '.join(DRAWN_PORTS)}, "
+                         f"so {STRAIGHT} cannot be derived from it")
+
+    # Sort each instance into the straight path, the dropped devices or the dummies
+    counts: dict[str, int] = {}
+    kept = []
+    for line in found[2].splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if not words[0].startswith("X") or len(words) != 6:
+            raise StudyError(f"mirror_class_ab holds '{line.strip()}', which is no four-terminal unit instance, "
+                             f"so {STRAIGHT} cannot be derived from it")
+        group = re.sub(r"_\d+$", "", words[0][1:])
+        nodes = words[1:5]
+        counts[group] = counts.get(group, 0) + 1
+        if group in INVERTING_GROUPS + SWITCH_GROUPS:
+            continue
+        dummy = len(set(nodes)) == 1 and nodes[0] in ("vdd", "vss")
+        if group not in STRAIGHT_GROUPS and not dummy:
+            raise StudyError(f"mirror_class_ab draws {words[0]} in group {group}, which is neither a straight-path "
+                             f"device nor a dummy, so {STRAIGHT} cannot be derived from it")
+        dropped = sorted(set(nodes) & DROPPED_NODES)
+        if dropped:
+            raise StudyError(f"mirror_class_ab ties the kept device {words[0]} to {', '.join(dropped)}, "
+                             f"so {STRAIGHT} cannot be derived from it")
+        kept.append((group, [words[0], *("out" if node == "ostr" else node for node in nodes), words[5]]))
+
+    # Check that every expected group is drawn and the straight copies end on ostr
+    missing = [group for group in STRAIGHT_GROUPS + INVERTING_GROUPS + SWITCH_GROUPS if group not in counts]
+    if missing:
+        raise StudyError(f"mirror_class_ab draws no {', '.join(missing)}, so {STRAIGHT} cannot be derived from it")
+    drains = {words[1] for group, words in kept if group in ("MNC5", "MPC5")}
+    if drains != {"out"}:
+        raise StudyError(f"mirror_class_ab's straight copies MNC5 and MPC5 drain into {', '.join(sorted(drains))}, "
+                         f"not ostr, so {STRAIGHT} cannot be derived from it")
+    return "\n".join([f"* {STRAIGHT}: mirror_class_ab without the inverting copy, the sel inverter and the switches, "
+                      "derived by studies/conveyor/run.py",
+                      f".subckt {STRAIGHT} {' '.join(STRAIGHT_PORTS)}",
+                      *(" ".join(words) for _, words in kept),
+                      f".ends {STRAIGHT}"]) + "\n"
+
+
+def check_conveyor(conveyor: Conveyor, role: str, drawn: dict[str, list[Device]],
+                   cell: str = "mirror_class_ab") -> None:
+    """Stop unless the conveyor is the cascoded topology with the sizes of the simulated cell."""
     if conveyor.topology != TOPOLOGY:
-        raise StudyError(f"the chosen {role} conveyor is {conveyor.topology}, not {TOPOLOGY}, so mirror_class_ab "
+        raise StudyError(f"the chosen {role} conveyor is {conveyor.topology}, not {TOPOLOGY}, so {cell} "
                          f"is not its circuit; this check simulates only the drawn cascoded conveyor")
-    roles = {"copy_n": ("MN1", "MN2", "MN3", "MN4", "MN5"), "copy_p": ("MP1", "MP2", "MP3", "MP4", "MP5"),
-             "cascode_n": ("MNC1", "MNC2", "MNC3", "MNC4", "MNC5"), "cascode_p": ("MPC1", "MPC2", "MPC3", "MPC4", "MPC5")}
-    for field, groups in roles.items():
+    for field, prefix in DEVICE_PREFIXES.items():
         wanted = getattr(conveyor, field)
+        groups = sorted(group for group in drawn if re.fullmatch(rf"{prefix}\d+", group))
+        if not groups:
+            raise StudyError(f"{cell} has no {prefix} device groups")
         for group in groups:
-            device = drawn_device(drawn, group)
+            device = drawn_device(drawn, group, cell)
             if (device.kind, device.w, device.l, device.units) != (wanted.kind, wanted.w, wanted.l, wanted.units):
-                raise StudyError(f"the chosen {role} conveyor has {field} = {wanted.describe()}, but mirror_class_ab "
+                raise StudyError(f"the chosen {role} conveyor has {field} = {wanted.describe()}, but {cell} "
                                  f"draws {group} as {device.describe()}; the check would simulate the wrong circuit")
+
+
+def check_variant(conveyor: Conveyor, role: str, switched: bool, current: float, source: str) -> None:
+    """Stop unless the conveyor has the switches and the rest current that the deck gives it."""
+    if conveyor.switched != switched:
+        chosen_kind = "switched" if conveyor.switched else "straight-only"
+        simulated = "switched" if switched else "straight-only"
+        raise StudyError(f"the chosen {role} conveyor is {chosen_kind}, but the deck simulates it {simulated}")
+    if not math.isclose(conveyor.rest_current, current, rel_tol=1e-6):
+        raise StudyError(f"the chosen {role} conveyor rests at {1e6 * conveyor.rest_current:g} uA a device, but "
+                         f"{source} sets {1e6 * current:g} uA")
 
 
 def check_divider(sizes: Multiplier, text: str) -> None:
@@ -175,16 +252,24 @@ def check_divider(sizes: Multiplier, text: str) -> None:
         raise StudyError(f"unit_array draws M2 with {len(m2)} units at code 011111 against {len(m1)} in M1")
 
 
-def check_sizes() -> tuple[Multiplier, dict[str, list[Device]]]:
+def check_sizes() -> tuple[Multiplier, dict[str, list[Device]], dict[str, list[Device]]]:
     sizes = chosen()
     conveyor_text = CONVEYOR.read_text()
     drawn = drawn_groups(conveyor_text, "mirror_class_ab")
-    check_conveyor(sizes.input_conveyor, "input", drawn)
-    check_conveyor(sizes.output_conveyor, "output", drawn)
-    check_divider(sizes, DIVIDER.read_text())
+    straight = drawn_groups(conveyor_text + "\n" + straight_variant(conveyor_text), STRAIGHT)
     if sizes.ota_c_reference not in ("s1", "vlo"):
         raise StudyError(f"OTA C's reference {sizes.ota_c_reference!r} is neither s1 nor vlo")
-    return sizes, drawn
+
+    # Compare each conveyor with its cell and with the replica currents of the path deck
+    deck = path_text(sizes, "")
+    check_conveyor(sizes.input_conveyor, "input", drawn)
+    check_variant(sizes.input_conveyor, "input", True, replica_current(deck, "Ign", "path.cir"), "path.cir's Ign")
+    check_conveyor(sizes.output_conveyor, "output", straight, STRAIGHT)
+    output_source = f"Ign{OUTPUT_SUFFIX}"
+    check_variant(sizes.output_conveyor, "output", False, replica_current(deck, output_source, "path.cir"),
+                  f"path.cir's {output_source}")
+    check_divider(sizes, DIVIDER.read_text())
+    return sizes, drawn, straight
 
 
 # Kit models and the deck header that signoff writes
@@ -247,20 +332,49 @@ def bench_section(label: str) -> str:
     raise StudyError(f"mirror_ab.sp has no section '{label}'")
 
 
+def replica_current(text: str, name: str, source: str) -> float:
+    """The current of the replica source name, written as Ign vdd rn 0.5u."""
+    found = re.findall(rf"(?m)^{name} vdd \S+ (\S+)u$", text)
+    if len(found) != 1:
+        raise StudyError(f"{source} sets no single replica current {name}")
+    return float(found[0]) * 1e-6
+
+
 def rest_current() -> float:
-    found = re.search(r"(?m)^Ign vdd rn (\S+)u$", BENCH.read_text())
-    if not found:
-        raise StudyError("mirror_ab.sp sets no replica current Ign")
-    return float(found[1]) * 1e-6
+    return replica_current(BENCH.read_text(), "Ign", "mirror_ab.sp")
 
 
-def gate_drive(tag: str, node: str, reference: str, clamp: float | None) -> str:
+def output_references(current: float) -> str:
+    """The bench's vgn0 and vgp0 replicas, renamed for OTA C and set to the output conveyor's rest current."""
+    lines = bench_section("Set vgn0").splitlines()
+    renamed = [f"* Set OTA C's vgn0 and vgp0 with replicas of the output conveyor's Mn1 and Mp1 at "
+               f"{1e6 * current:.6g} uA"]
+    sources = 0
+    for line in lines[1:]:
+        words = line.split()
+        if words[0][0] not in "IX":
+            raise StudyError(f"mirror_ab.sp's replica section holds '{line.strip()}', which this driver does not copy")
+        words = [words[0] + OUTPUT_SUFFIX, *(word + OUTPUT_SUFFIX if word in ("rn", "rp") else word
+                                             for word in words[1:])]
+        if words[0] in (f"Ign{OUTPUT_SUFFIX}", f"Igp{OUTPUT_SUFFIX}"):
+            if not words[-1].endswith("u"):
+                raise StudyError(f"mirror_ab.sp sets {words[0]} as {words[-1]}, not in uA")
+            words[-1] = f"{1e6 * current:.6g}u"
+            sources += 1
+        renamed.append(" ".join(words))
+    if sources != 2:
+        raise StudyError("mirror_ab.sp's replica section holds not exactly the two sources Ign and Igp")
+    return "\n".join(renamed)
+
+
+def gate_drive(tag: str, node: str, reference: str, clamp: float | None, suffix: str = "") -> str:
     """The gate sources of one behavioural OTA: gn = vgn0 + A e and gp = vgp0 + A e, e = v(node) - v(reference)."""
     if clamp is None:
-        return "\n".join(f"E{gate}{tag} {gate}{tag} r{gate[1]} {node} {reference} {GAIN:g}" for gate in ("gn", "gp"))
+        return "\n".join(f"E{gate}{tag} {gate}{tag} r{gate[1]}{suffix} {node} {reference} {GAIN:g}"
+                         for gate in ("gn", "gp"))
     lines = []
     for gate in ("gn", "gp"):
-        level = f"v(r{gate[1]}) + {GAIN:g} * (v({node}) - v({reference}))"
+        level = f"v(r{gate[1]}{suffix}) + {GAIN:g} * (v({node}) - v({reference}))"
         lines.append(f"B{gate}{tag} {gate}{tag} 0 V = min(max({level}, {clamp:g}), v(vdd) - {clamp:g})")
     return "\n".join(lines)
 
@@ -273,9 +387,17 @@ def path_text(sizes: Multiplier, wave: str, clamp: float | None = None) -> str:
         "CLOOP": f"{GAIN * CLOOP_PER_GAIN:g}", "REFERENCE": reference,
         "BIAS": bench_section("Bias cn") + "\n\n" + bench_section("Bias cp"),
         "REFERENCES": bench_section("Set vgn0"),
-        "OTA_A": gate_drive("1", "x", "vcm", clamp), "OTA_C": gate_drive("2", "s2", reference, clamp),
+        "OUTPUT_REFERENCES": output_references(sizes.output_conveyor.rest_current),
+        "OTA_A": gate_drive("1", "x", "vcm", clamp),
+        "OTA_C": gate_drive("2", "s2", reference, clamp, OUTPUT_SUFFIX),
     }
     return fill((HERE / "path.cir").read_text(), tokens, "path.cir")
+
+
+def cells_text() -> str:
+    """The cells of every deck: the drawn conveyor, its straight-only variant and the divider."""
+    conveyor = CONVEYOR.read_text()
+    return "\n".join([conveyor, straight_variant(conveyor), DIVIDER.read_text()])
 
 
 def fill(text: str, tokens: dict[str, str], label: str) -> str:
@@ -296,7 +418,7 @@ def run_deck(name: str, corner: Corner, tokens: dict[str, str], label: str, outp
     with tempfile.TemporaryDirectory(prefix="conveyor_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "cells.spice").write_text(CONVEYOR.read_text() + "\n" + DIVIDER.read_text())
+        (folder / "cells.spice").write_text(cells_text())
         (folder / "run.sp").write_text(assemble(text, corner, seed, mismatch))
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
         try:
@@ -537,10 +659,12 @@ def budget_figures(corners: tuple[Corner, ...]) -> tuple[dict[str, dict] | None,
         from hingecells.analysis import check_figures
     except Exception as error:  # the budget is written alongside this study
         return None, f"hingecells.analysis.check_figures cannot be imported ({type(error).__name__}: {error})"
+    # Give the budget this study's behavioural OTA A and OTA C, so that its THD is taken with the same loops
+    amplifier = {"gain": GAIN, "capacitance": GAIN * CLOOP_PER_GAIN}
     figures = {}
     for corner in corners:
         try:
-            figures[corner.name] = dict(check_figures(corner.name))
+            figures[corner.name] = dict(check_figures(corner.name, amplifier=amplifier))
         except Exception as error:
             return None, f"check_figures({corner.name!r}) failed ({type(error).__name__}: {error})"
     return figures, ""
@@ -628,17 +752,27 @@ def percent(value: float, signed: bool = True) -> str:
     return f"{100 * value:{'+' if signed else ''}.4f} %"
 
 
-def circuit_section(sizes: Multiplier, drawn: dict[str, list[Device]], corners: tuple[Corner, ...], main: dict) -> list[str]:
+def circuit_section(sizes: Multiplier, drawn: dict[str, list[Device]], straight: dict[str, list[Device]],
+                    corners: tuple[Corner, ...], main: dict) -> list[str]:
     conveyor = sizes.input_conveyor
+    output = sizes.output_conveyor
+    kept = sum(len(members) for members in straight.values())
+    drawn_count = sum(len(members) for members in drawn.values())
     rows = [
         "## Circuit", "",
         f"Sizes from `hingecells.blocks.sizing.chosen()` ({sizes.name}): R1, R2 and the load are "
         f"sky130_fd_pr__{sizes.resistor_model} of l = {sizes.resistor_length:g} um with the body at 0 V, vlo = "
         f"{sizes.vlo:g} V, M1 of {sizes.m1_units} units of {sizes.unit.describe()}, and OTA C referenced to "
-        f"{sizes.ota_c_reference}. Both conveyors are {conveyor.topology} and match the drawn mirror_class_ab: "
+        f"{sizes.ota_c_reference}. Both conveyors are {conveyor.topology} with "
         f"{drawn_device(drawn, 'MN1').describe()} and {drawn_device(drawn, 'MP1').describe()} under cascodes of "
-        f"{drawn_device(drawn, 'MNC1').describe()} and {drawn_device(drawn, 'MPC1').describe()}. The replica bias of mirror_ab.sp rests each pair device at "
-        f"{1e6 * rest_current():.2f} uA, and the sizing's rest current is {1e6 * conveyor.rest_current:.2f} uA.", "",
+        f"{drawn_device(drawn, 'MNC1').describe()} and {drawn_device(drawn, 'MPC1').describe()}.", "",
+        f"The input conveyor is the drawn mirror_class_ab with sel at 0 V. The replicas of mirror_ab.sp rest each "
+        f"of its pair devices at {1e6 * rest_current():.2f} uA, and the sizing's input rest current is "
+        f"{1e6 * conveyor.rest_current:.2f} uA. The output conveyor is {STRAIGHT}, which the driver derives from "
+        f"mirror_class_ab by dropping the inverting copy, the sel inverter and both switches, so it keeps "
+        f"{kept} of the {drawn_count} unit instances, every dummy among them. Its own replicas rest each of its "
+        f"pair devices at the sizing's output rest current, {1e6 * output.rest_current:.2f} uA. Both conveyors "
+        "share the cascode bias cn and cp.", "",
         "| corner | conditions | peak current 0.3 vdd / R1 | R1 at that voltage |", "|---|---|---|---|",
     ]
     for corner in corners:
@@ -808,7 +942,7 @@ def main(argv: list[str] | None = None) -> int:
 
     started = time.monotonic()
     try:
-        sizes, drawn = check_sizes()
+        sizes, drawn, straight = check_sizes()
         corners = signoff_corners()
         names = [corner.name for corner in corners]
         for needed in ("tt", "ss_hot_low_res"):
@@ -817,7 +951,9 @@ def main(argv: list[str] | None = None) -> int:
         typical = corners[names.index("tt")]
         low_resistors = corners[names.index("ss_hot_low_res")]
         print(f"sizing {sizes.name}: R1 {sizes.resistor_model} l={sizes.resistor_length:g}, vlo {sizes.vlo:g} V, "
-              f"M1 {sizes.m1_units} units, both conveyors match mirror_class_ab", flush=True)
+              f"M1 {sizes.m1_units} units, input conveyor mirror_class_ab at "
+              f"{1e6 * sizes.input_conveyor.rest_current:g} uA, output conveyor {STRAIGHT} at "
+              f"{1e6 * sizes.output_conveyor.rest_current:g} uA", flush=True)
         _, reason = budget_figures(corners)
         if reason:
             print(f"note: {reason}; the comparison is tried again at the end", flush=True)
@@ -869,7 +1005,7 @@ def main(argv: list[str] | None = None) -> int:
         "ss, -40 C, 1.62 V with low resistors and capacitors.",
         "",
     ]
-    lines += circuit_section(sizes, drawn, corners, main_results)
+    lines += circuit_section(sizes, drawn, straight, corners, main_results)
     lines += difference_section(corners, main_results)
     lines += distortion_section(corners, main_results)
     lines += mismatch_section(mismatch, main_results[("ramp", "tt")], main_results[("transfer", "tt")],

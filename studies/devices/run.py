@@ -672,6 +672,107 @@ def gate_limit_task(corner: Corner, device: Device, vds: float, steps: tuple[flo
     return {f"{step:g}": value for step, value in zip(steps, values)}
 
 
+# Cascoded copy stages
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    copy: Device
+    cascode: Device
+
+    @property
+    def cascode_gate(self) -> str:
+        return "cn" if self.copy.polarity > 0 else "cp"
+
+    def instances(self, name: str, drain: str, gate: str) -> list[str]:
+        middle = f"{name}_middle"
+        return (self.copy.instances(f"{name}_copy", middle, gate, self.copy.rail, self.copy.rail)
+                + self.cascode.instances(f"{name}_cascode", drain, self.cascode_gate, middle, self.copy.rail))
+
+    def conditions(self, spec: dict) -> str:
+        return (f"{self.copy.describe()} under a cascode of {self.cascode.describe()}, the cascode gates biased as "
+                f"{spec['bench']} does. At each current a diode-connected stage sets the gate, and the current of "
+                f"a second stage on that gate is read with its cascode's drain at each voltage of the grid.")
+
+    def record(self, spec: dict) -> dict:
+        return {"device": self.copy.kind, "w": self.copy.w, "l": self.copy.l, "units": self.copy.units,
+                "cascode_w": self.cascode.w, "cascode_l": self.cascode.l, "cascode_units": self.cascode.units,
+                "currents": [float(current) for current in spec["currents"]], "conditions": self.conditions(spec)}
+
+
+def read_stage(entry: dict) -> Stage:
+    name = entry.get("name", "?")
+    try:
+        copy = Device(entry["device"], float(entry["w"]), float(entry["l"]), int(entry["units"]))
+        cascode = Device(entry["device"], float(entry["cascode_w"]), float(entry["cascode_l"]),
+                         int(entry["cascode_units"]))
+    except KeyError as error:
+        raise StudyError(f"stage {name} has no {error}") from None
+    if copy.kind not in ("nfet_01v8", "pfet_01v8"):
+        raise StudyError(f"stage {name}: device {copy.kind} is neither nfet_01v8 nor pfet_01v8")
+    return Stage(name, copy, cascode)
+
+
+def bench_sections(spec: dict) -> str:
+    """The cascode bias sections of the bench, each from its comment line to the next blank line."""
+    lines = (ROOT / spec["bench"]).read_text().splitlines()
+    parts = []
+    for label in spec["bias_sections"]:
+        starts = [index for index, line in enumerate(lines) if line.startswith(f"* {label}")]
+        if len(starts) != 1:
+            raise StudyError(f"{spec['bench']} holds {len(starts)} sections '{label}', not one")
+        end = starts[0]
+        while end < len(lines) and lines[end].strip():
+            end += 1
+        parts.append("\n".join(lines[starts[0]:end]))
+    return "\n\n".join(parts)
+
+
+def stage_grid(corner: Corner, spec: dict) -> np.ndarray:
+    low, step = float(spec["drain_low"]), float(spec["drain_step"])
+    count = int(math.floor((corner.vdd - 2 * low) / step + 1e-9)) + 1
+    return np.round(low + step * np.arange(count), 9)
+
+
+def stage_batches(stage: Stage, currents: list[float]) -> list[list[float]]:
+    """Currents grouped so that no deck holds more than BATCH_UNITS device instances."""
+    per_current = 2 * (stage.copy.units + stage.cascode.units)
+    size = max(1, BATCH_UNITS // per_current)
+    return [currents[first:first + size] for first in range(0, len(currents), size)]
+
+
+def stage_task(corner: Corner, stage: Stage, currents: list[float], spec: dict) -> dict:
+    grid = stage_grid(corner, spec)
+    circuits, prints, sweeps = [], [], []
+    for index, current in enumerate(currents, 1):
+        diode = f"diode_{index}"
+        feed = f"ifeed_{index} vdd {diode} {current!r}" if stage.copy.polarity > 0 else \
+            f"ifeed_{index} {diode} 0 {current!r}"
+        circuits += [feed, *stage.instances(f"diode_{index}", diode, diode),
+                     f"vsense_{index} drain drain_{index} 0", *stage.instances(f"copy_{index}", f"drain_{index}", diode)]
+        prints += [f"let gate_{index} = v({diode})", f"print gate_{index}"]
+    circuits.append(f"vdrain drain 0 {grid[0]:g}")
+    sweeps += [f"dc vdrain {grid[0]:g} {grid[-1]:g} {float(spec['drain_step']):g}",
+               "wrdata stage.txt " + " ".join(f"i(vsense_{index})" for index in range(1, len(currents) + 1))]
+    label = f"stage.sp, {stage.name}, {corner.name}, {len(currents)} currents"
+    output = run_deck("stage.sp", corner, {"BIAS": bench_sections(spec), "CIRCUITS": "\n".join(circuits),
+                                           "PRINTS": "\n".join(prints), "SWEEPS": "\n".join(sweeps)},
+                      label, files=("stage.txt",))
+    diodes = wanted(output, [f"gate_{index}" for index in range(1, len(currents) + 1)], label)
+    data = np.loadtxt(output.files["stage.txt"].splitlines(), ndmin=2)
+    if data.shape != (len(grid), 2 * len(currents)) or not np.allclose(data[:, 0], grid, atol=1e-9):
+        raise StudyError(f"{label}: the sweep wrote {data.shape[0]} rows of {data.shape[1]} columns, not "
+                         f"{len(grid)} drain voltages from {grid[0]:g} V to {grid[-1]:g} V")
+    curves = []
+    for index, current in enumerate(currents):
+        values = np.abs(data[:, 2 * index + 1])
+        middle = float(np.interp(corner.vdd / 2, grid, values))
+        if not 0.8 < middle / current < 1.25:
+            raise StudyError(f"{label}: the copy carries {amps(middle)} at vdd/2 against {amps(current)} in its diode")
+        curves.append([float(value) for value in values])
+    return {"diode": [float(value) for value in diodes], "current": curves}
+
+
 # Mismatch at tt
 
 def batches(units: int, samples: int) -> list[tuple[int, int]]:
@@ -1084,6 +1185,25 @@ def results_text(data: dict, checks: dict, ngspice: str) -> str:
              f"{100 * 0.0464 / math.sqrt(resistor['w'] * mismatch['length']) * math.sqrt(2):.4f} %"]])
 
     # Tabulate gm/Id of the sweep at tt
+    # Tabulate the cascoded stages at 24 uA
+    lines += ["## Cascoded copy stages", "",
+              "The copy error of each stage at 24 uA: its current with the cascode's drain at the voltage of the "
+              "column over its current with the drain at vdd/2, less 1. The diode column is the gate that a "
+              "diode-connected stage takes at that current, the node a conveyor's mirror holds its copy's main "
+              "device at.", ""]
+    rows = []
+    for name, stage in data["stages"].items():
+        index = stage["currents"].index(24e-6)
+        for corner in corners:
+            values = stage[corner]
+            drain, current = np.array(values["drain"]), np.array(values["current"][index])
+            middle = np.interp(data["corners"][corner]["vdd"] / 2, drain, current)
+            errors = [100 * (np.interp(level, drain, current) / middle - 1)
+                      for level in (0.2, 0.3, 0.6, data["corners"][corner]["vdd"] - 0.3)]
+            rows.append([name, corner, f"{values['diode'][index]:.3f}"] + [f"{error:+.4f} %" for error in errors])
+    lines += table(["stage", "corner", "diode (V)", "drain 0.2 V", "drain 0.3 V", "drain 0.6 V", "drain vdd - 0.3 V"],
+                   rows)
+
     lines += ["## gm/Id of the density sweep at tt", "",
               "One w = 10 um device at |vds| = 0.5 V. Columns are lengths in um.", ""]
     for kind in data["density"]["tt"]:
@@ -1196,6 +1316,18 @@ def main() -> int:
             keys.append(("combined_temperature", corner.temp))
         tasks.append((resistor_mismatch_task, tt, resistor_spec))
         keys.append(("resistor_mismatch",))
+        stage_spec = configuration["stage"]
+        stages = [read_stage(entry) for entry in stage_spec["size"]]
+        if len({stage.name for stage in stages}) != len(stages):
+            raise StudyError("a stage is named twice in points.toml")
+        stage_currents = [float(current) for current in stage_spec["currents"]]
+        if sorted(stage_currents) != stage_currents or len(set(stage_currents)) != len(stage_currents):
+            raise StudyError("the stage currents do not rise")
+        for corner in corners:
+            for stage in stages:
+                for number, group in enumerate(stage_batches(stage, stage_currents)):
+                    tasks.append((stage_task, corner, stage, group, stage_spec))
+                    keys.append(("stage", corner.name, stage.name, number))
         print(f"running {len(tasks)} tasks, {WORKERS} at a time", flush=True)
         results = dict(zip(keys, run_all(tasks)))
 
@@ -1279,6 +1411,18 @@ def main() -> int:
             "mismatch": results[("resistor_mismatch",)],
         }
 
+        # Join the stage batches
+        stage_data = {}
+        for stage in stages:
+            entry = stage.record(stage_spec)
+            for corner in corners:
+                parts = [results[("stage", corner.name, stage.name, number)]
+                         for number in range(len(stage_batches(stage, stage_currents)))]
+                entry[corner.name] = {"drain": [float(value) for value in stage_grid(corner, stage_spec)],
+                                      "diode": [value for part in parts for value in part["diode"]],
+                                      "current": [curve for part in parts for curve in part["current"]]}
+            stage_data[stage.name] = entry
+
         # Hand-check the weak- and strong-inversion ends
         strong = density["tt"]["nfet_01v8"]["8"]
         point = min(strong, key=lambda values: abs(values["id"] - 10e-6))
@@ -1306,6 +1450,7 @@ def main() -> int:
             "points": rounded(point_data),
             "mismatch": rounded(mismatch),
             "resistor": rounded(resistor),
+            "stages": rounded(stage_data),
         }
         OUTPUT.parent.mkdir(parents=True, exist_ok=True)
         OUTPUT.write_text(json.dumps(data, indent=1) + "\n")

@@ -25,9 +25,9 @@ Each row's worst figure over the four corners and both resistor treatments, wher
 |---|---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 29 |
 | noise | <= 60 uV | 57.16 | 56.62 | 1730 x | 140.2 x |
-| slope_error | <= 0.01 | 0.00699 | 0.0088 | 0.00468 | 0.00699 |
-| thd | <= -60 dB | -65.62 | -55.94 x | -50.02 x | -65.62 |
-| thd_mismatch | <= -60 dB | -39.49 x | -45.37 x | -50.02 x | -39.49 x |
+| slope_error | <= 0.01 | 0.00696 | 0.00776 | 0.00488 | 0.00696 |
+| thd | <= -60 dB | -55.12 x | -49.12 x | -44.27 x | -55.12 x |
+| thd_mismatch | <= -60 dB | -38.67 x | -42.9 x | -44.27 x | -38.67 x |
 | offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 |
 | phase_margin | >= 45 deg | 56.32 | 53.18 | 0.7324 x | 56.32 |
 | loop_gain_c | >= 1000 | 308.3 x | 94.14 x | 189.7 x | 308.3 x |
@@ -43,13 +43,15 @@ Each row's worst figure over the four corners and both resistor treatments, wher
 
 You choose the cascoded class-AB conveyors with OTA C referenced to s1, for these reasons.
 
-- It misses the fewest rows, two, and both are missed by every candidate.
+- It misses the fewest rows, three, and every candidate misses all three.
 - It meets noise and quiescent current together, at 57.2 uV and 29 uA. class_a cannot, because a bias of the peak current fits the current row only with R1 near 740 kOhm, whose thermal noise alone is several times the noise row.
-- It meets thd with 5.6 dB to spare. strong misses it, because its larger copies put more gate capacitance on OTA A and OTA C, which lowers their gain at 1 kHz, and its half-cycle gain difference is larger. At tt its three terms sit at -68 to -69 dB each and add to -59.0 dB.
+- It comes nearest to thd, at -55.1 dB against -60 dB. strong reads -49.1 dB, because its larger copies put more gate capacitance on OTA A and OTA C, which lowers their gain at the harmonics' frequencies.
 - Referring OTA C to vlo puts OTA B's noise into the input through R1/Ron1, which more than doubles the noise.
 - Its input conveyor is the cell that Release 0.1 drew and signed off. The output conveyor needs a straight-only variant of the same generator, without the inverting copy and the switches, because a 5/0.5 transmission gate into y at vcm conducts neither way at ss, -40 C, 1.62 V (see the review in doc/design_review.rst).
 
-No candidate meets thd_mismatch. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between them. For the chosen sizes D has a sigma of 1.9 %, while the row needs about 0.155 % (design review R21). strong reaches 0.72 % with four times the nfet and the pfet gate area. class_a has no half-cycle mismatch, but its systematic distortion alone reads -50.0 dB, because a class-A device's gate drive bends far more over the signal than a class-AB pair's. This is the first recorded attempt at thd_mismatch. The best figure is -50.0 dB (class_a), the best class-AB figure -45.4 dB (strong), and the chosen topology reads -39.5 dB.
+No candidate meets thd_mismatch. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between them. For the chosen sizes D has a sigma of 1.9 %, while the row needs about 0.155 % (design review R21). strong reaches 0.72 % with four times the nfet and the pfet gate area. class_a has no half-cycle mismatch, but its systematic distortion alone reads -50.0 dB, because a class-A device's gate drive bends far more over the signal than a class-AB pair's. This is the first recorded attempt at thd_mismatch. The best figure is -50.0 dB (class_a), the best class-AB figure -45.4 dB (strong), and the chosen topology reads -39.5 dB. With the budget's present gate-drive and D terms (next paragraph and the transistor-level check), `make budget` reads -44.3 dB for class_a, -42.9 dB for strong and -38.7 dB for the chosen topology.
+
+No candidate meets thd now. An earlier version of the budget divided every harmonic of the pair's gate drive by OTA A's and OTA C's gain at 1 kHz and read -65.6 dB for the chosen topology. Each harmonic needs its error at its own frequency, where the compensated first stage has k times less gain, so the gate drive of OTA A alone reads -57.6 to -65.1 dB over the corners and the row -55.1 dB at ss_hot_low_res. The row needs more gain at 3 kHz to 9 kHz in OTA A, or a larger rest current, which flattens the asinh drive. The OTA part decides between them.
 
 No candidate meets loop_gain_c either. OTA C drives the gates of the output conveyor's pair, whose transconductance at rest against Ron2 gives a second-stage gain of only 0.14 to 0.31 at code 011111, and the gate capacitance sets a pole near 1 kHz in OTA C's single stage. The output conveyor therefore rests at 1 uA a device instead of 0.5 uA, which doubles the figure to 308 at ff_cold, against 1000. A two-stage OTA C with a gain-bandwidth of about 7 MHz would reach it, and the OTA part must budget that stage. This is the first recorded attempt at loop_gain_c.
 
@@ -80,9 +82,9 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 |---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 uA | every corner | met |
 | noise | <= 60 uV | 57.16 uV | ff_cold, silicon | met |
-| slope_error | <= 0.01 | 0.00699 | ff_cold, simulated | met |
-| thd | <= -60 dB | -65.62 dB | ss_hot_low_res, silicon | met |
-| thd_mismatch | <= -60 dB | -39.49 dB | ss_hot, simulated | missed |
+| slope_error | <= 0.01 | 0.00696 | ss_hot_low_res, silicon | met |
+| thd | <= -60 dB | -55.12 dB | ss_hot_low_res, silicon | missed |
+| thd_mismatch | <= -60 dB | -38.67 dB | ss_hot, simulated | missed |
 | offset | <= 10 mV | 1.385 mV | ss_hot, simulated | met |
 | phase_margin | >= 45 deg | 56.32 deg | ff_cold, silicon, OTA D | met |
 | loop_gain_c | >= 1000 | 308.3 | ff_cold | missed |
@@ -102,8 +104,8 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 |---|---|
 | quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current |
 | noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits |
-| slope_error | the divider's signed-off residual (0.0049 LSB over 31), each conveyor's copy error from the cascodes' drain steps (gds/Id of the copy times gds/(gm + gmb) of the cascode times the step), and 1/T at DC of the loops of OTA A, C and D |
-| thd | the step model 0.217 D of the systematic half-cycle difference D of both conveyors, plus the harmonics of the pair's gate drive (n kT/q asinh(i / 2 Iq)) over OTA A's and OTA C's gain at 1 kHz, all in phase |
+| slope_error | the divider's signed-off residual (0.0049 LSB over 31), each conveyor's mean gain error over both half-cycles (see thd), and 1/T at DC of the loops of OTA A, C and D |
+| thd | the step model 0.217 D of the path's systematic half-cycle difference D, plus the harmonics of the pair's gate drive (n kT/q asinh(i / 2 Iq)), each over OTA A's or OTA C's gain at that harmonic's own frequency and times the admittance of the loop's node there, all in phase. Each conveyor's gain on a half-cycle is the least-squares slope over 21 currents from 0 to the peak, with each copy error read from the measured cascoded stage curves of the device data at the mirror's node voltages. The input conveyor's positive half is its nfet path and the output conveyor's its pfet path, so their systematic errors largely cancel |
 | thd_mismatch | as thd with D raised by 2.38 sigma of D, the median of the worst of 40 normal samples, and sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies |
 | offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt |
 | phase_margin | each loop as two stages (the OTA's first stage into its high-impedance node, then the OTA's output stage or the conveyor pair into the loop node) with extra poles, at codes 000000, 000001 and 011111, at rest and at the peak, solved numerically; the worst of OTA A at x, OTA B at s1 with the pole of Ron1 and C_s1, OTA C at s2 and OTA D at y with the pole of R2 and C_y |
@@ -120,22 +122,22 @@ The budget leaves out junction capacitance and leakage (the device data has no d
 
 ## Transistor-level check
 
-studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level (the drawn mirror_class_ab), R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. You run it with `.venv/bin/python studies/conveyor/run.py`, which takes about 15 minutes and writes studies/conveyor/results.md. It compares each figure with the budget's `hingecells.analysis.check_figures`, and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV.
+studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which takes 15 to 20 minutes and writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV. results.md holds every verdict.
 
 | figure | simulated | budget | verdict |
 |---|---|---|---|
-| sigma of the path's D, 40 samples at tt | 1.80 % | 1.92 % | agrees |
-| worst THD of 40 samples at tt | -39.7 dB | -39.6 dB | agrees |
-| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -65.5 / -62.5 / -67.7 / -62.5 dB | -65.8 / -66.4 / -65.8 / -65.8 dB | agrees at every corner |
-| lowest v(d), held terminals, ss_hot_low_res | 119.8 mV | 119.8 mV | agrees |
-| D of the input conveyor, tt / ff_cold | +0.036 / +0.062 % | +0.030 / +0.040 % | agrees |
-| D of the input conveyor, ss_hot / ss_hot_low_res | +0.027 / +0.040 % | +0.010 / +0.010 % | misses, ratio 2.6 and 3.9 |
-| D of the output conveyor, tt / ff_cold | -0.040 / -0.073 % | +0.030 / +0.040 % | misses, sign differs |
-| D of the output conveyor, ss_hot / ss_hot_low_res | +0.014 / +0.067 % | +0.010 / +0.010 % | agrees at ss_hot, misses at ss_hot_low_res (ratio 6.5) |
+| D of the input conveyor, tt / ss_hot / ff_cold / ss_hot_low_res | +0.036 / +0.027 / +0.062 / +0.040 % | +0.036 / +0.021 / +0.060 / +0.025 % | agrees at every corner |
+| D of the output conveyor, tt / ff_cold | -0.030 / -0.062 % | -0.036 / -0.060 % | agrees |
+| D of the output conveyor, ss_hot / ss_hot_low_res | +0.005 / -0.010 % | -0.021 / -0.025 % | misses, sign differs and ratio 2.6 |
+| sigma of the path's D, 40 samples at tt | see results.md | 1.92 % | see results.md |
+| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -67.2 / -64.9 / -69.2 / -65.6 dB | -85 dB at each corner | misses |
 
-The figures that decide rows agree. The check does not agree on the systematic D of each conveyor, which is under 0.08 % everywhere and so 25 times smaller than one sigma of mismatch. The budget's first-order model of the cascodes' drain steps gives both conveyors the same D, because the step is linear in the two node voltages, while the simulated conveyors differ in sign at tt and ff_cold. These five comparisons are listed misses of the budget's D term. They leave thd and thd_mismatch unchanged at the precision that counts, since the mismatch term and the gate drive terms dominate both.
+Two faults of the budget showed in this check and are mended.
 
-The check simulates the drawn cell for both conveyors, with the switches and 0.5 uA at rest, not the straight-only output conveyor at 1.0 uA that the sizes choose, because that variant is not drawn yet. At ss, -40 C, 1.62 V every copy carries the peak of that corner (24.19 uA) with the gates clamped 0.10 V from each rail, and the gates stay inside 0.32 V to 0.72 V (design review R19).
+- The budget took the output conveyor's nfet path as the path's positive half. On that half M2 draws current from s2, which the output conveyor supplies with its pfet pair device, so its positive half is its pfet path. The two conveyors' systematic D therefore cancel in the path instead of adding, and the earlier budget's D of the output conveyor had the wrong sign at tt and ff_cold.
+- The first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V. The budget now reads each copy error from the device data's cascoded stage curves (studies/devices, section stages), which hold the copy's current against its cascode's drain with the cascode bias of benches/mirror_ab.sp, and fits each half-cycle's gain as the study does.
+
+Three misses stay listed. The stage model makes the output conveyor's D the negative of the input conveyor's, while the simulated output conveyor at 1.0 uA reads less at the ss corners, where both figures are under 0.03 %, 60 times smaller than one sigma of mismatch. The 1 kHz THD misses by about 20 dB, because the simulated distortion at 1 kHz is the conveyors' own (their static THD is -80 dB to -95 dB). The mirrors' diode nodes lag when their current falls towards zero at the crossover, and the budget holds no term for that lag yet. The budget's thd row therefore still reads optimistic by this term, and the next part must add it before the thd row can be trusted.
 
 ## What the device data showed
 

@@ -1,6 +1,6 @@
 # Transistor-level check of the chosen conveyor
 
-This study simulates the multiplier's signal path at w = 1 (code 011111) with the chosen conveyor at transistor level. Both conveyors are the drawn cell mirror_class_ab, the divider is the drawn cell unit_array, and the four amplifiers are behavioural. It checks the half-cycle gain difference D and the distortion that the plan budgets for the cascoded class-AB conveyor (design review R16, R17, R19 and R21), and it compares them with the sympy budget.
+This study simulates the multiplier's signal path at w = 1 (code 011111) with the chosen conveyor at transistor level. The input conveyor is the drawn cell mirror_class_ab at 0.5 uA a pair device. The output conveyor is mirror_straight, the straight-only variant that the chosen sizes call for, which the driver derives from the drawn cell and rests at 1.0 uA a pair device. The divider is the drawn cell unit_array, and the four amplifiers are behavioural. It checks the half-cycle gain difference D and the distortion that the plan budgets for the cascoded class-AB conveyor (design review R16, R17, R19 and R21), and it compares them with the sympy budget.
 
 You make every figure with one command from the top of the repository.
 
@@ -8,7 +8,7 @@ You make every figure with one command from the top of the repository.
 
 The driver reads the sizes from `hingecells.blocks.sizing.chosen()` when it starts, assembles each deck as signoff does (the section of the kit's combined library, `.option seed`, `.temp`, `.param vdd`, then the cells), runs `ngspice -b` with one thread in a temporary folder, three runs at a time, and writes results.md. It takes about 15 minutes. `--samples N` runs N mismatch samples instead of 40, which is useful for a quick try.
 
-The driver stops with an error before any simulation when the chosen input or output conveyor is not the cascoded class-AB topology with the sizes drawn in views/spice/mirror_class_ab.spice (16 x 10/2 nfet and 12 x 10/2 pfet devices under 32 x 10/1 and 12 x 10/1 cascodes), or when unit_array does not draw M1 with the chosen unit and number of units. It also stops when ngspice fails or reports an error. When `hingecells.analysis.check_figures` cannot be imported or evaluated, the driver still writes results.md, says why the comparison is missing, and exits with 1.
+The driver stops with an error before any simulation when the chosen input or output conveyor is not the cascoded class-AB topology with the sizes drawn in views/spice/mirror_class_ab.spice (16 x 10/2 nfet and 12 x 10/2 pfet devices under 32 x 10/1 and 12 x 10/1 cascodes), or when unit_array does not draw M1 with the chosen unit and number of units. It also stops when the sizing's input conveyor is not switched or does not rest at the current of the bench's replicas, when its output conveyor is switched or does not rest at the current of the deck's output replicas, and when mirror_straight cannot be derived from the drawn cell. It also stops when ngspice fails or reports an error. When `hingecells.analysis.check_figures` cannot be imported or evaluated, the driver still writes results.md, says why the comparison is missing, and exits with 1.
 
 | file | contents |
 |---|---|
@@ -22,6 +22,23 @@ The driver stops with an error before any simulation when the chosen input or ou
 
 tests/test_conveyor_study.py checks the driver's D, static THD, size guards and budget verdicts without ngspice.
 
+## The straight-only output conveyor
+
+The driver writes mirror_straight into every deck's cells from the text of views/spice/mirror_class_ab.spice, each time it runs, so the variant follows the drawn cell. It drops the inverting copy (MN2, MNC2, MP2 and MPC2, which drive oinv), the sel inverter (MNI, MPI) and both transmission gates (MNS, MPS, MNV, MPV). The straight branch's node ostr becomes the output out, and every other line stays as drawn, the dummies included, so the variant carries the drawn cell's devices and parasitic load without the switch into y.
+
+The variant keeps the drawn cell's port order without sel.
+
+| port | mirror_class_ab | mirror_straight |
+|---|---|---|
+| in | input current | input current |
+| gn, gp | gates of the pair devices | gates of the pair devices |
+| out | straight or inverting copy through the switches | straight copy, the drains of MNC5 and MPC5 |
+| sel | branch select, 0 for straight | none |
+| cn, cp | cascode bias | cascode bias |
+| vdd, vss | supplies | supplies |
+
+The derivation stops with an error when the drawn cell has other ports, lacks one of the device groups it expects, holds a device that is neither on the straight path nor a dummy, ties a kept device to out, oinv, sel or selb, or drains MNC5 and MPC5 anywhere other than ostr. A changed cell therefore stops the study instead of giving a different circuit.
+
 ## The circuit
 
 R1 turns vin - vcm into the input current i, which enters x. OTA A drives the gates of the input conveyor, which takes i out of x and sources it into s1 through its straight branch. M1 carries i from s1 to d, where OTA B holds s1 at vlo. M2 carries the same current from s2 to d, OTA C drives the output conveyor so that s2 follows s1, and the output conveyor's straight branch sinks i from y. OTA D holds y at vcm, so R2 turns i back into vout.
@@ -29,9 +46,9 @@ R1 turns vin - vcm into the input current i, which enters x. OTA A drives the ga
 | instance | cell or element | connections | notes |
 |---|---|---|---|
 | XR1 | res_xhigh_po of the sizing's model and length | vin, x, body 0 | the input resistor |
-| Xinput | mirror_class_ab | in = x (through Vport1), gn1, gp1, out = s1 (through Vout1), sel = 0, cn, cp | the input conveyor, straight branch |
+| Xinput | mirror_class_ab | in = x (through Vport1), gn1, gp1, out = s1 (through Vout1), sel = 0, cn, cp | the input conveyor, straight branch, 0.5 uA a pair device at rest |
 | Xdivider | unit_array | d, s1, s2, gon and g0 to g4 at vdd, b at 0 | M1 and M2 of 31 units each at code 011111 |
-| Xoutput | mirror_class_ab | in = s2 (through Vport2), gn2, gp2, out = y (through Vout2), sel = 0, cn, cp | the output conveyor, straight branch |
+| Xoutput | mirror_straight | in = s2 (through Vport2), gn2, gp2, out = y (through Vout2), cn, cp | the output conveyor, straight-only, 1.0 uA a pair device at rest |
 | XR2 | a copy of R1 | vout, y | the output resistor |
 | Cload, XR3 | 2 pF and a copy of R1 | vout to 0, vout to vcm | the next block's load |
 | XRpeak | a copy of R1 | vcm + 0.3 vdd to vcm | reads the peak current 0.3 vdd / R1 |
@@ -45,7 +62,7 @@ Each behavioural amplifier has a gain A of 1e4 and a capacitor of A x 0.5 pF at 
 | OTA C | gn2, gp2 | s2 at s1 | E sources as OTA A's, with the error s2 - s1 and a loop capacitor from s2 to s1 |
 | OTA D | vout | y at vcm | E source vout = vcm + A (vcm - y) behind 100 Ohm, with a diode to each rail |
 
-OTA A and OTA C are modelled as benches/mirror_ab.sp models OTA A, and the driver copies the bench's replica sections into the deck. Diode replicas of the pair devices at the rest current set vgn0 and vgp0, and the cascode replicas set cn and cp. Both conveyors share these references. The gate sources stay E sources, because B sources stalled the 1 kHz run of the mirror_ab study. OTA C takes its reference from the sizing, which is s1 for the cascoded candidate.
+OTA A and OTA C are modelled as benches/mirror_ab.sp models OTA A, and the driver copies the bench's replica sections into the deck. Diode replicas of the pair devices set vgn0 and vgp0, and the cascode replicas set cn and cp. OTA A takes the bench's replicas at 0.5 uA. OTA C takes its own copy of them, renamed with the suffix _output and fed with `chosen().output_conveyor.rest_current`, so the output conveyor rests at 1.0 uA a pair device. Both conveyors share cn and cp. The gate sources stay E sources, because B sources stalled the 1 kHz run of the mirror_ab study. OTA C takes its reference from the sizing, which is s1 for the cascoded candidate.
 
 OTA D's output resistor and rail diodes are a workaround. With a bare E source the operating point settled at vout near -24 kV with y above vdd, a false solution in which the kit's res_xhigh_po body turns negative. Both diodes stay reverse biased over the signal range.
 
@@ -71,7 +88,7 @@ The budget comparison holds D and sigma of D to a ratio of 0.6 to 1.6 with the s
 
 ## What the figures say
 
-The figures below come from the run recorded in results.md, with R1 of l = 67 um. Rerun the study after the sizing changes.
+The figures below and those in results.md come from a run with R1 of l = 67 um that still simulated the drawn mirror_class_ab as the output conveyor, with its switches and 0.5 uA a pair device. Rerun the study to replace them with figures of mirror_straight, and rerun it after the sizing changes.
 
 - Without mismatch both conveyors meet the plan. D of each conveyor stays under 0.08 % at every corner and the path's D under 0.11 %. The 1 kHz THD of vout is -62.5 dB to -67.7 dB, against a static THD of -69 dB to -95 dB, so most of the distortion at 1 kHz is the crossover of the class-AB pairs, which the 1 kHz run adds and the DC transfer does not show.
 - Mismatch decides the topology, as design review R19 and R21 expected. Over 40 samples at tt, sigma of the path's D is 1.8 %, the worst D is -4.9 %, and the worst sample reaches -39.7 dB at 1 kHz. The thd_mismatch row allows -60 dB.
@@ -81,7 +98,6 @@ The figures below come from the run recorded in results.md, with R1 of l = 67 um
 
 ## What was not simulated
 
-Both conveyors are the drawn mirror_class_ab, with its inverting copy and its switches, each pair device at 0.5 uA at rest. The chosen sizes make the output conveyor a straight-only variant without switches at 1.0 uA a device (design review R25 and R26), which is not drawn yet, so this study does not simulate that variant. At ss, -40 C, 1.62 V the drawn cell's switch into y loses 0.56 % at the negative peak, as the R19 table shows.
-
+mirror_straight is derived from the drawn cell's netlist and is not drawn itself (design review R25 and R26). Its devices, dummies and sizes are those of mirror_class_ab, but no layout of the variant exists, so its own array and routing were not checked.
 
 The amplifiers are ideal apart from their gain of 1e4, so their offset, noise, bandwidth, output swing and quiescent current are missing. R19 alone clamps the gate swing. The cascode bias and the rest gate voltages come from the bench's replicas, not from the multiplier's own bias generator, and no cascode bias window was swept. Only code 011111 and the straight branch (b5 = 0) were run. The netlists carry no drain and source areas, so junction capacitance and leakage are missing until extraction. The resistor's temperature coefficients are dropped by ngspice with the combined models, so the peak current at a hot or cold corner is the simulated one. The mismatch samples run at tt only, and their D comes from the ramp. Loop stability, noise and the startup were not simulated.

@@ -44,7 +44,10 @@ The white level is not taken at 1 MHz, as first planned, because the flicker cor
 | gate limits | gate_limit.sp | each copy and cascode at its vds with the gate 0.10, 0.15 and 0.20 V from the far rail (design review R19) |
 | mismatch | mirror_mismatch.sp, pair_mismatch.sp | 200 samples at tt with section tt_mm of each copy point as a 1:1 mirror, and of both pairs |
 | resistor | resistor.sp, resistor_mismatch.sp | res_xhigh_po_5p73 at l = 20 and 50 um with both model sets, and 200 pairs of l = 50 um |
+| stages | stage.sp | each cascoded copy stage of the conveyor candidates at 0.25 uA to 32 uA, with the cascode's drain swept from 0.05 V to vdd - 0.05 V in 25 mV steps |
 | hand check | noise_check.sp | a 1 kOhm resistor and one strong-inversion device through the same noise sense |
+
+A stage is a copy under its cascode, as mirror_class_ab draws them, with the cascode gates biased by the sections "Bias cn" and "Bias cp" of benches/mirror_ab.sp, which the driver reads from the bench itself. At each current a diode-connected stage sets the gate, and a second stage on that gate has its cascode's drain swept. Its current at two drain voltages gives the copy error between a main device and its copy directly, including the region near 0.3 V where the nfet cascode leaves saturation, which a first-order gds step misses. The budget reads these curves for the half-cycle gain difference D.
 
 The mirror decks follow studies/second_review/mirror_mismatch.sp. A current source feeds the diode, and the copy drain is held at the diode voltage by a buffer and a 0 V sense source. A pair sample feeds both halves from one tail of twice the point's current, with the gates at the point's gate voltage and both drains held at the point's drain voltage.
 
@@ -64,6 +67,7 @@ Keys inside every section are sorted. Lengths, voltages and temperatures used as
 | points | points[name] holds the point's device, w, l, units, bias settings and conditions, and one table of fields for each corner name |
 | mismatch | mismatch[name] at tt |
 | resistor | the resistor figures below |
+| stages | stages[name] holds the copy's and the cascode's size, the currents and the conditions, and for each corner drain (the swept node voltages, V), diode (the gate node at each current, V, an absolute node voltage for both types) and current (for each current, the copy stage's current at each drain voltage, A) |
 
 Each density point and each corner of a named point holds these fields. Currents, conductances, capacitances and noise are those of the whole device, all units together. The pfet values carry flipped signs so that both types read alike. id, vgs, vds and vth are then positive in normal operation, and vbs is negative with the source-body junction reverse biased.
 

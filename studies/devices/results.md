@@ -303,6 +303,33 @@ The same resistors at tt process and typical passives, with both model sets. The
 | mean of R2/R1 - 1 | -0.0159 % |
 | kit body coefficient 4.64 % / sqrt(w l) x sqrt(2) | 0.3877 % |
 
+## Cascoded copy stages
+
+The copy error of each stage at 24 uA: its current with the cascode's drain at the voltage of the column over its current with the drain at vdd/2, less 1. The diode column is the gate that a diode-connected stage takes at that current, the node a conveyor's mirror holds its copy's main device at.
+
+| stage | corner | diode (V) | drain 0.2 V | drain 0.3 V | drain 0.6 V | drain vdd - 0.3 V |
+|---|---|---|---|---|---|---|
+| stage_n_10_2x16 | ff_cold | 0.608 | -0.3097 % | -0.2115 % | -0.1041 % | +0.1637 % |
+| stage_n_10_2x16 | ss_cold | 0.639 | -0.2605 % | -0.1634 % | -0.0576 % | +0.1224 % |
+| stage_n_10_2x16 | ss_hot | 0.544 | -0.5960 % | -0.1233 % | -0.0358 % | +0.0743 % |
+| stage_n_10_2x16 | ss_hot_low_res | 0.544 | -0.5960 % | -0.1233 % | -0.0358 % | +0.0743 % |
+| stage_n_10_2x16 | tt | 0.571 | -0.3539 % | -0.1482 % | -0.0604 % | +0.1037 % |
+| stage_n_10_4x32 | ff_cold | 0.592 | -0.2425 % | -0.1651 % | -0.0810 % | +0.1287 % |
+| stage_n_10_4x32 | ss_cold | 0.622 | -0.2054 % | -0.1288 % | -0.0451 % | +0.0953 % |
+| stage_n_10_4x32 | ss_hot | 0.532 | -0.4531 % | -0.0920 % | -0.0266 % | +0.0550 % |
+| stage_n_10_4x32 | ss_hot_low_res | 0.532 | -0.4531 % | -0.0920 % | -0.0266 % | +0.0550 % |
+| stage_n_10_4x32 | tt | 0.557 | -0.2719 % | -0.1133 % | -0.0458 % | +0.0783 % |
+| stage_p_10_10x10 | ff_cold | 0.612 | +0.0163 % | +0.0143 % | +0.0088 % | -0.5110 % |
+| stage_p_10_10x10 | ss_cold | 0.230 | +0.0141 % | +0.0124 % | +0.0058 % | -0.5129 % |
+| stage_p_10_10x10 | ss_hot | 0.370 | +0.0116 % | +0.0103 % | +0.0049 % | -1.8651 % |
+| stage_p_10_10x10 | ss_hot_low_res | 0.370 | +0.0116 % | +0.0103 % | +0.0049 % | -1.8651 % |
+| stage_p_10_10x10 | tt | 0.494 | +0.0133 % | +0.0117 % | +0.0063 % | -1.1155 % |
+| stage_p_10_2x12 | ff_cold | 0.775 | +0.0078 % | +0.0069 % | +0.0040 % | -0.1976 % |
+| stage_p_10_2x12 | ss_cold | 0.392 | +0.0064 % | +0.0056 % | +0.0027 % | -0.1904 % |
+| stage_p_10_2x12 | ss_hot | 0.584 | +0.0068 % | +0.0060 % | +0.0031 % | -0.5496 % |
+| stage_p_10_2x12 | ss_hot_low_res | 0.584 | +0.0068 % | +0.0060 % | +0.0031 % | -0.5496 % |
+| stage_p_10_2x12 | tt | 0.685 | +0.0071 % | +0.0063 % | +0.0033 % | -0.3804 % |
+
 ## gm/Id of the density sweep at tt
 
 One w = 10 um device at |vds| = 0.5 V. Columns are lengths in um.
