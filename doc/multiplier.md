@@ -129,15 +129,17 @@ studies/conveyor simulates the chosen signal path at w = 1 with both conveyors a
 | D of the input conveyor, tt / ss_hot / ff_cold / ss_hot_low_res | +0.036 / +0.027 / +0.062 / +0.040 % | +0.036 / +0.021 / +0.060 / +0.025 % | agrees at every corner |
 | D of the output conveyor, tt / ff_cold | -0.030 / -0.062 % | -0.036 / -0.060 % | agrees |
 | D of the output conveyor, ss_hot / ss_hot_low_res | +0.005 / -0.010 % | -0.021 / -0.025 % | misses, sign differs and ratio 2.6 |
-| sigma of the path's D, 40 samples at tt | see results.md | 1.92 % | see results.md |
-| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -67.2 / -64.9 / -69.2 / -65.6 dB | -85 dB at each corner | misses |
+| sigma of the path's D, 40 samples at tt | 1.96 % | 1.92 % | agrees |
+| worst THD of 40 samples at tt, 1 kHz | -40.3 dB | -40.0 dB | agrees |
+| lowest v(d), held terminals, ss_hot_low_res | 119.8 mV | 119.8 mV | agrees |
+| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -67.2 / -64.9 / -69.2 / -65.6 dB | -85.3 / -84.7 / -85.5 / -85.5 dB | misses |
 
 Two faults of the budget showed in this check and are mended.
 
 - The budget took the output conveyor's nfet path as the path's positive half. On that half M2 draws current from s2, which the output conveyor supplies with its pfet pair device, so its positive half is its pfet path. The two conveyors' systematic D therefore cancel in the path instead of adding, and the earlier budget's D of the output conveyor had the wrong sign at tt and ff_cold.
 - The first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V. The budget now reads each copy error from the device data's cascoded stage curves (studies/devices, section stages), which hold the copy's current against its cascode's drain with the cascode bias of benches/mirror_ab.sp, and fits each half-cycle's gain as the study does.
 
-Three misses stay listed. The stage model makes the output conveyor's D the negative of the input conveyor's, while the simulated output conveyor at 1.0 uA reads less at the ss corners, where both figures are under 0.03 %, 60 times smaller than one sigma of mismatch. The 1 kHz THD misses by about 20 dB, because the simulated distortion at 1 kHz is the conveyors' own (their static THD is -80 dB to -95 dB). The mirrors' diode nodes lag when their current falls towards zero at the crossover, and the budget holds no term for that lag yet. The budget's thd row therefore still reads optimistic by this term, and the next part must add it before the thd row can be trusted.
+Six comparisons miss and stay listed, two of D and four of the 1 kHz THD. The stage model makes the output conveyor's D the negative of the input conveyor's, while the simulated output conveyor at 1.0 uA reads less at the ss corners, where both figures are under 0.03 %, 60 times smaller than one sigma of mismatch. The 1 kHz THD misses by 16 to 20 dB, because the simulated distortion at 1 kHz is the conveyors' own (their static THD is -80 dB to -95 dB). The mirrors' diode nodes lag when their current falls towards zero at the crossover, and the budget holds no term for that lag yet. The budget's thd row therefore still reads optimistic by this term, and the next part must add it before the thd row can be trusted.
 
 ## What the device data showed
 

@@ -88,13 +88,13 @@ The budget comparison holds D and sigma of D to a ratio of 0.6 to 1.6 with the s
 
 ## What the figures say
 
-The figures below and those in results.md come from a run with R1 of l = 67 um that still simulated the drawn mirror_class_ab as the output conveyor, with its switches and 0.5 uA a pair device. Rerun the study to replace them with figures of mirror_straight, and rerun it after the sizing changes.
+The figures below come from the run recorded in results.md, with R1 of l = 67 um and mirror_straight as the output conveyor at 1.0 uA.
 
-- Without mismatch both conveyors meet the plan. D of each conveyor stays under 0.08 % at every corner and the path's D under 0.11 %. The 1 kHz THD of vout is -62.5 dB to -67.7 dB, against a static THD of -69 dB to -95 dB, so most of the distortion at 1 kHz is the crossover of the class-AB pairs, which the 1 kHz run adds and the DC transfer does not show.
-- Mismatch decides the topology, as design review R19 and R21 expected. Over 40 samples at tt, sigma of the path's D is 1.8 %, the worst D is -4.9 %, and the worst sample reaches -39.7 dB at 1 kHz. The thd_mismatch row allows -60 dB.
-- At ss_cold every copy carries the peak with the gates far inside the clamp, but the output conveyor's negative half loses 0.56 % at the peak, so the path's D there is +0.59 %.
+- Without mismatch both conveyors meet the plan. D of each conveyor stays under 0.07 % at every corner and the path's D under 0.04 %, because the two conveyors' systematic differences cancel along the path. The 1 kHz THD of vout is -64.9 dB to -69.2 dB, against a static THD of -81 dB to -95 dB, so most of the distortion at 1 kHz is the conveyors' own dynamic distortion at the crossover, which the DC transfer does not show.
+- Mismatch decides the topology, as design review R19 and R21 expected. Over 40 samples at tt, sigma of the path's D is 1.96 %, and the worst sample reaches -40.3 dB at 1 kHz. The thd_mismatch row allows -60 dB.
+- At ss_cold every copy carries the peak with the gates far inside the clamp, and the path's D there is +0.005 %. The drawn cell's transmission gate into y had cost the output conveyor 0.56 % at the negative peak in an earlier run.
 - With held terminals at ss_hot_low_res, d falls to 0.120 V at the peak, above the 0.05 V that OTA B's rail allows.
-- The budget agrees on sigma of D, the worst THD of 40, every 1 kHz THD, the peak currents and the lowest v(d). It misses the systematic D of single conveyors at four places, where the simulated D is small (under 0.08 %) and the output conveyor's sign differs at tt and ff_cold.
+- The budget agrees on D of the input conveyor at every corner, D of the output conveyor at tt and ff_cold, sigma of D, the worst THD of 40, the peak currents and the lowest v(d). It misses the output conveyor's D at ss_hot and ss_hot_low_res, where both figures are under 0.03 %, and every 1 kHz THD by 16 to 20 dB, because it holds no term for the mirrors' lag at the crossover.
 
 ## What was not simulated
 

@@ -6,7 +6,9 @@ Every figure was printed by ngspice on the SKY130 combined models of PDK_ROOT, w
 
 ## Circuit
 
-Sizes from `hingecells.blocks.sizing.chosen()` (cascoded): R1, R2 and the load are sky130_fd_pr__res_xhigh_po_5p73 of l = 67 um with the body at 0 V, vlo = 0.3 V, M1 of 31 units of nfet_01v8 1 x 0.5/14, and OTA C referenced to s1. Both conveyors are class_ab_cascoded and match the drawn mirror_class_ab: nfet_01v8 16 x 10/2 and pfet_01v8 12 x 10/2 under cascodes of nfet_01v8 32 x 10/1 and pfet_01v8 12 x 10/1. The replica bias of mirror_ab.sp rests each pair device at 0.50 uA, and the sizing's rest current is 0.50 uA.
+Sizes from `hingecells.blocks.sizing.chosen()` (cascoded): R1, R2 and the load are sky130_fd_pr__res_xhigh_po_5p73 of l = 67 um with the body at 0 V, vlo = 0.3 V, M1 of 31 units of nfet_01v8 1 x 0.5/14, and OTA C referenced to s1. Both conveyors are class_ab_cascoded with nfet_01v8 16 x 10/2 and pfet_01v8 12 x 10/2 under cascodes of nfet_01v8 32 x 10/1 and pfet_01v8 12 x 10/1.
+
+The input conveyor is the drawn mirror_class_ab with sel at 0 V. The replicas of mirror_ab.sp rest each of its pair devices at 0.50 uA, and the sizing's input rest current is 0.50 uA. The output conveyor is mirror_straight, which the driver derives from mirror_class_ab by dropping the inverting copy, the sel inverter and both switches, so it keeps 1038 of the 1116 unit instances, every dummy among them. Its own replicas rest each of its pair devices at the sizing's output rest current, 1.00 uA. Both conveyors share the cascode bias cn and cp.
 
 | corner | conditions | peak current 0.3 vdd / R1 | R1 at that voltage |
 |---|---|---|---|
@@ -21,10 +23,10 @@ DC sweep of vin over vcm +- 0.3 vdd in 41 points. Each gain is the least-squares
 
 | corner | D, input conveyor | D, output conveyor | D, path | gains of the path, + / - | lowest v(d) | highest v(d) | time |
 |---|---|---|---|---|---|---|---|
-| tt | +0.0359 % | -0.0397 % | -0.0051 % | 0.99984 / 0.99989 | 0.194 V | 0.422 V | 200 s |
-| ss_hot | +0.0272 % | +0.0141 % | +0.0393 % | 0.99979 / 0.99940 | 0.163 V | 0.474 V | 219 s |
-| ff_cold | +0.0615 % | -0.0728 % | -0.0099 % | 1.00006 / 1.00016 | 0.223 V | 0.383 V | 294 s |
-| ss_hot_low_res | +0.0398 % | +0.0669 % | +0.1043 % | 0.99969 / 0.99865 | 0.120 V | 0.553 V | 217 s |
+| tt | +0.0359 % | -0.0304 % | +0.0052 % | 0.99998 / 0.99993 | 0.194 V | 0.422 V | 273 s |
+| ss_hot | +0.0272 % | +0.0047 % | +0.0309 % | 1.00001 / 0.99970 | 0.163 V | 0.474 V | 258 s |
+| ff_cold | +0.0615 % | -0.0618 % | +0.0016 % | 1.00019 / 1.00017 | 0.223 V | 0.383 V | 371 s |
+| ss_hot_low_res | +0.0398 % | -0.0098 % | +0.0285 % | 0.99993 / 0.99965 | 0.120 V | 0.553 V | 293 s |
 
 ## Distortion at w = 1
 
@@ -32,10 +34,10 @@ THD of vout, harmonics 2 to 9, for a 1 kHz sine of 0.3 vdd peak at vin, two whol
 
 | corner | THD at 1 kHz | static THD | own THD, input conveyor | own THD, output conveyor | input THD | gain at 1 kHz | time |
 |---|---|---|---|---|---|---|---|
-| tt | -65.46 dB | -94.96 dB | -72.43 dB | -71.82 dB | -90.31 dB | 0.99983 | 107 s |
-| ss_hot | -62.50 dB | -77.02 dB | -70.50 dB | -68.75 dB | -88.54 dB | 0.99952 | 97 s |
-| ff_cold | -67.74 dB | -87.28 dB | -71.62 dB | -71.70 dB | -93.01 dB | 1.00002 | 100 s |
-| ss_hot_low_res | -62.46 dB | -68.85 dB | -71.01 dB | -67.50 dB | -89.47 dB | 0.99922 | 117 s |
+| tt | -67.16 dB | -95.49 dB | -72.39 dB | -74.88 dB | -90.34 dB | 0.99993 | 118 s |
+| ss_hot | -64.86 dB | -81.28 dB | -70.46 dB | -73.75 dB | -88.58 dB | 0.99971 | 122 s |
+| ff_cold | -69.22 dB | -89.97 dB | -71.63 dB | -73.36 dB | -93.11 dB | 1.00012 | 137 s |
+| ss_hot_low_res | -65.60 dB | -82.90 dB | -70.97 dB | -74.08 dB | -89.46 dB | 0.99969 | 140 s |
 
 ## Mismatch at tt
 
@@ -43,63 +45,63 @@ THD of vout, harmonics 2 to 9, for a 1 kHz sine of 0.3 vdd peak at vin, two whol
 
 | figure | path | input conveyor | output conveyor |
 |---|---|---|---|
-| mean of D | -0.8919 % | -0.4109 % | -0.4798 % |
-| sigma of D | 1.7960 % | 1.3866 % | 1.0813 % |
-| worst D | -4.8664 % | -4.6921 % | -2.7981 % |
+| mean of D | -0.1442 % | -0.0419 % | -0.0975 % |
+| sigma of D | 1.9600 % | 1.2730 % | 1.3600 % |
+| worst D | +4.5342 % | -2.9849 % | +3.4903 % |
 
-The worst static THD is -39.75 dB, at seed 3. The 1 kHz run of that sample gives a THD of -39.74 dB (own THD -42.28 dB in the input conveyor and -51.50 dB in the output conveyor).
+The worst static THD is -40.34 dB, at seed 29. The 1 kHz run of that sample gives a THD of -40.33 dB (own THD -52.99 dB in the input conveyor and -42.54 dB in the output conveyor).
 
-Seeds 1 and 2 differ by 774.2 nA at most in the output conveyor's current, and seed 1 differs from the nominal deck by 539.7 nA, so each seed draws its own sample.
+Seeds 1 and 2 differ by 939.2 nA at most in the output conveyor's current, and seed 1 differs from the nominal deck by 549.4 nA, so each seed draws its own sample.
 
 The ramp stands in for the DC sweep because ngspice's DC sweep of this path falls back to gmin stepping at every point, on the diode node of whichever mirror carries almost no current, and takes about 7 s a point. On the nominal tt deck the two methods give:
 
 | method | D, path | D, input conveyor | D, output conveyor | static THD |
 |---|---|---|---|---|
-| DC sweep, 41 points | -0.0051 % | +0.0359 % | -0.0397 % | -94.96 dB |
-| ramp, 201 points | -0.0008 % | +0.0387 % | -0.0371 % | -96.00 dB |
+| DC sweep, 41 points | +0.0052 % | +0.0359 % | -0.0304 % | -95.49 dB |
+| ramp, 201 points | +0.0085 % | +0.0387 % | -0.0281 % | -93.13 dB |
 
 | seed | D, path | D, input conveyor | D, output conveyor | static THD |
 |---|---|---|---|---|
-| 1 | -4.4829 % | -4.6921 % | +0.1933 % | -40.37 dB |
-| 2 | +0.7123 % | +0.4410 % | +0.2762 % | -56.28 dB |
-| 3 | -4.8664 % | -3.5989 % | -1.2350 % | -39.75 dB |
-| 4 | -1.4512 % | -0.1993 % | -1.2500 % | -50.17 dB |
-| 5 | -2.2498 % | -1.1702 % | -1.0674 % | -46.46 dB |
-| 6 | -0.2995 % | +1.3899 % | -1.6822 % | -63.60 dB |
-| 7 | -0.7573 % | -0.9220 % | +0.1896 % | -55.54 dB |
-| 8 | +2.4376 % | +2.7333 % | -0.2871 % | -45.66 dB |
-| 9 | -0.1816 % | -0.3566 % | +0.1816 % | -67.19 dB |
-| 10 | +1.5051 % | +0.0964 % | +1.4061 % | -49.86 dB |
-| 11 | -4.1512 % | -2.0681 % | -2.0588 % | -41.04 dB |
-| 12 | +0.3300 % | -0.8370 % | +1.1867 % | -62.49 dB |
-| 13 | +1.3280 % | +1.2991 % | +0.0419 % | -50.96 dB |
-| 14 | -2.6320 % | -1.8433 % | -0.7918 % | -45.03 dB |
-| 15 | -1.1490 % | -0.3981 % | -0.7540 % | -52.00 dB |
-| 16 | -0.8895 % | +0.0439 % | -0.9271 % | -54.26 dB |
-| 17 | -0.1164 % | +0.5940 % | -0.7179 % | -71.22 dB |
-| 18 | -0.3107 % | -1.4791 % | +1.1734 % | -63.64 dB |
-| 19 | -2.6739 % | -0.0709 % | -2.5954 % | -44.93 dB |
-| 20 | -0.6463 % | -0.2446 % | -0.4059 % | -57.30 dB |
-| 21 | -0.0968 % | +0.4464 % | -0.5526 % | -73.95 dB |
-| 22 | -1.4033 % | -1.6747 % | +0.2954 % | -50.40 dB |
-| 23 | +3.0495 % | +1.7082 % | +1.3292 % | -43.72 dB |
-| 24 | -2.0106 % | -1.5768 % | -0.4254 % | -47.21 dB |
-| 25 | -1.4117 % | -1.3065 % | -0.1234 % | -50.43 dB |
-| 26 | -2.6410 % | -0.8778 % | -1.7624 % | -45.05 dB |
-| 27 | -1.7832 % | +0.0694 % | -1.8717 % | -48.30 dB |
-| 28 | -0.7699 % | -0.2138 % | -0.5461 % | -55.33 dB |
-| 29 | -0.0011 % | +1.3049 % | -1.3103 % | -75.11 dB |
-| 30 | +1.9694 % | +1.2483 % | +0.7124 % | -47.65 dB |
-| 31 | -1.4771 % | -1.0565 % | -0.4122 % | -49.76 dB |
-| 32 | -1.2363 % | +0.3056 % | -1.5433 % | -51.63 dB |
-| 33 | -3.5698 % | -0.8084 % | -2.7981 % | -42.18 dB |
-| 34 | +0.8914 % | +0.5641 % | +0.3299 % | -54.47 dB |
-| 35 | -0.9810 % | -0.5971 % | -0.3899 % | -53.52 dB |
-| 36 | -1.2538 % | -0.8945 % | -0.3537 % | -51.49 dB |
-| 37 | -2.2855 % | -1.9125 % | -0.3862 % | -45.90 dB |
-| 38 | +0.0753 % | -0.6303 % | +0.7141 % | -67.85 dB |
-| 39 | -1.5918 % | +0.5697 % | -2.1647 % | -49.29 dB |
-| 40 | +1.3976 % | +0.1770 % | +1.1897 % | -50.47 dB |
+| 1 | -1.8183 % | -0.8936 % | -0.9072 % | -48.24 dB |
+| 2 | +1.3563 % | +1.1891 % | +0.1791 % | -50.69 dB |
+| 3 | -0.2375 % | +0.3326 % | -0.5656 % | -65.62 dB |
+| 4 | +0.6737 % | +0.7908 % | -0.1079 % | -56.62 dB |
+| 5 | -4.3073 % | -2.9849 % | -1.3536 % | -40.63 dB |
+| 6 | -0.5678 % | +0.1174 % | -0.6861 % | -58.03 dB |
+| 7 | +0.4519 % | -0.3888 % | +0.8454 % | -59.96 dB |
+| 8 | +3.5274 % | +2.4008 % | +1.1316 % | -42.53 dB |
+| 9 | +1.2177 % | +0.2993 % | +0.9098 % | -51.51 dB |
+| 10 | -1.8315 % | -1.2481 % | -0.6051 % | -47.96 dB |
+| 11 | -2.5036 % | -1.0534 % | -1.4381 % | -45.40 dB |
+| 12 | +0.5342 % | -0.4460 % | +0.9902 % | -58.89 dB |
+| 13 | -0.4280 % | -1.0763 % | +0.6519 % | -60.13 dB |
+| 14 | +1.0271 % | +2.3803 % | -1.3423 % | -53.11 dB |
+| 15 | +1.3636 % | +0.4376 % | +0.9200 % | -50.72 dB |
+| 16 | -0.3141 % | +1.6248 % | -1.9469 % | -62.24 dB |
+| 17 | -0.2947 % | -1.0526 % | +0.7656 % | -64.01 dB |
+| 18 | +0.7425 % | +1.2017 % | -0.4481 % | -55.77 dB |
+| 19 | -4.2185 % | -2.3304 % | -1.8388 % | -40.93 dB |
+| 20 | -2.4290 % | +0.1661 % | -2.6037 % | -45.64 dB |
+| 21 | -0.9277 % | -0.6871 % | -0.2438 % | -53.83 dB |
+| 22 | +2.1367 % | +2.2752 % | -0.1390 % | -46.79 dB |
+| 23 | +2.8425 % | -0.2682 % | +3.1217 % | -44.27 dB |
+| 24 | -2.2809 % | -0.9698 % | -1.3052 % | -46.23 dB |
+| 25 | +0.8651 % | +0.3960 % | +0.4709 % | -54.54 dB |
+| 26 | -1.9423 % | -1.1802 % | -0.7478 % | -47.71 dB |
+| 27 | -1.1936 % | +0.7865 % | -1.9956 % | -51.73 dB |
+| 28 | -2.1378 % | -2.1281 % | +0.0192 % | -46.75 dB |
+| 29 | +4.5342 % | +1.0386 % | +3.4903 % | -40.34 dB |
+| 30 | -0.9453 % | -1.3189 % | +0.3773 % | -53.93 dB |
+| 31 | -0.5696 % | -0.8990 % | +0.3299 % | -58.50 dB |
+| 32 | +1.7054 % | +1.3799 % | +0.3375 % | -48.76 dB |
+| 33 | +1.2331 % | +1.9224 % | -0.6663 % | -51.55 dB |
+| 34 | -0.5551 % | -0.4654 % | -0.0745 % | -58.65 dB |
+| 35 | -3.5374 % | -0.5909 % | -2.9344 % | -42.40 dB |
+| 36 | +1.1415 % | +0.7511 % | +0.3988 % | -52.25 dB |
+| 37 | +1.2826 % | -0.1612 % | +1.4263 % | -51.17 dB |
+| 38 | +0.9542 % | -0.9507 % | +1.9184 % | -53.44 dB |
+| 39 | -1.2539 % | -0.3671 % | -0.8831 % | -51.38 dB |
+| 40 | +0.9349 % | +0.2960 % | +0.6479 % | -54.00 dB |
 
 ## Design review R19: peak current with OTA A's real swing
 
@@ -108,9 +110,9 @@ At ss_cold (ss, 1.62 V, -40 C, low resistors, low capacitors) the gate sources o
 | conveyor | largest current, + half | largest current, - half | share of the peak | copy error at + peak | copy error at - peak | D | gn range | gp range | clamp reached |
 |---|---|---|---|---|---|---|---|---|---|
 | input | +24.16 uA | -24.16 uA | 99.87 % | -0.124 % | -0.122 % | -0.0108 % | 0.315 V to 0.639 V | 0.392 V to 0.715 V | no |
-| output | +24.16 uA | -24.02 uA | 99.30 % | +0.009 % | -0.562 % | +0.6027 % | 0.316 V to 0.639 V | 0.392 V to 0.715 V | no |
+| output | +24.16 uA | -24.16 uA | 99.90 % | +0.043 % | +0.034 % | +0.0105 % | 0.370 V to 0.639 V | 0.392 V to 0.661 V | no |
 
-Every copy carries the peak of this corner to within 1 %, with every gate inside its clamp. The path's D here is +0.5933 % and its static THD -55.78 dB.
+Every copy carries the peak of this corner to within 1 %, with every gate inside its clamp. The path's D here is +0.0049 % and its static THD -80.11 dB.
 
 ## Divider with held terminals
 
@@ -132,24 +134,24 @@ Figures beside `hingecells.analysis.check_figures(corner)`. D and sigma of D agr
 
 | corner | figure | simulated | budget | verdict |
 |---|---|---|---|---|
-| tt | D, input conveyor | +0.0359 % | +0.0303 % | agrees (ratio 1.19) |
-| tt | D, output conveyor | -0.0397 % | +0.0303 % | miss: sign differs (ratio -1.31) |
-| tt | THD at 1 kHz | -65.5 dB | -65.8 dB | agrees (amplitude ratio 1.04) |
+| tt | D, input conveyor | +0.0359 % | +0.0360 % | agrees (ratio 1.00) |
+| tt | D, output conveyor | -0.0304 % | -0.0360 % | agrees (ratio 0.84) |
+| tt | THD at 1 kHz | -67.2 dB | -85.3 dB | miss: amplitude ratio 8.12 |
 | tt | peak current | 22.85 uA | 22.85 uA | agrees (ratio 1.0000) |
-| ss_hot | D, input conveyor | +0.0272 % | +0.0103 % | miss: ratio 2.64 |
-| ss_hot | D, output conveyor | +0.0141 % | +0.0103 % | agrees (ratio 1.37) |
-| ss_hot | THD at 1 kHz | -62.5 dB | -66.4 dB | agrees (amplitude ratio 1.57) |
+| ss_hot | D, input conveyor | +0.0272 % | +0.0213 % | agrees (ratio 1.28) |
+| ss_hot | D, output conveyor | +0.0047 % | -0.0213 % | miss: sign differs (ratio -0.22) |
+| ss_hot | THD at 1 kHz | -64.9 dB | -84.7 dB | miss: amplitude ratio 9.82 |
 | ss_hot | peak current | 17.88 uA | 17.88 uA | agrees (ratio 1.0000) |
-| ff_cold | D, input conveyor | +0.0615 % | +0.0403 % | agrees (ratio 1.53) |
-| ff_cold | D, output conveyor | -0.0728 % | +0.0403 % | miss: sign differs (ratio -1.81) |
-| ff_cold | THD at 1 kHz | -67.7 dB | -65.8 dB | agrees (amplitude ratio 0.80) |
+| ff_cold | D, input conveyor | +0.0615 % | +0.0595 % | agrees (ratio 1.03) |
+| ff_cold | D, output conveyor | -0.0618 % | -0.0596 % | agrees (ratio 1.04) |
+| ff_cold | THD at 1 kHz | -69.2 dB | -85.5 dB | miss: amplitude ratio 6.50 |
 | ff_cold | peak current | 29.57 uA | 29.57 uA | agrees (ratio 1.0000) |
-| ss_hot_low_res | D, input conveyor | +0.0398 % | +0.0103 % | miss: ratio 3.86 |
-| ss_hot_low_res | D, output conveyor | +0.0669 % | +0.0103 % | miss: ratio 6.49 |
-| ss_hot_low_res | THD at 1 kHz | -62.5 dB | -65.8 dB | agrees (amplitude ratio 1.47) |
+| ss_hot_low_res | D, input conveyor | +0.0398 % | +0.0250 % | agrees (ratio 1.59) |
+| ss_hot_low_res | D, output conveyor | -0.0098 % | -0.0250 % | miss: ratio 0.39 |
+| ss_hot_low_res | THD at 1 kHz | -65.6 dB | -85.5 dB | miss: amplitude ratio 9.85 |
 | ss_hot_low_res | peak current | 24.19 uA | 24.19 uA | agrees (ratio 1.0000) |
-| tt | sigma of D, path, 40 samples | 1.7960 % | 1.9225 % | agrees (ratio 0.93) |
-| tt | THD at 1 kHz, worst of 40 | -39.7 dB | -39.6 dB | agrees (amplitude ratio 0.98) |
+| tt | sigma of D, path, 40 samples | 1.9600 % | 1.9225 % | agrees (ratio 1.02) |
+| tt | THD at 1 kHz, worst of 40 | -40.3 dB | -40.0 dB | agrees (amplitude ratio 0.96) |
 | ss_hot_low_res | lowest v(d), held terminals | 119.8 mV | 119.8 mV | agrees (-0.0 mV) |
 
-The run took 15.3 minutes.
+The run took 19.5 minutes.
