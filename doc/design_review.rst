@@ -507,3 +507,56 @@ cascode bias), the output conveyor's nfet stack at s2 = 0.3 V, the input
 conveyor's gate drive inside the rails at ss, -40 C, OTA C's pair source
 (1.467 V against the budget's 1.469 V), OTA A's and OTA D's tail headroom, and
 a cascode bias window of about 50 mV each way.
+
+Faults found by the transistor-level check
+------------------------------------------
+
+studies/conveyor compares the budget with a transistor-level run of the chosen
+signal path (doc/multiplier.md, section Transistor-level check). Its
+comparisons showed three faults in the budget itself. The figures come from
+``make budget`` and from ``.venv/bin/python studies/conveyor/run.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30. The output conveyor's half-cycles were taken the wrong way round.
+     - On the path's positive half M2 draws current from s2, which the output
+       conveyor supplies with its pfet pair device. The budget counted its nfet
+       path instead, so the output conveyor's D had the wrong sign at tt and
+       ff_cold and the two conveyors' systematic D added instead of cancelling.
+     - minor
+     - The budget orients each conveyor as the path runs. The path's
+       systematic D now cancels, as the study shows (+0.005 % at tt).
+     - The test of the output conveyor's positive half in
+       tests/test_budget.py, and the D comparisons of studies/conveyor.
+   * - R31. The cascode step model missed the nfet cascode leaving saturation
+       near 0.3 V.
+     - The first-order gds step gave the input conveyor 0.010 % at ss_hot and
+       ss_hot_low_res against 0.027 % and 0.040 % simulated.
+     - minor
+     - studies/devices measures each cascoded stage's current against its
+       drain, and the budget reads every copy error from those curves and fits
+       each half-cycle by least squares. The input conveyor's D now agrees at
+       every corner.
+     - The stage tests in tests/test_budget.py and tests/test_device_data.py,
+       and the D comparisons of studies/conveyor. Two output-conveyor
+       comparisons at ss_hot and ss_hot_low_res still miss, below 0.03 %.
+   * - R32. Every harmonic of the gate drive was divided by the loop gain at
+       1 kHz.
+     - Harmonic k sits at k kHz, where a compensated first stage has about k
+       times less gain. The thd row read -65.6 dB and is -55.1 dB with each
+       harmonic at its own frequency.
+     - major
+     - The budget takes each harmonic at its own frequency and adds the
+       admittance of the loop's node. thd is now a missed row with its first
+       recorded attempt in signoff/pending. The study's 1 kHz THD is dominated
+       by the mirrors' lag at the crossover, which the budget does not hold
+       yet, so the 1 kHz comparisons miss by 16 to 20 dB and are listed.
+     - The gate-drive test in tests/test_budget.py, and the 1 kHz THD
+       comparisons of studies/conveyor.
