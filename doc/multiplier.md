@@ -122,7 +122,7 @@ The budget leaves out junction capacitance and leakage (the device data has no d
 
 ## Transistor-level check
 
-studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which takes 15 to 20 minutes and writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV. results.md holds every verdict.
+studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which took 19.5 minutes in the run recorded there and writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV. results.md holds every verdict.
 
 | figure | simulated | budget | verdict |
 |---|---|---|---|

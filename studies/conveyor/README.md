@@ -6,7 +6,7 @@ You make every figure with one command from the top of the repository.
 
     .venv/bin/python studies/conveyor/run.py
 
-The driver reads the sizes from `hingecells.blocks.sizing.chosen()` when it starts, assembles each deck as signoff does (the section of the kit's combined library, `.option seed`, `.temp`, `.param vdd`, then the cells), runs `ngspice -b` with one thread in a temporary folder, three runs at a time, and writes results.md. It takes about 15 minutes. `--samples N` runs N mismatch samples instead of 40, which is useful for a quick try.
+The driver reads the sizes from `hingecells.blocks.sizing.chosen()` when it starts, assembles each deck as signoff does (the section of the kit's combined library, `.option seed`, `.temp`, `.param vdd`, then the cells), runs `ngspice -b` with one thread in a temporary folder, three runs at a time, and writes results.md. It took 19.5 minutes in the run recorded in results.md, with a CI run sharing the cores. `--samples N` runs N mismatch samples instead of 40, which is useful for a quick try.
 
 The driver stops with an error before any simulation when the chosen input or output conveyor is not the cascoded class-AB topology with the sizes drawn in views/spice/mirror_class_ab.spice (16 x 10/2 nfet and 12 x 10/2 pfet devices under 32 x 10/1 and 12 x 10/1 cascodes), or when unit_array does not draw M1 with the chosen unit and number of units. It also stops when the sizing's input conveyor is not switched or does not rest at the current of the bench's replicas, when its output conveyor is switched or does not rest at the current of the deck's output replicas, and when mirror_straight cannot be derived from the drawn cell. It also stops when ngspice fails or reports an error. When `hingecells.analysis.check_figures` cannot be imported or evaluated, the driver still writes results.md, says why the comparison is missing, and exits with 1.
 
