@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from hingecells.cells import CellError, GuardRing, MatchedPair, MirrorClassAB, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
+from hingecells.cells import (CellError, GuardRing, Group, MatchedPair, MirrorClassAB, MirrorSimple, ResString, TriodeTile,
+                              TriodeUnit, UnitArray)
 
 
 def signed_off() -> list:
@@ -23,7 +24,7 @@ def signed_off() -> list:
         MirrorSimple(device="nfet", w=2.5, l=16.0, ratio=1),
         MirrorSimple(device="pfet", w=6.0, l=16.0, ratio=1),
         MirrorClassAB(),
-    ] + size_variants()
+    ] + size_variants() + range_corners()
 
 
 def size_variants() -> list:
@@ -37,6 +38,40 @@ def size_variants() -> list:
         ResString(w=0.35, l=0.51, segments=2, variant="min"),
         ResString(w=2.85, l=5.0, segments=3, variant="w2p85"),
     ] + tilings()
+
+
+def range_corners() -> list:
+    """The smallest and largest size that each generator takes, so that signoff holds both ends of every range."""
+    largest_unit = dict(w=20.0, l=20.0, fingers=32)
+    mirror_smallest = dict(nfet_w=0.42, nfet_l=0.5, nfet_cascode_l=0.5, nfet_units=2, nfet_cascode_units=2,
+                           pfet_w=0.42, pfet_l=0.5, pfet_cascode_l=0.5, pfet_units=2, pfet_cascode_units=2,
+                           switch_w=0.42, inverter_w=0.42)
+    mirror_largest = dict(nfet_w=10.0, nfet_l=10.0, nfet_cascode_l=4.0, nfet_units=32, nfet_cascode_units=32,
+                          pfet_w=10.0, pfet_l=10.0, pfet_cascode_l=4.0, pfet_units=32, pfet_cascode_units=32,
+                          switch_w=10.0, inverter_w=10.0)
+    return [
+        TriodeUnit(device="nfet", **largest_unit, variant="max"),
+        TriodeUnit(device="pfet", **largest_unit, variant="max"),
+        TriodeTile(unit=TriodeUnit(w=0.42, l=0.15, ring=False), columns=1, rows=1, variant="min"),
+        TriodeTile(unit=TriodeUnit(**largest_unit), columns=1, rows=8, variant="max"),
+        TriodeTile(unit=TriodeUnit(**largest_unit, ring=False), columns=1, rows=1, variant="max"),
+        UnitArray(unit=TriodeUnit(w=0.42, l=2.73, ring=False), groups=(Group("m1", 1, "gon", "s1"),),
+                  columns=1, rows=1, dummy_rings=1, variant="min"),
+        UnitArray(unit=TriodeUnit(w=0.5, l=20.0, ring=False), columns=31, rows=7, dummy_rings=3, variant="max"),
+        MatchedPair(device="pfet", w=0.42, l=2.0, fingers=2, variant="min"),
+        MatchedPair(device="pfet", w=11.0, l=20.0, fingers=64, variant="max"),
+        MatchedPair(device="nfet", w=11.0, l=20.0, fingers=64, variant="max"),
+        MirrorSimple(device="nfet", w=0.42, l=0.5, ratio=1, variant="min"),
+        MirrorSimple(device="nfet", w=10.0, l=20.0, ratio=8, variant="max"),
+        MirrorSimple(device="pfet", w=10.0, l=20.0, ratio=8, variant="max"),
+        MirrorClassAB(**mirror_smallest, variant="min"),
+        MirrorClassAB(**mirror_largest, variant="max"),
+        ResString(w=5.73, l=1000.0, segments=64, variant="max"),
+        GuardRing(kind="p", width=0.55, height=0.55, variant="min"),
+        GuardRing(kind="p", width=1000.0, height=1000.0, variant="max"),
+        GuardRing(kind="n", width=0.55, height=0.55, variant="min"),
+        GuardRing(kind="n", width=1000.0, height=1000.0, variant="max"),
+    ]
 
 
 def tilings() -> list:

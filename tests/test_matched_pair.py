@@ -123,8 +123,8 @@ def test_units_are_named_by_their_size():
     print(units, flush=True)
     assert units == {"half": "triode_unit_p_bare_w10_l8_f20", "row": "triode_unit_p_bare_w0p42_l8_f20",
                      "column": "triode_unit_p_bare_w10_l8_f1", "corner": "triode_unit_p_bare_w0p42_l8_f1"}
-    other = MatchedPair(device="pfet", w=5.0, l=8.0, fingers=80).units()["half"].name
-    assert other == "triode_unit_p_bare_w5_l8_f40"
+    other = MatchedPair(device="pfet", w=5.0, l=8.0, fingers=64).units()["half"].name
+    assert other == "triode_unit_p_bare_w5_l8_f32"
 
 
 @pytest.mark.parametrize("fields, message", [
@@ -134,9 +134,9 @@ def test_units_are_named_by_their_size():
     (dict(l=0.1), "under the kit's minimum of 0.15 um"),
     (dict(l=1.5), "under the generator's minimum of 2.0 um"),
     (dict(w=11.005), "over the generator's maximum of 11.0 um"),
-    (dict(l=100.005), "over the generator's maximum of 100.0 um"),
-    (dict(fingers=130), "outside 2 to 128"),
-    (dict(fingers=0), "outside 2 to 128"),
+    (dict(l=20.005), "over the generator's maximum of 20.0 um"),
+    (dict(fingers=66), "outside 2 to 64"),
+    (dict(fingers=0), "outside 2 to 64"),
     (dict(fingers=41), "is odd"),
     (dict(fingers=40.0), "must be a whole number"),
     (dict(w=math.nan), "not a finite number"),
@@ -152,8 +152,8 @@ def test_rejected_fields(fields, message):
 
 
 def test_largest_sizes_are_taken():
-    cell = MatchedPair(w=11.0, l=100.0, fingers=128)
-    assert (cell.w, cell.l, cell.fingers) == (11.0, 100.0, 128)
+    cell = MatchedPair(w=11.0, l=20.0, fingers=64)
+    assert (cell.w, cell.l, cell.fingers) == (11.0, 20.0, 64)
 
 
 def test_numpy_numbers_give_the_same_cell():

@@ -12,9 +12,11 @@ from hingecells.build import check_names
 from hingecells.cells import CellError, GuardRing, Group, MatchedPair, MirrorClassAB, MirrorSimple, ResString, TriodeTile, TriodeUnit, UnitArray
 
 CASES = [
-    (TriodeUnit, "w", 100.0, 100.005),
-    (TriodeUnit, "l", 100.0, 100.005),
-    (TriodeUnit, "fingers", 64, 65),
+    (TriodeUnit, "w", 20.0, 20.005),
+    (TriodeUnit, "l", 20.0, 20.005),
+    (TriodeUnit, "fingers", 32, 33),
+    (MatchedPair, "l", 20.0, 20.005),
+    (MatchedPair, "fingers", 64, 66),
     (GuardRing, "width", 1000.0, 1000.005),
     (GuardRing, "height", 1000.0, 1000.005),
     (ResString, "l", 1000.0, 1000.005),
@@ -48,7 +50,7 @@ def test_huge_sizes_are_refused_before_drawing(value):
 
 
 @pytest.mark.parametrize("cell, field, value", [
-    (TriodeUnit(), "fingers", 65),
+    (TriodeUnit(), "fingers", 33),
     (TriodeUnit(), "w", 1.0),
     (ResString(), "w", 1.0),
     (GuardRing(), "kind", "x"),
@@ -64,8 +66,8 @@ def test_fields_cannot_change_after_construction(cell, field, value):
 def test_replace_checks_the_new_fields():
     unit = TriodeUnit()
     assert dataclasses.replace(unit, w=1.0).w == 1.0
-    with pytest.raises(CellError, match=re.escape("outside 1 to 64")):
-        dataclasses.replace(unit, fingers=65)
+    with pytest.raises(CellError, match=re.escape("outside 1 to 32")):
+        dataclasses.replace(unit, fingers=33)
     with pytest.raises(CellError, match="not a res_xhigh_po width"):
         dataclasses.replace(ResString(), w=1.0)
 
@@ -112,7 +114,7 @@ def test_build_list_refuses_two_sizes_under_one_name():
         check_names([TriodeUnit(fingers=3, variant="f3"), TriodeUnit(fingers=4, variant="f3")])
 
 
-@pytest.mark.parametrize("cell", [TriodeUnit(w=100.0, l=100.0, fingers=64), GuardRing(width=1000.0, height=1000.0),
+@pytest.mark.parametrize("cell", [TriodeUnit(w=20.0, l=20.0, fingers=32), GuardRing(width=1000.0, height=1000.0),
                                   ResString(l=1000.0, segments=64)], ids=lambda cell: cell.name)
 def test_largest_sizes_draw(cell):
     drawing = cell.draw()

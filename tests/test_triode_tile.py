@@ -37,10 +37,10 @@ def test_ports_netlist_and_no_multiplier():
     tile = TriodeTile(unit=TriodeUnit(), columns=2, rows=2)
     assert tile.ports == ["d0", "g0", "s0", "d1", "g1", "s1", "d2", "g2", "s2", "d3", "g3", "s3", "b"]
     text = tile.spice()
-    assert re.search(r"^\.subckt triode_unit d g s b$", text, re.M)
+    assert re.search(r"^\.subckt triode_unit_w0p5_l14_f1 d g s b$", text, re.M)
     assert re.search(r"^\.subckt triode_tile d0 g0 s0 .* s3 b$", text, re.M)
     instances = [line.split() for line in text.splitlines() if line.startswith("X") and "triode_unit" in line.split()[-1]]
-    assert instances == [[f"X{k}", f"d{k}", f"g{k}", f"s{k}", "b", "triode_unit"] for k in range(4)]
+    assert instances == [[f"X{k}", f"d{k}", f"g{k}", f"s{k}", "b", "triode_unit_w0p5_l14_f1"] for k in range(4)]
     assert " m=" not in text
 
 

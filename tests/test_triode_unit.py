@@ -105,8 +105,8 @@ def test_ring_closed_and_tied_to_b(built, kit, device):
     (dict(w="0.5"), "must be a number"),
     (dict(l=None), "must be a number"),
     (dict(w=True), "must be a number"),
-    (dict(fingers=0), "outside 1 to 64"),
-    (dict(fingers=65), "outside 1 to 64"),
+    (dict(fingers=0), "outside 1 to 32"),
+    (dict(fingers=33), "outside 1 to 32"),
     (dict(fingers=1.0), "must be a whole number"),
     (dict(device="nfet_lvt"), "must be one of nfet, pfet"),
 ])

@@ -30,7 +30,7 @@ def test_netlist_holds_every_unit_once_without_multiplier(array):
     for bit in range(5):
         assert terminals[("d", f"g{bit}", "s2", "b")] == 2 ** bit
     assert terminals[("b", "b", "b", "b")] == 99 - 62
-    assert all(line[-1] == "triode_unit_bare" for line in instances)
+    assert all(line[-1] == "triode_unit_bare_w0p5_l14_f1" for line in instances)
     assert " m=" not in text
 
 
@@ -84,8 +84,8 @@ def test_built_ring_is_closed_and_tied_to_b(built, kit):
     (dict(unit=TriodeUnit()), "must be a bare TriodeUnit"),
     (dict(unit=TriodeUnit(device="pfet", ring=False)), "must be an nfet"),
     (dict(groups=()), "non-empty tuple"),
-    (dict(groups=(Group("a", 2, "g", "d"),)), "names a bad port"),
-    (dict(groups=(Group("a", 2, "g", "s"), Group("a", 2, "h", "s"))), "group names repeat"),
+    (dict(groups=(Group("a", 2, "g", "d"),)), "takes the reserved name 'd' as its terminal"),
+    (dict(groups=(Group("a", 2, "g", "s"), Group("a", 2, "h", "s"))), "group name a repeats"),
     (dict(groups=(Group("a", 2, "g", "s"), Group("c", 2, "s", "t"))), "both a gate and a terminal"),
 ])
 def test_rejected_fields(fields, message):
@@ -94,9 +94,9 @@ def test_rejected_fields(fields, message):
 
 
 def test_a_small_array_of_other_groups():
-    array = UnitArray(groups=(Group("a", 4, "ga", "sa"), Group("b", 4, "gb", "sb")), columns=3, rows=3)
-    assert array.ports == ["d", "sa", "sb", "ga", "gb", "b"]
+    array = UnitArray(groups=(Group("a", 4, "ga", "sa"), Group("c", 4, "gc", "sc")), columns=3, rows=3)
+    assert array.ports == ["d", "sa", "sc", "ga", "gc", "b"]
     placement = array.placement()
     assert placement[(1, 1)] == DUMMY
-    assert collections.Counter(placement.values()) == {"a": 4, "b": 4, DUMMY: 1}
+    assert collections.Counter(placement.values()) == {"a": 4, "c": 4, DUMMY: 1}
     assert sorted(pin.name for pin in array.draw().pins) == sorted(array.ports)

@@ -133,10 +133,23 @@ class Cell:
         if not overwrite and paths["spice"].is_file() and paths["spice"].read_text() != netlist:
             raise CellError(f"{self.name}: {paths['spice']} holds another size or form of {self.name}; "
                             f"give this cell a variant, or pass overwrite=True to replace it")
-        for path in paths.values():
-            path.parent.mkdir(parents=True, exist_ok=True)
-        paths["spice"].write_text(netlist)
+
+        # Make every view before writing any, so that a cell that fails to draw leaves no file behind
         drawing = self.draw()
-        drawing.write_gds(paths["gds"])
-        paths["lef"].write_text(self.lef(drawing))
+        lef = self.lef(drawing)
+        written = []
+        try:
+            for kind, path in paths.items():
+                path.parent.mkdir(parents=True, exist_ok=True)
+                partial = path.with_name(f".{path.name}.partial")
+                written.append(partial)
+                if kind == "gds":
+                    drawing.write_gds(partial)
+                else:
+                    partial.write_text(netlist if kind == "spice" else lef)
+            for path in paths.values():
+                path.with_name(f".{path.name}.partial").replace(path)
+        finally:
+            for partial in written:
+                partial.unlink(missing_ok=True)
         return paths

@@ -11,6 +11,10 @@ from hingecells.layout import Box, Drawing
 KINDS = ("p", "n")
 SIDE_MAX = 1000.0
 
+# KLayout's li.5 check takes time that grows with the square of the contacts in one li ring, so a tile or
+# array whose ring is longer than this is refused; a 10 mm ring held the deck for 18 minutes
+RING_SIDE_MAX = 1000.0
+
 
 def ring_width(drawing: Drawing) -> int:
     """Tap, li and met1 ring width: one contact with its enclosure on both sides."""
@@ -29,6 +33,39 @@ def tiling_margin(drawing: Drawing, kind: str) -> int:
     if kind == "n":
         margin = max(margin, drawing.rule("difftap.10"))
     return margin
+
+
+def tap_reach(inner: Box, diffusions: list[Box], inset: int) -> int:
+    """The farthest that a point of any diffusion lies from the nearest tap contact of a ring, in nm.
+
+    The contacts run along the ring's tap, inset from its inner edge. The
+    farthest point of a box from a rectangular ring is the point of the box
+    nearest the ring's centre lines, taken along each axis on its own.
+    """
+    farthest = 0
+    middle_x = (inner.left + inner.right) / 2
+    middle_y = (inner.bottom + inner.top) / 2
+    for box in diffusions:
+        x = min(max(middle_x, box.left), box.right)
+        y = min(max(middle_y, box.bottom), box.top)
+        across = min(x - inner.left, inner.right - x)
+        along = min(y - inner.bottom, inner.top - y)
+        farthest = max(farthest, int(math.ceil(min(across, along))) + inset)
+    return farthest
+
+
+def check_ring(cell: str, drawing: Drawing, kind: str, inner: Box, diffusions: list[Box]) -> None:
+    """Refuse a ring that leaves a diffusion out of its contacts' latch-up reach, or that is too long."""
+    rule = "lu.2" if kind == "p" else "lu.3"
+    inset = (ring_width(drawing) - drawing.rule("licon.1")) // 2
+    reach = tap_reach(inner, diffusions, inset)
+    if reach > drawing.rule(rule):
+        raise CellError(f"{cell}: a diffusion lies {reach / 1000:.3f} um from the ring's contacts, past the "
+                        f"{drawing.kit.rule(rule)} um of {rule.upper()}; use fewer rows or a narrower unit")
+    longest = max(inner.width, inner.height)
+    if longest > drawing.nm(RING_SIDE_MAX):
+        raise CellError(f"{cell}: its ring would be {longest / 1000:.3f} um long, over the generator's maximum of "
+                        f"{RING_SIDE_MAX:g} um; use fewer columns or a shorter unit")
 
 
 def draw_ring(drawing: Drawing, kind: str, inner: Box, net: str, pin: bool = True,

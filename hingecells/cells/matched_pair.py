@@ -15,8 +15,11 @@ DEVICES = ("pfet", "nfet")
 # the ring, which Magic's latch-up rules LU.2 and LU.3 refuse (they fire at 12.5 um)
 WIDTH_MAX = 11.0
 LENGTH_MIN = 2.0
-LENGTH_MAX = 100.0
-FINGERS_MAX = 128
+
+# The longest gate and the most fingers that the plan's pairs need with room to spare: 64 fingers of 11/20
+# are 704/20 a device in a quad about 1.4 mm long, whose drc takes about 25 s
+LENGTH_MAX = 20.0
+FINGERS_MAX = 64
 
 # Quad of units, rows from the bottom and columns from the left: M1 halves are "1",
 # M2 halves "2", and every other place holds a dummy

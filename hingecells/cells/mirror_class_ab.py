@@ -11,7 +11,11 @@ from hingecells.layout import Drawing
 
 WIDTH_MAX = 10.0
 LENGTH_MIN = 0.5
-LENGTH_MAX = 20.0
+
+# The longest copies and cascodes that the conveyor candidates draw, with room to spare; at these sizes
+# and 32 units a device the rows are about 2.4 mm long and drc takes about two minutes
+LENGTH_MAX = 10.0
+CASCODE_LENGTH_MAX = 4.0
 UNITS_MAX = 32
 SWITCH_LENGTH = 0.5
 
@@ -60,7 +64,8 @@ class MirrorClassAB(Cell):
         for field, device in (("nfet_w", "nfet"), ("pfet_w", "pfet"), ("switch_w", "nfet"), ("inverter_w", "nfet")):
             self.settle(field, length(name, field, getattr(self, field), kit, kit.rule(f"{device}.w_min"), WIDTH_MAX))
         for field in ("nfet_l", "nfet_cascode_l", "pfet_l", "pfet_cascode_l"):
-            self.settle(field, length(name, field, getattr(self, field), kit, LENGTH_MIN, LENGTH_MAX))
+            longest = CASCODE_LENGTH_MAX if "cascode" in field else LENGTH_MAX
+            self.settle(field, length(name, field, getattr(self, field), kit, LENGTH_MIN, longest))
         for field in ("nfet_units", "pfet_units", "nfet_cascode_units", "pfet_cascode_units"):
             value = count(name, field, getattr(self, field), 2, UNITS_MAX)
             if value % 2:

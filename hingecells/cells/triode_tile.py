@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from hingecells.cells.base import Cell, CellError, count, flag, variant_name
-from hingecells.cells.guard_ring import draw_ring, ring_width, tiling_margin
-from hingecells.cells.triode_unit import TriodeUnit, bare_margin
+from hingecells.cells.guard_ring import RING_SIDE_MAX, check_ring, draw_ring, ring_width, tiling_margin
+from hingecells.cells.triode_unit import TriodeUnit, bare_margin, diffusion
 from hingecells.layout import Box, Drawing
 
 SIDE_MAX = 8
@@ -36,6 +36,34 @@ class TriodeTile(Cell):
         variant_name("triode_tile", self.variant)
         self.settle("columns", count(self.name, "columns", self.columns, 1, SIDE_MAX))
         self.settle("rows", count(self.name, "rows", self.rows, 1, SIDE_MAX))
+        self.check_outline()
+
+    def check_outline(self) -> None:
+        """Refuse a tile over the longest ring side, or bare units out of their ring's latch-up reach."""
+        drawing = Drawing(self.kit, self.name)
+        unit = self.unit.draw()
+        box = unit.cell.bbox()
+        pitch_x, pitch_y = box.width(), box.height()
+        longest = max(self.columns * pitch_x, self.rows * pitch_y)
+        if longest > drawing.nm(RING_SIDE_MAX):
+            raise CellError(f"{self.name}: {self.columns} by {self.rows} units of {self.unit.name} "
+                            f"(w={self.unit.w} l={self.unit.l} fingers={self.unit.fingers}) span "
+                            f"{longest / 1000:.3f} um, over the generator's maximum of {RING_SIDE_MAX:g} um")
+        if self.unit.ring:
+            return
+        kind = "p" if self.unit.device == "nfet" else "n"
+        inner = self.ring_inner(drawing, pitch_x, pitch_y)
+        diff = diffusion(self.unit)
+        boxes = [Box(diff.left + column * pitch_x, diff.bottom + row * pitch_y,
+                     diff.right + column * pitch_x, diff.top + row * pitch_y)
+                 for column in range(self.columns) for row in range(self.rows)]
+        check_ring(self.name, drawing, kind, inner, boxes)
+
+    def ring_inner(self, drawing: Drawing, pitch_x: int, pitch_y: int) -> Box:
+        """The inner box of the ring around bare units, kept from their content as the ringed unit keeps it."""
+        units = Box(0, 0, self.columns * pitch_x, self.rows * pitch_y)
+        clearance = max(drawing.rule("li.3"), drawing.rule("difftap.3"))
+        return units.grown(max(clearance - bare_margin(drawing, self.unit.device), drawing.rule("psd.5a")))
 
     @property
     def name(self) -> str:
@@ -56,7 +84,7 @@ class TriodeTile(Cell):
         return names + ["b"]
 
     def spice(self) -> str:
-        unit = self.unit
+        unit = self.unit.sized()
         lines = [f"* {self.name}: {self.columns} by {self.rows} {unit.name} at the unit's LEF pitch"
                  + (", every second column and row mirrored" if self.mirror else ""),
                  unit.spice().rstrip("\n"),
@@ -68,7 +96,7 @@ class TriodeTile(Cell):
 
     def draw(self) -> Drawing:
         drawing = Drawing(self.kit, self.name)
-        unit = self.unit.draw()
+        unit = self.unit.sized().draw()
         box = unit.cell.bbox()
         pitch_x, pitch_y = box.width(), box.height()
 
@@ -110,8 +138,5 @@ class TriodeTile(Cell):
         drawing.pin("b", "met1", Box(margin, margin, pitch_x - margin, margin + ring_width(drawing)))
 
     def _enclose(self, drawing: Drawing, kind: str, pitch_x: int, pitch_y: int) -> None:
-        """Draw one ring around bare units, kept from their content as the ringed unit keeps it."""
-        units = Box(0, 0, self.columns * pitch_x, self.rows * pitch_y)
-        clearance = max(drawing.rule("li.3"), drawing.rule("difftap.3"))
-        inner = units.grown(max(clearance - bare_margin(drawing, self.unit.device), drawing.rule("psd.5a")))
-        draw_ring(drawing, kind, inner, "b")
+        """Draw one ring around bare units."""
+        draw_ring(drawing, kind, self.ring_inner(drawing, pitch_x, pitch_y), "b")

@@ -2,16 +2,19 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from hingecells.cells.base import Cell, choice, count, flag, length, size, variant_name
 from hingecells.cells.guard_ring import draw_ring, tiling_margin
 from hingecells.layout import Box, Drawing
 
 DEVICES = ("nfet", "pfet")
-WIDTH_MAX = 100.0
-LENGTH_MAX = 100.0
-FINGERS_MAX = 64
+
+# A unit 20 um wide keeps its diffusion within LU.2 and LU.3 of its own ring, 20 um is the longest gate
+# that the plan draws, and 32 fingers are the half of the largest matched pair
+WIDTH_MAX = 20.0
+LENGTH_MAX = 20.0
+FINGERS_MAX = 32
 
 
 @dataclass(frozen=True)
@@ -45,6 +48,10 @@ class TriodeUnit(Cell):
     def name(self) -> str:
         base = "triode_unit" if self.device == "nfet" else "triode_unit_p"
         return variant_name(base if self.ring else f"{base}_bare", self.variant)
+
+    def sized(self) -> "TriodeUnit":
+        """This unit named by its size, as a subcell of a tile or array, so that two sizes never share a name."""
+        return replace(self, variant=f"w{token(self.w)}_l{token(self.l)}_f{self.fingers}")
 
     @property
     def ports(self) -> list[str]:
@@ -176,6 +183,18 @@ class TriodeUnit(Cell):
                 drawing.box("nwell", edge)
         drawing.normalise()
         return drawing
+
+
+def token(value: float) -> str:
+    """Write a size for a cell name, with p for the decimal point."""
+    return size(value).replace(".", "p")
+
+
+def diffusion(unit: TriodeUnit) -> Box:
+    """The diffusion of a drawn unit, in the unit's own frame."""
+    drawing = unit.draw()
+    found = drawing.region("diff").bbox()
+    return Box(found.left, found.bottom, found.right, found.top)
 
 
 def bare_margin(drawing: Drawing, device: str) -> int:

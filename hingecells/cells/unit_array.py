@@ -3,11 +3,12 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 from hingecells.cells.base import Cell, CellError, count, variant_name
-from hingecells.cells.guard_ring import draw_ring, ring_width
-from hingecells.cells.triode_unit import TriodeUnit, bare_margin
+from hingecells.cells.guard_ring import check_ring, draw_ring, ring_width
+from hingecells.cells.triode_unit import TriodeUnit, bare_margin, diffusion
 from hingecells.layout import Box, Drawing
 
 SIDE_MAX = 31
@@ -75,20 +76,81 @@ class UnitArray(Cell):
         if not groups or not all(isinstance(group, Group) for group in groups):
             raise CellError(f"{name}: groups must be a non-empty tuple of Group")
         self.settle("groups", groups)
-        names = [group.name for group in groups]
-        if len(set(names)) != len(names):
-            raise CellError(f"{name}: group names repeat: {names}")
-        for group in groups:
-            count(name, f"units of group {group.name}", group.units, 1, self.columns * self.rows)
-            for port in (group.gate, group.terminal):
-                if not isinstance(port, str) or not port.isidentifier() or port in (COMMON, BODY):
-                    raise CellError(f"{name}: group {group.name} names a bad port {port!r}")
-            if group.gate in self.terminals_of_groups() or group.terminal in self.gates_of_groups():
-                raise CellError(f"{name}: port {group.gate} is both a gate and a terminal")
+        self.check_groups()
         if sum(group.units for group in groups) > self.columns * self.rows:
             raise CellError(f"{name}: {sum(group.units for group in groups)} units do not fit a "
                             f"{self.columns} by {self.rows} core")
         self.placement()
+        self.check_tracks()
+        self.check_ring()
+
+    def check_groups(self) -> None:
+        """Refuse group and port names that netlist and layout would read as another net or a dummy.
+
+        SPICE does not tell case apart, so every name is compared in lower case.
+        """
+        name = self.name
+        gates = {group.gate.lower() for group in self.groups if isinstance(group.gate, str)}
+        terminals = {group.terminal.lower() for group in self.groups if isinstance(group.terminal, str)}
+        reserved = {COMMON, BODY, DUMMY}
+        seen = set()
+        for group in self.groups:
+            for role, value in (("name", group.name), ("gate", group.gate), ("terminal", group.terminal)):
+                if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z0-9_]+", value):
+                    raise CellError(f"{name}: group {group.name!r} has a {role} {value!r} that is not a word "
+                                    f"of letters, digits and underscores")
+                if value.lower() in reserved:
+                    raise CellError(f"{name}: group {group.name} takes the reserved name {value!r} as its {role}; "
+                                    f"{COMMON} is the common node, {BODY} the body and {DUMMY} marks the dummies")
+            if group.name.lower() in gates | terminals:
+                raise CellError(f"{name}: group {group.name} is named like a port of the array")
+            if group.name.lower() in seen:
+                raise CellError(f"{name}: group name {group.name} repeats")
+            seen.add(group.name.lower())
+            count(name, f"units of group {group.name}", group.units, 1, self.columns * self.rows)
+        if gates & terminals:
+            raise CellError(f"{name}: port {sorted(gates & terminals)[0]} is both a gate and a terminal")
+
+    def check_tracks(self) -> None:
+        """Refuse a unit whose pads leave no room for one met3 track of each net between them."""
+        self.track_offsets()
+
+    def check_ring(self) -> None:
+        """Refuse an array whose ring is too long or leaves the middle rows out of latch-up reach."""
+        drawing = Drawing(self.kit, self.name)
+        pitch_x, pitch_y = self.pitch()
+        diff = diffusion(self.unit)
+        boxes = [Box(diff.left + column * pitch_x, diff.bottom + row * pitch_y,
+                     diff.right + column * pitch_x, diff.top + row * pitch_y) for column, row in self.layout_grid()]
+        check_ring(self.name, drawing, "p", self.ring_inner(drawing), boxes)
+
+    def ring_inner(self, drawing: Drawing) -> Box:
+        """The inner box of the ring, kept from the units' content as a ringed unit keeps it."""
+        pitch_x, pitch_y = self.pitch()
+        columns = self.columns + 2 * self.dummy_rings
+        rows = self.rows + 2 * self.dummy_rings
+        units = Box(0, 0, columns * pitch_x, rows * pitch_y)
+        clearance = max(drawing.rule("li.3"), drawing.rule("difftap.3"))
+        return units.grown(max(clearance - bare_margin(drawing, "nfet"), drawing.rule("psd.5a")))
+
+    def track_offsets(self) -> dict[str, int]:
+        """The x of each net's met3 track within a unit: terminals and body, gates, then d by the drain pad."""
+        drawing = Drawing(self.kit, self.name)
+        rule = drawing.rule
+        pins = {pin.name: pin.box for pin in self.unit.draw().pins}
+        nets = [*self.terminals_of_groups(), BODY, *self.gates_of_groups(), COMMON]
+        track_pitch = TRACK_WIDTH + TRACK_SPACE
+        stub_height = rule("via2.1a") + 2 * rule("via2.4a")
+        first = max(pins["s"].right, pins["g"].right) + rule("m2.2") + stub_height // 2 - TRACK_WIDTH // 2
+        first = -(-first // drawing.grid) * drawing.grid
+        offset = {net: first + index * track_pitch + TRACK_WIDTH // 2 for index, net in enumerate(nets)}
+        needed = offset[COMMON] + stub_height // 2 + rule("m2.2")
+        if needed > pins["d"].left:
+            raise CellError(f"{self.name}: {len(nets)} met3 tracks do not fit between the pads of a unit of "
+                            f"w={self.unit.w} l={self.unit.l} fingers={self.unit.fingers}, since they reach "
+                            f"{needed / 1000:.3f} um and its drain pad starts at {pins['d'].left / 1000:.3f} um; "
+                            f"use a longer unit or fewer groups")
+        return offset
 
     @property
     def name(self) -> str:
@@ -167,7 +229,7 @@ class UnitArray(Cell):
         return assigned
 
     def pitch(self) -> tuple[int, int]:
-        drawing = self.unit.draw()
+        drawing = self.unit.sized().draw()
         box = drawing.cell.bbox()
         return box.width(), box.height()
 
@@ -185,7 +247,7 @@ class UnitArray(Cell):
     # Netlist
 
     def spice(self) -> str:
-        unit = self.unit
+        unit = self.unit.sized()
         by_name = {group.name: group for group in self.groups}
         grid = self.layout_grid()
         lines = [f"* {self.name}: {len(grid)} {unit.name} units, groups "
@@ -208,7 +270,7 @@ class UnitArray(Cell):
     def draw(self) -> Drawing:
         drawing = Drawing(self.kit, self.name)
         rule = drawing.rule
-        unit = self.unit.draw()
+        unit = self.unit.sized().draw()
         pitch_x, pitch_y = self.pitch()
         pins = {pin.name: pin.box for pin in unit.pins}
         grid = self.layout_grid()
@@ -221,15 +283,8 @@ class UnitArray(Cell):
             drawing.place(unit, column * pitch_x, row * pitch_y)
 
         # Set the track order across a column: terminals and body left, gates, then d by the drain pads
-        nets = [*self.terminals_of_groups(), BODY, *self.gates_of_groups(), COMMON]
-        track_pitch = TRACK_WIDTH + TRACK_SPACE
-        via = rule("via2.1a")
-        stub_height = via + 2 * rule("via2.4a")
-        first = max(pins["s"].right, pins["g"].right) + rule("m2.2") + stub_height // 2 - TRACK_WIDTH // 2
-        first = -(-first // drawing.grid) * drawing.grid
-        offset = {net: first + index * track_pitch + TRACK_WIDTH // 2 for index, net in enumerate(nets)}
-        if offset[COMMON] + stub_height // 2 + rule("m2.2") > pins["d"].left:
-            raise CellError(f"{self.name}: {len(nets)} tracks do not fit between the pads of {self.unit.name}")
+        offset = self.track_offsets()
+        stub_height = rule("via2.1a") + 2 * rule("via2.4a")
 
         # Draw each unit's stubs to its tracks, and note how high each track must reach
         reach: dict[tuple[int, str], int] = {}
@@ -256,8 +311,7 @@ class UnitArray(Cell):
 
         # Enclose the units in one p+ ring, kept from their content as a ringed unit keeps it
         units = Box(0, 0, columns * pitch_x, rows * pitch_y)
-        clearance = max(rule("li.3"), rule("difftap.3"))
-        inner = units.grown(max(clearance - bare_margin(drawing, "nfet"), rule("psd.5a")))
+        inner = self.ring_inner(drawing)
         outer = draw_ring(drawing, "p", inner, BODY, pin=False)
         width = ring_width(drawing)
         drawing.pin(BODY, "met1", Box(outer.left, inner.bottom, inner.left, inner.top))
