@@ -7,6 +7,8 @@ import pytest
 
 from hingecells.cells import CellError
 from hingecells.cells.mirror_class_ab import MirrorClassAB
+from hingecells.check import STACK, CheckError, enclosing, find_devices, find_rings
+from hingecells.layout.built import BuiltLayout, nets
 
 
 @pytest.fixture(scope="module")
@@ -83,3 +85,73 @@ def test_layout_pins():
 def test_rejected_fields(fields, message):
     with pytest.raises(CellError, match=re.escape(message)):
         MirrorClassAB(**fields)
+
+
+def kinds_of_row(row):
+    """Each slot of a row as mirror, logic or dummy: a mirror unit's name carries its unit number."""
+    return ["dummy" if slot.d == slot.g == slot.s == row.body else "mirror" if "_" in slot.name else "logic"
+            for slot in row.slots]
+
+
+def separated(kinds):
+    """Whether a dummy stands between every logic unit and every mirror unit of a sequence."""
+    return all(any(kinds[index] == "dummy" for index in range(min(a, b) + 1, max(a, b)))
+               for a, first in enumerate(kinds) for b, second in enumerate(kinds)
+               if (first, second) == ("logic", "mirror"))
+
+
+def test_logic_stands_past_a_dummy_of_the_mirror_s_size(cell):
+    for number, row in enumerate(cell.rows()):
+        kinds = kinds_of_row(row)
+        print(f"row {number}: {kinds.count('mirror')} mirror, {kinds.count('logic')} logic, "
+              f"dummy slots at {[index for index, kind in enumerate(kinds) if kind == 'dummy']}", flush=True)
+        assert separated(kinds)
+
+        # The row's end dummies stand outside its slots; a mirror unit at either end of the run of mirror units
+        # meets the ring's end dummy or a dummy slot of its own size, never a logic unit
+        mirrors = [index for index, kind in enumerate(kinds) if kind == "mirror"]
+        for end, outward in ((mirrors[0], -1), (mirrors[-1], 1)):
+            beside = end + outward
+            if 0 <= beside < len(row.slots):
+                assert kinds[beside] == "dummy"
+                assert row.slots[beside].unit == row.slots[end].unit
+        assert mirrors == list(range(mirrors[0], mirrors[-1] + 1))
+
+
+def test_the_netlist_ties_each_dummy_slot_to_its_row_s_rail(cell):
+    gaps = [line for line in instances(cell) if line[0].endswith("_gap")]
+    assert [line[0] for line in gaps] == ["XD1_gap", "XD2_gap"]
+    assert [tuple(line[1:5]) for line in gaps] == [("vss",) * 4, ("vdd",) * 4]
+    assert [line[5] for line in gaps] == ["triode_unit_bare_w10_l1_f1", "triode_unit_p_bare_w10_l2_f1"]
+
+
+def test_drawn_mirror_units_see_dummies_and_logic_stands_apart(tmp_path, kit):
+    """Read the drawn rows back: the gates of each ring's slot band, left to right, as mirror, logic or dummy."""
+    small = MirrorClassAB(nfet_units=2, nfet_cascode_units=2, pfet_units=2, pfet_cascode_units=2, variant="rows")
+    path = small.write(tmp_path)["gds"]
+    built = BuiltLayout(path, kit, CheckError)
+    built.define("source_drain", built.region("diff") - built.region("poly"))
+    found = nets(built, STACK)
+    rings = find_rings(built, found)
+    devices = [device for device in find_devices(built, found) if device.gate is not None]
+    mirror_height = max(device.box.height() for device in devices)
+    assert len(rings) == 3
+    seen = collections.Counter()
+    for ring in rings:
+        inside = [device for device in devices if enclosing(rings, device) is ring]
+        tall = [device for device in inside if device.box.height() == mirror_height]
+        low, high = min(device.box.bottom for device in tall), max(device.box.top for device in tall)
+        band = sorted((device for device in inside if device.box.bottom >= low and device.box.top <= high),
+                      key=lambda device: device.box.left)
+        kinds = ["dummy" if device.gate is ring.net else "mirror" if device.box.height() == mirror_height
+                 else "logic" for device in band]
+        print(f"ring at {ring.polygon.bbox()}: {''.join(kind[0] for kind in kinds)}", flush=True)
+        assert kinds[0] == kinds[-1] == "dummy"
+        assert separated(kinds)
+        mirrors = [index for index, kind in enumerate(kinds) if kind == "mirror"]
+        for end, beside in ((mirrors[0], mirrors[0] - 1), (mirrors[-1], mirrors[-1] + 1)):
+            assert kinds[beside] == "dummy"
+            assert (band[beside].box.width(), band[beside].box.height()) == \
+                (band[end].box.width(), band[end].box.height())
+        seen[kinds.count("logic")] += 1
+    assert seen == {0: 1, 3: 2}

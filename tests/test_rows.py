@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import pytest
 
 from hingecells.cells.base import Cell, CellError
-from hingecells.cells.rows import Row, Slot, check_rows, draw_rows, instance_lines, spice_lines
+from hingecells.cells.rows import Row, Slot, check_rows, draw_rows, gap, instance_lines, spice_lines
 from hingecells.cells.triode_unit import TriodeUnit
 from hingecells.check import check_layout
 from hingecells.layout import Drawing
@@ -73,6 +73,8 @@ def test_netlist_ties_each_row_s_dummies_to_its_body():
     ((Row("nfet", "b", ()),), "a row without slots"),
     ((Row("nfet", "b", (Slot("M", unit("pfet", 1.0, 1.0), "d", "g", "s"),)),), "must be a bare nfet unit"),
     ((Row("nfet", "b", (Slot("M", unit("nfet", 1.0, 0.3), "d", "g", "s"),)),), "under the 0.5 um"),
+    ((Row("nfet", "b", (Slot("D", unit("nfet", 1.0, 1.0), "b", "b", "b", flip=True),)),), "dummy slot D is flipped"),
+    ((Row("nfet", "b", (Slot("M", unit("nfet", 1.0, 1.0), "d", "g", "s"),) * 2),), "names two slots alike"),
 ])
 def test_rows_that_cannot_be_drawn_are_refused(rows, message):
     with pytest.raises(CellError, match=message):
@@ -103,3 +105,38 @@ def test_flipped_units_route_and_pass_the_layout_check(tmp_path, kit):
     path = Flipped().write(tmp_path)["gds"]
     report = check_layout(path, kit, dummies=True)
     assert (report.rings, report.devices) == (2, 36)
+
+
+@dataclass(frozen=True)
+class Gapped(Stacks):
+    """The same stacks with a switch closing each row past a dummy slot of the last stack unit's size."""
+
+    @property
+    def name(self):
+        return "gapped"
+
+    def rows(self):
+        switches = {"nfet": unit("nfet", 2.0, 0.5), "pfet": unit("pfet", 2.0, 0.5)}
+        return tuple(Row(row.device, row.body, row.slots + (gap(row.slots[-1].unit, row.body),
+                                                            Slot(f"MS{row.device[0]}", switches[row.device],
+                                                                 "out", "x", "x")))
+                     for row in super().rows())
+
+    def spice(self):
+        return super().spice().replace(".subckt stacks", ".subckt gapped").replace(".ends stacks", ".ends gapped")
+
+
+def test_a_dummy_slot_is_written_as_a_dummy_of_its_unit_tied_to_the_body():
+    lines = [line.split() for line in Gapped().spice().splitlines() if line.startswith("XD") and "_gap" in line]
+    assert lines == [["XD0_gap", "vss", "vss", "vss", "vss", "triode_unit_bare_test_w400_l50"],
+                     ["XD1_gap", "vdd", "vdd", "vdd", "vdd", "triode_unit_p_bare_test_w800_l50"]]
+
+
+def test_a_dummy_slot_is_drawn_as_a_dummy_tied_to_its_ring(tmp_path, kit):
+    plain = check_layout(Stacks().write(tmp_path / "plain")["gds"], kit, dummies=True)
+    report = check_layout(Gapped().write(tmp_path / "gapped")["gds"], kit, dummies=True)
+    print(f"gapped: {report.devices} devices, {report.dummies} dummies against {plain.dummies}", flush=True)
+
+    # Each row gains the dummy slot with its two caps, and the switch with its two caps
+    assert (report.rings, report.devices) == (2, 36 + 2 * 6)
+    assert report.dummies == plain.dummies + 2 * 5

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from hingecells.cells.base import Cell, CellError, count, length, size, variant_name
-from hingecells.cells.rows import Row, Slot, check_rows, draw_rows, instance_lines, spice_lines
+from hingecells.cells.rows import Row, Slot, check_rows, draw_rows, gap, instance_lines, spice_lines
 from hingecells.cells.triode_unit import TriodeUnit
 from hingecells.layout import Drawing
 
@@ -37,7 +37,9 @@ class MirrorClassAB(Cell):
     cascode_units units of the same w at its own length. The nfet devices
     and their cascodes sit in two rows, each in a p+ ring at vss, and the pfet
     devices with their cascodes in one row in an n+ ring at vdd, all with
-    dummies on every side. The inverter's pfet is twice its nfet's width.
+    dummies on every side. The switches and the inverter close the nfet
+    cascode row and the pfet row, each past a full-size dummy slot that keeps
+    them off the mirror units. The inverter's pfet is twice its nfet's width.
     """
 
     nfet_w: float = 10.0
@@ -114,9 +116,12 @@ class MirrorClassAB(Cell):
     def rows(self) -> tuple[Row, ...]:
         """The nfet devices, then their cascodes with the nfet switches, then the pfet devices and cascodes.
 
-        Each row runs its sources down and its drains and gates up, save the
-        flipped pfet cascodes and nfet switches, so that the node between a
-        device and its cascode reaches one field of buses only.
+        The switches and the inverter stand at the right end of their row, past
+        a dummy slot of the last mirror unit's size, so that the end units of
+        each row's mirror see a full dummy on both sides, as the ring's end
+        dummy on the left. Each row runs its sources down and its drains and
+        gates up, save the flipped pfet cascodes and nfet switches, so that the
+        node between a device and its cascode reaches one field of buses only.
         """
         switch_n = self.unit("nfet", self.switch_w, SWITCH_LENGTH)
         switch_p = self.unit("pfet", self.switch_w, SWITCH_LENGTH)
@@ -130,9 +135,11 @@ class MirrorClassAB(Cell):
         pfet_logic = (Slot("MPS", switch_p, "out", "sel", "ostr"),
                       Slot("MPV", switch_p, "out", "selb", "oinv"),
                       Slot("MPI", inverter_p, "selb", "sel", "vdd"))
+        cascodes = self.devices("nfet", cascode=True)
+        pfets = self.interleave(self.devices("pfet", False), self.devices("pfet", True))
         return (Row("nfet", "vss", self.devices("nfet", cascode=False)),
-                Row("nfet", "vss", self.devices("nfet", cascode=True) + nfet_logic),
-                Row("pfet", "vdd", self.interleave(self.devices("pfet", False), self.devices("pfet", True)) + pfet_logic))
+                Row("nfet", "vss", cascodes + (gap(cascodes[-1].unit, "vss"),) + nfet_logic),
+                Row("pfet", "vdd", pfets + (gap(pfets[-1].unit, "vdd"),) + pfet_logic))
 
     @staticmethod
     def interleave(devices: tuple[Slot, ...], cascodes: tuple[Slot, ...]) -> tuple[Slot, ...]:

@@ -36,6 +36,16 @@ class Row:
     slots: tuple[Slot, ...]
 
 
+def gap(unit: TriodeUnit, body: str, name: str = "gap") -> Slot:
+    """A dummy slot of a unit's size, every terminal on the body, to stand between a matched run and other devices."""
+    return Slot(name, unit, body, body, body)
+
+
+def is_dummy(row: Row, slot: Slot) -> bool:
+    """Whether a slot is a dummy inside the row: drain, gate and source all on the body."""
+    return slot.d == slot.g == slot.s == row.body
+
+
 def dummy_units(row: Row) -> dict[str, TriodeUnit]:
     """The dummies a row needs, named by size so that no two libraries clash."""
     kit = row.slots[0].unit.kit
@@ -71,6 +81,11 @@ def check_rows(cell: str, rows: tuple[Row, ...]) -> None:
             if unit.l < 0.5 - 1e-9:
                 raise CellError(f"{cell}: slot {slot.name} has l = {unit.l} um, under the 0.5 um that keeps "
                                 f"its gate and drain tracks apart")
+            if is_dummy(row, slot) and slot.flip:
+                raise CellError(f"{cell}: dummy slot {slot.name} is flipped; it ties up its gate column")
+        names = [slot.name for slot in row.slots]
+        if len(set(names)) != len(names):
+            raise CellError(f"{cell}: a row names two slots alike")
 
 
 def spice_lines(rows: tuple[Row, ...]) -> list[str]:
@@ -87,10 +102,13 @@ def spice_lines(rows: tuple[Row, ...]) -> list[str]:
 def instance_lines(rows: tuple[Row, ...]) -> list[str]:
     lines = []
     for number, row in enumerate(rows):
-        for slot in row.slots:
-            lines.append(f"X{slot.name} {slot.d} {slot.g} {slot.s} {row.body} {slot.unit.name}")
-        dummies = dummy_units(row)
         body = row.body
+        for slot in row.slots:
+            if is_dummy(row, slot):
+                lines.append(f"XD{number}_{slot.name} {body} {body} {body} {body} {slot.unit.name}")
+            else:
+                lines.append(f"X{slot.name} {slot.d} {slot.g} {slot.s} {body} {slot.unit.name}")
+        dummies = dummy_units(row)
         for index, slot in enumerate(row.slots):
             for side in ("below", "above"):
                 lines.append(f"XD{number}_{side}_{index} {body} {body} {body} {body} {dummies[f'cap_{slot.name}'].name}")
@@ -124,8 +142,10 @@ class RowDrawer:
     pads to the field above, on met3 tracks, and a flipped unit does the
     reverse. A pad on the body net lands on the ring instead. Nets with buses
     in several fields are joined by met3 jumpers left of the rings. Dummies join
-    their pads on met2 and tie to the ring through a via1. A row above the
-    first moves right until none of its tracks meets a track of another net.
+    their pads on met2 and tie to the ring through a via1, save a dummy slot
+    inside a row, whose met2 runs up its gate column onto the tie of its cap
+    above. A row above the first moves right until none of its tracks meets a
+    track of another net.
     """
 
     def __init__(self, drawing: Drawing, cell: str, rows: tuple[Row, ...], ports: list[str]):
@@ -310,7 +330,13 @@ class RowDrawer:
         for slot, item in zip(row.slots, slot_drawings):
             cap = drawn[f"cap_{slot.name}"]
             put(cap, x, 0, None, "below")
-            put(item, x, cap_height, {"d": slot.d, "g": slot.g, "s": slot.s}, "", slot.flip)
+            if is_dummy(row, slot):
+                gates = {pin.box.center_x for drawn_item in (item, cap) for pin in drawn_item.pins if pin.name == "g"}
+                if len(gates) != 1:
+                    raise CellError(f"{self.cell}: dummy slot {slot.name} has its gate pad off its cap's column")
+                put(item, x, cap_height, None, "join")
+            else:
+                put(item, x, cap_height, {"d": slot.d, "g": slot.g, "s": slot.s}, "", slot.flip)
             put(cap, x, cap_height + slot_height, None, "above")
             x += item.cell.bbox().width() + SLOT_GAP
         put(drawn["corner"], x, 0, None, "right")
@@ -375,6 +401,9 @@ class RowDrawer:
         elif side == "above":
             pad = drawing.via_pad(gate.center_x, ring.top + width // 2)
             drawing.box("met2", Box(gate.left, gate.bottom, gate.right, pad.top))
+        elif side == "join":
+            # A dummy slot inside the row runs up its gate column, which is its cap's, onto the cap's tie
+            drawing.box("met2", Box(gate.left, gate.bottom, gate.right, ring.top + width // 2))
         elif side == "left":
             pad = drawing.via_pad(ring.left - width // 2, gate.center_y)
             drawing.box("met2", Box(pad.left, gate.bottom, gate.right, gate.top))

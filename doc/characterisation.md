@@ -113,9 +113,11 @@ Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row
 
 ## Class-AB mirror
 
-The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side: the nfet devices and their cascodes each in a p+ ring at vss, and the pfet devices beside their cascodes in an n+ ring at vdd. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`python3 studies/mirror_ab/run.py`).
+The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side. The nfet devices and their cascodes each sit in a p+ ring at vss, and the pfet devices sit beside their cascodes in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row at its right end. Each group stands past a dummy slot of the size of the row's last mirror unit, 10/1 in the nfet cascode row and 10/2 in the pfet row, tied to the ring like every other dummy. So the mirror units at both ends of each row see a full-size dummy beyond them, the ring's end dummy on the left and the dummy slot on the right, and no mirror unit stands next to a switch or the inverter. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`python3 studies/mirror_ab/run.py`).
 
 The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch. For thd_db it then closes OTA A's loop around in with a gain of 1e4, drives a 1 kHz sine of 30 uA peak into in, and writes two whole periods after one of settling, 1024 points a period, for each branch. hingecells.measure.thd prints one figure a branch, straight first.
+
+OTA A is ideal in this bench. It drives the input pair's gates gn and gp through E sources with a flat gain of 10^4, with no pole of their own, no swing limit and no offset or mismatch, and the only pole of the closed loop is Cloop at its input node. So thd_db is the mirror's own distortion at nominal devices, not the distortion of the block that OTA A and the mirror form.
 
 | corner | mirror_ab.ratio_error_pct | limit | thd_db, straight | thd_db, inverting | limit | mirror_ab.ratio_error_10na_pct (stretch) |
 |---|---|---|---|---|---|---|
@@ -123,13 +125,15 @@ The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on 
 | ss_hot | 0.510 % | 1 % | -69.3 dB | -68.8 dB | -60 dB | 38.0 % |
 | ff_cold | 0.250 % | 1 % | -70.9 dB | -64.4 dB | -60 dB | 7.8 % |
 
-Run: `signoff run signoff/primitives.toml`, on the extracted netlist, 618 s in all on 8 cores. The stretch rows miss at every corner, mirror_ab_small at 10 nA and mirror_ab_thd_low against the paper's -80 dB. The worst THD, -64.4 dB on the inverting branch at ff_cold, comes from the difference between the nfet and the pfet half-cycle. studies/mirror_ab traces it to the drain mismatch of the nfet copies, which drain at vlo behind their cascodes.
+Run: `signoff sim signoff/primitives.toml mirror_ab --corner tt` (209 s), `--corner ss_hot` (279 s) and `--corner ff_cold` (277 s), the last two side by side, on the extracted netlist of the cell with the dummy slots at its row ends. Each figure equals, to the digits shown, the one that `signoff run signoff/primitives.toml` gave before the dummy slots were added (618 s in all on 8 cores). The stretch rows miss at every corner, mirror_ab_small at 10 nA and mirror_ab_thd_low against the paper's -80 dB. The worst THD, -64.4 dB on the inverting branch at ff_cold, comes from the difference between the nfet and the pfet half-cycle. studies/mirror_ab traces it to the drain mismatch of the nfet copies, which drain at vlo behind their cascodes.
 
-A first attempt wrote OTA A's gate drive as B sources. Its 1 kHz run finished at tt but ran past 25 minutes at ss_hot and ff_cold and was stopped. The bench now writes the gate drive as polynomial E sources, as studies/mirror_ab recommends, and one corner of the whole bench takes about 6 minutes on the extracted cell (`signoff sim signoff/primitives.toml mirror_ab --corner ff_cold`, 402 s).
+A first attempt wrote OTA A's gate drive as B sources. Its 1 kHz run finished at tt but ran past 25 minutes at ss_hot and ff_cold and was stopped. The bench now writes the gate drive as polynomial E sources, as studies/mirror_ab recommends, and one corner of the whole bench takes 3.5 to 7 minutes on the extracted cell (402 s for `signoff sim signoff/primitives.toml mirror_ab --corner ff_cold` in the run before the dummy slots, 209 s to 279 s in the runs above).
 
 | cell | size | area_um2 |
 |---|---|---|
-| mirror_class_ab | 380.44 by 78.455 um | 29848 |
+| mirror_class_ab | 382.7 by 78.455 um | 30025 |
+
+Run: `signoff run signoff/primitives.toml --only drc,lvs,pex,lef`. The size is its lef item mirror_class_ab/size and the area is mirror_class_ab.area_um2 in build/signoff/primitives/report.json. The dummy slot adds one slot pitch, 2.26 um, to the nfet cascode row, which is the widest, so the cell grew from 380.44 by 78.455 um (29848 um2) with the switches at the row ends.
 
 ## Layout check
 

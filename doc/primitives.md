@@ -20,6 +20,8 @@ Every cell with devices sits in a closed guard ring of its kind tied to a pin, a
 
 Each figure is the worst over the three corners of the locked specification, from `signoff run signoff/primitives.toml` on the extracted netlists, unless the row says otherwise.
 
+The mirror_ab bench drives the input pair's gates gn and gp through ideal sources, a flat gain of 10^4 with no pole of their own, no swing limit and no mismatch. So mirror_ab_thd is the mirror's own distortion at nominal devices and not the block's. In the block, OTA A has less gain at the harmonics' frequencies and the copies mismatch, and doc/multiplier.md budgets both in its rows thd and thd_mismatch.
+
 | row | cell | figure | limit |
 |---|---|---|---|
 | array_weight_error | unit_array | 0.0049 LSB at ff_cold | 0.1 LSB |
