@@ -31,7 +31,11 @@ RINGS := guard_ring ring 1 guard_ring_n ring 1 \
 	res_string sub 1 res_string_min sub 1 res_string_w2p85 sub 1 \
 	triode_tile b 4 triode_tile_mirrored b 4 triode_tile_p b 4 triode_tile_p_mirrored b 4 \
 	triode_tile_bare b 1 triode_tile_bare_mirrored b 1 triode_tile_p_bare b 1 triode_tile_p_bare_mirrored b 1 \
-	unit_array b 1 matched_pair b 1 matched_pair_n b 1 mirror_simple b 1 mirror_simple_p b 1
+	unit_array b 1 matched_pair b 1 matched_pair_n b 1 mirror_simple b 1 mirror_simple_p b 1 \
+	guard_ring_min ring 1 guard_ring_max ring 1 guard_ring_n_min ring 1 guard_ring_n_max ring 1 \
+	triode_unit_max b 1 triode_unit_p_max b 1 triode_tile_bare_min b 1 triode_tile_max b 8 triode_tile_bare_max b 1 \
+	unit_array_min b 1 unit_array_max b 1 matched_pair_min b 1 matched_pair_max b 1 matched_pair_n_max b 1 \
+	mirror_simple_min b 1 mirror_simple_max b 1 mirror_simple_p_max b 1 res_string_max sub 1
 
 checks: layout-check
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
@@ -42,7 +46,9 @@ budget: $(PYTHON)
 	$(PYTHON) -m hingecells.analysis
 
 # Check that every device sits in a closed ring of its kind tied to a pin, and that arrays carry dummies
-ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p mirror_class_ab
+ARRAYS := unit_array matched_pair matched_pair_n mirror_simple mirror_simple_p mirror_class_ab \
+	unit_array_min unit_array_max matched_pair_min matched_pair_max matched_pair_n_max \
+	mirror_simple_min mirror_simple_max mirror_simple_p_max mirror_class_ab_min mirror_class_ab_max
 
 layout-check: all
 	$(PYTHON) -m hingecells.check build/gds/*.gds

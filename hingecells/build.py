@@ -67,10 +67,10 @@ def range_corners() -> list:
         MirrorClassAB(**mirror_smallest, variant="min"),
         MirrorClassAB(**mirror_largest, variant="max"),
         ResString(w=5.73, l=1000.0, segments=64, variant="max"),
-        GuardRing(kind="p", width=0.55, height=0.55, variant="min"),
-        GuardRing(kind="p", width=1000.0, height=1000.0, variant="max"),
-        GuardRing(kind="n", width=0.55, height=0.55, variant="min"),
-        GuardRing(kind="n", width=1000.0, height=1000.0, variant="max"),
+        GuardRing(kind="p", width=0.63, height=0.63, variant="min"),
+        GuardRing(kind="p", width=300.0, height=300.0, variant="max"),
+        GuardRing(kind="n", width=0.63, height=0.63, variant="min"),
+        GuardRing(kind="n", width=300.0, height=300.0, variant="max"),
     ]
 
 

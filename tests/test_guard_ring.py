@@ -69,6 +69,8 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path, kit):
 @pytest.mark.parametrize("fields, message", [
     (dict(kind="x"), "must be one of p, n"),
     (dict(width=0.545), "under the kit's minimum of 0.55"),
+    (dict(width=0.625), "narrower than psdm.1 (0.38 um); take at least 0.63 um"),
+    (dict(kind="n", height=0.625), "narrower than nsdm.1 (0.38 um); take at least 0.63 um"),
     (dict(height=4.002), "off the 0.005 um grid"),
     (dict(width="4"), "must be a number"),
 ])
@@ -125,6 +127,6 @@ def test_command_fails_every_file_without_its_kit(monkeypatch, capsys):
 
 def test_smallest_ring_is_closed(tmp_path, kit):
     for kind in ("p", "n"):
-        cell = GuardRing(kind=kind, width=0.55, height=0.55)
+        cell = GuardRing(kind=kind, width=0.63, height=0.63)
         path = cell.write(tmp_path)["gds"]
         assert check_ring(path, kit, "ring", cell.name).tap_holes == 1

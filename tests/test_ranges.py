@@ -46,7 +46,7 @@ def test_res_string_corners_draw(w, l, segments):
     drawn(ResString(w=w, l=l, segments=segments))
 
 
-@pytest.mark.parametrize("kind, width, height", list(itertools.product(("p", "n"), (0.55, 1000.0), (0.55, 1000.0))))
+@pytest.mark.parametrize("kind, width, height", list(itertools.product(("p", "n"), (0.63, 300.0), (0.63, 300.0))))
 def test_guard_ring_corners_draw(kind, width, height):
     drawn(GuardRing(kind=kind, width=width, height=height))
 

@@ -17,8 +17,8 @@ CASES = [
     (TriodeUnit, "fingers", 32, 33),
     (MatchedPair, "l", 20.0, 20.005),
     (MatchedPair, "fingers", 64, 66),
-    (GuardRing, "width", 1000.0, 1000.005),
-    (GuardRing, "height", 1000.0, 1000.005),
+    (GuardRing, "width", 300.0, 300.005),
+    (GuardRing, "height", 300.0, 300.005),
     (ResString, "l", 1000.0, 1000.005),
     (ResString, "segments", 64, 65),
     (TriodeTile, "columns", 8, 9),
@@ -114,7 +114,7 @@ def test_build_list_refuses_two_sizes_under_one_name():
         check_names([TriodeUnit(fingers=3, variant="f3"), TriodeUnit(fingers=4, variant="f3")])
 
 
-@pytest.mark.parametrize("cell", [TriodeUnit(w=20.0, l=20.0, fingers=32), GuardRing(width=1000.0, height=1000.0),
+@pytest.mark.parametrize("cell", [TriodeUnit(w=20.0, l=20.0, fingers=32), GuardRing(width=300.0, height=300.0),
                                   ResString(l=1000.0, segments=64)], ids=lambda cell: cell.name)
 def test_largest_sizes_draw(cell):
     drawing = cell.draw()
@@ -138,8 +138,8 @@ def test_readme_ranges_are_the_generators():
              "UnitArray": UnitArray, "MatchedPair": MatchedPair, "MirrorSimple": MirrorSimple,
              "MirrorClassAB": MirrorClassAB}
 
-    # Give the array one small group, so that its core may shrink to one cell
-    base = {"UnitArray": dict(groups=(Group("a", 1, "ga", "sa"),))}
+    # Give the array one small group and one row, so that its core may shrink to one cell and take three dummy rings
+    base = {"UnitArray": dict(groups=(Group("a", 1, "ga", "sa"),), rows=1)}
     for kind, field, low, high in readme_ranges():
         print(f"{kind}.{field}: {low} to {high}", flush=True)
         fields = base.get(kind, {})
@@ -147,7 +147,7 @@ def test_readme_ranges_are_the_generators():
         step = 1 if whole else 0.005
         cast = int if whole else float
         for value in (low, high):
-            assert getattr(kinds[kind](**fields, **{field: cast(value)}), field) == value
+            assert getattr(kinds[kind](**{**fields, field: cast(value)}), field) == value
         for value in (low - step, high + step):
             with pytest.raises(CellError):
-                kinds[kind](**fields, **{field: cast(round(value, 3))})
+                kinds[kind](**{**fields, field: cast(round(value, 3))})

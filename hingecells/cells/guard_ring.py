@@ -9,7 +9,9 @@ from hingecells.cells.base import Cell, CellError, choice, length, variant_name
 from hingecells.layout import Box, Drawing
 
 KINDS = ("p", "n")
-SIDE_MAX = 1000.0
+
+# The n-well of a larger n+ ring fails Magic's nwell.4, which looks for a tap in each 314.56 um tile of a well
+SIDE_MAX = 300.0
 
 # KLayout's li.5 check takes time that grows with the square of the contacts in one li ring, so a tile or
 # array whose ring is longer than this is refused; a 10 mm ring held the deck for 18 minutes
@@ -139,6 +141,14 @@ class GuardRing(Cell):
         smallest = 2 * kit.rule("ct.2") + kit.rule("ct.1")
         self.settle("width", length(self.name, "width", self.width, kit, smallest, SIDE_MAX))
         self.settle("height", length(self.name, "height", self.height, kit, smallest, SIDE_MAX))
+
+        # Refuse a box whose implant hole would be narrower than the implant's own spacing
+        implant = "psdm.1" if self.kind == "p" else "nsdm.1"
+        hole = kit.rule(implant) + 2 * kit.rule("psd.5a")
+        for field in ("width", "height"):
+            if getattr(self, field) < hole - 1e-9:
+                raise CellError(f"{self.name}: {field} = {getattr(self, field)} um leaves the implant ring a hole "
+                                f"narrower than {implant} ({kit.rule(implant)} um); take at least {round(hole, 3)} um")
 
     @property
     def name(self) -> str:

@@ -59,39 +59,50 @@ Every cell also takes `variant`, a suffix that names a second size of the same g
 
 ### Ranges of the fields
 
-Lengths are in um and lie on the kit's 5 nm grid.
+Lengths are in um and lie on the kit's 5 nm grid. Every size inside these ranges passes signoff's drc and lvs, because the build list holds the smallest and the largest size of each generator (the cells named `_min` and `_max` in signoff/primitives.toml), and a size outside them raises `CellError` when you construct the cell.
 
 | cell | field | range |
 |---|---|---|
 | TriodeUnit | device | `"nfet"` or `"pfet"` |
-| TriodeUnit | w | 0.42 to 100 |
-| TriodeUnit | l | 0.15 to 100 |
-| TriodeUnit | fingers | 1 to 64 |
+| TriodeUnit | w | 0.42 to 20 |
+| TriodeUnit | l | 0.15 to 20 |
+| TriodeUnit | fingers | 1 to 32 |
 | TriodeUnit | ring | True or False |
 | TriodeTile | unit | a TriodeUnit |
-| TriodeTile | columns, rows | 1 to 8 |
+| TriodeTile | columns, rows | 1 to 8, with the tile at most 1000 um a side |
 | TriodeTile | mirror | True or False |
-| UnitArray | unit | a bare nfet TriodeUnit |
-| UnitArray | groups | a tuple of `Group(name, units, gate, terminal)`, which names the ports |
-| UnitArray | columns, rows | 1 to 31, odd, the core without its dummies |
-| UnitArray | dummy_rings | 1 to 3 |
+| UnitArray | unit | a bare nfet TriodeUnit, long enough for a met3 track of each net between its pads |
+| UnitArray | groups | a tuple of `Group(name, units, gate, terminal)`, which names the ports, with every unit inside the core |
+| UnitArray | columns | 1 to 31, odd, the core without its dummies, with the ring at most 1000 um long |
+| UnitArray | rows | 1 to 11, odd, with the default unit (0.5/14) and one ring of dummies, and in general as many as keep every diffusion within LU.2 of the ring |
+| UnitArray | dummy_rings | 1 to 3, with the core rows and twice the dummy rings at most 13 with the default unit |
 | MatchedPair | device | `"pfet"` or `"nfet"` |
 | MatchedPair | w | 0.42 to 11, the width of one finger |
-| MatchedPair | l | 2 to 100 |
-| MatchedPair | fingers | 2 to 128, even, the fingers of each device |
+| MatchedPair | l | 2 to 20 |
+| MatchedPair | fingers | 2 to 64, even, the fingers of each device |
 | MirrorSimple | device | `"nfet"` or `"pfet"` |
 | MirrorSimple | w | 0.42 to 10, the width of one unit |
 | MirrorSimple | l | 0.5 to 20 |
 | MirrorSimple | ratio | 1 to 8 |
 | MirrorClassAB | nfet_w, pfet_w, switch_w, inverter_w | 0.42 to 10, the width of one unit |
-| MirrorClassAB | nfet_l, nfet_cascode_l, pfet_l, pfet_cascode_l | 0.5 to 20 |
+| MirrorClassAB | nfet_l, pfet_l | 0.5 to 10 |
+| MirrorClassAB | nfet_cascode_l, pfet_cascode_l | 0.5 to 4 |
 | MirrorClassAB | nfet_units, nfet_cascode_units | 2 to 32, even |
 | MirrorClassAB | pfet_units, pfet_cascode_units | even, from 2 to 32, and equal to each other |
 | GuardRing | kind | `"p"` or `"n"` |
-| GuardRing | width, height | 0.55 to 1000, the inner box |
+| GuardRing | width, height | 0.63 to 300, the inner box |
 | ResString | w | 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that Magic extracts as a sized res_xhigh_po |
 | ResString | l | 0.51 to 1000, the length of each segment's body |
 | ResString | segments | 2 to 64 |
+
+Two limits depend on more than one field, so the generators of tiles and arrays compute them when you construct the cell.
+
+| limit | cells | what is refused |
+|---|---|---|
+| latch-up reach | UnitArray, TriodeTile of bare units | a diffusion more than 14.915 um from the contacts of the ring around it, the reach that Magic's LU.2 (n+ diffusion to p+ tap) and LU.3 (p+ diffusion to n+ tap) grow from each tap contact. With the default 0.5/14 unit, the core rows and twice the dummy rings add up to 13 at most, so a 7 by 11 core with one ring of dummies is taken and 7 by 13 is refused |
+| ring length | UnitArray, TriodeTile | a ring or a tile longer than 1000 um on a side. KLayout's li.5 check takes time that grows with the square of the contacts in one li ring, and a 10.5 mm ring held it for 18 minutes |
+
+The caps on the single fields have reasons of their own. A triode unit 20 um wide keeps its diffusion within LU.2 and LU.3 of its own ring, and 20 um is the longest gate that the plan draws. 32 fingers are the half of the largest matched pair. The matched pair's 11 um finger keeps the quad's centre line within LU.2 and LU.3. The class-AB mirror's copies reach the 10 um gate of the widest conveyor candidate in hingecells/blocks/sizing.py, and at 32 units a device its rows are about 2.4 mm long, which signoff's drc checks in about two minutes.
 
 ### Pins
 
