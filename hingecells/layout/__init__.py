@@ -206,13 +206,199 @@ class Drawing:
 
 LEF_METALS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 
+# Least width of each LEF metal, by rule name
+LEF_WIDTHS = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1"}
+
+# Spacing of each LEF metal to metal 3 um wide or more. li1 has no such rule and takes its least spacing.
+LEF_WIDE_SPACINGS = {"li1": "li.3", "met1": "m1.3b", "met2": "m2.3b", "met3": "m3.3d"}
+
+# The layer from which a router drops a via onto each LEF metal
+LAYER_ABOVE = {"li1": "met1", "met1": "met2", "met2": "met3", "met3": "met4"}
+
+SIDES = ("left", "bottom", "right", "top")
+
+
+@dataclass(frozen=True)
+class Access:
+    """How a router reaches one pin, through a via from the layer above ("above") or on its own layer from a side."""
+
+    pin: str
+    layer: str
+    side: str
+
+    def __str__(self) -> str:
+        if self.side == "above":
+            return f"{self.pin} through a via from {LAYER_ABOVE[self.layer]}"
+        return f"{self.pin} on {self.layer} from the {self.side}"
+
+
+def check_drawing(drawing: Drawing) -> db.Box:
+    """Return the outline of a drawing that a LEF can describe, or refuse the drawing."""
+    if not isinstance(drawing, Drawing):
+        raise DrawingError(f"no drawing to write a LEF for, got {type(drawing).__name__}")
+    box = drawing.cell.bbox()
+    if box.empty():
+        raise DrawingError(f"cell {drawing.name} has no shapes")
+    if box.left != 0 or box.bottom != 0:
+        raise DrawingError(f"cell {drawing.name} must start at the origin before its LEF is written")
+    names = [pin.name for pin in drawing.pins]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise DrawingError(f"cell {drawing.name} has more than one pin named {doubled}")
+    for pin in drawing.pins:
+        if pin.layer not in LEF_METALS:
+            raise DrawingError(f"pin {pin.name} of {drawing.name} is on {pin.layer}, which is no LEF metal")
+        if pin.box.width <= 0 or pin.box.height <= 0:
+            raise DrawingError(f"pin {pin.name} of {drawing.name} has an empty box {pin.box}")
+        if not (db.Region(pin.box.to_db()) - drawing.region(pin.layer)).is_empty():
+            raise DrawingError(f"pin {pin.name} of {drawing.name} is not wholly on {pin.layer}")
+    return box
+
+
+def other_metal(drawing: Drawing, layer: str) -> db.Region:
+    """The metal of a layer that no pin shape covers."""
+    pins = db.Region([pin.box.to_db() for pin in drawing.pins if pin.layer == layer])
+    return (drawing.region(layer) - pins).merged()
+
+
+def window_margin(drawing: Drawing, layer: str) -> int:
+    """How far a pin's free window reaches past the pin.
+
+    The metal that a router adds around a via on the pin may overhang the pin
+    by up to a least width, and it must keep the wide spacing from the OBS,
+    whose rectangles are mostly 3 um wide or more.
+    """
+    return drawing.rule(LEF_WIDTHS[layer]) + drawing.rule(LEF_WIDE_SPACINGS[layer])
+
+
+def side_band(outline: db.Box, shape: db.Box, side: str, across: int = 0) -> db.Box:
+    """The band from a shape straight out to one side of an outline, widened across by a margin."""
+    if side == "left":
+        return db.Box(outline.left, shape.bottom - across, shape.left, shape.top + across)
+    if side == "right":
+        return db.Box(shape.right, shape.bottom - across, outline.right, shape.top + across)
+    if side == "bottom":
+        return db.Box(shape.left - across, outline.bottom, shape.right + across, shape.bottom)
+    return db.Box(shape.left - across, shape.top, shape.right + across, outline.top)
+
+
+def nearness(outline: db.Box, shape: db.Box, side: str) -> tuple[int, int]:
+    """Rank a side of the outline by its distance from a shape, then by the shape's edge that faces it, longest first."""
+    band = side_band(outline, shape, side)
+    if side in ("left", "right"):
+        return band.width(), -shape.height()
+    return band.height(), -shape.width()
+
+
+def side_gap(shape: db.Box, piece: db.Box, side: str) -> int:
+    """The gap from a shape to a piece that lies beyond one of its sides."""
+    return {"left": shape.left - piece.right, "bottom": shape.bottom - piece.top,
+            "right": piece.left - shape.right, "top": piece.bottom - shape.top}[side]
+
+
+def pin_window(drawing: Drawing, pin: Pin, others: db.Region) -> db.Region:
+    """The free window around a pin on its own layer.
+
+    The pin is grown on each side by the window margin, or less where other
+    metal sits nearer, and kept inside the outline. Metal that touches the
+    pin, such as the rest of a ring, stays out of the window but does not
+    stop it.
+    """
+    shape = pin.box.to_db()
+    margin = window_margin(drawing, pin.layer)
+    reach = shape.enlarged(margin, margin)
+
+    # Stop each side at nearer metal
+    grown = {}
+    for side in SIDES:
+        front = db.Region(side_band(reach, shape, side)) & others
+        gaps = [side_gap(shape, piece.bbox(), side) for piece in front.each()]
+        grown[side] = min([margin] + [gap for gap in gaps if gap > 0])
+    window = db.Box(shape.left - grown["left"], shape.bottom - grown["bottom"],
+                    shape.right + grown["right"], shape.top + grown["top"])
+    return (db.Region(window) & db.Region(drawing.cell.bbox())) - others
+
+
+def pin_channel(drawing: Drawing, pin: Pin, side: str) -> db.Box:
+    """The channel from a pin to one side of the outline, the window margin wider than the pin on either hand."""
+    outline = drawing.cell.bbox()
+    return side_band(outline, pin.box.to_db(), side, window_margin(drawing, pin.layer)) & outline
+
+
+def pin_access(drawing: Drawing) -> list[Access]:
+    """Decide how a router reaches each pin.
+
+    A pin is reached through a via from the layer above when the cell draws
+    nothing on that layer, since the LEF then leaves it free over the whole
+    cell. Otherwise it is reached on its own layer from the nearest side of
+    the outline whose channel holds no metal but the pin's own. Of two sides
+    equally near, the one that faces the pin's longer edge is taken. A pin
+    that neither way reaches fails.
+    """
+    outline = check_drawing(drawing)
+    access = []
+    for pin in drawing.pins:
+        above = LAYER_ABOVE[pin.layer]
+        if above not in LEF_METALS or drawing.region(above).is_empty():
+            access.append(Access(pin.name, pin.layer, "above"))
+            continue
+
+        # Try the nearest side first
+        shape = pin.box.to_db()
+        metal = drawing.region(pin.layer) - db.Region(shape)
+        for side in sorted(SIDES, key=lambda side: nearness(outline, shape, side)):
+            if (db.Region(pin_channel(drawing, pin, side)) & metal).is_empty():
+                access.append(Access(pin.name, pin.layer, side))
+                break
+        else:
+            raise DrawingError(f"pin {pin.name} of {drawing.name} cannot be reached: {above} is drawn "
+                               f"and other {pin.layer} closes it in on every side")
+    return access
+
+
+def obstructions(drawing: Drawing) -> dict[str, list[db.Box]]:
+    """The OBS rectangles of each LEF metal that the cell draws.
+
+    Each layer's OBS is the outline less every pin's window and, for a pin
+    reached from a side, its channel. Parts thinner than the least width are
+    dropped, and then all metal that no pin covers is added back, so the OBS
+    always covers it.
+    """
+    outline = check_drawing(drawing)
+    others = {layer: other_metal(drawing, layer) for layer in LEF_METALS}
+    free = {layer: db.Region() for layer in LEF_METALS}
+
+    # Free each pin's window and channel
+    for pin, access in zip(drawing.pins, pin_access(drawing)):
+        free[pin.layer] += pin_window(drawing, pin, others[pin.layer])
+        if access.side != "above":
+            free[pin.layer] += db.Region(pin_channel(drawing, pin, access.side))
+
+    # Keep the rest on drawn layers
+    kept = {}
+    for layer in LEF_METALS:
+        if drawing.region(layer).is_empty():
+            continue
+        half = drawing.rule(LEF_WIDTHS[layer]) // 2
+        rest = (db.Region(outline) - free[layer]).sized(-half).sized(half) & db.Region(outline)
+        kept[layer] = rectangles(rest + others[layer], f"{drawing.name} {layer}")
+    return kept
+
+
+def rectangles(region: db.Region, what: str) -> list[db.Box]:
+    """Split a Manhattan region into rectangles, cut across or along, whichever gives fewer."""
+    region = region.merged()
+    modes = (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)
+    pieces = min((region.decompose_trapezoids(mode) for mode in modes), key=len)
+    if any(piece.area() != piece.bbox().area() for piece in pieces):
+        raise DrawingError(f"the OBS of {what} is not Manhattan")
+    return sorted((piece.bbox() for piece in pieces), key=lambda shape: (shape.bottom, shape.left))
+
 
 def write_lef(drawing: Drawing, ports: list[str]) -> str:
     """Write the LEF abstract of a drawn cell: size, pins and obstructions."""
+    box = check_drawing(drawing)
     microns = drawing.kit.dbu
-    box = drawing.cell.bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise DrawingError(f"cell {drawing.name} must start at the origin before its LEF is written")
 
     def number(value: int) -> str:
         return f"{value * microns:.3f}"
@@ -224,6 +410,11 @@ def write_lef(drawing: Drawing, ports: list[str]) -> str:
     missing = [port for port in ports if port not in named]
     if missing:
         raise DrawingError(f"cell {drawing.name} has no pin for ports {missing}")
+
+    # Refuse a pin that is no port, since its metal would be under neither a PIN nor an OBS
+    extra = [name for name in named if name not in ports]
+    if extra:
+        raise DrawingError(f"cell {drawing.name} has pins {extra} that are no ports")
 
     lines = [
         "VERSION 5.7 ;",
@@ -247,20 +438,10 @@ def write_lef(drawing: Drawing, ports: list[str]) -> str:
             f"  END {port}",
         ]
 
-    # Cover every metal that no pin shape covers
+    # Write the obstructions
     lines.append("  OBS")
-    for layer, lef_layer in LEF_METALS.items():
-        metal = drawing.region(layer)
-        pins = db.Region()
-        for pin in drawing.pins:
-            if pin.layer == layer:
-                pins.insert(pin.box.to_db())
-        rest = (metal - pins).merged()
-        if rest.is_empty():
-            continue
-        lines.append(f"      LAYER {lef_layer} ;")
-        for shape in sorted(rest.decompose_trapezoids_to_region().each(),
-                            key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
-            lines.append(rectangle(shape.bbox()))
+    for layer, shapes in obstructions(drawing).items():
+        lines.append(f"      LAYER {LEF_METALS[layer]} ;")
+        lines += [rectangle(shape) for shape in shapes]
     lines += ["  END", f"END {drawing.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -15,14 +15,11 @@ MACRO guard_ring
   END ring
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 4.705 0.415 ;
-        RECT 0.125 0.415 0.415 4.415 ;
-        RECT 4.415 0.415 4.705 4.415 ;
-        RECT 0.125 4.415 4.705 4.705 ;
+        RECT 0.000 0.000 4.830 4.830 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 4.415 ;
-        RECT 4.415 0.415 4.705 4.415 ;
-        RECT 0.125 4.415 4.705 4.705 ;
+        RECT 0.125 0.415 0.415 0.835 ;
+        RECT 4.415 0.415 4.705 0.835 ;
+        RECT 0.000 0.835 4.830 4.830 ;
   END
 END guard_ring
 

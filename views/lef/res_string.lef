@@ -87,51 +87,26 @@ MACRO res_string
   END sub
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 18.055 0.415 ;
-        RECT 0.125 0.415 0.415 217.935 ;
-        RECT 17.765 0.415 18.055 217.935 ;
-        RECT 1.095 1.095 2.505 3.175 ;
-        RECT 2.715 1.095 4.125 3.175 ;
-        RECT 4.335 1.095 5.745 3.175 ;
-        RECT 5.955 1.095 7.365 3.175 ;
-        RECT 7.575 1.095 8.985 3.175 ;
-        RECT 9.195 1.095 10.605 3.175 ;
-        RECT 10.815 1.095 12.225 3.175 ;
-        RECT 12.435 1.095 13.845 3.175 ;
-        RECT 14.055 1.095 15.465 3.175 ;
-        RECT 15.675 1.095 17.085 3.175 ;
-        RECT 1.095 215.175 2.505 217.255 ;
-        RECT 2.715 215.175 4.125 217.255 ;
-        RECT 4.335 215.175 5.745 217.255 ;
-        RECT 5.955 215.175 7.365 217.255 ;
-        RECT 7.575 215.175 8.985 217.255 ;
-        RECT 9.195 215.175 10.605 217.255 ;
-        RECT 10.815 215.175 12.225 217.255 ;
-        RECT 12.435 215.175 13.845 217.255 ;
-        RECT 14.055 215.175 15.465 217.255 ;
-        RECT 15.675 215.175 17.085 217.255 ;
-        RECT 0.125 217.935 18.055 218.225 ;
+        RECT 0.000 0.000 18.180 218.350 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 1.095 ;
-        RECT 17.765 0.415 18.055 1.095 ;
-        RECT 0.125 1.095 2.505 3.175 ;
-        RECT 2.715 1.095 4.125 3.175 ;
-        RECT 4.335 1.095 7.365 3.175 ;
-        RECT 7.575 1.095 10.605 3.175 ;
-        RECT 10.815 1.095 13.845 3.175 ;
-        RECT 14.055 1.095 15.465 3.175 ;
-        RECT 15.675 1.095 18.055 3.175 ;
-        RECT 0.125 3.175 0.415 215.175 ;
-        RECT 17.765 3.175 18.055 215.175 ;
-        RECT 0.125 215.175 2.505 217.255 ;
-        RECT 2.715 215.175 5.745 217.255 ;
-        RECT 5.955 215.175 8.985 217.255 ;
-        RECT 9.195 215.175 12.225 217.255 ;
-        RECT 12.435 215.175 15.465 217.255 ;
-        RECT 15.675 215.175 18.055 217.255 ;
-        RECT 0.125 217.255 0.415 217.935 ;
-        RECT 17.765 217.255 18.055 217.935 ;
-        RECT 0.125 217.935 18.055 218.225 ;
+        RECT 0.125 0.415 0.415 0.835 ;
+        RECT 17.765 0.415 18.055 0.835 ;
+        RECT 0.000 0.835 18.180 218.350 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 18.180 1.555 ;
+        RECT 0.000 1.555 2.870 2.715 ;
+        RECT 3.970 1.555 5.300 2.715 ;
+        RECT 6.400 1.555 8.540 2.715 ;
+        RECT 9.640 1.555 11.780 2.715 ;
+        RECT 12.880 1.555 14.210 2.715 ;
+        RECT 15.310 1.555 18.180 215.635 ;
+        RECT 0.000 2.715 15.310 215.635 ;
+        RECT 0.000 215.635 3.680 216.795 ;
+        RECT 4.780 215.635 6.920 216.795 ;
+        RECT 8.020 215.635 10.160 216.795 ;
+        RECT 11.260 215.635 13.400 216.795 ;
+        RECT 14.500 215.635 18.180 218.350 ;
+        RECT 0.000 216.795 14.500 218.350 ;
   END
 END res_string
 

@@ -39,33 +39,19 @@ MACRO res_string_min
   END sub
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 4.095 0.415 ;
-        RECT 0.125 0.415 0.415 6.445 ;
-        RECT 3.805 0.415 4.095 6.445 ;
-        RECT 1.095 1.095 1.445 3.175 ;
-        RECT 1.655 1.095 2.005 3.175 ;
-        RECT 2.215 1.095 2.565 3.175 ;
-        RECT 2.775 1.095 3.125 3.175 ;
-        RECT 1.095 3.685 1.445 5.765 ;
-        RECT 1.655 3.685 2.005 5.765 ;
-        RECT 2.215 3.685 2.565 5.765 ;
-        RECT 2.775 3.685 3.125 5.765 ;
-        RECT 0.125 6.445 4.095 6.735 ;
+        RECT 0.000 0.000 4.220 6.860 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 1.095 ;
-        RECT 3.805 0.415 4.095 1.095 ;
-        RECT 0.125 1.095 1.445 3.175 ;
-        RECT 1.655 1.095 2.005 3.175 ;
-        RECT 2.215 1.095 2.565 3.175 ;
-        RECT 2.775 1.095 4.095 3.175 ;
-        RECT 0.125 3.175 0.415 3.685 ;
-        RECT 3.805 3.175 4.095 3.685 ;
-        RECT 0.125 3.685 1.445 5.765 ;
-        RECT 1.655 3.685 2.565 5.765 ;
-        RECT 2.775 3.685 4.095 5.765 ;
-        RECT 0.125 5.765 0.415 6.445 ;
-        RECT 3.805 5.765 4.095 6.445 ;
-        RECT 0.125 6.445 4.095 6.735 ;
+        RECT 0.125 0.415 0.415 0.835 ;
+        RECT 3.805 0.415 4.095 0.835 ;
+        RECT 0.000 0.835 4.220 6.860 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 4.220 1.555 ;
+        RECT 0.000 1.555 1.280 2.715 ;
+        RECT 2.940 1.555 4.220 4.145 ;
+        RECT 0.000 2.715 2.940 4.145 ;
+        RECT 0.000 4.145 1.560 5.305 ;
+        RECT 2.660 4.145 4.220 6.860 ;
+        RECT 0.000 5.305 2.660 6.860 ;
   END
 END res_string_min
 

@@ -47,36 +47,21 @@ MACRO res_string_w2p85
   END sub
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 17.155 0.415 ;
-        RECT 0.125 0.415 0.415 10.935 ;
-        RECT 16.865 0.415 17.155 10.935 ;
-        RECT 1.095 1.095 3.945 3.175 ;
-        RECT 4.155 1.095 7.005 3.175 ;
-        RECT 7.215 1.095 10.065 3.175 ;
-        RECT 10.275 1.095 13.125 3.175 ;
-        RECT 13.335 1.095 16.185 3.175 ;
-        RECT 1.095 8.175 3.945 10.255 ;
-        RECT 4.155 8.175 7.005 10.255 ;
-        RECT 7.215 8.175 10.065 10.255 ;
-        RECT 10.275 8.175 13.125 10.255 ;
-        RECT 13.335 8.175 16.185 10.255 ;
-        RECT 0.125 10.935 17.155 11.225 ;
+        RECT 0.000 0.000 17.280 11.350 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 1.095 ;
-        RECT 16.865 0.415 17.155 1.095 ;
-        RECT 0.125 1.095 3.945 3.175 ;
-        RECT 4.155 1.095 7.005 3.175 ;
-        RECT 7.215 1.095 13.125 3.175 ;
-        RECT 13.335 1.095 17.155 3.175 ;
-        RECT 0.125 3.175 0.415 8.175 ;
-        RECT 16.865 3.175 17.155 8.175 ;
-        RECT 0.125 8.175 3.945 10.255 ;
-        RECT 4.155 8.175 10.065 10.255 ;
-        RECT 10.275 8.175 13.125 10.255 ;
-        RECT 13.335 8.175 17.155 10.255 ;
-        RECT 0.125 10.255 0.415 10.935 ;
-        RECT 16.865 10.255 17.155 10.935 ;
-        RECT 0.125 10.935 17.155 11.225 ;
+        RECT 0.125 0.415 0.415 0.835 ;
+        RECT 16.865 0.415 17.155 0.835 ;
+        RECT 0.000 0.835 17.280 11.350 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 17.280 1.555 ;
+        RECT 0.000 1.555 5.030 2.715 ;
+        RECT 6.130 1.555 9.620 2.715 ;
+        RECT 10.720 1.555 17.280 8.635 ;
+        RECT 0.000 2.715 10.720 8.635 ;
+        RECT 0.000 8.635 6.560 9.795 ;
+        RECT 7.660 8.635 11.150 9.795 ;
+        RECT 12.250 8.635 17.280 11.350 ;
+        RECT 0.000 9.795 12.250 11.350 ;
   END
 END res_string_w2p85
 

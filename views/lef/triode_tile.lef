@@ -111,56 +111,32 @@ MACRO triode_tile
   END b
   OBS
       LAYER li1 ;
-        RECT 0.135 0.135 15.850 0.425 ;
-        RECT 16.120 0.135 31.835 0.425 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 15.850 2.845 ;
-        RECT 16.120 0.425 16.410 2.845 ;
-        RECT 31.545 0.425 31.835 2.845 ;
-        RECT 0.780 1.340 0.950 1.670 ;
-        RECT 15.060 1.340 15.230 1.670 ;
-        RECT 16.765 1.340 16.935 1.670 ;
-        RECT 31.045 1.340 31.215 1.670 ;
-        RECT 0.700 1.945 15.005 2.115 ;
-        RECT 16.685 1.945 30.990 2.115 ;
-        RECT 0.135 2.845 15.850 3.135 ;
-        RECT 16.120 2.845 31.835 3.135 ;
-        RECT 0.135 3.405 15.850 3.695 ;
-        RECT 16.120 3.405 31.835 3.695 ;
-        RECT 0.135 3.695 0.425 6.115 ;
-        RECT 15.560 3.695 15.850 6.115 ;
-        RECT 16.120 3.695 16.410 6.115 ;
-        RECT 31.545 3.695 31.835 6.115 ;
-        RECT 0.780 4.610 0.950 4.940 ;
-        RECT 15.060 4.610 15.230 4.940 ;
-        RECT 16.765 4.610 16.935 4.940 ;
-        RECT 31.045 4.610 31.215 4.940 ;
-        RECT 0.700 5.215 15.005 5.385 ;
-        RECT 16.685 5.215 30.990 5.385 ;
-        RECT 0.135 6.115 15.850 6.405 ;
-        RECT 16.120 6.115 31.835 6.405 ;
+        RECT 0.000 0.000 31.970 6.540 ;
       LAYER met1 ;
-        RECT 15.850 0.135 31.835 0.425 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 16.410 2.845 ;
-        RECT 31.545 0.425 31.835 2.845 ;
-        RECT 0.720 0.695 1.010 1.620 ;
-        RECT 16.705 0.695 16.995 1.620 ;
-        RECT 15.000 1.390 15.290 2.575 ;
-        RECT 30.985 1.390 31.275 2.575 ;
-        RECT 0.720 1.915 1.010 2.575 ;
-        RECT 16.705 1.915 16.995 2.575 ;
-        RECT 0.135 2.845 31.835 3.695 ;
-        RECT 0.135 3.695 0.425 6.115 ;
-        RECT 15.560 3.695 16.410 6.115 ;
-        RECT 31.545 3.695 31.835 6.115 ;
-        RECT 0.720 3.965 1.010 4.890 ;
-        RECT 16.705 3.965 16.995 4.890 ;
-        RECT 15.000 4.660 15.290 5.845 ;
-        RECT 30.985 4.660 31.275 5.845 ;
-        RECT 0.720 5.185 1.010 5.845 ;
-        RECT 16.705 5.185 16.995 5.845 ;
-        RECT 0.135 6.115 31.835 6.405 ;
+        RECT 16.270 0.000 31.970 6.540 ;
+        RECT 15.850 0.135 16.270 6.540 ;
+        RECT 0.135 0.425 0.425 0.695 ;
+        RECT 15.560 0.425 15.850 6.540 ;
+        RECT 0.000 0.695 15.560 6.540 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.315 6.540 ;
+        RECT 0.315 0.000 1.415 0.275 ;
+        RECT 1.415 0.000 14.595 6.265 ;
+        RECT 14.595 0.000 15.695 1.835 ;
+        RECT 15.695 0.000 16.300 6.265 ;
+        RECT 16.300 0.000 17.400 0.275 ;
+        RECT 17.400 0.000 30.580 6.265 ;
+        RECT 30.580 0.000 31.680 1.835 ;
+        RECT 31.680 0.000 31.970 6.540 ;
+        RECT 0.315 1.435 1.415 1.835 ;
+        RECT 16.300 1.435 17.400 1.835 ;
+        RECT 0.315 2.995 1.415 3.545 ;
+        RECT 14.595 2.995 15.695 5.105 ;
+        RECT 16.300 2.995 17.400 3.545 ;
+        RECT 30.580 2.995 31.680 5.105 ;
+        RECT 0.315 4.705 1.415 5.105 ;
+        RECT 16.300 4.705 17.400 5.105 ;
+        RECT 0.315 6.265 31.680 6.540 ;
   END
 END triode_tile
 

@@ -111,38 +111,27 @@ MACRO triode_tile_bare
   END b
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 30.705 0.415 ;
-        RECT 0.125 0.415 0.415 4.985 ;
-        RECT 30.415 0.415 30.705 4.985 ;
-        RECT 0.770 1.330 0.940 1.660 ;
-        RECT 15.050 1.330 15.220 1.660 ;
-        RECT 15.635 1.330 15.805 1.660 ;
-        RECT 29.915 1.330 30.085 1.660 ;
-        RECT 0.690 1.935 14.995 2.105 ;
-        RECT 15.555 1.935 29.860 2.105 ;
-        RECT 0.770 3.480 0.940 3.810 ;
-        RECT 15.050 3.480 15.220 3.810 ;
-        RECT 15.635 3.480 15.805 3.810 ;
-        RECT 29.915 3.480 30.085 3.810 ;
-        RECT 0.690 4.085 14.995 4.255 ;
-        RECT 15.555 4.085 29.860 4.255 ;
-        RECT 0.125 4.985 30.705 5.275 ;
+        RECT 0.000 0.000 30.830 5.400 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 4.985 ;
-        RECT 30.415 0.415 30.705 4.985 ;
-        RECT 0.710 0.685 1.000 1.610 ;
-        RECT 15.575 0.685 15.865 1.610 ;
-        RECT 14.990 1.380 15.280 2.565 ;
-        RECT 29.855 1.380 30.145 2.565 ;
-        RECT 0.710 1.905 1.000 2.565 ;
-        RECT 15.575 1.905 15.865 2.565 ;
-        RECT 0.710 2.835 1.000 3.760 ;
-        RECT 15.575 2.835 15.865 3.760 ;
-        RECT 14.990 3.530 15.280 4.715 ;
-        RECT 29.855 3.530 30.145 4.715 ;
-        RECT 0.710 4.055 1.000 4.715 ;
-        RECT 15.575 4.055 15.865 4.715 ;
-        RECT 0.125 4.985 30.705 5.275 ;
+        RECT 0.125 0.415 0.415 0.685 ;
+        RECT 30.415 0.415 30.705 0.685 ;
+        RECT 0.000 0.685 30.830 5.400 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.305 5.400 ;
+        RECT 0.305 0.000 1.405 0.265 ;
+        RECT 1.405 0.000 14.585 5.135 ;
+        RECT 14.585 0.000 15.170 1.425 ;
+        RECT 15.170 0.000 16.270 0.265 ;
+        RECT 16.270 0.000 29.450 5.135 ;
+        RECT 29.450 0.000 30.550 1.825 ;
+        RECT 30.550 0.000 30.830 5.400 ;
+        RECT 0.305 1.425 1.405 1.825 ;
+        RECT 14.585 1.425 16.270 1.825 ;
+        RECT 14.585 2.985 15.170 3.975 ;
+        RECT 29.450 2.985 30.550 3.975 ;
+        RECT 0.305 3.575 1.405 3.975 ;
+        RECT 15.170 3.575 16.270 3.975 ;
+        RECT 0.305 5.135 30.550 5.400 ;
   END
 END triode_tile_bare
 

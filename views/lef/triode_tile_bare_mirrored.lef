@@ -111,38 +111,24 @@ MACRO triode_tile_bare_mirrored
   END b
   OBS
       LAYER li1 ;
-        RECT 0.125 0.125 30.705 0.415 ;
-        RECT 0.125 0.415 0.415 4.985 ;
-        RECT 30.415 0.415 30.705 4.985 ;
-        RECT 0.770 1.330 0.940 1.660 ;
-        RECT 15.050 1.330 15.220 1.660 ;
-        RECT 15.610 1.330 15.780 1.660 ;
-        RECT 29.890 1.330 30.060 1.660 ;
-        RECT 0.690 1.935 14.995 2.105 ;
-        RECT 15.835 1.935 30.140 2.105 ;
-        RECT 0.690 3.295 14.995 3.465 ;
-        RECT 15.835 3.295 30.140 3.465 ;
-        RECT 0.770 3.740 0.940 4.070 ;
-        RECT 15.050 3.740 15.220 4.070 ;
-        RECT 15.610 3.740 15.780 4.070 ;
-        RECT 29.890 3.740 30.060 4.070 ;
-        RECT 0.125 4.985 30.705 5.275 ;
+        RECT 0.000 0.000 30.830 5.400 ;
       LAYER met1 ;
-        RECT 0.125 0.415 0.415 4.985 ;
-        RECT 30.415 0.415 30.705 4.985 ;
-        RECT 0.710 0.685 1.000 1.610 ;
-        RECT 29.830 0.685 30.120 1.610 ;
-        RECT 14.990 1.380 15.280 2.565 ;
-        RECT 15.550 1.380 15.840 2.565 ;
-        RECT 0.710 1.905 1.000 2.565 ;
-        RECT 29.830 1.905 30.120 2.565 ;
-        RECT 0.710 2.835 1.000 3.495 ;
-        RECT 14.990 2.835 15.280 4.020 ;
-        RECT 15.550 2.835 15.840 4.020 ;
-        RECT 29.830 2.835 30.120 3.495 ;
-        RECT 0.710 3.790 1.000 4.715 ;
-        RECT 29.830 3.790 30.120 4.715 ;
-        RECT 0.125 4.985 30.705 5.275 ;
+        RECT 0.125 0.415 0.415 0.685 ;
+        RECT 30.415 0.415 30.705 0.685 ;
+        RECT 0.000 0.685 30.830 5.400 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 30.830 0.265 ;
+        RECT 0.000 0.265 0.305 1.425 ;
+        RECT 1.405 0.265 29.425 1.425 ;
+        RECT 30.525 0.265 30.830 5.400 ;
+        RECT 0.000 1.425 30.525 1.825 ;
+        RECT 0.000 1.825 0.305 3.575 ;
+        RECT 1.405 1.825 14.585 3.575 ;
+        RECT 16.245 1.825 29.425 3.575 ;
+        RECT 0.000 3.575 30.525 3.975 ;
+        RECT 0.000 3.975 0.305 5.135 ;
+        RECT 1.405 3.975 29.425 5.135 ;
+        RECT 0.000 5.135 30.525 5.400 ;
   END
 END triode_tile_bare_mirrored
 

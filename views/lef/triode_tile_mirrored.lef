@@ -111,56 +111,32 @@ MACRO triode_tile_mirrored
   END b
   OBS
       LAYER li1 ;
-        RECT 0.135 0.135 15.850 0.425 ;
-        RECT 16.120 0.135 31.835 0.425 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 15.850 2.845 ;
-        RECT 16.120 0.425 16.410 2.845 ;
-        RECT 31.545 0.425 31.835 2.845 ;
-        RECT 0.780 1.340 0.950 1.670 ;
-        RECT 15.060 1.340 15.230 1.670 ;
-        RECT 16.740 1.340 16.910 1.670 ;
-        RECT 31.020 1.340 31.190 1.670 ;
-        RECT 0.700 1.945 15.005 2.115 ;
-        RECT 16.965 1.945 31.270 2.115 ;
-        RECT 0.135 2.845 15.850 3.135 ;
-        RECT 16.120 2.845 31.835 3.135 ;
-        RECT 0.135 3.405 15.850 3.695 ;
-        RECT 16.120 3.405 31.835 3.695 ;
-        RECT 0.135 3.695 0.425 6.115 ;
-        RECT 15.560 3.695 15.850 6.115 ;
-        RECT 16.120 3.695 16.410 6.115 ;
-        RECT 31.545 3.695 31.835 6.115 ;
-        RECT 0.700 4.425 15.005 4.595 ;
-        RECT 16.965 4.425 31.270 4.595 ;
-        RECT 0.780 4.870 0.950 5.200 ;
-        RECT 15.060 4.870 15.230 5.200 ;
-        RECT 16.740 4.870 16.910 5.200 ;
-        RECT 31.020 4.870 31.190 5.200 ;
-        RECT 0.135 6.115 15.850 6.405 ;
-        RECT 16.120 6.115 31.835 6.405 ;
+        RECT 0.000 0.000 31.970 6.540 ;
       LAYER met1 ;
-        RECT 15.850 0.135 31.835 0.425 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 16.410 2.845 ;
-        RECT 31.545 0.425 31.835 2.845 ;
-        RECT 0.720 0.695 1.010 1.620 ;
-        RECT 30.960 0.695 31.250 1.620 ;
-        RECT 15.000 1.390 15.290 2.575 ;
-        RECT 16.680 1.390 16.970 2.575 ;
-        RECT 0.720 1.915 1.010 2.575 ;
-        RECT 30.960 1.915 31.250 2.575 ;
-        RECT 0.135 2.845 31.835 3.695 ;
-        RECT 0.135 3.695 0.425 6.115 ;
-        RECT 15.560 3.695 16.410 6.115 ;
-        RECT 31.545 3.695 31.835 6.115 ;
-        RECT 0.720 3.965 1.010 4.625 ;
-        RECT 15.000 3.965 15.290 5.150 ;
-        RECT 16.680 3.965 16.970 5.150 ;
-        RECT 30.960 3.965 31.250 4.625 ;
-        RECT 0.720 4.920 1.010 5.845 ;
-        RECT 30.960 4.920 31.250 5.845 ;
-        RECT 0.135 6.115 31.835 6.405 ;
+        RECT 16.270 0.000 31.970 6.540 ;
+        RECT 15.850 0.135 16.270 6.540 ;
+        RECT 0.135 0.425 0.425 0.695 ;
+        RECT 15.560 0.425 15.850 6.540 ;
+        RECT 0.000 0.695 15.560 6.540 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 31.970 0.275 ;
+        RECT 0.000 0.275 0.315 1.435 ;
+        RECT 1.415 0.275 30.555 1.435 ;
+        RECT 31.655 0.275 31.970 6.540 ;
+        RECT 0.000 1.435 31.655 1.835 ;
+        RECT 0.000 1.835 0.315 2.995 ;
+        RECT 1.415 1.835 14.595 2.995 ;
+        RECT 15.695 1.835 16.275 2.995 ;
+        RECT 17.375 1.835 30.555 2.995 ;
+        RECT 0.000 2.995 31.655 3.545 ;
+        RECT 0.000 3.545 0.315 4.705 ;
+        RECT 1.415 3.545 14.595 4.705 ;
+        RECT 15.695 3.545 16.275 4.705 ;
+        RECT 17.375 3.545 30.555 4.705 ;
+        RECT 0.000 4.705 31.655 5.105 ;
+        RECT 0.000 5.105 0.315 6.265 ;
+        RECT 1.415 5.105 30.555 6.265 ;
+        RECT 0.000 6.265 31.655 6.540 ;
   END
 END triode_tile_mirrored
 

@@ -111,56 +111,32 @@ MACRO triode_tile_p
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 15.895 0.470 ;
-        RECT 16.255 0.180 31.970 0.470 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 15.895 2.935 ;
-        RECT 16.255 0.470 16.545 2.935 ;
-        RECT 31.680 0.470 31.970 2.935 ;
-        RECT 0.825 1.385 0.995 1.715 ;
-        RECT 15.105 1.385 15.275 1.715 ;
-        RECT 16.900 1.385 17.070 1.715 ;
-        RECT 31.180 1.385 31.350 1.715 ;
-        RECT 0.745 2.035 15.050 2.205 ;
-        RECT 16.820 2.035 31.125 2.205 ;
-        RECT 0.180 2.935 15.895 3.225 ;
-        RECT 16.255 2.935 31.970 3.225 ;
-        RECT 0.180 3.585 15.895 3.875 ;
-        RECT 16.255 3.585 31.970 3.875 ;
-        RECT 0.180 3.875 0.470 6.340 ;
-        RECT 15.605 3.875 15.895 6.340 ;
-        RECT 16.255 3.875 16.545 6.340 ;
-        RECT 31.680 3.875 31.970 6.340 ;
-        RECT 0.825 4.790 0.995 5.120 ;
-        RECT 15.105 4.790 15.275 5.120 ;
-        RECT 16.900 4.790 17.070 5.120 ;
-        RECT 31.180 4.790 31.350 5.120 ;
-        RECT 0.745 5.440 15.050 5.610 ;
-        RECT 16.820 5.440 31.125 5.610 ;
-        RECT 0.180 6.340 15.895 6.630 ;
-        RECT 16.255 6.340 31.970 6.630 ;
+        RECT 0.000 0.000 32.150 6.810 ;
       LAYER met1 ;
-        RECT 15.895 0.180 31.970 0.470 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 16.545 2.935 ;
-        RECT 31.680 0.470 31.970 2.935 ;
-        RECT 0.765 0.740 1.055 1.665 ;
-        RECT 16.840 0.740 17.130 1.665 ;
-        RECT 15.045 1.435 15.335 2.665 ;
-        RECT 31.120 1.435 31.410 2.665 ;
-        RECT 0.765 2.005 1.055 2.665 ;
-        RECT 16.840 2.005 17.130 2.665 ;
-        RECT 0.180 2.935 31.970 3.875 ;
-        RECT 0.180 3.875 0.470 6.340 ;
-        RECT 15.605 3.875 16.545 6.340 ;
-        RECT 31.680 3.875 31.970 6.340 ;
-        RECT 0.765 4.145 1.055 5.070 ;
-        RECT 16.840 4.145 17.130 5.070 ;
-        RECT 15.045 4.840 15.335 6.070 ;
-        RECT 31.120 4.840 31.410 6.070 ;
-        RECT 0.765 5.410 1.055 6.070 ;
-        RECT 16.840 5.410 17.130 6.070 ;
-        RECT 0.180 6.340 31.970 6.630 ;
+        RECT 16.315 0.000 32.150 0.180 ;
+        RECT 15.895 0.180 32.150 6.810 ;
+        RECT 0.180 0.470 0.470 0.740 ;
+        RECT 15.605 0.470 15.895 6.810 ;
+        RECT 0.000 0.740 15.605 6.810 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.360 6.810 ;
+        RECT 0.360 0.000 1.460 0.320 ;
+        RECT 1.460 0.000 14.640 6.490 ;
+        RECT 14.640 0.000 15.740 1.925 ;
+        RECT 15.740 0.000 16.435 6.490 ;
+        RECT 16.435 0.000 17.535 0.320 ;
+        RECT 17.535 0.000 30.715 6.490 ;
+        RECT 30.715 0.000 31.815 1.925 ;
+        RECT 31.815 0.000 32.150 6.810 ;
+        RECT 0.360 1.480 1.460 1.925 ;
+        RECT 16.435 1.480 17.535 1.925 ;
+        RECT 0.360 3.085 1.460 3.725 ;
+        RECT 14.640 3.085 15.740 5.330 ;
+        RECT 16.435 3.085 17.535 3.725 ;
+        RECT 30.715 3.085 31.815 5.330 ;
+        RECT 0.360 4.885 1.460 5.330 ;
+        RECT 16.435 4.885 17.535 5.330 ;
+        RECT 0.360 6.490 31.815 6.810 ;
   END
 END triode_tile_p
 

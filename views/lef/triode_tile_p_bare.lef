@@ -111,38 +111,27 @@ MACRO triode_tile_p_bare
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 30.920 0.470 ;
-        RECT 0.180 0.470 0.470 5.290 ;
-        RECT 30.630 0.470 30.920 5.290 ;
-        RECT 0.860 1.420 1.030 1.750 ;
-        RECT 15.140 1.420 15.310 1.750 ;
-        RECT 15.815 1.420 15.985 1.750 ;
-        RECT 30.095 1.420 30.265 1.750 ;
-        RECT 0.780 2.070 15.085 2.240 ;
-        RECT 15.735 2.070 30.040 2.240 ;
-        RECT 0.860 3.705 1.030 4.035 ;
-        RECT 15.140 3.705 15.310 4.035 ;
-        RECT 15.815 3.705 15.985 4.035 ;
-        RECT 30.095 3.705 30.265 4.035 ;
-        RECT 0.780 4.355 15.085 4.525 ;
-        RECT 15.735 4.355 30.040 4.525 ;
-        RECT 0.180 5.290 30.920 5.580 ;
+        RECT 0.000 0.000 31.100 5.760 ;
       LAYER met1 ;
-        RECT 0.180 0.470 0.470 5.290 ;
-        RECT 30.630 0.470 30.920 5.290 ;
-        RECT 0.800 0.775 1.090 1.700 ;
-        RECT 15.755 0.775 16.045 1.700 ;
-        RECT 15.080 1.470 15.370 2.700 ;
-        RECT 30.035 1.470 30.325 2.700 ;
-        RECT 0.800 2.040 1.090 2.700 ;
-        RECT 15.755 2.040 16.045 2.700 ;
-        RECT 0.800 3.060 1.090 3.985 ;
-        RECT 15.755 3.060 16.045 3.985 ;
-        RECT 15.080 3.755 15.370 4.985 ;
-        RECT 30.035 3.755 30.325 4.985 ;
-        RECT 0.800 4.325 1.090 4.985 ;
-        RECT 15.755 4.325 16.045 4.985 ;
-        RECT 0.180 5.290 30.920 5.580 ;
+        RECT 0.180 0.470 0.470 0.775 ;
+        RECT 30.630 0.470 30.920 0.775 ;
+        RECT 0.000 0.775 31.100 5.760 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.395 5.760 ;
+        RECT 0.395 0.000 1.495 0.355 ;
+        RECT 1.495 0.000 14.675 5.405 ;
+        RECT 14.675 0.000 15.350 1.515 ;
+        RECT 15.350 0.000 16.450 0.355 ;
+        RECT 16.450 0.000 29.630 5.405 ;
+        RECT 29.630 0.000 30.730 1.960 ;
+        RECT 30.730 0.000 31.100 5.760 ;
+        RECT 0.395 1.515 1.495 1.960 ;
+        RECT 14.675 1.515 16.450 1.960 ;
+        RECT 14.675 3.120 15.350 4.245 ;
+        RECT 29.630 3.120 30.730 4.245 ;
+        RECT 0.395 3.800 1.495 4.245 ;
+        RECT 15.350 3.800 16.450 4.245 ;
+        RECT 0.395 5.405 30.730 5.760 ;
   END
 END triode_tile_p_bare
 

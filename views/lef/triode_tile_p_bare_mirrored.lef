@@ -111,38 +111,24 @@ MACRO triode_tile_p_bare_mirrored
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 30.920 0.470 ;
-        RECT 0.180 0.470 0.470 5.290 ;
-        RECT 30.630 0.470 30.920 5.290 ;
-        RECT 0.860 1.420 1.030 1.750 ;
-        RECT 15.140 1.420 15.310 1.750 ;
-        RECT 15.790 1.420 15.960 1.750 ;
-        RECT 30.070 1.420 30.240 1.750 ;
-        RECT 0.780 2.070 15.085 2.240 ;
-        RECT 16.015 2.070 30.320 2.240 ;
-        RECT 0.780 3.520 15.085 3.690 ;
-        RECT 16.015 3.520 30.320 3.690 ;
-        RECT 0.860 4.010 1.030 4.340 ;
-        RECT 15.140 4.010 15.310 4.340 ;
-        RECT 15.790 4.010 15.960 4.340 ;
-        RECT 30.070 4.010 30.240 4.340 ;
-        RECT 0.180 5.290 30.920 5.580 ;
+        RECT 0.000 0.000 31.100 5.760 ;
       LAYER met1 ;
-        RECT 0.180 0.470 0.470 5.290 ;
-        RECT 30.630 0.470 30.920 5.290 ;
-        RECT 0.800 0.775 1.090 1.700 ;
-        RECT 30.010 0.775 30.300 1.700 ;
-        RECT 15.080 1.470 15.370 2.700 ;
-        RECT 15.730 1.470 16.020 2.700 ;
-        RECT 0.800 2.040 1.090 2.700 ;
-        RECT 30.010 2.040 30.300 2.700 ;
-        RECT 0.800 3.060 1.090 3.720 ;
-        RECT 15.080 3.060 15.370 4.290 ;
-        RECT 15.730 3.060 16.020 4.290 ;
-        RECT 30.010 3.060 30.300 3.720 ;
-        RECT 0.800 4.060 1.090 4.985 ;
-        RECT 30.010 4.060 30.300 4.985 ;
-        RECT 0.180 5.290 30.920 5.580 ;
+        RECT 0.180 0.470 0.470 0.775 ;
+        RECT 30.630 0.470 30.920 0.775 ;
+        RECT 0.000 0.775 31.100 5.760 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 31.100 0.355 ;
+        RECT 0.000 0.355 0.395 1.515 ;
+        RECT 1.495 0.355 29.605 1.515 ;
+        RECT 30.705 0.355 31.100 5.760 ;
+        RECT 0.000 1.515 30.705 1.960 ;
+        RECT 0.000 1.960 0.395 3.800 ;
+        RECT 1.495 1.960 14.675 3.800 ;
+        RECT 16.425 1.960 29.605 3.800 ;
+        RECT 0.000 3.800 30.705 4.245 ;
+        RECT 0.000 4.245 0.395 5.405 ;
+        RECT 1.495 4.245 29.605 5.405 ;
+        RECT 0.000 5.405 30.705 5.760 ;
   END
 END triode_tile_p_bare_mirrored
 

@@ -111,56 +111,32 @@ MACRO triode_tile_p_mirrored
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 15.895 0.470 ;
-        RECT 16.255 0.180 31.970 0.470 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 15.895 2.935 ;
-        RECT 16.255 0.470 16.545 2.935 ;
-        RECT 31.680 0.470 31.970 2.935 ;
-        RECT 0.825 1.385 0.995 1.715 ;
-        RECT 15.105 1.385 15.275 1.715 ;
-        RECT 16.875 1.385 17.045 1.715 ;
-        RECT 31.155 1.385 31.325 1.715 ;
-        RECT 0.745 2.035 15.050 2.205 ;
-        RECT 17.100 2.035 31.405 2.205 ;
-        RECT 0.180 2.935 15.895 3.225 ;
-        RECT 16.255 2.935 31.970 3.225 ;
-        RECT 0.180 3.585 15.895 3.875 ;
-        RECT 16.255 3.585 31.970 3.875 ;
-        RECT 0.180 3.875 0.470 6.340 ;
-        RECT 15.605 3.875 15.895 6.340 ;
-        RECT 16.255 3.875 16.545 6.340 ;
-        RECT 31.680 3.875 31.970 6.340 ;
-        RECT 0.745 4.605 15.050 4.775 ;
-        RECT 17.100 4.605 31.405 4.775 ;
-        RECT 0.825 5.095 0.995 5.425 ;
-        RECT 15.105 5.095 15.275 5.425 ;
-        RECT 16.875 5.095 17.045 5.425 ;
-        RECT 31.155 5.095 31.325 5.425 ;
-        RECT 0.180 6.340 15.895 6.630 ;
-        RECT 16.255 6.340 31.970 6.630 ;
+        RECT 0.000 0.000 32.150 6.810 ;
       LAYER met1 ;
-        RECT 15.895 0.180 31.970 0.470 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 16.545 2.935 ;
-        RECT 31.680 0.470 31.970 2.935 ;
-        RECT 0.765 0.740 1.055 1.665 ;
-        RECT 31.095 0.740 31.385 1.665 ;
-        RECT 15.045 1.435 15.335 2.665 ;
-        RECT 16.815 1.435 17.105 2.665 ;
-        RECT 0.765 2.005 1.055 2.665 ;
-        RECT 31.095 2.005 31.385 2.665 ;
-        RECT 0.180 2.935 31.970 3.875 ;
-        RECT 0.180 3.875 0.470 6.340 ;
-        RECT 15.605 3.875 16.545 6.340 ;
-        RECT 31.680 3.875 31.970 6.340 ;
-        RECT 0.765 4.145 1.055 4.805 ;
-        RECT 15.045 4.145 15.335 5.375 ;
-        RECT 16.815 4.145 17.105 5.375 ;
-        RECT 31.095 4.145 31.385 4.805 ;
-        RECT 0.765 5.145 1.055 6.070 ;
-        RECT 31.095 5.145 31.385 6.070 ;
-        RECT 0.180 6.340 31.970 6.630 ;
+        RECT 16.315 0.000 32.150 0.180 ;
+        RECT 15.895 0.180 32.150 6.810 ;
+        RECT 0.180 0.470 0.470 0.740 ;
+        RECT 15.605 0.470 15.895 6.810 ;
+        RECT 0.000 0.740 15.605 6.810 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 32.150 0.320 ;
+        RECT 0.000 0.320 0.360 1.480 ;
+        RECT 1.460 0.320 30.690 1.480 ;
+        RECT 31.790 0.320 32.150 6.810 ;
+        RECT 0.000 1.480 31.790 1.925 ;
+        RECT 0.000 1.925 0.360 3.085 ;
+        RECT 1.460 1.925 14.640 3.085 ;
+        RECT 15.740 1.925 16.410 3.085 ;
+        RECT 17.510 1.925 30.690 3.085 ;
+        RECT 0.000 3.085 31.790 3.725 ;
+        RECT 0.000 3.725 0.360 4.885 ;
+        RECT 1.460 3.725 14.640 4.885 ;
+        RECT 15.740 3.725 16.410 4.885 ;
+        RECT 17.510 3.725 30.690 4.885 ;
+        RECT 0.000 4.885 31.790 5.330 ;
+        RECT 0.000 5.330 0.360 6.490 ;
+        RECT 1.460 5.330 30.690 6.490 ;
+        RECT 0.000 6.490 31.790 6.810 ;
   END
 END triode_tile_p_mirrored
 

@@ -39,20 +39,19 @@ MACRO triode_unit
   END b
   OBS
       LAYER li1 ;
-        RECT 0.135 0.135 15.850 0.425 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 15.850 2.845 ;
-        RECT 0.780 1.340 0.950 1.670 ;
-        RECT 15.060 1.340 15.230 1.670 ;
-        RECT 0.700 1.945 15.005 2.115 ;
-        RECT 0.135 2.845 15.850 3.135 ;
+        RECT 0.000 0.000 15.985 3.270 ;
       LAYER met1 ;
-        RECT 0.135 0.425 0.425 2.845 ;
-        RECT 15.560 0.425 15.850 2.845 ;
-        RECT 0.720 0.695 1.010 1.620 ;
-        RECT 15.000 1.390 15.290 2.575 ;
-        RECT 0.720 1.915 1.010 2.575 ;
-        RECT 0.135 2.845 15.850 3.135 ;
+        RECT 0.135 0.425 0.425 0.695 ;
+        RECT 15.560 0.425 15.850 0.695 ;
+        RECT 0.000 0.695 15.985 3.270 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.315 3.270 ;
+        RECT 0.315 0.000 1.415 0.275 ;
+        RECT 1.415 0.000 14.595 2.995 ;
+        RECT 14.595 0.000 15.695 1.835 ;
+        RECT 15.695 0.000 15.985 3.270 ;
+        RECT 0.315 1.435 1.415 1.835 ;
+        RECT 0.315 2.995 15.695 3.270 ;
   END
 END triode_unit
 

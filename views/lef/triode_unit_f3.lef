@@ -39,26 +39,18 @@ MACRO triode_unit_f3
   END b
   OBS
       LAYER li1 ;
-        RECT 0.135 0.135 3.905 0.425 ;
-        RECT 0.135 0.425 0.425 3.345 ;
-        RECT 3.615 0.425 3.905 3.345 ;
-        RECT 0.775 1.250 0.945 2.260 ;
-        RECT 1.555 1.250 1.725 2.260 ;
-        RECT 2.335 1.250 2.505 2.260 ;
-        RECT 3.115 1.250 3.285 2.260 ;
-        RECT 0.695 2.445 3.060 2.615 ;
-        RECT 0.135 3.345 3.905 3.635 ;
+        RECT 0.000 0.000 4.040 3.770 ;
       LAYER met1 ;
-        RECT 0.135 0.425 0.425 3.345 ;
-        RECT 3.615 0.425 3.905 3.345 ;
-        RECT 0.715 0.695 2.565 0.985 ;
-        RECT 0.715 0.985 1.005 2.050 ;
-        RECT 2.275 0.985 2.565 2.050 ;
-        RECT 1.495 1.460 1.785 2.785 ;
-        RECT 3.055 1.460 3.345 2.785 ;
-        RECT 0.715 2.415 1.005 3.075 ;
-        RECT 1.495 2.785 3.345 3.075 ;
-        RECT 0.135 3.345 3.905 3.635 ;
+        RECT 0.135 0.425 0.425 0.695 ;
+        RECT 3.615 0.425 3.905 0.695 ;
+        RECT 0.000 0.695 4.040 3.770 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.310 3.495 ;
+        RECT 0.310 0.000 1.410 0.275 ;
+        RECT 1.410 0.000 2.190 1.435 ;
+        RECT 2.190 0.000 4.040 3.770 ;
+        RECT 0.310 1.435 2.190 2.335 ;
+        RECT 0.000 3.495 2.190 3.770 ;
   END
 END triode_unit_f3
 

@@ -39,20 +39,18 @@ MACRO triode_unit_min
   END b
   OBS
       LAYER li1 ;
-        RECT 0.135 0.135 1.995 0.425 ;
-        RECT 0.135 0.425 0.425 2.765 ;
-        RECT 1.705 0.425 1.995 2.765 ;
-        RECT 0.775 1.300 0.945 1.630 ;
-        RECT 1.205 1.300 1.375 1.630 ;
-        RECT 0.695 1.865 1.150 2.035 ;
-        RECT 0.135 2.765 1.995 3.055 ;
+        RECT 0.000 0.000 2.130 3.190 ;
       LAYER met1 ;
-        RECT 0.135 0.425 0.425 2.765 ;
-        RECT 1.705 0.425 1.995 2.765 ;
-        RECT 0.715 0.695 1.005 1.580 ;
-        RECT 1.145 1.350 1.435 2.495 ;
-        RECT 0.715 1.835 1.005 2.495 ;
-        RECT 0.135 2.765 1.995 3.055 ;
+        RECT 0.135 0.425 0.425 0.695 ;
+        RECT 1.705 0.425 1.995 0.695 ;
+        RECT 0.000 0.695 2.130 3.190 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.310 3.190 ;
+        RECT 0.310 0.000 1.410 0.275 ;
+        RECT 1.410 0.000 1.840 1.435 ;
+        RECT 1.840 0.000 2.130 2.915 ;
+        RECT 0.310 1.435 1.840 1.755 ;
+        RECT 0.310 2.915 2.130 3.190 ;
   END
 END triode_unit_min
 

@@ -39,20 +39,19 @@ MACRO triode_unit_p
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 15.895 0.470 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 15.895 2.935 ;
-        RECT 0.825 1.385 0.995 1.715 ;
-        RECT 15.105 1.385 15.275 1.715 ;
-        RECT 0.745 2.035 15.050 2.205 ;
-        RECT 0.180 2.935 15.895 3.225 ;
+        RECT 0.000 0.000 16.075 3.405 ;
       LAYER met1 ;
-        RECT 0.180 0.470 0.470 2.935 ;
-        RECT 15.605 0.470 15.895 2.935 ;
-        RECT 0.765 0.740 1.055 1.665 ;
-        RECT 15.045 1.435 15.335 2.665 ;
-        RECT 0.765 2.005 1.055 2.665 ;
-        RECT 0.180 2.935 15.895 3.225 ;
+        RECT 0.180 0.470 0.470 0.740 ;
+        RECT 15.605 0.470 15.895 0.740 ;
+        RECT 0.000 0.740 16.075 3.405 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.360 3.405 ;
+        RECT 0.360 0.000 1.460 0.320 ;
+        RECT 1.460 0.000 14.640 3.085 ;
+        RECT 14.640 0.000 15.740 1.925 ;
+        RECT 15.740 0.000 16.075 3.405 ;
+        RECT 0.360 1.480 1.460 1.925 ;
+        RECT 0.360 3.085 15.740 3.405 ;
   END
 END triode_unit_p
 

@@ -39,23 +39,19 @@ MACRO triode_unit_p_f2
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 4.170 0.470 ;
-        RECT 0.180 0.470 0.470 4.435 ;
-        RECT 3.880 0.470 4.170 4.435 ;
-        RECT 0.820 1.285 0.990 3.315 ;
-        RECT 2.100 1.285 2.270 3.315 ;
-        RECT 3.380 1.285 3.550 3.315 ;
-        RECT 0.740 3.535 3.325 3.705 ;
-        RECT 0.180 4.435 4.170 4.725 ;
+        RECT 0.000 0.000 4.350 4.905 ;
       LAYER met1 ;
-        RECT 0.180 0.470 0.470 4.435 ;
-        RECT 3.880 0.470 4.170 4.435 ;
-        RECT 0.760 0.740 3.610 1.030 ;
-        RECT 0.760 1.030 1.050 3.135 ;
-        RECT 3.320 1.030 3.610 3.135 ;
-        RECT 2.040 1.465 2.330 4.165 ;
-        RECT 0.760 3.505 1.050 4.165 ;
-        RECT 0.180 4.435 4.170 4.725 ;
+        RECT 0.180 0.470 0.470 0.740 ;
+        RECT 3.880 0.470 4.170 0.740 ;
+        RECT 0.000 0.740 4.350 4.905 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.355 4.585 ;
+        RECT 0.355 0.000 1.455 0.320 ;
+        RECT 1.455 0.000 1.635 4.585 ;
+        RECT 1.635 0.000 2.735 3.425 ;
+        RECT 2.735 0.000 4.350 4.905 ;
+        RECT 0.355 1.480 1.455 3.425 ;
+        RECT 0.000 4.585 2.735 4.905 ;
   END
 END triode_unit_p_f2
 

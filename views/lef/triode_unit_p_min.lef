@@ -39,20 +39,18 @@ MACRO triode_unit_p_min
   END b
   OBS
       LAYER li1 ;
-        RECT 0.180 0.180 2.040 0.470 ;
-        RECT 0.180 0.470 0.470 2.855 ;
-        RECT 1.750 0.470 2.040 2.855 ;
-        RECT 0.820 1.345 0.990 1.675 ;
-        RECT 1.250 1.345 1.420 1.675 ;
-        RECT 0.740 1.955 1.195 2.125 ;
-        RECT 0.180 2.855 2.040 3.145 ;
+        RECT 0.000 0.000 2.220 3.325 ;
       LAYER met1 ;
-        RECT 0.180 0.470 0.470 2.855 ;
-        RECT 1.750 0.470 2.040 2.855 ;
-        RECT 0.760 0.740 1.050 1.625 ;
-        RECT 1.190 1.395 1.480 2.585 ;
-        RECT 0.760 1.925 1.050 2.585 ;
-        RECT 0.180 2.855 2.040 3.145 ;
+        RECT 0.180 0.470 0.470 0.740 ;
+        RECT 1.750 0.470 2.040 0.740 ;
+        RECT 0.000 0.740 2.220 3.325 ;
+      LAYER met2 ;
+        RECT 0.000 0.000 0.355 3.325 ;
+        RECT 0.355 0.000 1.455 0.320 ;
+        RECT 1.455 0.000 1.885 1.480 ;
+        RECT 1.885 0.000 2.220 3.005 ;
+        RECT 0.355 1.480 1.885 1.845 ;
+        RECT 0.355 3.005 2.220 3.325 ;
   END
 END triode_unit_p_min
 
