@@ -111,6 +111,23 @@ Every pin takes at least one via1 with its enclosures (via.4a and via.5a below i
 
 Pins inside a ring are lifted to met2, because the ring's met1 closes them in and no met1 route can reach them from outside.
 
+#### Obstructions and pin access in the LEF
+
+The LEF of a cell obstructs its whole outline on every metal that the cell draws, less a free window around each pin and, for a pin reached on its own layer, a channel from the pin to one side of the outline. A pin is reached through a via from the layer above when the cell draws nothing on that layer. Otherwise it is reached on its own layer from the nearest side whose channel holds no other metal. The window and the channel reach a least width plus the spacing to metal 3 um wide (m1.3b, m2.3b, m3.3d) past the pin, which is 0.42 um on met1 and met2 and 0.70 um on met3, and a window stops short where other metal stands nearer. All metal that no pin covers stays under an OBS, so each layer's OBS is a few rectangles rather than one for each piece of metal.
+
+| cell | OBS on | pins reached through a via from above | pins reached on their own layer |
+|---|---|---|---|
+| triode_unit, triode_unit_p and their sizes | li1, met1, met2 | d, g, s from met3 | b on met1 from the bottom |
+| triode tiles | li1, met1, met2 | dk, gk, sk from met3 | b on met1 from the bottom |
+| unit_array | li1, met1, met2, met3 | none | b on met1, and d, s1, s2, gon and g0 to g3 on met2, from the left, and g4 on met2 from the bottom |
+| matched_pair, matched_pair_n | li1, met1, met2, met3 | d1, d2, g1, g2 and s from met4 | b on met1 from the bottom |
+| mirror_simple, mirror_simple_p | li1, met1, met2, met3 | none | b on met1 and in on met2 from the left, out on met2 from the top, and s on met2 from the bottom |
+| mirror_class_ab | li1, met1, met2, met3 | none | vss and vdd on met1, and in, gn, gp, out, sel, cn and cp on met2, all from the left |
+| guard_ring, guard_ring_n | li1, met1 | ring from met2 | none |
+| res_string and its sizes | li1, met1, met2 | a, b and every tap from met3 | sub on met1 from the bottom |
+
+The GDS of each cell has one top cell, named after the cell like its LEF macro. Drawing.normalise moves the cell so that its bounding box starts at 0,0, which is the LEF's origin, and write_lef refuses a cell that starts anywhere else. `.venv/bin/python -m pytest tests/test_lef.py -s -k "window or rectangles or gds_top"` prints how each pin is reached, the OBS rectangles on each layer and each GDS's top cell and box. The same tests hold the OBS of every layer to at most 40 rectangles.
+
 ### Tiling
 
 Both forms of the triode unit tile at their LEF pitch, also mirrored. Every shape keeps half of the widest spacing from the cell's edge, and the implants and the n-well are drawn out to the edge, so that neighbours' implants and wells merge. Two ringed units then keep difftap.3 between their rings. The triode tiles are the signed-off proof. Each is two by two units, plain and mirrored, of each device and each form, and a planted fault (unit_tiling_margin) shows that drc fails on triode_tile when the ring's margin falls back to the implant's least enclosure. A tile of bare units carries one ring around all of them, which saves about a fifth of the area of ringed units in a two by two tile (166.5 against 209.1 um2 for 0.5/14 nfet units). Place units of one device next to each other only, since nothing keeps an n-well apart from a neighbouring p+ ring.
