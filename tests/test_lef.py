@@ -11,7 +11,8 @@ from hingecells.layout import (LAYER_ABOVE, LEF_METALS, Box, Drawing, DrawingErr
                                pin_access, pin_channel, pin_window, window_margin, write_lef)
 
 # An outline with one rectangular hole for each pin splits into at most three rectangles a hole and one more.
-# The tiles hold twelve met2 pins, 37 rectangles at most, and the old writer gave up to 10,984.
+# The tiles hold twelve met2 pins, 37 rectangles at most, so every layer may take 40, and a layer with more
+# pins three a pin and one more. The old writer gave up to 10,984.
 MOST_RECTANGLES = 40
 
 LEAST_SPACINGS = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2"}
@@ -48,9 +49,11 @@ def read_lef(text):
     return pins, obs
 
 
-def crowded_layers(obs, most=MOST_RECTANGLES):
+def crowded_layers(obs, pins=None, most=MOST_RECTANGLES):
     """Return the layers whose OBS holds more rectangles than the bound, with their counts."""
-    return {layer: len(shapes) for layer, shapes in obs.items() if len(shapes) > most}
+    pins = pins or {}
+    return {layer: len(shapes) for layer, shapes in obs.items()
+            if len(shapes) > max(most, 3 * pins.get(layer, 0) + 1)}
 
 
 def uncovered_metal(drawing, text):
@@ -128,10 +131,14 @@ def test_gds_top_cell_is_the_macro_at_the_origin(cell, tmp_path):
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
 def test_obs_is_a_few_rectangles_on_every_drawn_metal(cell):
     drawing, text = drawn(cell)
-    _, obs = read_lef(text)
+    pins, obs = read_lef(text)
     print(f"{cell.name}: " + ", ".join(f"{layer} {len(shapes)}" for layer, shapes in obs.items()), flush=True)
     assert sorted(obs) == sorted(layer for layer in LEF_METALS if not drawing.region(layer).is_empty())
-    assert crowded_layers(obs) == {}
+    counts = {}
+    for layers in pins.values():
+        for layer in layers:
+            counts[layer] = counts.get(layer, 0) + 1
+    assert crowded_layers(obs, counts) == {}
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
@@ -154,6 +161,12 @@ def test_one_rectangle_past_the_bound_is_caught():
     shapes = [db.Box(0, 0, 10, 10)] * MOST_RECTANGLES
     assert crowded_layers({"met2": shapes}) == {}
     assert crowded_layers({"met2": shapes + shapes[:1]}) == {"met2": MOST_RECTANGLES + 1}
+
+    # Take three a pin and one more on a layer of many pins, and not one past it
+    many = [db.Box(0, 0, 10, 10)] * 196
+    assert crowded_layers({"met2": many}, {"met2": 65}) == {}
+    assert crowded_layers({"met2": many + many[:1]}, {"met2": 65}) == {"met2": 197}
+    assert crowded_layers({"met2": many}, {"met1": 65}) == {"met2": 196}
 
 
 def test_dropped_obs_rectangle_is_caught():

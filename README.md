@@ -57,6 +57,10 @@ A cell is frozen once it is built, and every field is checked then. To get anoth
 
 Every cell also takes `variant`, a suffix that names a second size of the same generator, so that one library can hold several sizes. It is lower-case letters and digits in words joined by single underscores.
 
+A bare unit is never signed off alone. Its netlist keeps the body terminal b, but its layout draws no body tie, so lvs of a bare unit by itself fails on its ports. It is signed off inside the cells that ring it, the bare triode tiles and the unit arrays, and the build list holds no bare unit of its own (a test keeps it so). A tile or array names its unit subcell by the unit's size, such as triode_unit_bare_w0p5_l14_f1, so two sizes read into one layout stay two cells.
+
+A unit array's groups must fit its core, and each unit must leave room between its pads for a met3 track of every net. Both are checked when you construct the array, and a group named like a reserved net (d, b or dummy, in any case) or like a port of another role is refused, since SPICE does not tell case apart.
+
 ### Ranges of the fields
 
 Lengths are in um and lie on the kit's 5 nm grid. Every size inside these ranges passes signoff's drc and lvs, because the build list holds the smallest and the largest size of each generator (the cells named `_min` and `_max` in signoff/primitives.toml), and a size outside them raises `CellError` when you construct the cell.
@@ -108,7 +112,7 @@ The caps on the single fields have reasons of their own. A triode unit 20 um wid
 
 Every pin takes at least one via1 with its enclosures (via.4a and via.5a below it, m2.4 and m2.5 above it). The LEF names the layer on which each pin is meant to be reached.
 
-| cell | pins on met2 | pins on met1 |
+| cell | pins on met2 or met3 | pins on met1 |
 |---|---|---|
 | triode_unit, triode_unit_p and their sizes | d, g, s, each a pad over a via1 | b, the ring |
 | triode_unit_bare, triode_unit_p_bare | d, g, s | none |
@@ -149,9 +153,9 @@ Both forms of the triode unit tile at their LEF pitch, also mirrored. Every shap
 
 | check | command | what fails it |
 |---|---|---|
-| guard rings and dummies | `python -m hingecells.check [--dummies] GDS ...` | a MOS gate or resistor body that is not inside a closed ring of its kind (p+ in the substrate around nfets and resistors, n+ in an n-well around pfets), a ring of neither kind, a ring whose net reaches no pin of the cell, a gate, source or drain that reaches neither a pin nor the ring, and with `--dummies` an active gate with no dummy gate (a gate on the ring's net) between it and the ring on any of its four sides |
-| guard ring connectivity | `python -m hingecells.layout.rings GDS NET RINGS ...` | a tap piece that is not one closed ring, a number of rings other than RINGS, rings on more than one net, a ring that reaches no met1 through licon, li1 and mcon, a ring net without the label NET, or a ring net that also carries another net's label |
-| resistor head contacts | `python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon wholly inside it and under li1, which Magic still reads as a contact, so lvs stays clean |
+| guard rings and dummies | `.venv/bin/python -m hingecells.check [--dummies] GDS ...` | a MOS gate or resistor body that is not inside a closed ring of its kind (p+ in the substrate around nfets and resistors, n+ in an n-well around pfets), a ring of neither kind, a ring whose net reaches no pin of the cell, a gate, source or drain that reaches neither a pin nor the ring, and with `--dummies` an active gate with no dummy gate (a gate on the ring's net) between it and the ring on any of its four sides |
+| guard ring connectivity | `.venv/bin/python -m hingecells.layout.rings GDS NET RINGS ...` | a tap piece that is not one closed ring, a number of rings other than RINGS, rings on more than one net, a ring that reaches no met1 through licon, li1 and mcon, a ring net without the label NET, or a ring net that also carries another net's label |
+| resistor head contacts | `.venv/bin/python -m hingecells.layout.heads GDS ...` | a res_xhigh_po head without a licon wholly inside it and under li1, which Magic still reads as a contact, so lvs stays clean |
 
 The first check runs on every built cell, and again with `--dummies` on the arrays that the Makefile lists in `ARRAYS`. It also runs the head check on every cell with resistors. Every file on the command line gets its own PASS or FAIL line, also when one check breaks. A missing, empty or garbled GDS fails. The ring check stands in for lvs on guard_ring and guard_ring_n, because signoff's lvs refuses a schematic that holds no device. The cases that each check must catch are built from the built GDS by `tests/cases/make_cases.py` and listed in `tests/cases/cases.toml`.
 

@@ -113,7 +113,7 @@ Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row
 
 ## Class-AB mirror
 
-The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side. The nfet devices and their cascodes each sit in a p+ ring at vss, and the pfet devices sit beside their cascodes in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row at its right end. Each group stands past a dummy slot of the size of the row's last mirror unit, 10/1 in the nfet cascode row and 10/2 in the pfet row, tied to the ring like every other dummy. So the mirror units at both ends of each row see a full-size dummy beyond them, the ring's end dummy on the left and the dummy slot on the right, and no mirror unit stands next to a switch or the inverter. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`python3 studies/mirror_ab/run.py`).
+The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side. The nfet devices and their cascodes each sit in a p+ ring at vss, and the pfet devices sit beside their cascodes in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row at its right end. Each group stands past a dummy slot of the size of the row's last mirror unit, 10/1 in the nfet cascode row and 10/2 in the pfet row, tied to the ring like every other dummy. So the mirror units at both ends of each row see a full-size dummy beyond them, the ring's end dummy on the left and the dummy slot on the right, and no mirror unit stands next to a switch or the inverter. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`.venv/bin/python studies/mirror_ab/run.py`).
 
 The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch. For thd_db it then closes OTA A's loop around in with a gain of 1e4, drives a 1 kHz sine of 30 uA peak into in, and writes two whole periods after one of settling, 1024 points a period, for each branch. hingecells.measure.thd prints one figure a branch, straight first.
 
@@ -137,7 +137,7 @@ Run: `signoff run signoff/primitives.toml --only drc,lvs,pex,lef`. The size is i
 
 ## Layout check
 
-`python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array, matched_pair and matched_pair_n to their dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
+`.venv/bin/python -m hingecells.check` (run by `make layout-check`) passes every signed-off cell, and holds unit_array, matched_pair and matched_pair_n to their dummies as well. Its cases, each a damaged copy of a built cell, are listed in tests/cases/cases.toml, and the planted faults guard_ring_missing and dummy_missing show that the check fails when unit_array loses its ring or its top row of dummies.
 
 ## Further sizes
 

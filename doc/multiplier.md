@@ -2,7 +2,7 @@
 
 The multiplier is not drawn yet. This page gives you the conveyor topology that the budget chose, the sizes that the OTA, conveyor and layout parts draw from, the budget's figures, and the rules that the build must follow beyond the hingecells architecture.
 
-The budget is sympy code in hingecells/analysis. It reads the device data in hingecells/analysis/devices.json, which `python3 studies/devices/run.py` writes from ngspice runs of single devices at every corner, and the sizes in hingecells/blocks/sizing.py, the one sizing source that later parts import. You print it with
+The budget is sympy code in hingecells/analysis. It reads the device data in hingecells/analysis/devices.json, which `.venv/bin/python studies/devices/run.py` writes from ngspice runs of single devices at every corner, and the sizes in hingecells/blocks/sizing.py, the one sizing source that later parts import. You print it with
 
     make budget
 
@@ -172,7 +172,7 @@ studies/devices/README.md describes the data. Three of its findings change hand 
 | 4 | peak current of OTA D into R2 and the next R1 at ff_cold | 70 uA |
 | 5 | conductance lost by a triode unit whose gate sits 50 mV below vdd, at ss_hot | 6.4 % |
 
-All figures come from `python3 studies/second_review/run.py`, and studies/second_review/README.md says how each was simulated and what was not.
+All figures come from `.venv/bin/python studies/second_review/run.py`, and studies/second_review/README.md says how each was simulated and what was not.
 
 ## Resistor temperature in simulation
 

@@ -4,7 +4,7 @@ The sympy budget in hingecells/analysis sizes the multiplier from simulated devi
 
 You make the data file and results.md with one command from the top of the repository.
 
-    python3 studies/devices/run.py
+    .venv/bin/python studies/devices/run.py
 
 The driver assembles each deck as signoff does. It takes the section of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice for the process with whole include paths, swaps in the high or low resistor and capacitor files where the corner asks for them, and adds `.option seed=1`, `.temp` and `.param vdd`. It runs `ngspice -b` with one thread and `ngbehavior=hsa` in a temporary folder, three runs at a time. It stops with a non-zero exit and a message naming the deck and corner when ngspice fails, reports an error or leaves a figure unprinted, and when a bias misses its set current or voltage. The data file has sorted keys and 6 significant digits, so a second run writes the same bytes. A run takes about 6 minutes on 3 cores.
 

@@ -2,13 +2,13 @@
 
 This study draws the multiplier's sign circuit, mirror_class_ab, at transistor level before its layout, and runs it in plain ngspice at the corners of signoff/primitives.limits.toml and at the crossing ss, -40 C, 1.62 V. You make every figure with one command from the top of the repository.
 
-    python3 studies/mirror_ab/run.py
+    .venv/bin/python studies/mirror_ab/run.py
 
 The driver assembles each deck as signoff does (the section of the kit's combined library, `.option seed=1`, the temperature, `.param vdd`, then the cell), runs `ngspice -b` with signoff's settings (one thread, `ngbehavior=hsa`) in a temporary folder, four runs at a time, and writes results.md. It stops with a non-zero exit when ngspice fails or reports an error, or when mirror_class_ab.spice no longer matches the table in netlist.py. It takes about an hour.
 
 | file | contents |
 |---|---|
-| mirror_class_ab.spice | the cell, `.subckt mirror_class_ab in gn gp out sel cn cp vdd vss`, written by `python3 studies/mirror_ab/netlist.py` |
+| mirror_class_ab.spice | the cell, `.subckt mirror_class_ab in gn gp out sel cn cp vdd vss`, written by `.venv/bin/python studies/mirror_ab/netlist.py` |
 | netlist.py | the device table: k, w, l and nets of every device |
 | transfer.sp | DC sweep of the input current on one branch, the 10 nA ratio and the operating points |
 | thd.sp | 1 kHz, 30 uA peak sine on one branch |
@@ -31,7 +31,7 @@ OTA A is ideal: gn = vgn0 + A (v(in) - vdd/2) and gp = vgp0 + A (v(in) - vdd/2),
 
 cn and cp come from small replicas in benches/mirror_ab.sp, which the study decks reuse: a cascode unit as a diode over two 10/20 nfets in triode with 1 uA for cn, and the pfet equivalent with three 10/20 pfets for cp. The windows in results.md are what the multiplier's own bias must meet at each corner.
 
-benches/mirror_ab.sp is the signoff bench, drafted in this study. It instantiates mirror_class_ab by name, takes {vdd}, prints ratio_error_pct and ratio_error_10na_pct (the worse branch), and writes mirror_ab_thd_0.txt (straight) and mirror_ab_thd_1.txt (inverting), two whole periods of i(vout) and i(vport) on a grid of 1024 points a period. `python3 studies/mirror_ab/thd_post.py [folder]` reads them (from $SIGNOFF_DIR without an argument) and prints thd_db, the worse branch. Signoff itself reads them with hingecells.measure.thd, one figure a branch. The deck switches OTA A between its two forms with a mode source, and takes 55 to 95 s a corner on the schematic. Keep its gate sources as E sources: written as B sources, its 1 kHz run stalled at ff_cold and ss_cold.
+benches/mirror_ab.sp is the signoff bench, drafted in this study. It instantiates mirror_class_ab by name, takes {vdd}, prints ratio_error_pct and ratio_error_10na_pct (the worse branch), and writes mirror_ab_thd_0.txt (straight) and mirror_ab_thd_1.txt (inverting), two whole periods of i(vout) and i(vport) on a grid of 1024 points a period. `.venv/bin/python studies/mirror_ab/thd_post.py [folder]` reads them (from $SIGNOFF_DIR without an argument) and prints thd_db, the worse branch. Signoff itself reads them with hingecells.measure.thd, one figure a branch. The deck switches OTA A between its two forms with a mode source, and takes 55 to 95 s a corner on the schematic. Keep its gate sources as E sources: written as B sources, its 1 kHz run stalled at ff_cold and ss_cold.
 
 ## What the figures say
 

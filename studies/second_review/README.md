@@ -4,7 +4,7 @@ The multiplier is not built yet. A second review of the hingecells architecture 
 
 You make every figure with one command from the top of the repository.
 
-    python3 studies/second_review/run.py
+    .venv/bin/python studies/second_review/run.py
 
 The driver fills the deck templates in this folder with the models of each corner, runs `ngspice -b` on each in a temporary folder, and writes results.md. It stops with a non-zero exit when ngspice fails, reports an error or leaves a figure unprinted. The mismatch samples use `.option seed=1`, and two runs give identical results. The whole study takes a few seconds.
 
