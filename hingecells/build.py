@@ -46,8 +46,8 @@ def range_corners() -> list:
     mirror_smallest = dict(nfet_w=0.42, nfet_l=0.5, nfet_cascode_l=0.5, nfet_units=2, nfet_cascode_units=2,
                            pfet_w=0.42, pfet_l=0.5, pfet_cascode_l=0.5, pfet_units=2, pfet_cascode_units=2,
                            switch_w=0.42, inverter_w=0.42)
-    mirror_largest = dict(nfet_w=10.0, nfet_l=10.0, nfet_cascode_l=4.0, nfet_units=32, nfet_cascode_units=32,
-                          pfet_w=10.0, pfet_l=10.0, pfet_cascode_l=4.0, pfet_units=32, pfet_cascode_units=32,
+    mirror_largest = dict(nfet_w=10.0, nfet_l=4.0, nfet_cascode_l=4.0, nfet_units=32, nfet_cascode_units=32,
+                          pfet_w=10.0, pfet_l=10.0, pfet_cascode_l=4.0, pfet_units=10, pfet_cascode_units=10,
                           switch_w=10.0, inverter_w=10.0)
     return [
         TriodeUnit(device="nfet", **largest_unit, variant="max"),

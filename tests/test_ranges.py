@@ -59,7 +59,17 @@ def test_mirror_class_ab_smallest_draws_and_largest_is_taken():
     # The largest draws in the build list, which signoff holds to drc and lvs
     largest = [cell for cell in signed_off() if cell.name == "mirror_class_ab_max"]
     assert len(largest) == 1
-    assert (largest[0].nfet_l, largest[0].nfet_units, largest[0].nfet_cascode_l) == (10.0, 32, 4.0)
+    assert (largest[0].pfet_l, largest[0].nfet_units, largest[0].nfet_cascode_l) == (10.0, 32, 4.0)
+
+
+def test_mirror_rows_just_past_the_longest_ring_are_refused():
+    fields = dict(nfet_l=4.0, nfet_cascode_l=4.0, pfet_l=10.0, pfet_cascode_l=4.0, nfet_units=32,
+                  nfet_cascode_units=32, pfet_units=10, pfet_cascode_units=10, switch_w=10.0, inverter_w=10.0)
+    MirrorClassAB(**fields)
+    with pytest.raises(CellError, match="over the generator's maximum of 1000 um for a ring"):
+        MirrorClassAB(**{**fields, "pfet_units": 12, "pfet_cascode_units": 12})
+    with pytest.raises(CellError, match="over the generator's maximum of 1000 um for a ring"):
+        MirrorClassAB(**{**fields, "nfet_units": 32, "nfet_l": 10.0})
 
 
 @pytest.mark.parametrize("fields, message", [

@@ -12,8 +12,8 @@ from hingecells.layout import Drawing
 WIDTH_MAX = 10.0
 LENGTH_MIN = 0.5
 
-# The longest copies and cascodes that the conveyor candidates draw, with room to spare; at these sizes
-# and 32 units a device the rows are about 2.4 mm long and drc takes about two minutes
+# The longest copies and cascodes that the conveyor candidates draw, with room to spare; rows.check_rows
+# refuses a row longer than 1 mm, so not every field can be at its largest at once
 LENGTH_MAX = 10.0
 CASCODE_LENGTH_MAX = 4.0
 UNITS_MAX = 32

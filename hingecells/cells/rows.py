@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from hingecells.cells.base import CellError
-from hingecells.cells.guard_ring import draw_ring, ring_width
+from hingecells.cells.guard_ring import RING_SIDE_MAX, draw_ring, ring_width
 from hingecells.cells.triode_unit import TriodeUnit, bare_margin
 from hingecells.layout import Box, Drawing
 
@@ -86,6 +86,24 @@ def check_rows(cell: str, rows: tuple[Row, ...]) -> None:
         names = [slot.name for slot in row.slots]
         if len(set(names)) != len(names):
             raise CellError(f"{cell}: a row names two slots alike")
+        length = row_length(row)
+        if length > RING_SIDE_MAX * 1000:
+            raise CellError(f"{cell}: a row of {len(row.slots)} slots would be {length / 1000:.3f} um long, over the "
+                            f"generator's maximum of {RING_SIDE_MAX:g} um for a ring; use fewer units or shorter gates")
+
+
+def row_length(row: Row) -> int:
+    """The length of a row's units from end dummy to end dummy, in nm, as _place_row lays them."""
+    widths: dict[str, int] = {}
+
+    def width(unit: TriodeUnit) -> int:
+        if unit.name not in widths:
+            drawing = unit.draw()
+            widths[unit.name] = drawing.cell.bbox().width()
+        return widths[unit.name]
+
+    end = width(dummy_units(row)["end"])
+    return 2 * end + sum(width(slot.unit) + SLOT_GAP for slot in row.slots)
 
 
 def spice_lines(rows: tuple[Row, ...]) -> list[str]:

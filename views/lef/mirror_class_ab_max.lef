@@ -4,13 +4,13 @@ DIVIDERCHAR "/" ;
 MACRO mirror_class_ab_max
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2720.685 BY 88.455 ;
+  SIZE 883.685 BY 88.455 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 45.420 2720.090 45.820 ;
+        RECT 0.000 45.420 883.090 45.820 ;
     END
   END in
   PIN gn
@@ -18,7 +18,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 18.070 2720.090 18.470 ;
+        RECT 0.000 18.070 883.090 18.470 ;
     END
   END gn
   PIN gp
@@ -26,7 +26,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 82.455 2720.090 82.855 ;
+        RECT 0.000 82.455 883.090 82.855 ;
     END
   END gp
   PIN out
@@ -34,7 +34,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 25.770 2720.090 26.170 ;
+        RECT 0.000 25.770 883.090 26.170 ;
     END
   END out
   PIN sel
@@ -42,7 +42,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 27.170 2720.090 27.570 ;
+        RECT 0.000 27.170 883.090 27.570 ;
     END
   END sel
   PIN cn
@@ -50,7 +50,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 46.120 2720.090 46.520 ;
+        RECT 0.000 46.120 883.090 46.520 ;
     END
   END cn
   PIN cp
@@ -58,7 +58,7 @@ MACRO mirror_class_ab_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 50.320 2720.090 50.720 ;
+        RECT 0.000 50.320 883.090 50.720 ;
     END
   END cp
   PIN vdd
@@ -79,28 +79,28 @@ MACRO mirror_class_ab_max
   END vss
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 2720.685 88.455 ;
+        RECT 0.000 0.000 883.685 88.455 ;
       LAYER met1 ;
-        RECT 9.045 0.000 2720.685 16.895 ;
+        RECT 9.045 0.000 883.685 16.895 ;
         RECT 8.465 0.125 9.045 0.415 ;
         RECT 8.465 16.475 9.045 16.765 ;
         RECT 8.465 16.765 8.755 16.895 ;
-        RECT 0.000 16.895 2720.685 53.995 ;
-        RECT 9.090 53.995 2720.685 81.280 ;
+        RECT 0.000 16.895 883.685 53.995 ;
+        RECT 9.090 53.995 883.685 81.280 ;
         RECT 8.475 54.125 9.090 54.415 ;
         RECT 8.475 80.860 9.090 81.150 ;
-        RECT 0.000 81.280 2720.685 88.455 ;
+        RECT 0.000 81.280 883.685 88.455 ;
       LAYER met2 ;
-        RECT 0.000 0.000 2720.685 17.770 ;
-        RECT 2720.510 17.770 2720.685 88.455 ;
-        RECT 0.000 18.770 2720.510 25.470 ;
-        RECT 0.000 26.470 2720.510 26.870 ;
-        RECT 0.000 27.990 2720.510 45.000 ;
-        RECT 0.000 46.820 2720.510 50.020 ;
-        RECT 0.000 51.020 2720.510 82.155 ;
-        RECT 0.000 83.155 2720.510 88.455 ;
+        RECT 0.000 0.000 883.685 17.770 ;
+        RECT 883.510 17.770 883.685 88.455 ;
+        RECT 0.000 18.770 883.510 25.470 ;
+        RECT 0.000 26.470 883.510 26.870 ;
+        RECT 0.000 27.990 883.510 45.000 ;
+        RECT 0.000 46.820 883.510 50.020 ;
+        RECT 0.000 51.020 883.510 82.155 ;
+        RECT 0.000 83.155 883.510 88.455 ;
       LAYER met3 ;
-        RECT 0.000 0.000 2720.685 88.455 ;
+        RECT 0.000 0.000 883.685 88.455 ;
   END
 END mirror_class_ab_max
 
