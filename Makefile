@@ -37,7 +37,7 @@ checks: layout-check
 	$(PYTHON) -m hingecells.layout.rings $$(printf 'build/gds/%s.gds %s %s ' $(RINGS))
 	$(PYTHON) -m hingecells.layout.heads build/gds/res_string*.gds
 
-# Print every budget row at every corner; fails when the device data is missing or garbled
+# Print every budget row at every corner; fails when the device data or the array figures are missing or garbled
 budget: $(PYTHON)
 	$(PYTHON) -m hingecells.analysis
 

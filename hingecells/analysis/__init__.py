@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from hingecells.analysis.data import DataError, DeviceData, load
+from hingecells.analysis.data import ArrayFigures, DataError, DeviceData, load, load_array
 
 
 def check_figures(corner: str, data: DeviceData | None = None, amplifier: dict | None = None) -> dict:
@@ -17,4 +17,4 @@ def check_figures(corner: str, data: DeviceData | None = None, amplifier: dict |
     return budget.check_figures(corner, amplifier)
 
 
-__all__ = ["DataError", "DeviceData", "check_figures", "load"]
+__all__ = ["ArrayFigures", "DataError", "DeviceData", "check_figures", "load", "load_array"]

@@ -7,7 +7,7 @@ import math
 import sys
 
 from hingecells.analysis.budget import CORNERS, Budget, BudgetError, Row
-from hingecells.analysis.data import DEFAULT, DataError, load
+from hingecells.analysis.data import ARRAY, DEFAULT, DataError, load, load_array
 from hingecells.blocks.sizing import CANDIDATES, CHOSEN
 
 PROGRAM = "python -m hingecells.analysis"
@@ -111,16 +111,18 @@ def report(budgets: dict[str, Budget], chosen: str) -> tuple[list[str], dict[str
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=PROGRAM, description="Print the multiplier budget for each candidate "
                                      "topology at every corner of signoff/multiplier.toml, with limits and margins. "
-                                     "Exits with 1 when the device data is missing or garbled or a row cannot be "
-                                     "evaluated; unmet rows are printed, not an error.")
+                                     "Exits with 1 when the device data or the array figures are missing or garbled "
+                                     "or a row cannot be evaluated; unmet rows are printed, not an error.")
     parser.add_argument("--data", default=str(DEFAULT), help="the device data file (default: the committed one)")
+    parser.add_argument("--array", default=str(ARRAY), help="the array bench's figures (default: the committed ones)")
     parser.add_argument("--candidate", action="append", choices=sorted(CANDIDATES),
                         help="evaluate only this candidate (repeatable)")
     arguments = parser.parse_args(argv)
     try:
         data = load(arguments.data)
+        array = load_array(arguments.array)
         names = arguments.candidate or list(CANDIDATES)
-        budgets = {name: Budget(data, CANDIDATES[name]) for name in names}
+        budgets = {name: Budget(data, CANDIDATES[name], array) for name in names}
         lines, misses = report(budgets, CHOSEN)
     except (DataError, BudgetError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)

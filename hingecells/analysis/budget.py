@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 import sympy as sp
 
-from hingecells.analysis.data import DataError, DeviceData
+from hingecells.analysis.data import ArrayFigures, DataError, DeviceData, load_array
 from hingecells.blocks.sizing import OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
 
 BOLTZMANN = 1.380649e-23
@@ -22,10 +22,6 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res")
 CROSSING = "ss_cold"
 SWING = 0.3
 STEPS = 31
-
-# The divider's residual weight error, from unit_array's array_weight_error in
-# `signoff run signoff/primitives.toml` (worst 0.0049 LSB at ff_cold, with rc).
-ARRAY_WEIGHT_ERROR_LSB = 0.0049
 
 # Step model of a gain difference D between the half-cycles: harmonics 2 to 9
 # of |sin| summed in power, over the fundamental, per unit of D (the second
@@ -178,10 +174,18 @@ class Corner:
 class Budget:
     """Every row of one candidate at every corner."""
 
-    def __init__(self, data: DeviceData, sizes: Multiplier):
+    def __init__(self, data: DeviceData, sizes: Multiplier, array: ArrayFigures | None = None):
         self.data = data
         self.sizes = sizes
+        self._array = array
         self._stages: dict = {}
+
+    @property
+    def array(self) -> ArrayFigures:
+        """The array bench's figures, the committed ones unless given."""
+        if self._array is None:
+            self._array = load_array()
+        return self._array
 
     # Resistors
     def resistance(self, corner: str, treatment: str = "simulated") -> float:
@@ -632,7 +636,10 @@ class Budget:
 
     def slope_row(self, corner: Corner) -> Row:
         errors = self.conveyor_errors(corner)
-        terms = {"divider ratio": ARRAY_WEIGHT_ERROR_LSB / STEPS}
+
+        # Take the array bench's worst code at its worst corner, since it has no ss_hot_low_res
+        worst, _ = self.array.worst()
+        terms = {"divider ratio": worst / STEPS}
         for name, (positive, negative) in errors.items():
             terms[f"{name} conveyor"] = (positive + negative) / 2
         # Take each loop's gain near DC, since the dc bench fits a DC sweep

@@ -1,4 +1,4 @@
-"""Device data of the multiplier budget, read from studies/devices."""
+"""Device data of the multiplier budget from studies/devices, and the array bench's figures from studies/array."""
 
 from __future__ import annotations
 
@@ -116,3 +116,62 @@ def load(path: Path | str = DEFAULT) -> DeviceData:
     if not isinstance(table, dict):
         raise DataError(f"device data file {path} is garbled: it holds no table")
     return DeviceData(table, path)
+
+
+# Weight errors of the unit array bench
+
+ARRAY = Path(__file__).with_name("array.json")
+ARRAY_CORNERS = ("tt", "ss_hot", "ff_cold")
+ARRAY_CODES = 31
+ARRAY_COMMAND = ".venv/bin/python studies/array/run.py"
+
+
+class ArrayFigures:
+    """The array bench's error at every code and its worst, by corner, checked when read."""
+
+    def __init__(self, table: dict, source: Path):
+        self.source = source
+        corners = entry(table, "corners", source.name)
+        if not isinstance(corners, dict):
+            raise DataError(f"{source.name}: corners is not a table")
+        self.errors: dict[str, list[float]] = {}
+        self.worst_of: dict[str, float] = {}
+        for corner in ARRAY_CORNERS:
+            values = entry(corners, corner, f"{source.name}: corners")
+            where = f"{source.name}: corners.{corner}"
+            errors = entry(values, "error_lsb", where)
+            if not isinstance(errors, list) or len(errors) != ARRAY_CODES:
+                raise DataError(f"{where}.error_lsb does not hold one error for each code from 1 to {ARRAY_CODES}")
+            self.errors[corner] = [number(value, f"{where}.error_lsb[{index}]") for index, value in enumerate(errors)]
+            worst = number(entry(values, "weight_error_lsb", where), f"{where}.weight_error_lsb")
+            largest = max(abs(value) for value in self.errors[corner])
+            if not math.isclose(worst, largest, rel_tol=1e-4, abs_tol=1e-9):
+                raise DataError(f"{where}.weight_error_lsb is {worst:g}, but the worst code's error is {largest:g}")
+            self.worst_of[corner] = worst
+
+    def weight_error(self, corner: str) -> float:
+        if corner not in self.worst_of:
+            raise DataError(f"{self.source.name} holds no corner {corner}")
+        return self.worst_of[corner]
+
+    def worst(self) -> tuple[float, str]:
+        """The largest weight error over the corners, and its corner."""
+        corner = max(self.worst_of, key=lambda name: self.worst_of[name])
+        return self.worst_of[corner], corner
+
+
+def load_array(path: Path | str = ARRAY) -> ArrayFigures:
+    """Read the array bench's figures, refusing a file that is missing, empty or not the study's JSON."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"array figures file {path} is missing; run {ARRAY_COMMAND}")
+    text = path.read_text()
+    if not text.strip():
+        raise DataError(f"array figures file {path} is empty; run {ARRAY_COMMAND}")
+    try:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DataError(f"array figures file {path} is garbled: {error}") from None
+    if not isinstance(table, dict):
+        raise DataError(f"array figures file {path} is garbled: it holds no table")
+    return ArrayFigures(table, path)
