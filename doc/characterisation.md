@@ -4,15 +4,19 @@ This page gives you the figures of the cells drawn so far, each with the command
 
 ## Triode unit
 
-The signed-off triode_unit is one nfet_01v8 with w = 0.5 um and l = 14 um. Thirty-one of them in parallel give the W/L of 1.1 that the divider sizing rule asks for at ss, 85 C and 1.62 V (design review R17). The triode bench holds the gate at vdd/2, the drain at 50 mV and the source and body at 0 V.
+The signed-off triode_unit is one nfet_01v8 with w = 0.5 um and l = 14 um. Thirty-one of them in parallel give the W/L of 1.1 that the divider sizing rule asks for at ss, 85 C and 1.62 V (design review R17). The triode bench holds the unit at the divider's bias, as benches/array.sp holds the array. The gate is on at vdd, the source sits at vlo = 0.3 V, the drain 50 mV above it, and the body at vss (0 V).
 
-| corner | triode.ron_ohm |
-|---|---|
-| tt | 387.7 kOhm |
-| ss_hot | 691.2 kOhm |
-| ff_cold | 208.8 kOhm |
+| corner | triode.ron_ohm | hand estimate |
+|---|---|---|
+| tt | 158.2 kOhm | 147.9 kOhm |
+| ss_hot | 271.9 kOhm | 253.4 kOhm |
+| ff_cold | 85.7 kOhm | 80.1 kOhm |
 
-Run: `signoff sim signoff/primitives.toml triode`. The row triode_ron is a stretch row with no limit, and the figure feeds the budgets of Release 0.2.
+Run: `signoff sim signoff/primitives.toml triode --corner tt`, and the same with `--corner ss_hot` and `--corner ff_cold`, on the extracted netlist. The schematic netlist gives the same 158.2 kOhm at tt (`signoff sim signoff/primitives.toml triode --corner tt --schematic`), since triode_unit is extracted with capacitance only. An earlier bench held the gate at vdd/2 and the source at 0 V, a point the plan no longer uses, and read 387.7 kOhm at tt.
+
+The hand estimate comes from `.venv/bin/python -m hingecells.analysis.triode`. It takes the kit's card for the unit's size from $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, with the threshold shift of the corner's parameter file, and applies the square law in triode with the body effect, the narrow-width term, the vertical-field mobility terms and the temperature terms. It reads 6.5 % to 6.8 % below ngspice at every corner. That is the side you should expect, since the terms that it leaves out (BSIM4's lower effective oxide capacitance for the depth of the inversion charge, Abulk, velocity saturation and series resistance) all lower the current. tests/test_triode_estimate.py runs the bench on the schematic netlist in ngspice at tt and holds the estimate within 12 % of it.
+
+The row triode_ron is a stretch row with no limit, and the budgets of Release 0.2 do not read it. They take the unit's conductance from hingecells/analysis/devices.json, which studies/devices measures at the same bias with 10 mV across the unit (154.1 kOhm at tt).
 
 ## Resistor string
 
@@ -65,15 +69,31 @@ Run: `signoff run signoff/primitives.toml`, as above. A bare unit alone is 14.86
 
 The signed-off unit_array is the multiplier's divider. It holds M1, 31 bare triode units of w = 0.5 um and l = 14 um whose gates are gon and whose terminal is s1, and M2, binary groups of 1, 2, 4, 8 and 16 such units whose gates are g0 to g4 and whose terminal is s2. Every unit's other terminal is the common node d. The 62 units and one spare dummy fill a core of 7 columns by 9 rows in common centroid. The 1-unit group sits on the centre cell, every other group takes cells in pairs mirrored through the centre, and one cell of M1 shares the pair nearest the centre with the spare dummy, so M1's centroid lies 1/31 of a row from the centre and every other group's lies on it. A ring of 36 dummy units surrounds the core, and every dummy has its gate, source and drain on b. One p+ ring around all 99 units is b.
 
-Each unit's d, g and s pads take met2 stubs to met3 tracks, one for each net in each column, which run down across the ring to met2 buses below it. So every unit of every group sees the same stub and via, and the drain and terminal buses are 1 um wide. The array bench holds s1 and s2 at vlo = 0.3 V and d at 0.35 V, turns on gon and one bit at a time, and prints the worst of 31 I(s2)/I(s1) minus the group's weight, in units of one unit.
+Each unit's d, g and s pads take met2 stubs to met3 tracks, one for each net in each column, which run down across the ring to met2 buses below it. So every unit of every group sees the same stub and via, and the drain and terminal buses are 1 um wide. The array bench holds s1 and s2 at vlo = 0.3 V and d at 0.35 V at the middle of their buses, where the pin labels sit. It steps through every code from 1 to 31, turns on gon and the bits of the code, and prints the worst over all codes of |31 I(s2)/I(s1) - code|, in units of one unit.
 
-| corner | array.weight_error_lsb | limit |
-|---|---|---|
-| tt | 0.0027 | 0.1 |
-| ss_hot | 0.0015 | 0.1 |
-| ff_cold | 0.0049 | 0.1 |
+| corner | array.weight_error_lsb | worst code | error at code 31 | limit |
+|---|---|---|---|---|
+| tt | 0.0031 | 17 | -0.00077 | 0.1 |
+| ss_hot | 0.0018 | 17 | -0.00045 | 0.1 |
+| ff_cold | 0.0057 | 17 | -0.0014 | 0.1 |
 
-Run: `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wire resistance (`parasitics = "rc"`). The same bench on the schematic gives 2.9e-5 at tt (`signoff sim signoff/primitives.toml array --corner tt --schematic`), so nearly all of the error comes from the wiring. In the multiplier's terms the worst figure is a slope error of 0.0049/31, or 1.6e-4, inside the 0.001 that the slope budget gives the layout's series resistance. The planted fault array_msb_unit_missing gives the MSB group 15 units, for which the expected error is -1 LSB by hand, and the bench reads 0.994 to 0.998 LSB in size over the three corners. The row runs no mismatch, so these figures hold the layout, not the matching of the units.
+Run: `.venv/bin/python studies/array/run.py`, which runs `signoff sim signoff/primitives.toml array --corner CORNER` at each corner on the netlist that Magic extracts with wire resistance (`parasitics = "rc"`). It writes the error of every code to studies/array/results.md and hingecells/analysis/array.json. The same bench on the schematic gives 2.9e-5 at tt (`signoff sim signoff/primitives.toml array --corner tt --schematic`), so nearly all of the error comes from the wiring. The budget of Release 0.2 (`make budget`) reads array.json and takes the worst figure over the corners divided by 31, 1.8e-4, as the divider ratio term of its slope row.
+
+The planted fault array_msb_unit_missing gives the MSB group 15 units, for which the expected error is -1 LSB by hand at every code from 16 up. With the patch applied and the cells rebuilt (`git apply tests/faults/array_msb_unit_missing.patch && make`), `signoff sim signoff/primitives.toml array --corner CORNER` reads 1.0000 to 1.0001 LSB over the three corners, so the row fails. The row runs no mismatch, so these figures hold the layout, not the matching of the units.
+
+### Landing points on the buses
+
+The d, s1 and s2 buses are about 134 um long and pinned at their full length, so a router may join OTA B, the input conveyor and OTA C anywhere along them. studies/array/sense.py extracts the array with a node at each end of each bus and holds it between ideal amplifiers, each landed at the west end, the middle or the east end of its bus. The input conveyor feeds s1, OTA C senses s1 and s2 and feeds s2, and OTA B holds d. The figure is the slope error at w = 1 (code 31), against the 0.001 that the slope budget gives the layout's series resistance.
+
+| landing points | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| all at the middle, as the bench holds them | -2.5e-5 | -1.4e-5 | -4.6e-5 |
+| each bus fed and sensed at its west end | -5.5e-5 | -3.2e-5 | -1.0e-4 |
+| one feed or sense point at an end, the rest at the middle, worst | -4.5e-4 | -2.6e-4 | -8.2e-4 |
+| s1 at the middle, s2 at the east end, each fed and sensed there | -1.2e-3 | -7.0e-4 | -2.2e-3 |
+| worst of all 243 combinations | -1.9e-3 | -1.1e-3 | -3.4e-3 |
+
+Run: `.venv/bin/python studies/array/sense.py`, which writes studies/array/sense.md, about 7 minutes on 2 cores. With every landing point at the middle the deck reads the bench's figure on signoff's own extraction within 0.04 %. OTA B senses s1 where OTA C does in every deck. The worst landing points exceed the share of 0.001 at every corner. Where d lands hardly matters (under 1e-6). You should land the input conveyor's wire and OTA C's s1 input together at the middle of s1, and OTA C's output wire and its s2 input together at the middle of s2, as separate wires that meet the bus at one point. The pins of s1 and s2 still run the whole length of their buses, so the router is not held to that.
 
 | cell | size | area_um2 | wiring_fF |
 |---|---|---|---|
