@@ -12,7 +12,7 @@ from hingecells.check import CheckError, check_layout, main
 
 def makefile_arrays():
     """The cells that make layout-check holds to their dummies."""
-    text = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    text = (Path(__file__).resolve().parents[1] / "Makefile").read_text().replace("\\\n", " ")
     line = [line for line in text.splitlines() if line.startswith("ARRAYS :=")][0]
     return set(line.split(":=")[1].split())
 

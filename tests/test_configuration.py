@@ -56,7 +56,7 @@ def test_make_checks_holds_every_ringed_cell():
         rings = drawing.region("tap").count()
         print(f"{cell.name}: {rings} ring(s)", flush=True)
         # Skip a cell whose rings are its two supplies, which only the guard ring and dummy check can judge
-        if cell.name == "mirror_class_ab":
+        if cell.name.startswith("mirror_class_ab"):
             assert cell.name not in listed
             continue
         if rings:

@@ -8,7 +8,7 @@ import pytest
 from hingecells.build import signed_off
 from hingecells.cells import TriodeUnit
 from hingecells.layout import (LAYER_ABOVE, LEF_METALS, Box, Drawing, DrawingError, Pin, other_metal,
-                               pin_access, pin_channel, pin_window, window_margin, write_lef)
+                               pin_access, pin_channel, pin_window, window_above, window_margin, write_lef)
 
 # An outline with one rectangular hole for each pin splits into at most three rectangles a hole and one more.
 # The tiles hold twelve met2 pins, 37 rectangles at most, so every layer may take 40, and a layer with more
@@ -97,8 +97,10 @@ def closed_pins(drawing, text):
             free += db.Region(pin_channel(drawing, pin, access.side))
             free += db.Region(straight_run(drawing, shape, access.side))
 
-        # Look for OBS over any of it, or over the layer above
-        above = access.side == "above" and LAYER_ABOVE[pin.layer] in obs
+        # Look for OBS over any of it, or over the window on the layer above
+        upper = LAYER_ABOVE[pin.layer]
+        above = access.side == "above" and not (db.Region(window_above(drawing, pin))
+                                                & db.Region(obs.get(upper, []))).is_empty()
         if above or not (free & db.Region(obs.get(pin.layer, []))).is_empty():
             closed.append(access.pin)
     return closed
@@ -197,9 +199,9 @@ def test_covered_window_is_caught():
 # Windows and channels at their limits
 
 def small_drawing(kit, pins, metal, name="small"):
-    """Draw a cell of met1 pins and met1 pieces with a met2 box at the top right, which keeps met2 drawn."""
+    """Draw a cell of met1 pins and met1 pieces under a met2 sheet, which keeps every pin from a via above."""
     drawing = Drawing(kit, name)
-    drawing.box("met2", Box(9000, 9000, 10000, 10000))
+    drawing.box("met2", Box(0, 0, 10000, 10000))
     drawing.box("li1", Box(0, 0, 200, 200))
     for pin_name, box in pins.items():
         drawing.box("met1", box)
@@ -268,6 +270,23 @@ def test_pin_is_reached_from_above_when_that_layer_is_empty(kit):
     drawing.pin("p", "met1", Box(500, 500, 900, 900))
     assert [str(access) for access in pin_access(drawing)] == ["p through a via from met2"]
     assert "LAYER met2" not in write_lef(drawing, ["p"])
+
+
+@pytest.mark.parametrize("gap, side", [(-5, "left"), (0, "above")])
+def test_pin_is_reached_from_above_when_the_layer_above_keeps_clear(kit, gap, side):
+    probe = Drawing(kit, "probe")
+    margin = window_margin(probe, "met2")
+    pin = Box(3000, 4000, 3400, 4400)
+    drawing = Drawing(kit, "small")
+    drawing.box("li1", Box(0, 0, 200, 200))
+    drawing.box("met1", pin)
+    drawing.pin("p", "met1", pin)
+    drawing.box("met2", Box(pin.right + margin + gap, 0, 10000, 10000))
+    access = pin_access(drawing)
+    print(f"met2 {margin + gap} nm right of the pin: {access[0]}", flush=True)
+    assert access[0].side == side
+    if side == "above":
+        assert closed_pins(drawing, write_lef(drawing, ["p"])) == []
 
 
 def test_closed_in_pin_fails(kit):

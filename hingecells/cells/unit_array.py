@@ -6,6 +6,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from hingecells.cells.base import Cell, CellError, count, variant_name
 from hingecells.cells.guard_ring import check_ring, draw_ring, ring_width
 from hingecells.cells.triode_unit import TriodeUnit, bare_margin, diffusion
@@ -23,6 +25,7 @@ TRACK_SPACE = 300
 CURRENT_BUS_WIDTH = 1000
 GATE_BUS_WIDTH = 400
 BUS_SPACE = 300
+SENSE_LENGTH = 2000
 
 
 @dataclass(frozen=True)
@@ -342,11 +345,31 @@ class UnitArray(Cell):
                 self._via2(drawing, track_x, bus.center_y)
             drawing.box("met3", Box(track_x - TRACK_WIDTH // 2, low, track_x + TRACK_WIDTH // 2, high))
 
-        # Pin every bus at its full length
+        # Pin the terminal buses at their middle only, and the other buses at their full length.
+        # A terminal fed or sensed at one end of its 1 um bus moves the slope by up to 3.4e-3 at ff_cold,
+        # against 4.6e-5 at the middle (studies/array/sense.md), so the pin is where OTA B and OTA C must land.
+        terminals = set(self.terminals_of_groups())
         for net, bus in buses.items():
+            if net in terminals:
+                bus = self._sense_stretch(drawing, bus)
             drawing.pin(net, "met2", bus)
         drawing.normalise()
         return drawing
+
+    def _sense_stretch(self, drawing: Drawing, bus: Box) -> Box:
+        """The stretch of a terminal bus nearest its middle with no met3 over it, for a via from above."""
+        tracks = drawing.region("met3")
+        margin = drawing.rule("m3.1") + drawing.rule("m3.3d")
+        half = SENSE_LENGTH // 2
+        middle = drawing.snap_down(bus.center_x)
+        for step in range(0, bus.width // 2, drawing.grid * 10):
+            for centre in (middle - step, middle + step):
+                stretch = Box(centre - half, bus.bottom, centre + half, bus.top)
+                if stretch.left < bus.left or stretch.right > bus.right:
+                    continue
+                if (tracks & db.Region(stretch.grown(margin).to_db())).is_empty():
+                    return stretch
+        raise CellError(f"{self.name}: no {SENSE_LENGTH / 1000:g} um of a terminal bus is clear of met3 for its pin")
 
     def _via2(self, drawing: Drawing, center_x: int, center_y: int) -> None:
         via = drawing.rule("via2.1a")

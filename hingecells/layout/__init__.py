@@ -325,12 +325,21 @@ def pin_channel(drawing: Drawing, pin: Pin, side: str) -> db.Box:
     return side_band(outline, pin.box.to_db(), side, window_margin(drawing, pin.layer)) & outline
 
 
+def window_above(drawing: Drawing, pin: Pin) -> db.Box:
+    """The window that a pin reached from above keeps free on the layer above it."""
+    above = LAYER_ABOVE[pin.layer]
+    if above not in LEF_METALS:
+        return pin.box.to_db()
+    margin = window_margin(drawing, above)
+    return pin.box.to_db().enlarged(margin, margin) & drawing.cell.bbox()
+
+
 def pin_access(drawing: Drawing) -> list[Access]:
     """Decide how a router reaches each pin.
 
     A pin is reached through a via from the layer above when the cell draws
-    nothing on that layer, since the LEF then leaves it free over the whole
-    cell. Otherwise it is reached on its own layer from the nearest side of
+    nothing on that layer, or nothing within that layer's window margin of
+    the pin, where the LEF then frees the window above it. Otherwise it is reached on its own layer from the nearest side of
     the outline whose channel holds no metal but the pin's own. Of two sides
     equally near, the one that faces the pin's longer edge is taken. A pin
     that neither way reaches fails.
@@ -339,7 +348,7 @@ def pin_access(drawing: Drawing) -> list[Access]:
     access = []
     for pin in drawing.pins:
         above = LAYER_ABOVE[pin.layer]
-        if above not in LEF_METALS or drawing.region(above).is_empty():
+        if above not in LEF_METALS or (db.Region(window_above(drawing, pin)) & drawing.region(above)).is_empty():
             access.append(Access(pin.name, pin.layer, "above"))
             continue
 
@@ -373,6 +382,8 @@ def obstructions(drawing: Drawing) -> dict[str, list[db.Box]]:
         free[pin.layer] += pin_window(drawing, pin, others[pin.layer])
         if access.side != "above":
             free[pin.layer] += db.Region(pin_channel(drawing, pin, access.side))
+        elif LAYER_ABOVE[pin.layer] in LEF_METALS:
+            free[LAYER_ABOVE[pin.layer]] += db.Region(window_above(drawing, pin))
 
     # Keep the rest on drawn layers
     kept = {}

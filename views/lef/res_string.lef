@@ -93,20 +93,20 @@ MACRO res_string
         RECT 17.765 0.415 18.055 0.835 ;
         RECT 0.000 0.835 18.180 218.350 ;
       LAYER met2 ;
-        RECT 0.000 0.000 18.180 1.555 ;
+        RECT 0.000 0.835 18.180 1.555 ;
         RECT 0.000 1.555 2.870 2.715 ;
         RECT 3.970 1.555 5.300 2.715 ;
         RECT 6.400 1.555 8.540 2.715 ;
         RECT 9.640 1.555 11.780 2.715 ;
         RECT 12.880 1.555 14.210 2.715 ;
-        RECT 15.310 1.555 18.180 215.635 ;
-        RECT 0.000 2.715 15.310 215.635 ;
+        RECT 15.310 1.555 18.180 216.795 ;
+        RECT 0.000 2.715 14.500 215.635 ;
+        RECT 14.500 2.715 15.310 216.795 ;
         RECT 0.000 215.635 3.680 216.795 ;
         RECT 4.780 215.635 6.920 216.795 ;
         RECT 8.020 215.635 10.160 216.795 ;
         RECT 11.260 215.635 13.400 216.795 ;
-        RECT 14.500 215.635 18.180 218.350 ;
-        RECT 0.000 216.795 14.500 218.350 ;
+        RECT 0.000 216.795 18.180 218.350 ;
   END
 END res_string
 

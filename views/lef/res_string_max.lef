@@ -541,7 +541,7 @@ MACRO res_string_max
         RECT 393.605 0.415 393.895 0.835 ;
         RECT 0.000 0.835 394.020 1006.350 ;
       LAYER met2 ;
-        RECT 0.000 0.000 394.020 1.555 ;
+        RECT 0.000 0.835 394.020 1.555 ;
         RECT 0.000 1.555 9.350 2.715 ;
         RECT 10.450 1.555 18.260 2.715 ;
         RECT 19.360 1.555 30.140 2.715 ;

@@ -45,10 +45,10 @@ MACRO res_string_min
         RECT 3.805 0.415 4.095 0.835 ;
         RECT 0.000 0.835 4.220 6.860 ;
       LAYER met2 ;
-        RECT 0.000 0.000 4.220 1.555 ;
+        RECT 0.000 0.835 2.940 1.555 ;
+        RECT 2.940 0.835 4.220 2.715 ;
         RECT 0.000 1.555 1.280 2.715 ;
-        RECT 2.940 1.555 4.220 4.145 ;
-        RECT 0.000 2.715 2.940 4.145 ;
+        RECT 0.000 2.715 4.220 4.145 ;
         RECT 0.000 4.145 1.560 5.305 ;
         RECT 2.660 4.145 4.220 6.860 ;
         RECT 0.000 5.305 2.660 6.860 ;

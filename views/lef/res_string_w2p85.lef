@@ -53,7 +53,7 @@ MACRO res_string_w2p85
         RECT 16.865 0.415 17.155 0.835 ;
         RECT 0.000 0.835 17.280 11.350 ;
       LAYER met2 ;
-        RECT 0.000 0.000 17.280 1.555 ;
+        RECT 0.000 0.835 17.280 1.555 ;
         RECT 0.000 1.555 5.030 2.715 ;
         RECT 6.130 1.555 9.620 2.715 ;
         RECT 10.720 1.555 17.280 8.635 ;

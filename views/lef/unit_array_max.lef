@@ -18,7 +18,7 @@ MACRO unit_array_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.550 5.500 772.370 6.500 ;
+        RECT 385.460 5.500 387.460 6.500 ;
     END
   END s1
   PIN s2
@@ -26,7 +26,7 @@ MACRO unit_array_max
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.550 4.200 772.370 5.200 ;
+        RECT 385.460 4.200 387.460 5.200 ;
     END
   END s2
   PIN gon
@@ -94,10 +94,21 @@ MACRO unit_array_max
         RECT 0.125 8.225 0.705 8.515 ;
         RECT 0.125 36.735 0.705 37.025 ;
       LAYER met2 ;
+        RECT 0.550 4.200 385.460 4.320 ;
+        RECT 387.460 4.200 772.920 5.200 ;
+        RECT 0.000 4.320 385.460 5.200 ;
+        RECT 0.000 5.200 385.040 5.500 ;
+        RECT 387.880 5.200 772.920 5.500 ;
+        RECT 0.000 5.500 385.460 6.380 ;
+        RECT 387.460 5.500 772.920 6.500 ;
+        RECT 0.550 6.380 385.460 6.500 ;
         RECT 0.550 8.185 772.920 8.220 ;
         RECT 0.000 8.220 772.920 37.150 ;
       LAYER met3 ;
-        RECT 0.000 0.000 772.920 37.150 ;
+        RECT 0.000 0.000 772.920 3.500 ;
+        RECT 0.000 3.500 384.760 7.200 ;
+        RECT 388.160 3.500 772.920 37.150 ;
+        RECT 0.000 7.200 388.160 37.150 ;
   END
 END unit_array_max
 
