@@ -117,29 +117,29 @@ Every pin takes at least one via1 with its enclosures (via.4a and via.5a below i
 | triode_unit, triode_unit_p and their sizes | d, g, s, each a pad over a via1 | b, the ring |
 | triode_unit_bare, triode_unit_p_bare | d, g, s | none |
 | triode tiles | dk, gk, sk of each unit k | b, the first unit's ring or the tile's ring |
-| unit_array | d, s1, s2, gon, g0 to g4, each a bus below the ring | b, the ring's left side |
+| unit_array and its sizes | d, gon and g0 to g4, each a bus below the ring at its full length, and s1 and s2, each a 2 um stretch of its bus near the middle | b, the ring's left side |
 | matched_pair, matched_pair_n | d1, d2, g1, g2 and s on met3 tracks over the quad | b, the ring |
 | mirror_simple, mirror_simple_p | s on a bus below the ring, in and out on buses above it | b, the ring's left side |
 | mirror_class_ab | in, gn, gp, out, sel, cn and cp, each a bus between or beside the rings | vss and vdd, the left side of the lowest ring of each |
 | guard_ring, guard_ring_n | none | ring |
 | res_string and its sizes | a, b and every tap, each a pad over a via1 | sub, the ring |
 
-Pins inside a ring are lifted to met2, because the ring's met1 closes them in and no met1 route can reach them from outside.
+Pins inside a ring are lifted to met2, because the ring's met1 closes them in and no met1 route can reach them from outside. The array's s1 and s2 pins mark where OTA B and OTA C must land. A feed or a sense at one end of a 135 um terminal bus moves the multiplier's slope by up to 3.4e-3 at ff_cold, against 4.6e-5 at the middle (studies/array/sense.md), and the budget's share for layout series resistance is 0.001.
 
 #### Obstructions and pin access in the LEF
 
-The LEF of a cell obstructs its whole outline on every metal that the cell draws, less a free window around each pin and, for a pin reached on its own layer, a channel from the pin to one side of the outline. A pin is reached through a via from the layer above when the cell draws nothing on that layer. Otherwise it is reached on its own layer from the nearest side whose channel holds no other metal. The window and the channel reach a least width plus the spacing to metal 3 um wide (m1.3b, m2.3b, m3.3d) past the pin, which is 0.42 um on met1 and met2 and 0.70 um on met3, and a window stops short where other metal stands nearer. All metal that no pin covers stays under an OBS, so each layer's OBS is a few rectangles rather than one for each piece of metal.
+The LEF of a cell obstructs its whole outline on every metal that the cell draws, less a free window around each pin and, for a pin reached on its own layer, a channel from the pin to one side of the outline. A pin is reached through a via from the layer above when the cell draws nothing on that layer within the window around the pin, and the LEF then leaves that window free on the layer above. Otherwise it is reached on its own layer from the nearest side whose channel holds no other metal. The window and the channel reach a least width plus the spacing to metal 3 um wide (m1.3b, m2.3b, m3.3d) past the pin, which is 0.42 um on met1 and met2 and 0.70 um on met3, and a window stops short where other metal stands nearer. All metal that no pin covers stays under an OBS, so each layer's OBS is a few rectangles rather than one for each piece of metal.
 
 | cell | OBS on | pins reached through a via from above | pins reached on their own layer |
 |---|---|---|---|
 | triode_unit, triode_unit_p and their sizes | li1, met1, met2 | d, g, s from met3 | b on met1 from the bottom |
 | triode tiles | li1, met1, met2 | dk, gk, sk from met3 | b on met1 from the bottom |
-| unit_array | li1, met1, met2, met3 | none | b on met1, and d, s1, s2, gon and g0 to g3 on met2, from the left, and g4 on met2 from the bottom |
+| unit_array and its sizes | li1, met1, met2, met3 | s1 and s2 from met3 | b on met1, and d, gon and g0 to g3 on met2, from the left, and g4 on met2 from the bottom |
 | matched_pair, matched_pair_n | li1, met1, met2, met3 | d1, d2, g1, g2 and s from met4 | b on met1 from the bottom |
 | mirror_simple, mirror_simple_p | li1, met1, met2, met3 | none | b on met1 and in on met2 from the left, out on met2 from the top, and s on met2 from the bottom |
 | mirror_class_ab | li1, met1, met2, met3 | none | vss and vdd on met1, and in, gn, gp, out, sel, cn and cp on met2, all from the left |
 | guard_ring, guard_ring_n | li1, met1 | ring from met2 | none |
-| res_string and its sizes | li1, met1, met2 | a, b and every tap from met3 | sub on met1 from the bottom |
+| res_string and its sizes | li1, met1, met2 | a, b and every tap from met3, and sub from met2 | none |
 
 The GDS of each cell has one top cell, named after the cell like its LEF macro. Drawing.normalise moves the cell so that its bounding box starts at 0,0, which is the LEF's origin, and write_lef refuses a cell that starts anywhere else. `.venv/bin/python -m pytest tests/test_lef.py -s -k "window or rectangles or gds_top"` prints how each pin is reached, the OBS rectangles on each layer and each GDS's top cell and box. The same tests hold the OBS of every layer to at most 40 rectangles.
 

@@ -38,7 +38,7 @@ The locked row string_inl runs without mismatch. You should still know how the s
 | w = 0.69, l = 435 | 300 | 0.019 % to 0.159 % | 0.027 % |
 | w = 0.35, l = 10 (first draft) | 300 | 0.181 % to 1.846 % | 0.222 % |
 
-Run: `signoff sim signoff/primitives.toml string --corner tt --samples 300`, once for each size with the size set in hingecells/build.py. The first draft missed 0.2 % in every sample, which is why the string was resized. A hand estimate agrees with these runs. The kit gives res_xhigh_po a mismatch of 4.64 % over the root of w l in um, so a segment of 299 um2 has a sigma of 0.27 %. The error of tap k of N has a sigma of sigma_R times the root of k (N - k) / N^3, which is 0.047 % at the middle tap, and the worst of seven correlated taps lies near 1.5 times that. The first draft's 3.5 um2 gives 0.44 % at the middle tap by the same rule.
+Run: `signoff sim signoff/primitives.toml string --corner tt --samples 300`, once for each size. For a size that is no longer built, write it over the built string first, for example `.venv/bin/python -c "from hingecells.cells import ResString; ResString(w=0.69, l=435.0, segments=8).write('build', overwrite=True)"`, and run `make` afterwards to put the signed-off string back. The first draft missed 0.2 % in every sample, which is why the string was resized. A hand estimate agrees with these runs. The kit gives res_xhigh_po a mismatch of 4.64 % over the root of w l in um, so a segment of 299 um2 has a sigma of 0.27 %. The error of tap k of N has a sigma of sigma_R times the root of k (N - k) / N^3, which is 0.047 % at the middle tap, and the worst of seven correlated taps lies near 1.5 times that. The first draft's 3.5 um2 gives 0.44 % at the middle tap by the same rule.
 
 ## Sizes and wiring
 
@@ -83,7 +83,7 @@ The planted fault array_msb_unit_missing gives the MSB group 15 units, for which
 
 ### Landing points on the buses
 
-The d, s1 and s2 buses are about 134 um long and pinned at their full length, so a router may join OTA B, the input conveyor and OTA C anywhere along them. studies/array/sense.py extracts the array with a node at each end of each bus and holds it between ideal amplifiers, each landed at the west end, the middle or the east end of its bus. The input conveyor feeds s1, OTA C senses s1 and s2 and feeds s2, and OTA B holds d. The figure is the slope error at w = 1 (code 31), against the 0.001 that the slope budget gives the layout's series resistance.
+The d, s1 and s2 buses are about 134 um long. A router that may join OTA B, the input conveyor and OTA C anywhere along them moves the slope, so the s1 and s2 pins are now a 2 um stretch of their bus near its middle, where this study lands them. studies/array/sense.py extracts the array with a node at each end of each bus and holds it between ideal amplifiers, each landed at the west end, the middle or the east end of its bus. The input conveyor feeds s1, OTA C senses s1 and s2 and feeds s2, and OTA B holds d. The figure is the slope error at w = 1 (code 31), against the 0.001 that the slope budget gives the layout's series resistance.
 
 | landing points | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -93,7 +93,7 @@ The d, s1 and s2 buses are about 134 um long and pinned at their full length, so
 | s1 at the middle, s2 at the east end, each fed and sensed there | -1.2e-3 | -7.0e-4 | -2.2e-3 |
 | worst of all 243 combinations | -1.9e-3 | -1.1e-3 | -3.4e-3 |
 
-Run: `.venv/bin/python studies/array/sense.py`, which writes studies/array/sense.md, about 7 minutes on 2 cores. With every landing point at the middle the deck reads the bench's figure on signoff's own extraction within 0.04 %. OTA B senses s1 where OTA C does in every deck. The worst landing points exceed the share of 0.001 at every corner. Where d lands hardly matters (under 1e-6). You should land the input conveyor's wire and OTA C's s1 input together at the middle of s1, and OTA C's output wire and its s2 input together at the middle of s2, as separate wires that meet the bus at one point. The pins of s1 and s2 still run the whole length of their buses, so the router is not held to that.
+Run: `.venv/bin/python studies/array/sense.py`, which writes studies/array/sense.md, about 7 minutes on 2 cores. With every landing point at the middle the deck reads the bench's figure on signoff's own extraction within 0.04 %. OTA B senses s1 where OTA C does in every deck. The worst landing points exceed the share of 0.001 at every corner. Where d lands hardly matters (under 1e-6). You should land the input conveyor's wire and OTA C's s1 input together at the middle of s1, and OTA C's output wire and its s2 input together at the middle of s2, as separate wires that meet the bus at one point. The pins of s1 and s2 hold the router to that. Each is the 2 um of its bus nearest the middle with no met3 within reach over it, so the router lands on it through a via from met3, 1.55 um from the middle for s1 and 0.85 um for s2 in the signed-off array (`.venv/bin/python -m pytest tests/test_lef.py -s -k window_and_channel`). The study did not run those offsets, but they are a fiftieth of the half bus that the end-landing rows above span.
 
 | cell | size | area_um2 | wiring_fF |
 |---|---|---|---|
@@ -129,7 +129,7 @@ The signed-off mirror_simple is a 1:1 nfet_01v8 mirror and mirror_simple_p a 1:1
 | ss_hot | 0.666 % | 0.914 % | 1 % |
 | ff_cold | 0.879 % | 0.577 % | 1 % |
 
-Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row mirror_p_ratio, since the locked mirror_ratio holds the nfet mirror only. doc/crossings.md gives both at the two crossings. The first sizes, 4/8 and 8/8 a unit, missed with 2.05 % and 1.04 % at ff_cold (`signoff sim signoff/primitives.toml mirror --corner ff_cold`), because at 1 uA the units sit in weak inversion, where the 0.4 V between the diode's drain and the output moves the current by several percent a volt even at l = 8 um.
+Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row mirror_p_ratio, since the locked mirror_ratio holds the nfet mirror only. doc/crossings.md gives both at the two crossings. The first sizes, 4/8 and 8/8 a unit, missed with 2.05 % and 1.04 % at ff_cold (`signoff sim signoff/primitives.toml mirror --corner ff_cold` and `mirror_p`, after `.venv/bin/python -c "from hingecells.cells import MirrorSimple; MirrorSimple(w=4.0, l=8.0).write('build', overwrite=True); MirrorSimple(device='pfet', w=8.0, l=8.0).write('build', overwrite=True)"`, and `make` afterwards), because at 1 uA the units sit in weak inversion, where the 0.4 V between the diode's drain and the output moves the current by several percent a volt even at l = 8 um.
 
 ## Class-AB mirror
 
@@ -175,3 +175,37 @@ signoff/primitives.toml also holds these sizes of the same generators to drc, lv
 
 Run: `signoff run signoff/primitives.toml`.
 
+
+## Range corners
+
+Every generator also builds the smallest and the largest size that its constructor takes, and signoff/primitives.toml holds each to drc, lvs, pex and lef. Where the largest depends on more than one field, the cell is the largest that the README's two computed limits (latch-up reach and ring length) still take.
+
+| cell | generator | sizes | area_um2 |
+|---|---|---|---|
+| triode_unit_max, triode_unit_p_max | TriodeUnit | w 20, l 20, 32 fingers | 14816, 14905 |
+| triode_tile_bare_min | TriodeTile | one bare unit of w 0.42, l 0.15 | 6.7 |
+| triode_tile_max | TriodeTile | 1 by 8 ringed units of w 20, l 20, 32 fingers | 118520 |
+| triode_tile_bare_max | TriodeTile | one bare unit of w 20, l 20, 32 fingers | 14802 |
+| unit_array_min | UnitArray | one group of one unit of w 0.42, l 2.73, 1 by 1 core, one dummy ring | 125.9 |
+| unit_array_max | UnitArray | the divider's groups, units of w 0.5, l 20, 31 by 7 core, three dummy rings | 28714 |
+| matched_pair_min | MatchedPair | pfet, w 0.42, l 2, 2 fingers | 130.0 |
+| matched_pair_max, matched_pair_n_max | MatchedPair | w 11, l 20, 64 fingers | 41841, 40982 |
+| mirror_simple_min | MirrorSimple | nfet, w 0.42, l 0.5, ratio 1 | 111.5 |
+| mirror_simple_max, mirror_simple_p_max | MirrorSimple | w 10, l 20, ratio 8 | 8244, 8445 |
+| mirror_class_ab_min | MirrorClassAB | every unit w 0.42, l 0.5, 2 units a device | 2867 |
+| mirror_class_ab_max | MirrorClassAB | the strong conveyor candidate, nfet 32 units of 10/4, pfet 10 units of 10/10, cascodes of l 4, switches and inverter of w 10 | 78166 |
+| res_string_max | ResString | w 5.73, l 1000, 64 segments | 396520 |
+| guard_ring_min, guard_ring_n_min | GuardRing | 0.63 by 0.63 um box | 2.1, 2.5 |
+| guard_ring_max, guard_ring_n_max | GuardRing | 300 by 300 um box | 90499, 90565 |
+
+Run: `signoff run signoff/primitives.toml --only drc,lvs,pex,lef`, area_um2 in build/signoff/primitives/report.json. With all 46 cells, drc took 376 s and lvs 28 s on this 8-core machine while other simulations shared it, and 412 s in the whole `signoff run signoff/primitives.toml` that followed.
+
+The corner runs, and the probes of single cells before them, found three faults, each now refused at construction.
+
+| size tried | what failed | now |
+|---|---|---|
+| GuardRing of 0.55 by 0.55 um | psdm.1 and nsdm.1, since the implant ring's hole was 0.30 um wide | the box takes at least 0.63 um, and a smaller one raises CellError naming the rule |
+| GuardRing(kind="n") of 1000 by 1000 um | Magic's nwell.4 at four points on a 314.56 um grid, inside a well whose only taps are its ring | the box takes at most 300 um, which passes |
+| MirrorClassAB with every length and count at its cap | drc took 621 s for one cell of 0.61 mm2, and the first corner list took 891 s of drc with it and 1000 um guard rings | lengths are capped at 10 um (4 um for cascodes), and a row over 1000 um raises CellError |
+
+Earlier probes of single cells, run the same way from a scratch folder, set the other limits. `UnitArray(columns=7, rows=13)` gave 15 LU.2 errors and 7 by 11 passed, as the latch-up reach check now computes (16.32 um against 14.915 um). A tile of eight bare units of w 20, l 20 and 64 fingers in one ring 10.5 mm long kept KLayout's li.5 step busy for 1057 s, and Magic's extraction for lvs crashed on it with signal 11. A single unit of the same size passed drc in 18 s. That is why a tile, an array or a row of units is held to 1000 um.

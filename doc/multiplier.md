@@ -25,7 +25,7 @@ Each row's worst figure over the four corners and both resistor treatments, wher
 |---|---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 29 |
 | noise | <= 60 uV | 57.16 | 56.62 | 1730 x | 140.2 x |
-| slope_error | <= 0.01 | 0.00696 | 0.00776 | 0.00488 | 0.00696 |
+| slope_error | <= 0.01 | 0.00698 | 0.00779 | 0.00491 | 0.00698 |
 | thd | <= -60 dB | -55.12 x | -49.12 x | -44.27 x | -55.12 x |
 | thd_mismatch | <= -60 dB | -38.67 x | -42.9 x | -44.27 x | -38.67 x |
 | offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 |
@@ -82,7 +82,7 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 |---|---|---|---|---|
 | quiescent_current | <= 30 uA | 29 uA | every corner | met |
 | noise | <= 60 uV | 57.16 uV | ff_cold, silicon | met |
-| slope_error | <= 0.01 | 0.00696 | ss_hot_low_res, silicon | met |
+| slope_error | <= 0.01 | 0.00698 | ss_hot_low_res, silicon | met |
 | thd | <= -60 dB | -55.12 dB | ss_hot_low_res, silicon | missed |
 | thd_mismatch | <= -60 dB | -38.67 dB | ss_hot, simulated | missed |
 | offset | <= 10 mV | 1.385 mV | ss_hot, simulated | met |
@@ -104,7 +104,7 @@ Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the re
 |---|---|
 | quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current |
 | noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits |
-| slope_error | the divider's signed-off residual (0.0049 LSB over 31), each conveyor's mean gain error over both half-cycles (see thd), and 1/T at DC of the loops of OTA A, C and D |
+| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles (see thd), and 1/T at DC of the loops of OTA A, C and D |
 | thd | the step model 0.217 D of the path's systematic half-cycle difference D, plus the harmonics of the pair's gate drive (n kT/q asinh(i / 2 Iq)), each over OTA A's or OTA C's gain at that harmonic's own frequency and times the admittance of the loop's node there, all in phase. Each conveyor's gain on a half-cycle is the least-squares slope over 21 currents from 0 to the peak, with each copy error read from the measured cascoded stage curves of the device data at the mirror's node voltages. The input conveyor's positive half is its nfet path and the output conveyor's its pfet path, so their systematic errors largely cancel |
 | thd_mismatch | as thd with D raised by 2.38 sigma of D, the median of the worst of 40 normal samples, and sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies |
 | offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt |

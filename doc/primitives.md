@@ -14,6 +14,8 @@ This page is your guide to the seven primitives of Release 0.1 on SKY130, the ce
 | res_string | w, l, segments | a b t1 ... sub | eight segments of res_xhigh_po 1.41/212 |
 | guard_ring, guard_ring_n | kind, width, height | ring | a 4 by 4 um inner box |
 
+Every generator also builds its smallest and its largest accepted size, the cells named `_min` and `_max`, and signoff holds them to drc, lvs, pex and lef, so every size that a constructor takes is one that signs off. The README gives the ranges.
+
 Every cell with devices sits in a closed guard ring of its kind tied to a pin, and every array carries dummies on all four sides of its active devices. `make layout-check` holds each cell to that.
 
 ## Signed-off figures
@@ -24,7 +26,7 @@ The mirror_ab bench drives the input pair's gates gn and gp through ideal source
 
 | row | cell | figure | limit |
 |---|---|---|---|
-| array_weight_error | unit_array | 0.0049 LSB at ff_cold | 0.1 LSB |
+| array_weight_error | unit_array | 0.0057 LSB at ff_cold, code 17, the worst of all 31 codes | 0.1 LSB |
 | pair_offset | matched_pair | 0.340 mV, 3 sigma over 40 samples at tt | 5 mV |
 | pair_n_offset (project row) | matched_pair_n | 0.252 mV, 3 sigma over 40 samples at tt | 5 mV |
 | mirror_ratio | mirror_simple | 0.879 % at ff_cold | 1 % |
@@ -43,6 +45,6 @@ Place a cell at its LEF size. Triode units of one device tile at that pitch, als
 
 | row | why |
 |---|---|
-| primitives:lvs:guard_ring, primitives:lvs:guard_ring_n | signoff's lvs refuses a schematic without a device, and a guard ring is one net. The ring check of `make checks` stands in |
+| primitives:lvs:guard_ring, guard_ring_n and their four corner sizes | signoff's lvs refuses a schematic without a device, and a guard ring is one net. The ring check of `make checks` stands in |
 
-The stretch rows are printed and gate nothing. mirror_ab_small misses at every corner (7.8 % to 38 % at 10 nA against 1 %), mirror_ab_thd_low misses at every corner (-64.4 dB to -71.1 dB against -80 dB), and triode_ron is printed for the budgets.
+The stretch rows are printed and gate nothing. mirror_ab_small misses at every corner (7.8 % to 38 % at 10 nA against 1 %), mirror_ab_thd_low misses at every corner (-64.4 dB to -71.1 dB against -80 dB), and triode_ron is printed at the divider's bias (158.2 kOhm at tt). The locked row's about text still says vgs = vdd/2, the point of an earlier bench, and this project cannot edit it.
