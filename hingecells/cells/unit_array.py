@@ -11,7 +11,7 @@ import klayout.db as db
 from hingecells.cells.base import Cell, CellError, count, variant_name
 from hingecells.cells.guard_ring import check_ring, draw_ring, ring_width
 from hingecells.cells.triode_unit import TriodeUnit, bare_margin, diffusion
-from hingecells.layout import Box, Drawing
+from hingecells.layout import Box, Drawing, window_margin
 
 SIDE_MAX = 31
 DUMMY_RINGS_MAX = 3
@@ -359,7 +359,7 @@ class UnitArray(Cell):
     def _sense_stretch(self, drawing: Drawing, bus: Box) -> Box:
         """The stretch of a terminal bus nearest its middle with no met3 over it, for a via from above."""
         tracks = drawing.region("met3")
-        margin = drawing.rule("m3.1") + drawing.rule("m3.3d")
+        margin = window_margin(drawing, "met3")
         half = SENSE_LENGTH // 2
         middle = drawing.snap_down(bus.center_x)
         for step in range(0, bus.width // 2, drawing.grid * 10):

@@ -104,9 +104,9 @@ Two limits depend on more than one field, so the generators of tiles and arrays 
 | limit | cells | what is refused |
 |---|---|---|
 | latch-up reach | UnitArray, TriodeTile of bare units | a diffusion more than 14.915 um from the contacts of the ring around it, the reach that Magic's LU.2 (n+ diffusion to p+ tap) and LU.3 (p+ diffusion to n+ tap) grow from each tap contact. With the default 0.5/14 unit, the core rows and twice the dummy rings add up to 13 at most, so a 7 by 11 core with one ring of dummies is taken and 7 by 13 is refused |
-| ring length | UnitArray, TriodeTile, MirrorSimple, MirrorClassAB | a ring, a tile or a row of units longer than 1000 um on a side. KLayout's li.5 check takes time that grows with the square of the contacts in one li ring, and a 10.5 mm ring held it for 18 minutes |
+| ring length | UnitArray, TriodeTile, MirrorSimple, MirrorClassAB | a ring, a tile or a row of units longer than 1000 um on a side. KLayout's li.5 check takes time that grows with the square of the contacts in one li ring, and a 10.5 mm ring held it for 18 minutes in a probe of one tile that doc/characterisation.md describes |
 
-The caps on the single fields have reasons of their own. A triode unit 20 um wide keeps its diffusion within LU.2 and LU.3 of its own ring, and 20 um is the longest gate that the plan draws. 32 fingers are the half of the largest matched pair. The matched pair's 11 um finger keeps the quad's centre line within LU.2 and LU.3. The class-AB mirror's copies reach the 10 um gate of the longest conveyor candidate in hingecells/blocks/sizing.py, and the row length limit then takes that candidate (nfet 32 units of 10/4, pfet 10 units of 10/10, cascodes 10/4) with rows of 851 to 874 um.
+The caps on the single fields have reasons of their own. A triode unit 20 um wide keeps its diffusion within LU.2 and LU.3 of its own ring, and 20 um is the longest gate that the plan draws. 32 fingers are the half of the largest matched pair. The matched pair's 11 um finger keeps the quad's centre line within LU.2 and LU.3. The class-AB mirror's copies reach the 10 um gate of the longest conveyor candidate in hingecells/blocks/sizing.py, and the row length limit then takes that candidate (nfet 32 units of 10/4, pfet 10 units of 10/10, cascodes 10/4) with rows of 851 to 874 um (`hingecells.cells.rows.row_length` of each row of the cell mirror_class_ab_max in hingecells/build.py).
 
 ### Pins
 
@@ -165,7 +165,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | configuration | cells | release |
 |---|---|---|
-| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, mirror_simple, mirror_simple_p, mirror_class_ab, seven more sizes and eight triode tiles | 0.1 |
+| `signoff/primitives.toml` | triode_unit, triode_unit_p, guard_ring, guard_ring_n, res_string, unit_array, matched_pair, matched_pair_n, mirror_simple, mirror_simple_p, mirror_class_ab, seven more sizes, eight triode tiles, and the smallest and largest size of every generator (20 cells named `_min` and `_max`) | 0.1 |
 | `signoff/multiplier.toml` | the multiplier, not drawn yet, so that every row of its table is printed | 0.2 |
 
 ## Layout of the repository
