@@ -94,7 +94,15 @@ class Conveyor:
 
 @dataclass(frozen=True)
 class Multiplier:
-    """Every size of the multiplier that the budget decides."""
+    """Every size of the multiplier that the budget decides.
+
+    topology is "conveyor" (R1 and R2 at vcm, the current carried by two conveyors)
+    or "copy_free" (R1 from vin to s1 and R2 from vout to s2, a sink resistor from each
+    of s1 and s2 to vss, and the sign on a second M2 array through input_conveyor).
+    A copy-free block has no OTA A and no output conveyor, and its vlo is vlo_ratio
+    times vcm at every supply. unit_series stacks that many divider units in series in
+    each position of M1 and M2, which raises Ron1 by the same factor.
+    """
 
     name: str
     about: str
@@ -103,13 +111,16 @@ class Multiplier:
     vlo: float
     unit: Device
     m1_units: int
-    ota_a: Amplifier
+    ota_a: Amplifier | None
     ota_b: Amplifier
     ota_c: Amplifier
     ota_d: Amplifier
     input_conveyor: Conveyor
-    output_conveyor: Conveyor
+    output_conveyor: Conveyor | None
     ota_c_reference: str = "s1"
+    topology: str = "conveyor"
+    unit_series: int = 1
+    vlo_ratio: float = 0.0
     bias_current: float = 2e-6
     cascode_bias_current: float = 2e-6
     swing_limit: float = 0.10
@@ -119,7 +130,21 @@ class Multiplier:
     d_floor: float = 0.05
     saturation_ratio: float = 1.5
     peak_rating: float = 30e-6
+    attempt: str = ""
     extra: dict = field(default_factory=dict)
+
+    @property
+    def sink_ratio(self) -> float:
+        """A copy-free block's sink resistor over R, vlo / (vcm - vlo), so that vout rests at vcm."""
+        if self.topology != "copy_free":
+            return 0.0
+        return self.vlo_ratio / (1 - self.vlo_ratio)
+
+    def vlo_at(self, vdd: float) -> float:
+        """vlo at a supply: fixed for the conveyors, a ratio of vcm for the copy-free core."""
+        if self.topology == "copy_free":
+            return self.vlo_ratio * vdd / 2
+        return self.vlo
 
 
 # Divider unit and resistors
@@ -185,6 +210,33 @@ candidate(replace(BASE, name="class_a",
 candidate(replace(BASE, name="cascoded_vlo",
                   about="as cascoded, with OTA C referenced to vlo instead of s1",
                   ota_c_reference="vlo"))
+
+# Copy-free core (architecture, Copy-free alternative; design review R33 to R37). OTA B and
+# OTA D pass their offset to vout with a gain of 1 + R/Rs at w = 0, so both pairs are large.
+# OTA D sits at s2 near vlo, so its pair is a pfet pair sized for noise. OTA C only drives
+# the sign mirror on negative weights, so its pair is small.
+OTA_B_COPY_FREE = replace(OTA_B, pair=Device("pfet_01v8", 10, 8, 40))
+OTA_C_COPY_FREE = replace(OTA_C, pair=Device("pfet_01v8", 10, 2, 2), side_current=1.0e-6, load_resistance=100e3)
+OTA_D_COPY_FREE = Amplifier("D", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N, load_resistance=200e3,
+                            gain_stage=1000.0, compensation=8e-12, extra_current=1.0e-6, output_current=1.0e-6,
+                            output_rating=80e-6)
+
+# vlo is 0.31 V at 1.62 V and scales with the supply
+VLO_RATIO = 0.31 / 0.81
+
+
+def copy_free(name: str, length: float, series: int, about: str) -> Multiplier:
+    return Multiplier(
+        name=name, about=about, resistor_model=RESISTOR, resistor_length=length, vlo=0.31, unit=UNIT, m1_units=31,
+        ota_a=None, ota_b=OTA_B_COPY_FREE, ota_c=OTA_C_COPY_FREE, ota_d=OTA_D_COPY_FREE,
+        input_conveyor=CASCODED, output_conveyor=None, topology="copy_free", unit_series=series,
+        vlo_ratio=VLO_RATIO)
+
+
+# R at 60, 100 and 150 kOhm at tt, each with the most units in series that keep d above its floor
+for resistance, length, series in ((60, 170.0, 5), (100, 284.0, 8), (150, 426.0, 12)):
+    candidate(copy_free(f"copy_free_{resistance}k", length, series,
+                        f"copy-free core, R of {resistance} kOhm, {series} divider units in series"))
 
 CHOSEN = "cascoded"
 
