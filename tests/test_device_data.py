@@ -14,7 +14,7 @@ SECTIONS = ("generated", "models", "corners", "density", "density_omitted", "poi
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 85), "ff_cold": ("ff", 1.98, -40),
            "ss_hot_low_res": ("ss", 1.62, 85), "ss_cold": ("ss", 1.62, -40)}
 DEVICES = ("nfet_01v8", "pfet_01v8")
-LENGTHS = ("0.5", "1", "2", "4", "8")
+LENGTHS = ("0.5", "1", "2", "4", "8", "10")
 DENSITY_POINTS = 13
 FIELDS = ("id", "vgs", "vth", "vdsat", "gm", "gds", "gmb", "gm_over_id", "cgg", "cgs", "cgd", "cgb",
           "white", "kf", "ef")

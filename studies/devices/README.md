@@ -38,7 +38,7 @@ The white level is not taken at 1 MHz, as first planned, because the flicker cor
 
 | part | deck | what it runs |
 |---|---|---|
-| density | sweep.sp, operating.sp, noise.sp | nfet_01v8 and pfet_01v8, w = 10 um, l = 0.5, 1, 2, 4 and 8 um, 10 nA to 100 uA at 3 points a decade, \|vds\| = 0.5 V, bias gate |
+| density | sweep.sp, operating.sp, noise.sp | nfet_01v8 and pfet_01v8, w = 10 um, l = 0.5, 1, 2, 4, 8 and 10 um, 10 nA to 100 uA at 3 points a decade, \|vds\| = 0.5 V, bias gate |
 | points | sweep.sp, operating.sp, noise.sp | the named points of points.toml at every corner |
 | divider | divider.sp | one 0.5/14 unit at vds = 10 mV for vlo = 0.15 V to 0.40 V in steps of 0.05 V, and M1 (31 units) with s1 at vlo and the other terminal swept from vlo down to 0 V in 10 mV steps |
 | gate limits | gate_limit.sp | each copy and cascode at its vds with the gate 0.10, 0.15 and 0.20 V from the far rail (design review R19) |
