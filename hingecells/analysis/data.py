@@ -96,6 +96,18 @@ class DeviceData:
                 result[key] = float(np.interp(np.log(current), np.log(currents), values))
         return result
 
+    def curve(self, corner: str, device: str, length: float) -> tuple[np.ndarray, np.ndarray]:
+        """Drain current and |vgs| of one w = 10 um device of the sweep, in rising current."""
+        where = self.where("density", corner, device, f"{length:g}")
+        points = self.raw("density", corner, device, f"{length:g}")
+        if not isinstance(points, list) or len(points) < 3:
+            raise DataError(f"{where} holds fewer than three points")
+        currents = np.array([number(entry(point, "id", where), where + ".id") for point in points])
+        voltages = np.abs(np.array([number(entry(point, "vgs", where), where + ".vgs") for point in points]))
+        if not np.all(currents > 0) or not np.all(np.diff(currents) > 0) or not np.all(np.diff(voltages) > 0):
+            raise DataError(f"{where}: current and |vgs| do not both rise")
+        return currents, voltages
+
     # Mismatch at tt
     def mismatch(self, name: str, key: str) -> float:
         return self.value("mismatch", name, key)
