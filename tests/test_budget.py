@@ -4,6 +4,10 @@ from __future__ import annotations
 
 import json
 import math
+import re
+import shutil
+import subprocess
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -366,7 +370,7 @@ def test_path_errors_follow_the_mirror_nodes(tmp_path):
 def test_the_output_conveyors_positive_half_is_its_pfet_path(gains, tmp_path, monkeypatch):
     budget = stage_budget(tmp_path)
     monkeypatch.setattr(Budget, "path_gains", lambda self, conveyor, corner, a, b, peak: gains)
-    errors = budget.conveyor_errors(room_corner())
+    errors = budget.model_errors(room_corner())
     assert errors["input"] == gains
     assert errors["output"] == gains[::-1]
 
@@ -406,45 +410,138 @@ def test_a_current_or_drain_past_the_stage_data_is_refused(current, drain, tmp_p
         budget.copy_error(conveyor.copy_n, conveyor.cascode_n, "room", current, drain, 0.9)
 
 
-def test_gate_harmonics_match_the_cubic_term_of_asinh_at_small_signal(chosen_budget):
+def test_gate_drive_at_small_signal_is_the_current_over_both_devices_gm(chosen_budget):
+    conveyor = chosen_budget.sizes.input_conveyor
+    rest = conveyor.rest_current
+    gm = sum(chosen_budget.device(device, "tt", rest)["gm"] for device in (conveyor.copy_n, conveyor.copy_p))
+    current = np.array([-0.02, 0.02]) * rest
+    drive = chosen_budget.pair_drive(conveyor, "tt", current)
+    assert drive == pytest.approx(current / gm, rel=0.05)
+
+
+def test_gate_drive_has_even_harmonics_from_the_two_devices(chosen_budget):
     conveyor = chosen_budget.sizes.input_conveyor
     corner = chosen_budget.corner("tt")
-    rest = chosen_budget.copy_point(conveyor.copy_n, "tt", conveyor.rest_current)
-    slope = rest["id"] / rest["gm"]
-    amplitude = 0.2
-    peak = amplitude * 2 * conveyor.rest_current
+    spectrum = chosen_budget.gate_spectrum(conveyor, corner, corner.peak)
+    assert spectrum[1] > spectrum[0] > 0.05 * spectrum[1], "the third harmonic leads, and the second is not nil"
 
-    # asinh(x) = x - x^3 / 6, and sin^3 holds sin(3 t) / 4 with a minus sign
-    third = slope * amplitude ** 3 / 24
-    assert chosen_budget.gate_harmonics(conveyor, corner, peak) == pytest.approx(third, rel=0.03)
+    # Swap the halves: a pair of two equal devices would have no even harmonics
+    twin = replace(conveyor, copy_p=replace(conveyor.copy_n, kind="nfet_01v8"))
+    same = chosen_budget.gate_spectrum(twin, corner, corner.peak)
+    assert same[0] < 1e-3 * same[1]
 
 
 def test_gate_drive_error_takes_each_harmonic_at_its_own_frequency(chosen_budget):
     conveyor = chosen_budget.sizes.input_conveyor
     corner = chosen_budget.corner("tt")
     spectrum = chosen_budget.gate_spectrum(conveyor, corner, corner.peak)
-    assert spectrum[1] > 10 * spectrum[0], "the class-AB drive is odd, so its third harmonic leads"
 
     # An integrating loop of gain 1000 at 1 kHz passes harmonic k with a gain k times lower
     def integrator(frequency):
-        return 1000 * 1e3 / frequency
+        return 1 / (1000 * 1e3 / frequency) / 20e3
 
-    value = chosen_budget.gate_drive_distortion(conveyor, corner, integrator, 20e3, 0.0)
+    value = chosen_budget.gate_drive_distortion(conveyor, corner, integrator)
     hand = math.sqrt(sum((amplitude * order / 1000 / 20e3) ** 2
                          for order, amplitude in zip(range(2, 10), spectrum))) / corner.peak
     assert value == pytest.approx(hand, rel=1e-9)
-    flat = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0, 20e3, 0.0)
+    flat = chosen_budget.gate_drive_distortion(conveyor, corner, model.behavioural_admittance(1000.0, 20e3, 0.0))
     assert flat == pytest.approx(chosen_budget.gate_harmonics(conveyor, corner, corner.peak) / (1000 * 20e3 * corner.peak),
                                  rel=1e-9)
     assert value > 3 * flat
 
     # A node capacitance of 1 / (2 pi 3 kHz R) doubles the third harmonic's current in power
     capacitance = 1 / (2 * math.pi * 3e3 * 20e3)
-    loaded = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0, 20e3, capacitance)
-    third = chosen_budget.gate_drive_distortion(conveyor, corner, lambda frequency: 1000.0 if frequency == 3e3 else 1e30,
-                                                20e3, capacitance)
+    admittance = model.behavioural_admittance(1000.0, 20e3, capacitance)
+    third = chosen_budget.gate_drive_distortion(conveyor, corner,
+                                                lambda frequency: admittance(frequency) if frequency == 3e3 else 0.0)
     assert third == pytest.approx(math.sqrt(2) * spectrum[1] / (1000 * 20e3 * corner.peak), rel=1e-9)
-    assert loaded > flat
+
+
+def forward_deck(parameters: dict, frequency: float) -> str:
+    """An ac deck of the loop model's first stage with the loop's node held, reading v(h)."""
+    lines = ["* forward gain of the budget's two-stage model with the loop node held",
+             "Vx x 0 dc 0 ac 1",
+             f"Gfirst 0 h x 0 {parameters['gm1']:.9g}",
+             f"Rh h 0 {1 / parameters['gh']:.9g}",
+             f"Ch h 0 {parameters['ch']:.9g}"]
+    if parameters.get("miller", 1.0):
+        lines.append(f"Cc x h {parameters['cc']:.9g}")
+    else:
+        # Pass the capacitor's current into h through a zero-volt source, as a common-gate buffer does
+        lines += [f"Cc x k {parameters['cc']:.9g}", "Vk k 0 0", "Fbuffer 0 h Vk 1"]
+    lines += [".control", f"ac lin 1 {frequency:g} {frequency:g}", "print vm(h)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ngspice_magnitude(deck: str, folder) -> float:
+    assert shutil.which("ngspice"), "ngspice is not on PATH, and the loop model's check needs it"
+    (folder / "forward.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "forward.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.search(r"vm\(h\)\s*=\s*([-+0-9.eE]+)", done.stdout)
+    assert found, f"ngspice printed no vm(h):\n{done.stdout}"
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("loop", ["A", "C"])
+def test_forward_gain_follows_the_compensation_against_an_ac_deck(loop, chosen_budget, tmp_path):
+    corner = chosen_budget.corner("tt")
+    cascode = chosen_budget.loop_gain(loop, corner, 31, "rest")
+    assert cascode.parameters["miller"] == 0.0, "sizing.py gives OTA A and OTA C cascode compensation"
+    miller = model.LoopModel("miller", dict(cascode.parameters, miller=1.0))
+    for name, case in (("cascode", cascode), ("miller", miller)):
+        simulated = ngspice_magnitude(forward_deck(case.parameters, 3e3), tmp_path)
+        print(f"OTA {loop} at 3 kHz, {name}: {simulated:.1f} in ngspice, {case.forward_magnitude(3e3):.1f} in the budget")
+        assert case.forward_magnitude(3e3) == pytest.approx(simulated, rel=1e-3)
+
+    # A Miller capacitor on h would add C_c to C_h, more than a factor of 2 for OTA A
+    p = cascode.parameters
+    omega = 2 * math.pi * 3e3
+    ratio = cascode.forward_magnitude(3e3) / miller.forward_magnitude(3e3)
+    assert ratio == pytest.approx(abs(p["gh"] + 1j * omega * (p["ch"] + p["cc"])) / abs(p["gh"] + 1j * omega * p["ch"]),
+                                  rel=1e-9)
+    if loop == "A":
+        assert ratio > 2
+
+
+def test_ota_a_forward_gain_matches_the_audit_figures(chosen_budget):
+    loop = chosen_budget.loop_gain("A", chosen_budget.corner("tt"), 31, "rest")
+    figures = [loop.forward_magnitude(frequency) for frequency in (3e3, 5e3, 9e3)]
+    assert figures == pytest.approx([435, 278, 159], rel=0.01)
+
+
+def test_drive_error_of_a_held_node_by_hand():
+    parameters = dict(gm1=1e-5, gh=1e-8, ch=1e-12, gm2=1e-5, go=1e-4, co=2e-12, cc=4e-12, miller=0.0)
+    loop = model.LoopModel("hand", parameters)
+    laplace = 2j * math.pi * 5e3
+    forward = (1e-5 + laplace * 4e-12) / (1e-8 + laplace * 1e-12)
+    assert loop.drive_error(5e3) == pytest.approx(abs((1e-4 + laplace * 6e-12) / forward), rel=1e-12)
+    miller = model.LoopModel("hand", dict(parameters, miller=1.0))
+    forward = (1e-5 + laplace * 4e-12) / (1e-8 + laplace * 5e-12)
+    assert miller.drive_error(5e3) == pytest.approx(abs((1e-4 + laplace * 6e-12) / forward - laplace * 4e-12),
+                                                    rel=1e-12)
+
+
+# Divider mismatch
+def test_divider_sigma_follows_pelgrom_from_the_nfet_pair(chosen_budget):
+    sigma = chosen_budget.data.mismatch("pair_n_400_8", "sigma_vth")
+    hand = sigma * math.sqrt(3200 / 7) * math.sqrt(2 / 31)
+    assert chosen_budget.divider_sigma() == pytest.approx(hand, rel=1e-9)
+    stacked = Budget(chosen_budget.data, replace(chosen_budget.sizes, unit_series=4))
+    assert stacked.divider_sigma() == pytest.approx(hand / 2, rel=1e-9)
+
+
+def test_divider_distortion_is_the_bend_of_the_ratio_by_hand(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    conductance, span = chosen_budget.divider_fit(corner)
+    assert conductance == pytest.approx(1 / corner.ron1, rel=0.05)
+    assert chosen_budget.divider_distortion(corner, 0.0) < 1e-12
+
+    # The ratio 1 - (dVt / V_e)(1 - x / 2 V_e) bends by dVt x / 2 V_e^2, whose second harmonic is half that over 2
+    threshold = 1e-3
+    drop = corner.peak * corner.ron1
+    hand = threshold * drop / (4 * span ** 2)
+    assert chosen_budget.divider_distortion(corner, threshold) == pytest.approx(hand, rel=0.15)
 
 
 def test_mismatch_sigma_of_d_sums_eight_copies(chosen_budget):
@@ -517,8 +614,8 @@ def test_vlo_window_edges(chosen_budget):
         name = chosen_budget.find("points", amplifier.pair, amplifier.side_current)
         source = data.field(name, "ss_cold", "source")
         edges.append(data.value("points", name, "gate") + 1.62 - source - sizes.tail_headroom - shift)
-    assert window["upper_c"] == pytest.approx(edges[0], abs=1e-9)
-    assert window["upper_b"] == pytest.approx(edges[1], abs=1e-9)
+    assert window["edges"]["C"] == pytest.approx(edges[0], abs=1e-9)
+    assert window["edges"]["B"] == pytest.approx(edges[1], abs=1e-9)
     assert window["upper"] == min(edges)
 
     # At the lower edge d sits on its floor at the silicon peak of ss_hot_low_res

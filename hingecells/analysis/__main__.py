@@ -6,7 +6,7 @@ import argparse
 import math
 import sys
 
-from hingecells.analysis.budget import CORNERS, Budget, BudgetError, Row
+from hingecells.analysis.budget import CORNERS, Budget, BudgetError, Row, budget_for
 from hingecells.analysis.data import ARRAY, DEFAULT, DataError, load, load_array
 from hingecells.blocks.sizing import CANDIDATES, CHOSEN
 
@@ -28,6 +28,8 @@ def figure(value: float) -> str:
 
 
 def limit_text(row: Row) -> str:
+    if row.limit.information:
+        return "info" + (f" {row.limit.unit}" if row.limit.unit else "")
     parts = []
     if row.limit.minimum is not None:
         parts.append(f">= {figure(row.limit.minimum)}")
@@ -45,6 +47,12 @@ def table(tables: dict[str, dict[str, Row]]) -> list[str]:
         rows = [tables[corner][name] for corner in tables]
         worst = min(rows, key=lambda row: row.margin)
         where = next(corner for corner in tables if tables[corner][name] is worst)
+        if worst.limit.information:
+            worst = max(rows, key=lambda row: row.value)
+            where = next(corner for corner in tables if tables[corner][name] is worst)
+            lines.append(f"{name:<20} {limit_text(rows[0]):<14}" + "".join(f"{figure(row.value):>16}" for row in rows)
+                         + f"{'':>15}  largest at {where}")
+            continue
         verdict = "met" if worst.met else (f"missed at {where} (stretch)" if worst.limit.stretch else f"MISSED at {where}")
         lines.append(f"{name:<20} {limit_text(rows[0]):<14}" + "".join(f"{figure(row.value):>16}" for row in rows)
                      + f"{figure(worst.margin):>15}  {verdict}")
@@ -91,7 +99,7 @@ def report(budgets: dict[str, Budget], chosen: str) -> tuple[list[str], dict[str
                     missed.append(row_name)
         misses[name] = missed
         summary[name] = {row_name: min((results[treatment][corner][row_name] for treatment in TREATMENTS
-                                        for corner in CORNERS), key=lambda row: row.margin)
+                                        for corner in CORNERS), key=lambda row: (row.margin, -row.value))
                          for row_name in results["simulated"][CORNERS[0]]}
 
     # Compare the candidates on their worst figures
@@ -122,7 +130,7 @@ def main(argv: list[str] | None = None) -> int:
         data = load(arguments.data)
         array = load_array(arguments.array)
         names = arguments.candidate or list(CANDIDATES)
-        budgets = {name: Budget(data, CANDIDATES[name], array) for name in names}
+        budgets = {name: budget_for(data, CANDIDATES[name], array) for name in names}
         lines, misses = report(budgets, CHOSEN)
     except (DataError, BudgetError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 import sympy as sp
 
-from hingecells.analysis.data import ArrayFigures, DataError, DeviceData, load_array
+from hingecells.analysis.data import (CONVEYOR_COMMAND, ArrayFigures, ConveyorFigures, DataError, DeviceData,
+                                      load_array, load_conveyors)
 from hingecells.blocks.sizing import OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
 
 BOLTZMANN = 1.380649e-23
@@ -30,6 +31,7 @@ STEP_THD = (2 / math.pi) * math.sqrt(sum(1 / (4 * k * k - 1) ** 2 for k in range
 
 # Harmonics that every THD figure sums, 2 to 9
 HARMONICS = list(range(2, 10))
+HALF_CYCLE = "half-cycle difference, both conveyors"
 
 # The median of the largest |z| of 40 standard normal samples: (2 Phi(z) - 1)^40 = 1/2
 WORST_OF_40 = 2.3826
@@ -44,6 +46,9 @@ RESISTOR_WIDTH = 0.35
 
 # Steps a half-cycle at which the conveyors' gains are fitted, as in the study's 41-point sweep
 SLOPE_STEPS = 20
+
+# Conveyor topologies drawn at transistor level, and their cells' prefix in the conveyor figures
+DRAWN_CONVEYORS = {"class_ab_cascoded": "cascoded", "class_ab_strong": "strong"}
 
 # Codes and input levels at which every loop is held
 CODES = {"000000": 0, "000001": 1, "011111": 31}
@@ -65,7 +70,12 @@ class Limit:
             margins.append(self.maximum - value)
         if self.minimum is not None:
             margins.append(value - self.minimum)
-        return min(margins)
+        return min(margins) if margins else math.inf
+
+    @property
+    def information(self) -> bool:
+        """A row printed beside another, with no limit of its own."""
+        return self.maximum is None and self.minimum is None
 
 
 LIMITS = {
@@ -87,11 +97,25 @@ LIMITS = {
                         "at OTA A's swing limit, over the peak there"),
     "ota_b_peak": Limit("ota_b_peak", "uA", about="OTA B's output rating"),
     "ota_d_peak": Limit("ota_d_peak", "uA", about="OTA D's output rating"),
+    "input_dc_current": Limit("input_dc_current", "uA", about="DC current drawn from vin at vin = vcm"),
+    "chained_current": Limit("chained_current", "uA", about="supply current of a block in a chain: its own, plus "
+                             "the DC that its vout sources into the next block's input"),
 }
 
 
 class BudgetError(Exception):
     """A budget that cannot be evaluated: a size or corner the data does not hold."""
+
+
+def budget_for(data: DeviceData, sizes: Multiplier, array: ArrayFigures | None = None,
+               conveyors: ConveyorFigures | None = None) -> "Budget":
+    """The budget of a candidate's topology."""
+    if sizes.topology == "copy_free":
+        from hingecells.analysis.copy_free import CopyFreeBudget
+        return CopyFreeBudget(data, sizes, array, conveyors)
+    if sizes.topology != "conveyor":
+        raise BudgetError(f"candidate {sizes.name} has topology {sizes.topology!r}, neither conveyor nor copy_free")
+    return Budget(data, sizes, array, conveyors)
 
 
 @dataclass
@@ -174,11 +198,35 @@ class Corner:
 class Budget:
     """Every row of one candidate at every corner."""
 
-    def __init__(self, data: DeviceData, sizes: Multiplier, array: ArrayFigures | None = None):
+    def __init__(self, data: DeviceData, sizes: Multiplier, array: ArrayFigures | None = None,
+                 conveyors: ConveyorFigures | None = None):
         self.data = data
         self.sizes = sizes
         self._array = array
+        self._conveyors = conveyors
         self._stages: dict = {}
+
+    @property
+    def conveyor_figures(self) -> ConveyorFigures:
+        """The transistor-level figures of the drawn conveyors, the committed ones unless given."""
+        if self._conveyors is None:
+            self._conveyors = load_conveyors()
+        return self._conveyors
+
+    def record(self, conveyor: Conveyor, side: str, corner: Corner) -> dict | None:
+        """The drawn conveyor's transistor-level figures at this corner and treatment, or None for one not drawn.
+
+        The record must be taken at this corner's peak, since distortion and the half gains move with it.
+        """
+        prefix = DRAWN_CONVEYORS.get(conveyor.topology)
+        if prefix is None:
+            return None
+        figure = self.conveyor_figures.figure(f"{prefix}_{side}", corner.name, corner.treatment)
+        if abs(figure["peak"] / corner.peak - 1) > 0.01:
+            raise BudgetError(f"{prefix}_{side} at {corner.name}, {corner.treatment}: the record's peak of "
+                              f"{figure['peak'] * 1e6:.4g} uA is not the budget's {corner.peak * 1e6:.4g} uA; "
+                              f"re-run {CONVEYOR_COMMAND}")
+        return figure
 
     @property
     def array(self) -> ArrayFigures:
@@ -205,7 +253,7 @@ class Budget:
 
     # Divider
     def unit_conductance(self, corner: str, vlo: float | None = None) -> float:
-        vlo = self.sizes.vlo if vlo is None else vlo
+        vlo = self.vlo(corner) if vlo is None else vlo
         table = self.data.raw("points", "divider_unit", corner, "conductance")
         levels = sorted(float(level) for level in table)
         values = [self.data.value("points", "divider_unit", corner, "conductance", key) for key in
@@ -218,7 +266,11 @@ class Budget:
         values = self.data.corner(name)
         unit = self.unit_conductance(name)
         return Corner(name, values["vdd"], values["temp"], treatment, self.resistance(name, treatment),
-                      1 / (self.sizes.m1_units * unit), unit)
+                      self.sizes.unit_series / (self.sizes.m1_units * unit), unit)
+
+    def vlo(self, corner: str) -> float:
+        """vlo at a corner's supply."""
+        return self.sizes.vlo_at(self.data.corner(corner)["vdd"])
 
     def m1_curve(self, corner: str, vlo: float) -> tuple[np.ndarray, np.ndarray]:
         """Current of M1 out of d as d falls below s1 at vlo, scaled from the data's 31 units."""
@@ -237,7 +289,9 @@ class Budget:
                                 "is not a list of [voltage, current] pairs")
             order = np.argsort(pairs[:, 0])
             shares.append((numbers[index], pairs[order, 0] - numbers[index], pairs[order, 1]))
-        scale = self.sizes.m1_units / 31
+        # A stack of n units in series carries 1/n of one unit's current at the same drop, as one
+        # unit n times as long would; the stack's inner nodes sit above vlo, so this reads a little high
+        scale = self.sizes.m1_units / 31 / self.sizes.unit_series
         if len(shares) == 1:
             _, drop, current = shares[0]
             return vlo + drop, np.abs(current) * scale
@@ -283,7 +337,7 @@ class Budget:
             gap = abs(math.log(measured / current))
             if gap < distance:
                 best, distance = name, gap
-        if best is None or distance > math.log(tolerance):
+        if best is None or distance > math.log(tolerance) + 1e-9:
             raise BudgetError(f"{section} of {self.data.source.name} holds no {device.describe()} near "
                               f"{current * 1e6:.3g} uA; add a point to studies/devices/points.toml and re-run it")
         return best
@@ -372,7 +426,7 @@ class Budget:
         load = self.device_at(amplifier.load, corner, amplifier.side_current)
         stack = abs(load["vgs"]) + amplifier.side_current * amplifier.load_resistance
         if amplifier.pair.kind.startswith("pfet"):
-            source += self.sizes.vlo - self.data.value("points", name, "gate")
+            source += self.vlo(corner) - self.data.value("points", name, "gate")
             return source - vdsat - stack
         vdd = self.data.corner(corner)["vdd"]
         return vdd - stack - source - vdsat
@@ -487,6 +541,19 @@ class Budget:
     def conveyor_errors(self, corner: Corner) -> dict:
         """Gain errors of the path's positive and negative half-cycle through each conveyor at w = 1.
 
+        A drawn conveyor's gains come from its transistor-level record, since the stage model
+        missed the output conveyor at the ss corners; other conveyors take the stage model.
+        """
+        result = self.model_errors(corner)
+        for side in ("input", "output"):
+            figure = self.record(getattr(self.sizes, f"{side}_conveyor"), side, corner)
+            if figure is not None:
+                result[side] = (figure["gain_positive"] - 1, figure["gain_negative"] - 1)
+        return result
+
+    def model_errors(self, corner: Corner) -> dict:
+        """Gain errors of each conveyor's half-cycles from the stage model.
+
         On the path's positive half, current enters x and M2 draws it from s2. The input conveyor
         sinks it from x with its nfet pair device, but the output conveyor supplies s2 with its pfet
         pair device. So the input conveyor's positive half is its nfet path and the output conveyor's
@@ -496,8 +563,8 @@ class Budget:
         sizes = self.sizes
         result = {}
         for name, conveyor, input_node, output_node in (
-                ("input", sizes.input_conveyor, corner.vcm, sizes.vlo),
-                ("output", sizes.output_conveyor, sizes.vlo, corner.vcm)):
+                ("input", sizes.input_conveyor, corner.vcm, self.vlo(corner.name)),
+                ("output", sizes.output_conveyor, self.vlo(corner.name), corner.vcm)):
             if conveyor.topology == "class_a":
                 current = self.conveyor_current(conveyor)
                 error = sum(self.path_errors(conveyor, corner, input_node, output_node, current)) / 2
@@ -507,22 +574,65 @@ class Budget:
             result[name] = (nfet, pfet) if name == "input" else (pfet, nfet)
         return result
 
-    def gate_spectrum(self, conveyor: Conveyor, corner: Corner, peak: float) -> np.ndarray:
-        """Amplitudes of harmonics 2 to 9 of the pair's gate drive along a sine of the peak current, in V.
+    def device_voltage(self, device: Device, corner: str, currents: np.ndarray) -> np.ndarray:
+        """|vgs| of a device of units w = 10 um copies at each total current, from the sweep's curve.
 
-        A class-AB pair in weak inversion needs v = n kT/q asinh(i / 2 Iq), a class-A device
-        v = n kT/q ln(1 + i / Ib); n comes from gm / Id at rest.
+        Below the sweep's lowest current the curve goes on at the subthreshold slope of its two
+        lowest points, which is where the pair's idle half sits at the peak.
         """
-        current = self.conveyor_current(conveyor)
-        rest = self.copy_point(conveyor.copy_n, corner.name, current if conveyor.topology == "class_a"
-                               else conveyor.rest_current)
-        slope = rest["id"] / rest["gm"]
-        angle = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
-        signal = peak * np.sin(angle)
+        if device.w != 10:
+            raise BudgetError(f"{device.describe()}: the sweep holds w = 10 um units only")
+        unit, voltage = self.data.curve(corner, device.kind, device.l)
+        share = np.log(np.maximum(currents, 1e-30) / device.units)
+        logarithm = np.log(unit)
+        if np.any(share > logarithm[-1]):
+            raise BudgetError(f"{device.describe()} at {corner}: {np.exp(share.max()) * 1e6:.3g} uA a unit lies past "
+                              f"the sweep's {unit[-1] * 1e6:.3g} uA")
+        slope = (voltage[1] - voltage[0]) / (logarithm[1] - logarithm[0])
+        below = voltage[0] + slope * (share - logarithm[0])
+        return np.where(share < logarithm[0], below, np.interp(share, logarithm, voltage))
+
+    def pair_drive(self, conveyor: Conveyor, corner: str, currents: np.ndarray) -> np.ndarray:
+        """Gate drive in V from rest that makes the pair sink each current, from each device's own curve.
+
+        A class-AB pair moves both gates by the same v: the nfet's vgs rises by v and the pfet's
+        |vgs| falls by v, and the pair sinks the nfet's current less the pfet's. A class-A
+        device carries its bias plus the current alone.
+        """
+        rest = self.conveyor_current(conveyor)
+        n_rest = float(self.device_voltage(conveyor.copy_n, corner, np.array([rest]))[0])
         if conveyor.topology == "class_a":
-            drive = slope * np.log1p(signal / current)
-        else:
-            drive = slope * np.arcsinh(signal / (2 * current))
+            if np.any(rest + currents <= 0):
+                raise BudgetError("a class-A conveyor's bias is smaller than its peak current")
+            return self.device_voltage(conveyor.copy_n, corner, rest + currents) - n_rest
+        p_rest = float(self.device_voltage(conveyor.copy_p, corner, np.array([rest]))[0])
+        # Span the drive over what both curves hold
+        n_top = self.data.curve(corner, conveyor.copy_n.kind, conveyor.copy_n.l)[1][-1]
+        p_top = self.data.curve(corner, conveyor.copy_p.kind, conveyor.copy_p.l)[1][-1]
+        drive = np.linspace(p_rest - p_top + 1e-9, n_top - n_rest - 1e-9, 4801)
+        n_current = self.device_current(conveyor.copy_n, corner, n_rest + drive)
+        p_current = self.device_current(conveyor.copy_p, corner, p_rest - drive)
+        sunk = n_current - p_current
+        if not np.all(np.diff(sunk) > 0) or currents.min() < sunk[0] or currents.max() > sunk[-1]:
+            raise BudgetError(f"the pair of {conveyor.topology} at {corner} does not reach "
+                              f"{np.abs(currents).max() * 1e6:.3g} uA within the device data")
+        return np.interp(currents, sunk, drive)
+
+    def device_current(self, device: Device, corner: str, voltages: np.ndarray) -> np.ndarray:
+        """Total current of a device at each |vgs|, the inverse of device_voltage."""
+        unit, voltage = self.data.curve(corner, device.kind, device.l)
+        logarithm = np.log(unit)
+        slope = (voltage[1] - voltage[0]) / (logarithm[1] - logarithm[0])
+        below = logarithm[0] + (voltages - voltage[0]) / slope
+        inside = np.interp(voltages, voltage, logarithm, right=math.inf)
+        if np.any(np.isinf(inside)):
+            raise BudgetError(f"{device.describe()} at {corner}: a |vgs| of {voltages.max():.3f} V lies past the sweep")
+        return device.units * np.exp(np.where(voltages < voltage[0], below, inside))
+
+    def gate_spectrum(self, conveyor: Conveyor, corner: Corner, peak: float) -> np.ndarray:
+        """Amplitudes of harmonics 2 to 9 of the pair's gate drive along a sine of the peak current, in V."""
+        angle = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+        drive = self.pair_drive(conveyor, corner.name, peak * np.sin(angle))
         spectrum = np.abs(np.fft.rfft(drive)) * 2 / angle.size
         return spectrum[HARMONICS]
 
@@ -530,21 +640,16 @@ class Budget:
         """Harmonics 2 to 9 of the pair's gate drive summed in power, in V."""
         return float(np.sqrt(np.sum(self.gate_spectrum(conveyor, corner, peak) ** 2)))
 
-    def gate_drive_distortion(self, conveyor: Conveyor, corner: Corner, gain, resistance: float,
-                              capacitance: float) -> float:
+    def gate_drive_distortion(self, conveyor: Conveyor, corner: Corner, admittance) -> float:
         """Harmonic current error of a loop that drives the pair's gates, relative to the peak current.
 
-        Harmonic k of the gate drive needs an error of v_k / |G(k f)| at the loop's node, where G is the
-        gain from that node to the gates at the harmonic's own frequency. The error drives current into
-        the node's resistance and capacitance, which the conveyor then misses.
+        admittance(f) is the current that the loop misses at its node for each volt of gate drive
+        at frequency f: the node's own admittance over the forward gain from the node to the gates,
+        and with Miller compensation the capacitor's current as well (LoopModel.drive_error).
         """
         peak = corner.peak
         spectrum = self.gate_spectrum(conveyor, corner, peak)
-        errors = []
-        for order, amplitude in zip(HARMONICS, spectrum):
-            frequency = order * SIGNAL_FREQUENCY
-            admittance = abs(1 / resistance + 2j * math.pi * frequency * capacitance)
-            errors.append(amplitude / gain(frequency) * admittance)
+        errors = [amplitude * admittance(order * SIGNAL_FREQUENCY) for order, amplitude in zip(HARMONICS, spectrum)]
         return float(np.sqrt(np.sum(np.square(errors)))) / peak
 
     # Figures for the transistor-level check
@@ -558,7 +663,7 @@ class Budget:
         errors = self.conveyor_errors(corner)
         sigma, _ = self.mismatch_sigma(corner)
         low = self.corner("ss_hot_low_res")
-        lowest, _ = self.lowest_vd("ss_hot_low_res", self.sizes.vlo, low.peak)
+        lowest, _ = self.lowest_vd("ss_hot_low_res", self.vlo("ss_hot_low_res"), low.peak)
         return {"d_input": errors["input"][0] - errors["input"][1],
                 "d_output": errors["output"][0] - errors["output"][1],
                 "sigma_d": sigma, "thd_db": self.thd_row(corner, amplifier).value,
@@ -577,7 +682,22 @@ class Budget:
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
             self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
-            self.headroom_row(corner), self.area_row())}
+            self.headroom_row(corner), self.area_row(), *self.current_rows(corner))}
+
+    def dc_currents(self, corner: Corner) -> dict[str, float]:
+        """DC drawn from vin and sourced by vout into the next block's input at rest: none, both sit at vcm."""
+        return {"input": 0.0, "output": 0.0}
+
+    def current_rows(self, corner: Corner) -> tuple[Row, Row]:
+        """The DC drawn from vin, and the current of a block in a chain.
+
+        The quiescent row already counts what vout sources into the bench's load, a copy of
+        the next block's input, so a chained block draws the quiescent figure.
+        """
+        currents = self.dc_currents(corner)
+        return (Row("input_dc_current", currents["input"] * 1e6, LIMITS["input_dc_current"]),
+                Row("chained_current", self.quiescent_row(corner).value, LIMITS["chained_current"],
+                    {"DC sourced by vout into the next block's input": currents["output"] * 1e6}))
 
     def quiescent_row(self, corner: Corner) -> Row:
         sizes = self.sizes
@@ -660,16 +780,20 @@ class Budget:
         sizes = self.sizes
         errors = self.conveyor_errors(corner)
         difference = sum(positive - negative for positive, negative in errors.values())
-        terms = {"half-cycle difference, both conveyors": step_thd(difference)}
+        terms = {HALF_CYCLE: step_thd(difference)}
+
+        # Add each drawn conveyor's own distortion with ideal drive, both in phase
+        for side in ("input", "output"):
+            figure = self.record(getattr(sizes, f"{side}_conveyor"), side, corner)
+            if figure is not None:
+                terms[f"{side} conveyor's own"] = float(np.sqrt(np.sum(figure["own"] ** 2)))
         for loop, conveyor, resistance in (("A", sizes.input_conveyor, corner.r1),
                                            ("C", sizes.output_conveyor, corner.ron1)):
-            model = self.loop_gain(loop, corner, 31, "rest")
             if amplifier is None:
-                gain, capacitance = model.forward_magnitude, model.parameters["co"]
+                admittance = self.loop_gain(loop, corner, 31, "rest").drive_error
             else:
-                gain, capacitance = (lambda frequency: amplifier["gain"]), amplifier["capacitance"]
-            terms[f"OTA {loop} gate drive"] = self.gate_drive_distortion(conveyor, corner, gain, resistance,
-                                                                          capacitance)
+                admittance = behavioural_admittance(amplifier["gain"], resistance, amplifier["capacitance"])
+            terms[f"OTA {loop} gate drive"] = self.gate_drive_distortion(conveyor, corner, admittance)
         return terms
 
     def thd_row(self, corner: Corner, amplifier: dict | None = None) -> Row:
@@ -701,11 +825,55 @@ class Budget:
         errors = self.conveyor_errors(corner)
         difference = sum(positive - negative for positive, negative in errors.values())
         worst = STEP_THD * (abs(difference) + WORST_OF_40 * sigma)
-        amplitude = worst + sum(value for name, value in terms.items() if "gate drive" in name)
+        divider = self.divider_distortion(corner, WORST_OF_40 * self.divider_sigma())
+        amplitude = worst + divider + sum(value for name, value in terms.items() if name != HALF_CYCLE)
         return Row("thd_mismatch", decibel(amplitude), LIMITS["thd_mismatch"],
                    {"sigma of D": sigma, "worst D of 40": abs(difference) + WORST_OF_40 * sigma,
-                    **{f"sigma of D, {name} conveyor": value for name, value in parts.items()}},
+                    **{f"sigma of D, {name} conveyor": value for name, value in parts.items()},
+                    "divider threshold mismatch, worst of 40, dB": decibel(divider)},
                    note="D as a fraction; the worst of 40 samples is taken in phase with the systematic D")
+
+    def divider_sigma(self) -> float:
+        """Sigma of the threshold difference between M1 and M2, by Pelgrom's area law from the nfet pair's sigma_vth.
+
+        A position of n units in series acts as one device of n times the area.
+        """
+        reference = Device("nfet_01v8", 10, 8, 40)
+        sigma = self.data.mismatch(self.find("mismatch", reference, 1.25e-6, tolerance=4), "sigma_vth")
+        area = self.sizes.unit.area * self.sizes.unit_series
+        return sigma * math.sqrt(reference.area / area) * math.sqrt(2 / self.sizes.m1_units)
+
+    def divider_fit(self, corner: Corner) -> tuple[float, float]:
+        """M1's conductance G and the voltage V_e over which it falls, from I = G x + G x^2 / (2 V_e) at drop x."""
+        vlo = self.vlo(corner.name)
+        voltage, current = self.m1_curve(corner.name, vlo)
+        drop = vlo - voltage
+        reach = min(max(2 * corner.peak * corner.ron1, 0.05), float(drop.max()))
+        chosen = (drop > 1e-3) & (drop <= reach)
+        if chosen.sum() < 3:
+            raise BudgetError(f"M1's curve at {corner.name} holds too few points below {reach:.3f} V of drop")
+        slope, conductance = np.polyfit(drop[chosen], current[chosen] / drop[chosen], 1)
+        if conductance <= 0 or slope <= 0:
+            raise BudgetError(f"M1's curve at {corner.name} does not steepen with its drop")
+        return float(conductance), float(conductance / (2 * slope))
+
+    def divider_distortion(self, corner: Corner, threshold: float) -> float:
+        """Harmonics 2 to 9 of M2's current over its fundamental at w = 1 for a threshold difference to M1.
+
+        With a conductance that falls linearly with the terminal voltage, M1 carries G (x + x^2 / 2 V_e)
+        at a drop x = vlo - v(d), and a threshold shift dVt moves M2's current by -dVt G x / V_e,
+        so the ratio of the arrays is 1 - (dVt / V_e) / (1 + x / 2 V_e) and bends with x.
+        """
+        conductance, span = self.divider_fit(corner)
+        angle = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+        current = corner.peak * np.sin(angle)
+        root = 1 + 2 * current / (conductance * span)
+        if np.any(root <= 0):
+            raise BudgetError(f"M1 at {corner.name} cannot carry the peak in the quadratic model")
+        drop = span * (np.sqrt(root) - 1)
+        output = current * (1 - threshold / span / (1 + drop / (2 * span)))
+        spectrum = np.abs(np.fft.rfft(output)) * 2 / angle.size
+        return float(np.sqrt(np.sum(spectrum[HARMONICS] ** 2)) / spectrum[1])
 
     def offset_row(self, corner: Corner) -> Row:
         sizes = self.sizes
@@ -740,7 +908,7 @@ class Budget:
         return Row("loop_gain_c", model.magnitude(SIGNAL_FREQUENCY), LIMITS["loop_gain_c"])
 
     def divider_rows(self, corner: Corner) -> tuple[Row, Row]:
-        lowest, saturation = self.lowest_vd(corner.name, self.sizes.vlo, corner.peak)
+        lowest, saturation = self.lowest_vd(corner.name, self.vlo(corner.name), corner.peak)
         return (Row("saturation_margin", saturation, LIMITS["saturation_margin"]),
                 Row("lowest_vd", lowest, LIMITS["lowest_vd"]))
 
@@ -751,16 +919,18 @@ class Budget:
         """
         sizes = self.sizes
         crossing = self.data.corner(CROSSING)
-        offset = 3 * self.offset_sigma_b()
         edges = {}
-        for amplifier, shift in ((sizes.ota_c, offset), (sizes.ota_b, 0.0)):
+        for amplifier, shift in self.window_pairs():
             name = self.find("points", amplifier.pair, amplifier.side_current, tolerance=1.2)
             source = self.data.field(name, CROSSING, "source")
             gate = self.data.value("points", name, "gate")
             edges[amplifier.name] = gate + crossing["vdd"] - source - sizes.tail_headroom - shift
         lower = self.vlo_floor("ss_hot_low_res", "silicon")
-        return {"upper": min(edges.values()), "upper_c": edges["C"], "upper_b": edges["B"], "lower": lower,
-                "offset_b": offset}
+        return {"upper": min(edges.values()), "edges": edges, "lower": lower, "offset_b": 3 * self.offset_sigma_b()}
+
+    def window_pairs(self) -> list[tuple[Amplifier, float]]:
+        """The pfet pairs that sit at vlo, each with the shift of its gates above vlo."""
+        return [(self.sizes.ota_c, 3 * self.offset_sigma_b()), (self.sizes.ota_b, 0.0)]
 
     def offset_sigma_b(self) -> float:
         """OTA B's offset sigma, scaled from the measured 400/8 pair by the root of the gate area."""
@@ -787,21 +957,25 @@ class Budget:
 
     def vlo_row(self, corner: Corner) -> Row:
         window = self.vlo_window()
-        below = (self.sizes.vlo - window["lower"]) * 1e3
-        above = (window["upper"] - self.sizes.vlo) * 1e3
+        # Both crossings sit at 1.62 V, where a ratio vlo is lowest
+        vlo = self.sizes.vlo_at(self.data.corner(CROSSING)["vdd"])
+        below = (vlo - window["lower"]) * 1e3
+        above = (window["upper"] - vlo) * 1e3
         return Row("vlo_window", min(below, above), LIMITS["vlo_window"],
-                   {"lowest vlo, ss_hot_low_res with silicon resistors": window["lower"],
-                    "highest vlo for OTA C's pair, ss_cold": window["upper_c"],
-                    "highest vlo for OTA B's pair, ss_cold": window["upper_b"],
+                   {"vlo at 1.62 V": vlo, "lowest vlo, ss_hot_low_res with silicon resistors": window["lower"],
+                    **{f"highest vlo for OTA {name}'s pair, ss_cold": edge for name, edge in window["edges"].items()},
                     "OTA B offset, 3 sigma": window["offset_b"]},
                    note="the same window is printed at every corner; it is taken at its two crossings")
+
+    def conveyors(self) -> list[tuple[str, Conveyor]]:
+        return [("input", self.sizes.input_conveyor), ("output", self.sizes.output_conveyor)]
 
     def copy_drive_row(self) -> Row:
         """Design review R19: every copy carries the peak at ss, -40 C, 1.62 V from OTA A's real swing."""
         sizes = self.sizes
         peak = max(self.corner(CROSSING, treatment).peak for treatment in ("simulated", "silicon"))
         terms = {}
-        for name, conveyor in (("input", sizes.input_conveyor), ("output", sizes.output_conveyor)):
+        for name, conveyor in self.conveyors():
             for device in (conveyor.copy_n, conveyor.copy_p):
                 point = self.find("points", device, 30e-6)
                 limits = self.data.raw("points", point, CROSSING, "current_at_gate_limit")
@@ -838,7 +1012,7 @@ class Budget:
         sizes = self.sizes
         terms = {"input conveyor": self.conveyor_area(sizes.input_conveyor, 5),
                  "output conveyor": self.conveyor_area(sizes.output_conveyor, 4),
-                 "unit_array (drawn)": DRAWN_AREA["unit_array"]}
+                 "unit_array (drawn, times the units in series)": DRAWN_AREA["unit_array"] * sizes.unit_series}
         for amplifier in (sizes.ota_a, sizes.ota_b, sizes.ota_c, sizes.ota_d):
             gates = 2 * (amplifier.pair.area + amplifier.load.area)
             capacitors = max(amplifier.compensation, amplifier.compensation_low) / MOS_CAPACITANCE
@@ -870,6 +1044,13 @@ class Budget:
         ota_b = (1 + 1) * peak
         return (Row("ota_b_peak", ota_b * 1e6, replace(LIMITS["ota_b_peak"], maximum=sizes.ota_b.output_rating * 1e6)),
                 Row("ota_d_peak", ota_d * 1e6, replace(LIMITS["ota_d_peak"], maximum=sizes.ota_d.output_rating * 1e6)))
+
+
+def behavioural_admittance(gain: float, resistance: float, capacitance: float):
+    """Missed current per volt of gate drive of a flat gain into the gates and an R C loop node."""
+    def admittance(frequency: float) -> float:
+        return abs(1 / resistance + 2j * math.pi * frequency * capacitance) / gain
+    return admittance
 
 
 def temperature_factor(data: DeviceData, temp: float) -> float:
@@ -907,11 +1088,12 @@ TWO_STAGE_FUNCTION = sp.lambdify((s, gm1_, gh_, ch_, gm2_, go_, co_, cc_, miller
 
 @dataclass
 class LoopModel:
-    """A loop as a two-stage transfer times extra real poles (in Hz), evaluated numerically."""
+    """A loop as a two-stage transfer times a feedback factor and extra real poles (in Hz), evaluated numerically."""
 
     name: str
     parameters: dict
     poles: tuple[float, ...] = ()
+    factor: float = 1.0
 
     def response(self, frequency):
         values = np.atleast_1d(np.asarray(frequency, dtype=float))
@@ -921,17 +1103,44 @@ class LoopModel:
                                   p.get("miller", 1.0))
         for pole in self.poles:
             gain = gain / (1 + 1j * values / pole)
-        return gain
+        return gain * self.factor
 
     def magnitude(self, frequency: float) -> float:
         return float(np.abs(self.response(frequency))[0])
 
-    def forward_magnitude(self, frequency: float) -> float:
-        """The gain from the loop's error to the driven gates, where the pair's drive is formed."""
+    def amplifier(self, frequency: float) -> complex:
+        """The two-stage transfer alone, without the feedback factor and the extra poles."""
         p = self.parameters
         laplace = 2j * math.pi * frequency
-        first = p["gm1"] / (p["gh"] + laplace * (p["ch"] + p["cc"]))
-        return float(abs(first))
+        return complex(TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"], p["go"], p["co"], p["cc"],
+                                          p.get("miller", 1.0)))
+
+    def forward(self, frequency: float) -> complex:
+        """The gain from the loop's node to the driven gates with the loop closed, v_h / v_o.
+
+        The first stage sees the node at its input, and the capacitor takes its current from
+        the node: a Miller capacitor also loads h, while cascode compensation returns that
+        current into h through a common-gate buffer and loads h with C_h alone.
+        """
+        p = self.parameters
+        laplace = 2j * math.pi * frequency
+        miller = p.get("miller", 1.0)
+        return (p["gm1"] + laplace * p["cc"]) / (p["gh"] + laplace * (p["ch"] + miller * p["cc"]))
+
+    def forward_magnitude(self, frequency: float) -> float:
+        return float(abs(self.forward(frequency)))
+
+    def drive_error(self, frequency: float) -> float:
+        """Current that the loop's node takes from the signal for each volt of gate drive at a frequency.
+
+        The node's error v_h / forward drives its own conductance and capacitance and the
+        compensation capacitor, and a Miller capacitor also passes -s C_c v_h.
+        """
+        p = self.parameters
+        laplace = 2j * math.pi * frequency
+        miller = p.get("miller", 1.0)
+        node = p["go"] + laplace * (p["co"] + p["cc"])
+        return float(abs(node / self.forward(frequency) - miller * laplace * p["cc"]))
 
     def phase_margin(self) -> float:
         frequency = np.logspace(-3, 10, 5201)
@@ -962,7 +1171,7 @@ def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str)
     peak = corner.peak
     unit = data.point("divider_unit", name)
     unit_gate = unit["cgg"]
-    array_side = sizes.m1_units * unit_gate / 2
+    array_side = sizes.m1_units * sizes.unit_series * unit_gate / 2
     g2 = code * corner.unit_conductance
 
     def pair_gm(conveyor: Conveyor, current: float) -> float:

@@ -135,7 +135,7 @@ class Multiplier:
 
     @property
     def sink_ratio(self) -> float:
-        """A copy-free block's sink resistor over R, vlo / (vcm - vlo), so that vout rests at vcm."""
+        """A copy-free block's sink resistor over R, equal to vlo / (vcm - vlo) so that vout rests at vcm."""
         if self.topology != "copy_free":
             return 0.0
         return self.vlo_ratio / (1 - self.vlo_ratio)
@@ -203,9 +203,12 @@ candidate(replace(BASE, name="strong",
                   about="class-AB conveyors with longer copies, in strong inversion where the headroom allows",
                   input_conveyor=STRONG, output_conveyor=output_side(STRONG)))
 
+# class A raises R1 to 740 kOhm, so its divider stacks 34 units in series to keep R1/Ron1 near 4.4
 candidate(replace(BASE, name="class_a",
-                  about="class-A conveyors biased at the peak current, with R1 raised to keep the bias inside the current row",
-                  resistor_length=2100.0, input_conveyor=CLASS_A, output_conveyor=replace(CLASS_A, stacks=3, switched=False)))
+                  about="class-A conveyors biased at the peak current, with R1 raised to keep the bias inside the "
+                  "current row and the divider resized to it",
+                  resistor_length=2100.0, unit_series=34, input_conveyor=CLASS_A,
+                  output_conveyor=replace(CLASS_A, stacks=3, switched=False)))
 
 candidate(replace(BASE, name="cascoded_vlo",
                   about="as cascoded, with OTA C referenced to vlo instead of s1",
@@ -215,14 +218,15 @@ candidate(replace(BASE, name="cascoded_vlo",
 # OTA D pass their offset to vout with a gain of 1 + R/Rs at w = 0, so both pairs are large.
 # OTA D sits at s2 near vlo, so its pair is a pfet pair sized for noise. OTA C only drives
 # the sign mirror on negative weights, so its pair is small.
-OTA_B_COPY_FREE = replace(OTA_B, pair=Device("pfet_01v8", 10, 8, 40))
+OTA_B_COPY_FREE = replace(OTA_B, pair=Device("pfet_01v8", 10, 8, 40), compensation=10e-12)
 OTA_C_COPY_FREE = replace(OTA_C, pair=Device("pfet_01v8", 10, 2, 2), side_current=1.0e-6, load_resistance=100e3)
 OTA_D_COPY_FREE = Amplifier("D", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N, load_resistance=200e3,
-                            gain_stage=1000.0, compensation=8e-12, extra_current=1.0e-6, output_current=1.0e-6,
+                            gain_stage=1000.0, compensation=16e-12, extra_current=1.0e-6, output_current=1.0e-6,
                             output_rating=80e-6)
 
-# vlo is 0.31 V at 1.62 V and scales with the supply
-VLO_RATIO = 0.31 / 0.81
+# vlo is 8/21 of vcm, 0.309 V at 1.62 V. The block draws R1 and R2 as 13 equal segments and
+# each sink as 8 of them, so that the sink ratio of 8/13 holds at every corner.
+VLO_RATIO = 8 / 21
 
 
 def copy_free(name: str, length: float, series: int, about: str) -> Multiplier:
@@ -233,8 +237,9 @@ def copy_free(name: str, length: float, series: int, about: str) -> Multiplier:
         vlo_ratio=VLO_RATIO)
 
 
-# R at 60, 100 and 150 kOhm at tt, each with the most units in series that keep d above its floor
-for resistance, length, series in ((60, 170.0, 5), (100, 284.0, 8), (150, 426.0, 12)):
+# R at 60, 100 and 150 kOhm at tt, each with the most units in series that keep M1's saturation
+# current 1.5 times the peak at every corner
+for resistance, length, series in ((60, 170.0, 2), (100, 284.0, 4), (150, 426.0, 6)):
     candidate(copy_free(f"copy_free_{resistance}k", length, series,
                         f"copy-free core, R of {resistance} kOhm, {series} divider units in series"))
 
