@@ -560,3 +560,116 @@ comparisons showed three faults in the budget itself. The figures come from
        yet, so the 1 kHz comparisons miss by 16 to 20 dB and are listed.
      - The gate-drive test in tests/test_budget.py, and the 1 kHz THD
        comparisons of studies/conveyor.
+
+Review of the copy-free alternative and audit of the budget
+-----------------------------------------------------------
+
+The plan gained a copy-free alternative after the budget above missed thd,
+thd_mismatch and loop_gain_c (architecture, Copy-free alternative). One review
+pass of that section, given the requirements and the revised plan, worked cases
+by hand and with linear decks, and a separate audit recomputed five terms of
+the budget at tt with the kit's models. Both ran outside the project, and their
+eight findings are R33 to R40 of the plan's review record. This part entered
+each into the budget or a study, and the figures after each fix come from
+``make budget`` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33. No R closes the copy-free core's noise and current together.
+     - At w = 1 the input noise is 4kT B R (6 + 2 rho) + (3 + rho)^2 e_D^2
+       with rho = R/Ron1. With rho = 3.8 and a 400/8 pfet pair for OTA D,
+       OTA D alone gives 51.7 uVrms, so R must stay under 41 kOhm, where R2
+       draws 14.6 uA and the block needs at least 34.6 uA.
+     - blocker for the candidate
+     - The budget carries the core at R of 60, 100 and 150 kOhm with the
+       divider resized for each R, every row at every corner, and the DC
+       current of vin and of a chained block beside quiescent_current. With
+       the divider's saturation margin held at 1.5, rho stays near 4.8 and
+       every R misses both noise and quiescent_current.
+     - The copy-free columns of ``make budget``, the noise and current tests
+       of tests/test_copy_free.py, and studies/copy_free.
+   * - R34. At w = 0 the copy-free output is 3 v(s2).
+     - 10 mV of vlo error gives 30 mV at vout, and 1 mV of offset in OTA B
+       or OTA D 3 mV each. A vlo from a bias current through res_xhigh_po
+       moves by 15 % over the corners.
+     - blocker as written
+     - vlo is 8/21 of vcm, taken from vdd by a string of equal segments,
+       and R1, R2 and both sinks are drawn from one segment (13 and 8 of
+       them), so the ratio holds at every corner. The offset row passes
+       OTA B's and OTA D's offsets and the string's error with 1 + R/Rs and
+       adds the R2 to sink ratio error times vcm - vlo. OTA B's pair is
+       400/8 in the core for that reason.
+     - The copy-free offset row of ``make budget`` and the offset and vlo
+       tests of tests/test_copy_free.py.
+   * - R35. With the sign on a second array, M2 must turn off when b5 is
+       high.
+     - At 101001 M2 draws 9/31 of I1 from s2 and the mirror returns 9/31
+       into it, so the slope is 0 instead of -0.290, and OTA B carries
+       (1 + 2 abs(w)) I1.
+     - blocker as written
+     - M2's gates take each bit AND NOT b5 and M2n's each bit AND b5
+       (hingecells/blocks/sizing.py), so OTA B carries (1 + abs(w)) I1,
+       which its peak row counts.
+     - The copy-free ota_b_peak row of ``make budget``. The weight-table test
+       at transistor level and the dc bench at negative codes belong to the
+       multiplier's later parts (planned:multiplier:bench/dc).
+   * - R36. OTA D's peak current was stated as OTA B's.
+     - At ff_cold with vout at 1.584 V, R2 carries 1.254/R and the bench's
+       R1 to vcm another 0.594/R, and a chain of copy-free blocks needs
+       2.51/R.
+     - serious
+     - The copy-free ota_d_peak row carries R2 and the bench's R1 returned
+       to vlo at the output's peak, plus the 2 pF load.
+     - The OTA D peak test of tests/test_copy_free.py.
+   * - R37. vlo = vcm/3 is 0.27 V at 1.62 V, under the floor for d.
+     - At vlo = 0.31 V d already reaches 0.05 V at the peak at ss, 85 C,
+       with low resistors.
+     - serious
+     - The sink is 8/13 of R, so vlo is 0.309 V at 1.62 V, and the vlo
+       window, lowest_vd and saturation_margin rows hold the core at its own
+       vlo at every corner. The gain from OTA D's input falls from 3 + rho
+       to 2.625 + rho.
+     - The copy-free vlo_window, lowest_vd and saturation_margin rows of
+       ``make budget``, and the vlo and resizing tests of
+       tests/test_copy_free.py.
+   * - R38. The budget's OTA A gate-drive term read about 10 dB high.
+     - The forward gain from x to the gates was taken with Miller
+       compensation, while OTA A and OTA C use cascode compensation, and the
+       drive's spectrum used the nfet's slope for both halves, so it had no
+       even harmonics.
+     - serious
+     - The loop model's forward gain follows each OTA's compensation and
+       reads 435, 278 and 159 at 3, 5 and 9 kHz at tt. The drive comes from
+       each pair device's own curve of the device data at each corner. The
+       conveyors' own distortion with ideal drive is a budget term, read
+       from the transistor-level runs of studies/drive.
+     - The ac-deck test of the forward gain and the drive tests of
+       tests/test_budget.py, and the comparison of the drive with
+       studies/drive's 1 kHz transient, harmonic by harmonic.
+   * - R39. The class_a candidate's noise came from a divider it never
+       resized.
+     - With R1 at 740 kOhm and Ron1 at 4.97 kOhm, OTA C reached the input
+       with a gain of 149. Each conveyor's bias still gives about 456 uVrms,
+       and R1 gives 35.0 uVrms.
+     - minor
+     - class_a stacks 34 divider units in series, the most that keep the
+       saturation margin, so R1/Ron1 is 4.4, and doc/multiplier.md gives
+       the conveyors' bias noise as the reason it misses the noise row.
+     - The class A noise test and the resizing test of
+       tests/test_copy_free.py.
+   * - R40. The kit's res_xhigh_po body makes no noise in ngspice.
+     - 23.6 kOhm read 0.297 uVrms from its heads alone against 6.259 uVrms
+       by hand.
+     - serious for the noise bench
+     - The later noise bench adds each resistor's thermal noise as a
+       parallel noise current from its simulated value
+       (hingecells/analysis/noise.py), so that noise_crosscheck compares
+       like with like.
+     - studies/resistor_noise and tests/test_resistor_noise.py.

@@ -105,11 +105,12 @@ def report(budgets: dict[str, Budget], chosen: str) -> tuple[list[str], dict[str
     # Compare the candidates on their worst figures
     names = list(budgets)
     lines += ["", "== candidates side by side: each row's worst figure over corners and both resistor treatments"]
-    header = f"{'row':<20} {'limit':<14}" + "".join(f"{name:>16}" for name in names)
+    width = max(16, max(len(name) for name in names) + 2)
+    header = f"{'row':<20} {'limit':<14}" + "".join(f"{name:>{width}}" for name in names)
     lines += [header, "-" * len(header)]
     for row_name in summary[names[0]]:
         rows = [summary[name][row_name] for name in names]
-        cells = "".join(f"{figure(row.value) + ('' if row.met else ' x'):>16}" for row in rows)
+        cells = "".join(f"{figure(row.value) + ('' if row.met else ' x'):>{width}}" for row in rows)
         stretch = " (stretch)" if rows[0].limit.stretch else ""
         lines.append(f"{row_name + stretch:<20} {limit_text(rows[0]):<14}{cells}")
     lines.append("x marks a miss; a stretch row gates nothing")

@@ -10,7 +10,7 @@ import sympy as sp
 
 from hingecells.analysis.data import (CONVEYOR_COMMAND, ArrayFigures, ConveyorFigures, DataError, DeviceData,
                                       load_array, load_conveyors)
-from hingecells.blocks.sizing import OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
+from hingecells.blocks.sizing import FOLLOWER, OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -1094,13 +1094,21 @@ class LoopModel:
     parameters: dict
     poles: tuple[float, ...] = ()
     factor: float = 1.0
+    buffer: tuple[float, float] | None = None
+
+    def buffered(self, frequency) -> complex:
+        """The gain of a follower between h and the driven gates, its gain over its one pole (Hz); 1 without one."""
+        if self.buffer is None:
+            return 1.0
+        gain, pole = self.buffer
+        return gain / (1 + 1j * np.asarray(frequency, dtype=float) / pole)
 
     def response(self, frequency):
         values = np.atleast_1d(np.asarray(frequency, dtype=float))
         laplace = 2j * math.pi * values
         p = self.parameters
-        gain = TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"], p["go"], p["co"], p["cc"],
-                                  p.get("miller", 1.0))
+        gain = TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"] * self.buffered(values), p["go"],
+                                  p["co"], p["cc"], p.get("miller", 1.0))
         for pole in self.poles:
             gain = gain / (1 + 1j * values / pole)
         return gain * self.factor
@@ -1112,8 +1120,8 @@ class LoopModel:
         """The two-stage transfer alone, without the feedback factor and the extra poles."""
         p = self.parameters
         laplace = 2j * math.pi * frequency
-        return complex(TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"], p["go"], p["co"], p["cc"],
-                                          p.get("miller", 1.0)))
+        return complex(TWO_STAGE_FUNCTION(laplace, p["gm1"], p["gh"], p["ch"], p["gm2"] * self.buffered(frequency),
+                                          p["go"], p["co"], p["cc"], p.get("miller", 1.0)))
 
     def forward(self, frequency: float) -> complex:
         """The gain from the loop's node to the driven gates with the loop closed, v_h / v_o.
@@ -1125,7 +1133,8 @@ class LoopModel:
         p = self.parameters
         laplace = 2j * math.pi * frequency
         miller = p.get("miller", 1.0)
-        return (p["gm1"] + laplace * p["cc"]) / (p["gh"] + laplace * (p["ch"] + miller * p["cc"]))
+        return (p["gm1"] + laplace * p["cc"]) / (p["gh"] + laplace * (p["ch"] + miller * p["cc"])) \
+            * complex(self.buffered(frequency))
 
     def forward_magnitude(self, frequency: float) -> float:
         return float(abs(self.forward(frequency)))
@@ -1140,7 +1149,8 @@ class LoopModel:
         laplace = 2j * math.pi * frequency
         miller = p.get("miller", 1.0)
         node = p["go"] + laplace * (p["co"] + p["cc"])
-        return float(abs(node / self.forward(frequency) - miller * laplace * p["cc"]))
+        buffered = complex(self.buffered(frequency))
+        return float(abs(node / self.forward(frequency) - miller * laplace * p["cc"] / buffered))
 
     def phase_margin(self) -> float:
         frequency = np.logspace(-3, 10, 5201)
@@ -1216,10 +1226,18 @@ def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str)
         return LoopModel("B", parameters, poles=(1 / (2 * math.pi * corner.ron1 * c_s1),))
     if loop == "C":
         stage = sizes.ota_c
-        parameters = dict(gm1=gm_c, gh=gm_c / stage.gain_stage, ch=gates(sizes.output_conveyor, 2) + wiring,
+        load = gates(sizes.output_conveyor, 2)
+        buffer = None
+        if stage.buffer_current > 0:
+            # A follower drives the pair's gates, so h sees only the follower's gate
+            follower = budget.device_at(FOLLOWER, name, stage.buffer_current)
+            buffer = (follower["gm"] / (follower["gm"] + follower["gmb"]),
+                      (follower["gm"] + follower["gmb"]) / (2 * math.pi * load))
+            load = follower["cgg"]
+        parameters = dict(gm1=gm_c, gh=gm_c / stage.gain_stage, ch=load + wiring,
                           gm2=pair_gm(sizes.output_conveyor, weight * peak), go=g2 + 1e-9, co=c_s2,
                           cc=stage.miller(code), miller=0.0 if stage.cascode_compensation else 1.0)
-        return LoopModel("C", parameters)
+        return LoopModel("C", parameters, buffer=buffer)
     if loop == "D":
         stage = sizes.ota_d
         c_y = gate_d + wiring

@@ -42,6 +42,8 @@ class Amplifier:
     switches it. With cascode_compensation the capacitor's current reaches the
     first stage through a common-gate buffer, so it has no feed-forward zero.
     output_rating is the peak current that the class-AB output is sized to give.
+    buffer_current biases a FOLLOWER between the first stage and the gates that OTA C
+    drives, so that the first stage no longer sees the pair's gate capacitance.
     """
 
     name: str
@@ -57,10 +59,11 @@ class Amplifier:
     compensation_low: float = 0.0
     low_codes: int = 0
     cascode_compensation: bool = False
+    buffer_current: float = 0.0
 
     @property
     def quiescent(self) -> float:
-        return 2 * self.side_current + self.output_current + self.extra_current
+        return 2 * self.side_current + self.output_current + self.extra_current + self.buffer_current
 
     def miller(self, code: int) -> float:
         """The compensation capacitor at a code: compensation_low below low_codes."""
@@ -156,6 +159,7 @@ LOAD_N = Device("nfet_01v8", 10, 8, 2)
 LOAD_P = Device("pfet_01v8", 10, 8, 4)
 OUTPUT_N = Device("nfet_01v8", 10, 1, 4)
 OUTPUT_P = Device("pfet_01v8", 10, 1, 8)
+FOLLOWER = Device("nfet_01v8", 10, 1, 1)
 OTA_A = Amplifier("A", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P, load_resistance=40e3, gain_stage=1000.0,
                   compensation=10e-12, extra_current=1.0e-6, output_rating=5e-6, cascode_compensation=True)
 OTA_B = Amplifier("B", Device("pfet_01v8", 10, 2, 2), 1.0e-6, LOAD_N, load_resistance=100e3, gain_stage=300.0,
@@ -209,6 +213,14 @@ candidate(replace(BASE, name="class_a",
                   "current row and the divider resized to it",
                   resistor_length=2100.0, unit_series=34, input_conveyor=CLASS_A,
                   output_conveyor=replace(CLASS_A, stacks=3, switched=False)))
+
+# Third attempt at loop_gain_c. A 2 uA follower drives the output conveyor's gates, so OTA C's
+# first stage sees its own node alone, and a cascoded first stage of gain 1e4 keeps the 1 kHz
+# gain from being capped at gm1/gh. Its bias comes out of OTA C's other branches.
+candidate(replace(BASE, name="cascoded_follower",
+                  about="as cascoded, with a 2 uA follower driving the output conveyor's gates from OTA C",
+                  ota_c=replace(OTA_C, gain_stage=10000.0, compensation=2e-12, extra_current=0.5e-6,
+                                buffer_current=2.0e-6)))
 
 candidate(replace(BASE, name="cascoded_vlo",
                   about="as cascoded, with OTA C referenced to vlo instead of s1",
