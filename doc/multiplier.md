@@ -179,3 +179,18 @@ All figures come from `.venv/bin/python studies/second_review/run.py`, and studi
 signoff simulates with the kit's combined model set, libs.tech/combined, which writes the res_xhigh_po body as a function of node voltages. ngspice then drops the body's temperature coefficients, so R1 and R2 read the same value at -40, 27 and 85 C. The kit's other set, libs.tech/ngspice, keeps them as tc1 = -1.47e-3 and tc2 = 2.7e-6, which give 1.110 and 0.924 of the 27 C value at -40 and 85 C (design review R22). An earlier version of this page applied about -2.5e-3 a kelvin by hand, which was wrong.
 
 The budget therefore states every figure that hangs on an absolute resistor value twice. "Simulated" uses the combined set's value, for the cross-checks against the benches. "Silicon" applies the kit's tc1 and tc2 once to that value, for the chip. No value that already carries the coefficients gets them again, and a test holds one resistor at -40, 27 and 85 C in both treatments. A ratio of matched resistors, such as R2/R1 or the taps of res_string, is not affected.
+
+## Resistor noise in simulation
+
+The combined model set writes the res_xhigh_po body as a function of the node voltages, and ngspice's .noise then gives the body no noise (design review R40). Only the resistor's two heads make noise in simulation. studies/resistor_noise shows this on one res_xhigh_po_5p73 of l = 67 um, the size of R1, held as R1 is held in the block. Its r1 end sits at vdd/2 through a 0 V source, its r0 end 0.3 vdd above, and its body at 0 V. The deck reads the resistor's short-circuit noise current in that 0 V source from 10 Hz to 100 kHz at tt and 27 C, and its DC value as voltage over current. You run it with `.venv/bin/python studies/resistor_noise/run.py`, which writes studies/resistor_noise/results.md, and the figures below come from that run.
+
+| case | R | noise | 4kTRB by hand | ratio |
+|---|---|---|---|---|
+| kit resistor alone | 23.637 kOhm | 0.2966 uVrms | 6.2592 uVrms | 0.0474 |
+| kit resistor with thermal_source | 23.637 kOhm | 6.2662 uVrms | 6.2592 uVrms | 1.0011 |
+
+The noise is the integrated noise current times the DC value of the same run. In the second case the heads still make their noise, which gives the 0.11 % above 4kTRB. The added source leaves the DC value unchanged.
+
+`thermal_source(name, plus, minus, resistance)` in hingecells/analysis/noise.py returns the two SPICE lines of a noise current of 4kT/R between two nodes. An ideal resistor of value R runs from a private node to ground, and a G source of gain 1/R drives that node's voltage as a current into the two nodes. Nothing drives the private node, so the source loads neither node and adds noise without signal. The lines name no temperature, so the source takes the bench's. The function refuses a resistance that is not a positive finite number and a node name that is empty or holds white space.
+
+The noise bench of a later part adds one thermal_source across each resistor of the block and its load (R1, R2 and the copy of R1 on vout), each from that resistor's simulated value at the bench's corner. At vin = vcm R1 and R2 carry almost no current, so you read that value from a resistor held as in this deck at the same corner. The simulated noise then holds 4kTR for every resistor, as the budget counts it, and noise_crosscheck compares like with like. tests/test_resistor_noise.py runs the deck and fails when the kit resistor alone reads 10 % of 4kTRB or more, because a kit whose body makes noise would then count every resistor twice.
