@@ -2,7 +2,8 @@
 
 from __future__ import annotations
 
-from hingecells.analysis.data import ArrayFigures, DataError, DeviceData, load, load_array
+from hingecells.analysis.data import (ArrayFigures, ConveyorFigures, DataError, DeviceData, load, load_array,
+                                      load_conveyors)
 
 
 def check_figures(corner: str, data: DeviceData | None = None, amplifier: dict | None = None) -> dict:
@@ -17,4 +18,5 @@ def check_figures(corner: str, data: DeviceData | None = None, amplifier: dict |
     return budget.check_figures(corner, amplifier)
 
 
-__all__ = ["ArrayFigures", "DataError", "DeviceData", "check_figures", "load", "load_array"]
+__all__ = ["ArrayFigures", "ConveyorFigures", "DataError", "DeviceData", "check_figures", "load", "load_array",
+           "load_conveyors"]

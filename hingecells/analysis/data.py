@@ -1,4 +1,4 @@
-"""Device data of the multiplier budget from studies/devices, and the array bench's figures from studies/array."""
+"""Data of the multiplier budget: devices from studies/devices, the array from studies/array, conveyors from studies/drive."""
 
 from __future__ import annotations
 
@@ -101,21 +101,26 @@ class DeviceData:
         return self.value("mismatch", name, key)
 
 
-def load(path: Path | str = DEFAULT) -> DeviceData:
-    """Read the data file, refusing one that is missing, empty or not the generator's JSON."""
-    path = Path(path)
+def read_table(path: Path, what: str, command: str) -> dict:
+    """The JSON table of a generated file, refusing one that is missing, empty or garbled."""
     if not path.is_file():
-        raise DataError(f"device data file {path} is missing; run python3 studies/devices/run.py")
+        raise DataError(f"{what} file {path} is missing; run {command}")
     text = path.read_text()
     if not text.strip():
-        raise DataError(f"device data file {path} is empty; run python3 studies/devices/run.py")
+        raise DataError(f"{what} file {path} is empty; run {command}")
     try:
         table = json.loads(text)
     except json.JSONDecodeError as error:
-        raise DataError(f"device data file {path} is garbled: {error}") from None
+        raise DataError(f"{what} file {path} is garbled: {error}") from None
     if not isinstance(table, dict):
-        raise DataError(f"device data file {path} is garbled: it holds no table")
-    return DeviceData(table, path)
+        raise DataError(f"{what} file {path} is garbled: it holds no table")
+    return table
+
+
+def load(path: Path | str = DEFAULT) -> DeviceData:
+    """Read the data file, refusing one that is missing, empty or not the generator's JSON."""
+    path = Path(path)
+    return DeviceData(read_table(path, "device data", "python3 studies/devices/run.py"), path)
 
 
 # Weight errors of the unit array bench
@@ -163,15 +168,68 @@ class ArrayFigures:
 def load_array(path: Path | str = ARRAY) -> ArrayFigures:
     """Read the array bench's figures, refusing a file that is missing, empty or not the study's JSON."""
     path = Path(path)
-    if not path.is_file():
-        raise DataError(f"array figures file {path} is missing; run {ARRAY_COMMAND}")
-    text = path.read_text()
-    if not text.strip():
-        raise DataError(f"array figures file {path} is empty; run {ARRAY_COMMAND}")
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DataError(f"array figures file {path} is garbled: {error}") from None
-    if not isinstance(table, dict):
-        raise DataError(f"array figures file {path} is garbled: it holds no table")
-    return ArrayFigures(table, path)
+    return ArrayFigures(read_table(path, "array figures", ARRAY_COMMAND), path)
+
+
+# Gate drive, own distortion and half-cycle gains of each conveyor with ideal drive
+
+CONVEYORS = Path(__file__).with_name("conveyors.json")
+CONVEYOR_CELLS = ("cascoded_input", "cascoded_output", "strong_input", "strong_output")
+CONVEYOR_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res")
+TREATMENTS = ("simulated", "silicon")
+CONVEYOR_HARMONICS = (2, 3, 4, 5, 6, 7, 8, 9)
+CONVEYOR_LISTS = ("drive", "own", "own_phase")
+CONVEYOR_NUMBERS = ("peak", "drive_fundamental", "own_thd_db", "gain_positive", "gain_negative")
+CONVEYORS_COMMAND = ".venv/bin/python studies/drive/run.py"
+
+
+class ConveyorFigures:
+    """Each conveyor's figures by corner and resistor treatment, checked when read."""
+
+    def __init__(self, table: dict, source: Path):
+        self.source = source
+        name = source.name
+        harmonics = entry(table, "harmonics", name)
+        if not isinstance(harmonics, list) or len(harmonics) != len(CONVEYOR_HARMONICS):
+            raise DataError(f"{name}: harmonics does not hold the {len(CONVEYOR_HARMONICS)} harmonics 2 to 9")
+        if [number(value, f"{name}: harmonics[{index}]") for index, value in enumerate(harmonics)] \
+                != list(CONVEYOR_HARMONICS):
+            raise DataError(f"{name}: harmonics is {harmonics}, not 2 to 9")
+        number(entry(table, "frequency", name), f"{name}: frequency")
+        cells = entry(table, "cells", name)
+        self.figures: dict[tuple[str, str, str], dict] = {}
+        for cell in CONVEYOR_CELLS:
+            corners = entry(entry(cells, cell, f"{name}: cells"), "corners", f"{name}: cells.{cell}")
+            for corner in CONVEYOR_CORNERS:
+                treatments = entry(corners, corner, f"{name}: cells.{cell}.corners")
+                for treatment in TREATMENTS:
+                    where = f"{name}: cells.{cell}.corners.{corner}"
+                    values = entry(treatments, treatment, where)
+                    self.figures[(cell, corner, treatment)] = self.read_entry(values, f"{where}.{treatment}")
+
+    @staticmethod
+    def read_entry(values, where: str) -> dict:
+        figure = {key: number(entry(values, key, where), f"{where}.{key}") for key in CONVEYOR_NUMBERS}
+        for key in CONVEYOR_LISTS:
+            items = entry(values, key, where)
+            if not isinstance(items, list):
+                raise DataError(f"{where}.{key} is {items!r}, not a list of one value for each of harmonics 2 to 9")
+            if len(items) != len(CONVEYOR_HARMONICS):
+                raise DataError(f"{where}.{key} holds {len(items)} values, not one for each of the "
+                                f"{len(CONVEYOR_HARMONICS)} harmonics 2 to 9")
+            figure[key] = np.array([number(item, f"{where}.{key}[{index}]") for index, item in enumerate(items)])
+        return figure
+
+    def figure(self, cell: str, corner: str, treatment: str) -> dict:
+        """One entry, with drive, own and own_phase as arrays over harmonics 2 to 9."""
+        key = (cell, corner, treatment)
+        if key not in self.figures:
+            raise DataError(f"{self.source.name} holds no cells.{cell}.corners.{corner}.{treatment}")
+        return {name: value.copy() if isinstance(value, np.ndarray) else value
+                for name, value in self.figures[key].items()}
+
+
+def load_conveyors(path: Path | str = CONVEYORS) -> ConveyorFigures:
+    """Read the conveyors' figures, refusing a file that is missing, empty or not the study's JSON."""
+    path = Path(path)
+    return ConveyorFigures(read_table(path, "conveyor figures", CONVEYORS_COMMAND), path)

@@ -150,17 +150,18 @@ def drawn_device(groups: dict[str, list[Device]], group: str, cell: str = "mirro
     return Device(members[0].kind, members[0].w, members[0].l, len(members))
 
 
-def straight_variant(text: str) -> str:
+def straight_variant(text: str, cell: str = "mirror_class_ab", name: str = STRAIGHT) -> str:
     """mirror_straight: the drawn mirror_class_ab without its inverting copy and switches, ostr renamed out.
 
-    The dummies stay, so the variant carries the parasitic load of the drawn cell.
+    The dummies stay, so the variant carries the parasitic load of the drawn cell. cell and name
+    derive the same variant, under another name, from another cell of mirror_class_ab's topology.
     """
-    found = re.search(r"(?ms)^\.subckt mirror_class_ab (.*?)$(.*?)^\.ends mirror_class_ab", text)
+    found = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends {cell}\b", text)
     if not found:
-        raise StudyError("no subcircuit mirror_class_ab in the drawn netlist")
+        raise StudyError(f"no subcircuit {cell} in the drawn netlist")
     if found[1].split() != list(DRAWN_PORTS):
-        raise StudyError(f"mirror_class_ab has the ports {found[1].strip()}, not {' '.join(DRAWN_PORTS)}, "
-                         f"so {STRAIGHT} cannot be derived from it")
+        raise StudyError(f"{cell} has the ports {found[1].strip()}, not {' '.join(DRAWN_PORTS)}, "
+                         f"so {name} cannot be derived from it")
 
     # Sort each instance into the straight path, the dropped devices or the dummies
     counts: dict[str, int] = {}
@@ -170,8 +171,8 @@ def straight_variant(text: str) -> str:
         if not words:
             continue
         if not words[0].startswith("X") or len(words) != 6:
-            raise StudyError(f"mirror_class_ab holds '{line.strip()}', which is no four-terminal unit instance, "
-                             f"so {STRAIGHT} cannot be derived from it")
+            raise StudyError(f"{cell} holds '{line.strip()}', which is no four-terminal unit instance, "
+                             f"so {name} cannot be derived from it")
         group = re.sub(r"_\d+$", "", words[0][1:])
         nodes = words[1:5]
         counts[group] = counts.get(group, 0) + 1
@@ -179,27 +180,27 @@ def straight_variant(text: str) -> str:
             continue
         dummy = len(set(nodes)) == 1 and nodes[0] in ("vdd", "vss")
         if group not in STRAIGHT_GROUPS and not dummy:
-            raise StudyError(f"mirror_class_ab draws {words[0]} in group {group}, which is neither a straight-path "
-                             f"device nor a dummy, so {STRAIGHT} cannot be derived from it")
+            raise StudyError(f"{cell} draws {words[0]} in group {group}, which is neither a straight-path "
+                             f"device nor a dummy, so {name} cannot be derived from it")
         dropped = sorted(set(nodes) & DROPPED_NODES)
         if dropped:
-            raise StudyError(f"mirror_class_ab ties the kept device {words[0]} to {', '.join(dropped)}, "
-                             f"so {STRAIGHT} cannot be derived from it")
+            raise StudyError(f"{cell} ties the kept device {words[0]} to {', '.join(dropped)}, "
+                             f"so {name} cannot be derived from it")
         kept.append((group, [words[0], *("out" if node == "ostr" else node for node in nodes), words[5]]))
 
     # Check that every expected group is drawn and the straight copies end on ostr
     missing = [group for group in STRAIGHT_GROUPS + INVERTING_GROUPS + SWITCH_GROUPS if group not in counts]
     if missing:
-        raise StudyError(f"mirror_class_ab draws no {', '.join(missing)}, so {STRAIGHT} cannot be derived from it")
+        raise StudyError(f"{cell} draws no {', '.join(missing)}, so {name} cannot be derived from it")
     drains = {words[1] for group, words in kept if group in ("MNC5", "MPC5")}
     if drains != {"out"}:
-        raise StudyError(f"mirror_class_ab's straight copies MNC5 and MPC5 drain into {', '.join(sorted(drains))}, "
-                         f"not ostr, so {STRAIGHT} cannot be derived from it")
-    return "\n".join([f"* {STRAIGHT}: mirror_class_ab without the inverting copy, the sel inverter and the switches, "
+        raise StudyError(f"{cell}'s straight copies MNC5 and MPC5 drain into {', '.join(sorted(drains))}, "
+                         f"not ostr, so {name} cannot be derived from it")
+    return "\n".join([f"* {name}: {cell} without the inverting copy, the sel inverter and the switches, "
                       "derived by studies/conveyor/run.py",
-                      f".subckt {STRAIGHT} {' '.join(STRAIGHT_PORTS)}",
+                      f".subckt {name} {' '.join(STRAIGHT_PORTS)}",
                       *(" ".join(words) for _, words in kept),
-                      f".ends {STRAIGHT}"]) + "\n"
+                      f".ends {name}"]) + "\n"
 
 
 def check_conveyor(conveyor: Conveyor, role: str, drawn: dict[str, list[Device]],
@@ -412,13 +413,15 @@ def fill(text: str, tokens: dict[str, str], label: str) -> str:
 # Running ngspice
 
 def run_deck(name: str, corner: Corner, tokens: dict[str, str], label: str, outputs: tuple[str, ...] = (),
-             seed: int = SEED, mismatch: bool = False) -> tuple[dict[str, float], dict[str, str], float]:
-    text = fill((HERE / name).read_text(), tokens, label)
+             seed: int = SEED, mismatch: bool = False, decks: Path = HERE,
+             cells: str | None = None) -> tuple[dict[str, float], dict[str, str], float]:
+    """Run deck name of the folder decks with the given cells, this study's cells unless given."""
+    text = fill((decks / name).read_text(), tokens, label)
     started = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="conveyor_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "cells.spice").write_text(cells_text())
+        (folder / "cells.spice").write_text(cells_text() if cells is None else cells)
         (folder / "run.sp").write_text(assemble(text, corner, seed, mismatch))
         environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
         try:
@@ -590,10 +593,11 @@ def divider_job(sizes: Multiplier, corner: Corner, label: str) -> dict:
     return {**{name: figures[name] for name in names}, "elapsed": elapsed}
 
 
-def run_all(jobs: dict[tuple, tuple], follow=None) -> dict[tuple, dict]:
+def run_all(jobs: dict[tuple, tuple], follow=None, describe=None) -> dict[tuple, dict]:
     """Run (function, arguments) jobs, WORKERS ngspice runs at once, and report each as it ends.
 
     follow, when given, is called with the results after each job and returns further jobs to queue.
+    describe, when given, replaces summary in the line printed for each result.
     """
     results = {}
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -608,7 +612,7 @@ def run_all(jobs: dict[tuple, tuple], follow=None) -> dict[tuple, dict]:
                     for other in pending:
                         other.cancel()
                     raise
-                print(f"  {' '.join(str(part) for part in key)}: {summary(results[key])}", flush=True)
+                print(f"  {' '.join(str(part) for part in key)}: {(describe or summary)(results[key])}", flush=True)
             if follow:
                 try:
                     queued = follow(results)
