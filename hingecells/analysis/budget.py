@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 import sympy as sp
 
-from hingecells.analysis.data import (CONVEYOR_COMMAND, ArrayFigures, ConveyorFigures, DataError, DeviceData,
+from hingecells.analysis.data import (CONVEYORS_COMMAND, ArrayFigures, ConveyorFigures, DataError, DeviceData,
                                       load_array, load_conveyors)
 from hingecells.blocks.sizing import FOLLOWER, OUTPUT_N, OUTPUT_P, Amplifier, Conveyor, Device, Multiplier
 
@@ -225,7 +225,7 @@ class Budget:
         if abs(figure["peak"] / corner.peak - 1) > 0.01:
             raise BudgetError(f"{prefix}_{side} at {corner.name}, {corner.treatment}: the record's peak of "
                               f"{figure['peak'] * 1e6:.4g} uA is not the budget's {corner.peak * 1e6:.4g} uA; "
-                              f"re-run {CONVEYOR_COMMAND}")
+                              f"re-run {CONVEYORS_COMMAND}")
         return figure
 
     @property
