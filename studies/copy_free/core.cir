@@ -26,6 +26,8 @@ Vm1 s1 m1 0
 Xdivider d m1 s2 s2n vdd g0 g1 g2 g3 g4 n0 n1 n2 n3 n4 0 %DIVIDER%
 
 * OTA D drives vout so that s2 follows s1, and Vdrive reads its output current
+* Vtest adds a voltage at OTA D's input for the gain from there to the input.
+Vtest test_d 0 dc 0 ac 0
 %OTA_D%
 Vdrive drive vout 0
 %R2%
@@ -43,9 +45,10 @@ Vport s2n port 0
 Xsign port gn gp copy vdd cn cp vdd 0 mirror_class_ab
 
 * Return the copy into s2 while b5 is high, and park it at vlo while b5 is low
-Sreturn copy s2 b5 0 switch
-Spark copy vlo b5n 0 switch
-.model switch sw vt=0.5 vh=0 ron=1 roff=1e12
+* The switches are resistors of 1 Ohm and 1 TOhm, set for each code, because b5 never
+* moves within a run and ngspice's switch model forced gmin stepping at every DC point.
+Rreturn copy s2 %RETURN%
+Rpark copy vlo %PARK%
 
 * Load vout with 2 pF and a copy of R1 returned to vlo
 Cload vout 0 %LOAD_CAPACITANCE%

@@ -6,9 +6,9 @@
 
 .control
 * Keep only the vectors the figures need, settle one period, keep whole periods on a uniform grid
-save v(vout) v(vin) v(d) v(s1) v(s2) v(s2n)
+save v(vout) v(vin) v(d)
 tran %STEP% %STOP% %START% %MAXSTEP%
-linearize v(vout) v(vin) v(d) v(s1) v(s2) v(s2n)
-wrdata sine.txt v(vout) v(vin) v(d) v(s1) v(s2) v(s2n)
+linearize v(vout) v(vin) v(d)
+wrdata sine.txt v(vout) v(vin) v(d)
 .endc
 .end
