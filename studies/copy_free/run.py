@@ -89,7 +89,7 @@ RAMP_AGREEMENT = 1e-4
 NOISE_SUM = 0.01
 SPECTRUM_AGREEMENT = 0.01
 
-# Behavioural amplifiers and the nodes each drives: output and the reference it moves from
+# Behavioural amplifiers, and how closely the recorded ones must match the budget's
 AMPLIFIERS = ("B", "C", "D")
 RECORD_RELATIVE = 1e-5
 
@@ -118,8 +118,8 @@ RESISTORS = (("R1", "vin", "s1", "r1", "whole"), ("Rs1", "s1", "sink1", "sink1",
 SINE_COLUMNS = ("vout", "vin", "d")
 RAMP_COLUMNS = ("vin", "vout", "d")
 SWEEP_COLUMNS = ("vin", "vout", "d", "m1", "current")
-OPERATING = ("vin_dc_current", "output_dc_current", "sign_current", "peak_current", "r1", "sink1", "r2", "sink2", "load",
-             "rpeak", "vs1", "vs2", "vs2n", "vd", "vout_rest")
+OPERATING = ("vin_dc_current", "output_dc_current", "sign_current", "peak_current", "r1", "sink1", "r2", "sink2",
+             "load", "rpeak", "vs1", "vs2", "vs2n", "vd", "vout_rest")
 
 
 # Candidates and their resistors
@@ -296,17 +296,12 @@ def bit_levels(code: str, vdd: float) -> dict[str, float]:
 def switch_values(code: str) -> dict[str, float]:
     """The copy's return into s2 closes and its park at vlo opens while b5 is high."""
     sign, _ = code_bits(code)
-    closed, open_ = 1.0, 1e12
-    return {"return": closed if sign else open_, "park": open_ if sign else closed}
+    closed, opened = 1.0, 1e12
+    return {"return": closed if sign else opened, "park": opened if sign else closed}
 
 
 def bits_text(code: str, vdd: float) -> str:
     return "\n".join(f"V{node} {node} 0 {level:g}" for node, level in bit_levels(code, vdd).items())
-
-
-def code_alters(code: str, vdd: float) -> list[str]:
-    lines = [f"alter v{node} dc = {level:g}" for node, level in bit_levels(code, vdd).items()]
-    return lines + [f"alter r{name} = {value:g}" for name, value in switch_values(code).items()]
 
 
 # Deck pieces
@@ -1006,10 +1001,10 @@ def operating_section(figures: dict, points) -> list[str]:
     return lines
 
 
-def slope_section(figures: dict) -> list[str]:
+def slope_section(figures: dict, points) -> list[str]:
     lines = ["## Slope error", "",
              f"Each code's slope is the least-squares fit of vout against vin along a ramp over vcm +- 0.3 vdd in "
-             f"{1e3 * RAMP_TIME:g} ms after {1e3 * RAMP_SETTLE:g} ms at the low end, on a grid of {RAMP_POINTS} "
+             f"{1e3 * RAMP_TIME:g} ms after {1e3 * RAMP_SETTLE:g} ms at one end, on a grid of {RAMP_POINTS} "
              "points. The error is the slope less the code's weight w. The DC sweep of operating.sp at 011111, "
              f"{SWEEP_POINTS} points, checks the ramp.", ""]
     rows = []
@@ -1029,6 +1024,19 @@ def slope_section(figures: dict) -> list[str]:
     lines += table(["candidate", "corner", "error at w = 1", "error at w = -1", "worst positive code",
                     "worst negative code", "slope at 000000 / 100000", f"ramp less DC sweep at 011111, within "
                     f"{RAMP_AGREEMENT:g}"], rows)
+    lines += ["The budget's slope row adds its terms by magnitude. The comparison takes the OTA terms at the "
+              "behavioural gains, and the row's own terms stand beside them.", ""]
+    rows = []
+    for name, entry in ordered(figures):
+        for corner, _ in ordered_corners(entry):
+            point = points[name][corner]
+            own = point.slope_own
+            rows.append([name, corner, f"{point.slope_terms['OTA D loop gain']:.6f}",
+                         f"{point.slope_terms['OTA B at w = 0']:.6f}", f"{own.get('OTA D loop gain', math.nan):.6f}",
+                         f"{own.get('OTA B at w = 0', math.nan):.6f}", f"{own.get('divider ratio', math.nan):.6f}",
+                         f"{point.figures['slope_error']:.6f}"])
+    lines += table(["candidate", "corner", "OTA D term", "OTA B term at w = 0", "OTA D term, own model",
+                    "OTA B term at w = 0, own model", "drawn-array term", "row"], rows)
     return lines
 
 
@@ -1148,7 +1156,7 @@ def results_text(figures: dict, points, rows: list[Row]) -> str:
              f"`{COMMAND} --compare` rewrites this page from it.", ""]
     lines += circuit_section(figures)
     lines += operating_section(figures, points)
-    lines += slope_section(figures)
+    lines += slope_section(figures, points)
     lines += range_section(figures)
     lines += distortion_section(figures)
     lines += mismatch_section(figures)
