@@ -18,7 +18,7 @@ from hingecells.analysis.__main__ import main, table
 from hingecells.analysis.budget import (LIMITS, STEP_THD, WORST_OF_40, Budget, Limit, LoopModel, Row,
                                         integrated_number, step_thd, temperature_factor, thermal_density)
 from hingecells.analysis.data import DataError, DeviceData, load
-from hingecells.blocks.sizing import chosen
+from hingecells.blocks.sizing import CANDIDATES, chosen
 
 
 # Noise terms
@@ -457,8 +457,11 @@ def test_gate_drive_error_takes_each_harmonic_at_its_own_frequency(chosen_budget
     assert third == pytest.approx(math.sqrt(2) * spectrum[1] / (1000 * 20e3 * corner.peak), rel=1e-9)
 
 
-def forward_deck(parameters: dict, frequency: float) -> str:
-    """An ac deck of the loop model's first stage with the loop's node held, reading v(h)."""
+def forward_deck(parameters: dict, frequency: float, buffer: tuple[float, float] | None = None) -> str:
+    """An ac deck of the loop model's first stage with the loop's node held, reading the driven gates.
+
+    Without a buffer the gates are h. A follower is a gain into one RC pole, read at g.
+    """
     lines = ["* forward gain of the budget's two-stage model with the loop node held",
              "Vx x 0 dc 0 ac 1",
              f"Gfirst 0 h x 0 {parameters['gm1']:.9g}",
@@ -469,7 +472,12 @@ def forward_deck(parameters: dict, frequency: float) -> str:
     else:
         # Pass the capacitor's current into h through a zero-volt source, as a common-gate buffer does
         lines += [f"Cc x k {parameters['cc']:.9g}", "Vk k 0 0", "Fbuffer 0 h Vk 1"]
-    lines += [".control", f"ac lin 1 {frequency:g} {frequency:g}", "print vm(h)", ".endc", ".end", ""]
+    node = "h"
+    if buffer is not None:
+        gain, pole = buffer
+        lines += [f"Efollower f 0 h 0 {gain:.9g}", "Rfollower f g 1e3", f"Cfollower g 0 {1 / (2 * math.pi * 1e3 * pole):.9g}"]
+        node = "g"
+    lines += [".control", f"ac lin 1 {frequency:g} {frequency:g}", f"print vm({node})", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -478,8 +486,8 @@ def ngspice_magnitude(deck: str, folder) -> float:
     (folder / "forward.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "forward.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    found = re.search(r"vm\(h\)\s*=\s*([-+0-9.eE]+)", done.stdout)
-    assert found, f"ngspice printed no vm(h):\n{done.stdout}"
+    found = re.search(r"vm\([hg]\)\s*=\s*([-+0-9.eE]+)", done.stdout)
+    assert found, f"ngspice printed no vm(h) or vm(g):\n{done.stdout}"
     return float(found.group(1))
 
 
@@ -488,9 +496,9 @@ def test_forward_gain_follows_the_compensation_against_an_ac_deck(loop, chosen_b
     corner = chosen_budget.corner("tt")
     cascode = chosen_budget.loop_gain(loop, corner, 31, "rest")
     assert cascode.parameters["miller"] == 0.0, "sizing.py gives OTA A and OTA C cascode compensation"
-    miller = model.LoopModel("miller", dict(cascode.parameters, miller=1.0))
+    miller = model.LoopModel("miller", dict(cascode.parameters, miller=1.0), buffer=cascode.buffer)
     for name, case in (("cascode", cascode), ("miller", miller)):
-        simulated = ngspice_magnitude(forward_deck(case.parameters, 3e3), tmp_path)
+        simulated = ngspice_magnitude(forward_deck(case.parameters, 3e3, case.buffer), tmp_path)
         print(f"OTA {loop} at 3 kHz, {name}: {simulated:.1f} in ngspice, {case.forward_magnitude(3e3):.1f} in the budget")
         assert case.forward_magnitude(3e3) == pytest.approx(simulated, rel=1e-3)
 
@@ -665,3 +673,58 @@ def test_the_worst_loop_is_the_least_margin_in_either_order(order, chosen_budget
     row = chosen_budget.phase_margin_row(chosen_budget.corner("tt"))
     assert row.value == 1.0
     assert row.met is False
+
+
+# Gate drive and own distortion against the transistor-level records
+
+@pytest.mark.parametrize("side", ["input", "output"])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold", "ss_hot_low_res"])
+@pytest.mark.parametrize("treatment", ["simulated", "silicon"])
+def test_gate_drive_matches_the_recorded_transient_harmonic_by_harmonic(side, corner_name, treatment, chosen_budget):
+    corner = chosen_budget.corner(corner_name, treatment)
+    record = chosen_budget.conveyor_figures.figure(f"cascoded_{side}", corner_name, treatment)
+    conveyor = getattr(chosen(), f"{side}_conveyor")
+    spectrum = chosen_budget.gate_spectrum(conveyor, corner, record["peak"])
+    ratios = spectrum / record["drive"]
+    print(f"{side} at {corner_name}, {treatment}: budget over transient, harmonics 2 to 9: {np.round(ratios, 3)}")
+    assert np.all(np.abs(ratios - 1) < 0.15)
+    assert np.linalg.norm(spectrum) / np.linalg.norm(record["drive"]) == pytest.approx(1, abs=0.05)
+
+
+def test_drawn_conveyors_take_their_own_distortion_in_place_of_the_half_cycle_model(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    terms = chosen_budget.distortion_terms(corner)
+    assert model.HALF_CYCLE not in terms
+    for side in ("input", "output"):
+        own = chosen_budget.conveyor_figures.figure(f"cascoded_{side}", "tt", "simulated")["own"]
+        assert terms[f"{side} conveyor's own"] == pytest.approx(math.sqrt(float(np.sum(own ** 2))), rel=1e-12)
+
+    # Add the two conveyors and the two gate drives as amplitudes
+    row = chosen_budget.thd_row(corner)
+    assert row.value == pytest.approx(20 * math.log10(sum(terms.values())), abs=1e-9)
+
+
+def test_a_conveyor_not_drawn_keeps_the_half_cycle_model():
+    budget = Budget(load(), CANDIDATES["class_a"])
+    corner = budget.corner("tt")
+    terms = budget.distortion_terms(corner)
+    errors = budget.model_errors(corner)
+    difference = sum(positive - negative for positive, negative in errors.values())
+    assert terms[model.HALF_CYCLE] == pytest.approx(model.step_thd(difference), rel=1e-12)
+    assert not any("own" in name for name in terms)
+
+
+def test_a_record_taken_at_another_peak_is_refused(chosen_budget):
+    corner = chosen_budget.corner("tt")
+    moved = replace(corner, r1=corner.r1 / 1.02)
+    with pytest.raises(model.BudgetError, match="is not the budget's .* re-run .*studies/drive/run.py"):
+        chosen_budget.record(chosen().input_conveyor, "input", moved)
+    assert chosen_budget.record(chosen().input_conveyor, "input", replace(corner, r1=corner.r1 / 1.009))
+
+
+def test_a_missing_conveyor_file_stops_the_thd_row(tmp_path, monkeypatch):
+    from hingecells.analysis import data
+    monkeypatch.setattr(model, "load_conveyors", lambda: data.load_conveyors(tmp_path / "conveyors.json"))
+    budget = Budget(load(), chosen())
+    with pytest.raises(DataError, match="conveyor figures file .* is missing; run .*studies/drive/run.py"):
+        budget.thd_row(budget.corner("tt"))

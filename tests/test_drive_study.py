@@ -119,7 +119,7 @@ def test_each_bench_holds_its_nodes_and_drives_its_direction(study, setups, key,
     assert f"{signal} sin(0 20u 1k)" in lines
     assert f"Xcell {instance}" in lines
     assert "Egn gn rn in ref 10000" in lines and "Egp gp rp in ref 10000" in lines
-    assert "Cloop x ref 5e-09" in lines
+    assert ("Cloop x ref 5e-08" if key.startswith("strong") else "Cloop x ref 5e-09") in lines
     assert f".subckt {instance.split()[-1]} " in setups[key].text
 
 

@@ -778,13 +778,15 @@ class Budget:
         capacitance at the loop's node, as studies/conveyor models them behaviourally.
         """
         sizes = self.sizes
-        errors = self.conveyor_errors(corner)
-        difference = sum(positive - negative for positive, negative in errors.values())
-        terms = {HALF_CYCLE: step_thd(difference)}
+        records = {side: self.record(getattr(sizes, f"{side}_conveyor"), side, corner)
+                   for side in ("input", "output")}
 
-        # Add each drawn conveyor's own distortion with ideal drive, both in phase
-        for side in ("input", "output"):
-            figure = self.record(getattr(sizes, f"{side}_conveyor"), side, corner)
+        # Take a drawn conveyor's own distortion from its record, which holds its half-cycle step
+        # as well, and the half-cycle model only for a conveyor that is not drawn
+        terms = {}
+        if any(figure is None for figure in records.values()):
+            terms[HALF_CYCLE] = step_thd(self.modelled_difference(corner))
+        for side, figure in records.items():
             if figure is not None:
                 terms[f"{side} conveyor's own"] = float(np.sqrt(np.sum(figure["own"] ** 2)))
         for loop, conveyor, resistance in (("A", sizes.input_conveyor, corner.r1),
@@ -795,6 +797,13 @@ class Budget:
                 admittance = behavioural_admittance(amplifier["gain"], resistance, amplifier["capacitance"])
             terms[f"OTA {loop} gate drive"] = self.gate_drive_distortion(conveyor, corner, admittance)
         return terms
+
+    def modelled_difference(self, corner: Corner) -> float:
+        """The half-cycle difference D of the conveyors that are not drawn, from the stage model."""
+        errors = self.model_errors(corner)
+        sizes = self.sizes
+        return sum(errors[side][0] - errors[side][1] for side in ("input", "output")
+                   if self.record(getattr(sizes, f"{side}_conveyor"), side, corner) is None)
 
     def thd_row(self, corner: Corner, amplifier: dict | None = None) -> Row:
         terms = self.distortion_terms(corner, amplifier)
@@ -822,8 +831,7 @@ class Budget:
     def thd_mismatch_row(self, corner: Corner, amplifier: dict | None = None) -> Row:
         terms = self.distortion_terms(corner, amplifier)
         sigma, parts = self.mismatch_sigma(corner)
-        errors = self.conveyor_errors(corner)
-        difference = sum(positive - negative for positive, negative in errors.values())
+        difference = self.modelled_difference(corner)
         worst = STEP_THD * (abs(difference) + WORST_OF_40 * sigma)
         divider = self.divider_distortion(corner, WORST_OF_40 * self.divider_sigma())
         amplitude = worst + divider + sum(value for name, value in terms.items() if name != HALF_CYCLE)
@@ -831,7 +839,8 @@ class Budget:
                    {"sigma of D": sigma, "worst D of 40": abs(difference) + WORST_OF_40 * sigma,
                     **{f"sigma of D, {name} conveyor": value for name, value in parts.items()},
                     "divider threshold mismatch, worst of 40, dB": decibel(divider)},
-                   note="D as a fraction; the worst of 40 samples is taken in phase with the systematic D")
+                   note="D as a fraction; the worst of 40 samples is taken in phase with the systematic "
+                        "distortion, which a drawn conveyor's own term holds")
 
     def divider_sigma(self) -> float:
         """Sigma of the threshold difference between M1 and M2, by Pelgrom's area law from the nfet pair's sigma_vth.

@@ -222,6 +222,14 @@ candidate(replace(BASE, name="cascoded_follower",
                   ota_c=replace(OTA_C, gain_stage=10000.0, compensation=2e-12, extra_current=0.5e-6,
                                 buffer_current=2.0e-6)))
 
+FOLLOWER_C = CANDIDATES["cascoded_follower"].ota_c
+
+# Third attempt at thd_mismatch in a conveyor: the follower candidate with strong's longer copies,
+# four times the nfet and eight times the pfet gate area of the drawn cell
+candidate(replace(BASE, name="strong_follower",
+                  about="as cascoded_follower, with strong's longer copies for matching",
+                  ota_c=FOLLOWER_C, input_conveyor=STRONG, output_conveyor=output_side(STRONG)))
+
 candidate(replace(BASE, name="cascoded_vlo",
                   about="as cascoded, with OTA C referenced to vlo instead of s1",
                   ota_c_reference="vlo"))
@@ -249,13 +257,14 @@ def copy_free(name: str, length: float, series: int, about: str) -> Multiplier:
         vlo_ratio=VLO_RATIO)
 
 
-# R at 60, 100 and 150 kOhm at tt, each with the most units in series that keep M1's saturation
-# current 1.5 times the peak at every corner
-for resistance, length, series in ((60, 170.0, 2), (100, 284.0, 4), (150, 426.0, 6)):
+# R at 60, 100, 150 and 185 kOhm at tt, each with the most units in series that keep M1's saturation
+# current 1.5 times the peak at every corner. 185 kOhm is near the least R whose quiescent current,
+# R2's and the next block's R1's DC included, meets its row at ff_cold.
+for resistance, length, series in ((60, 170.0, 2), (100, 284.0, 4), (150, 426.0, 6), (185, 526.0, 8)):
     candidate(copy_free(f"copy_free_{resistance}k", length, series,
                         f"copy-free core, R of {resistance} kOhm, {series} divider units in series"))
 
-CHOSEN = "cascoded"
+CHOSEN = "cascoded_follower"
 
 
 def chosen() -> Multiplier:

@@ -10,7 +10,7 @@ Vout out 0 %HOLD%
 * Drive both gates from the error at in, gn = vgn0 + A (v(in) - v(ref)) and gp = vgp0 + A (v(in) - v(ref))
 %DRIVE%
 
-* Make in the dominant pole of the loop with A x 0.5 pF to the reference
+* Make in the dominant pole of the loop with Cloop to the reference, A x 0.5 pF or ten times that
 Cloop x ref %CLOOP%
 
 * Feed the signal current in the direction it has on the path's positive half-cycle

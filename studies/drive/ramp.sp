@@ -1,4 +1,4 @@
-* Conveyor with ideal drive: slow ramp of the input current from minus to plus the peak
+* Conveyor with ideal drive: slow ramp of the input current from minus to plus the peak, after a start from none
 %BENCH%
 
 * Integrate with Gear's method, as studies/conveyor does

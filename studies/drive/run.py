@@ -50,6 +50,9 @@ POINTS_PER_PERIOD = conveyor.POINTS_PER_PERIOD
 HARMONICS = list(conveyor.HARMONICS)
 GAIN = conveyor.GAIN
 LOOP_CAPACITANCE = conveyor.GAIN * conveyor.CLOOP_PER_GAIN
+# Slow the strong cells' loop ten times, since at 5 nF the sine at tt stops on a time step of 1e-18 s
+# within 15 us, which a tenfold Cloop clears
+STRONG_LOOP_CAPACITANCE = 10 * LOOP_CAPACITANCE
 RAMP_SETTLE = conveyor.RAMP_SETTLE
 RAMP_TIME = conveyor.RAMP_TIME
 RAMP_POINTS = 801
@@ -73,6 +76,7 @@ class Cell:
     role: str
     netlist: str
     drawn: str
+    loop_capacitance: float = LOOP_CAPACITANCE
 
     @property
     def subcircuit(self) -> str:
@@ -96,8 +100,10 @@ class Cell:
 CELLS = (
     Cell("cascoded_input", "cascoded", "input", "views/spice/mirror_class_ab.spice", "mirror_class_ab"),
     Cell("cascoded_output", "cascoded", "output", "views/spice/mirror_class_ab.spice", "mirror_class_ab"),
-    Cell("strong_input", "strong", "input", "views/spice/mirror_class_ab_max.spice", "mirror_class_ab_max"),
-    Cell("strong_output", "strong", "output", "views/spice/mirror_class_ab_max.spice", "mirror_class_ab_max"),
+    Cell("strong_input", "strong", "input", "views/spice/mirror_class_ab_max.spice", "mirror_class_ab_max",
+         STRONG_LOOP_CAPACITANCE),
+    Cell("strong_output", "strong", "output", "views/spice/mirror_class_ab_max.spice", "mirror_class_ab_max",
+         STRONG_LOOP_CAPACITANCE),
 )
 
 
@@ -222,7 +228,7 @@ def bench_text(setup: Setup, wave: str) -> str:
         "REFERENCE": reference, "HOLD": hold,
         "BIAS": cascode_bias(setup.drawn["cascode_n"], setup.drawn["cascode_p"]),
         "REPLICAS": replicas(setup.drawn["copy_n"], setup.drawn["copy_p"], setup.rest_current),
-        "DRIVE": conveyor.gate_drive("", "in", "ref", None), "CLOOP": f"{LOOP_CAPACITANCE:g}",
+        "DRIVE": conveyor.gate_drive("", "in", "ref", None), "CLOOP": f"{cell.loop_capacitance:g}",
         "SIGNAL": f"Isig {direction} {wave}", "CELL": f"Xcell {pins} {cell.subcircuit}",
     }
     return conveyor.fill((HERE / "bench.cir").read_text(), tokens, "bench.cir")
@@ -322,7 +328,9 @@ def sine_job(setup: Setup, corner, peak: float, label: str) -> dict:
 
 def ramp_job(setup: Setup, corner, peak: float, label: str) -> dict:
     stop = RAMP_SETTLE + RAMP_TIME
-    wave = f"pwl(0 {-peak:.10g} {RAMP_SETTLE:g} {-peak:.10g} {stop:g} {peak:.10g})"
+    # Start from no current and reach minus the peak in half the settling time, since an operating
+    # point taken at minus the peak leaves the output conveyor's gates at kilovolts at ss_hot_low_res
+    wave = (f"pwl(0 0 {RAMP_SETTLE / 2:g} {-peak:.10g} {RAMP_SETTLE:g} {-peak:.10g} {stop:g} {peak:.10g})")
     tokens = {"BENCH": bench_text(setup, wave), "STEP": f"{RAMP_TIME / (RAMP_POINTS - 1):.10g}",
               "STOP": f"{stop:g}", "START": f"{RAMP_SETTLE:g}"}
     _, files, elapsed = conveyor.run_deck("ramp.sp", corner, tokens, label, ("ramp.txt",), decks=HERE,
@@ -381,6 +389,7 @@ def data_table(setups: dict[str, Setup], corners, peaks: dict, results: dict) ->
             "netlist": cell.netlist, "cell": cell.subcircuit + derived,
             "branch": "straight, sel = 0" if cell.role == "input" else "straight only",
             "candidate": cell.candidate, "rest_current": setup.rest_current,
+            "loop_capacitance": cell.loop_capacitance,
             "sizes": {field: device_entry(device) for field, device in setup.drawn.items()},
             "sizing_differences": list(setup.differences), "corners": entries}
     return {
@@ -451,15 +460,15 @@ def sizes_section(setups: dict[str, Setup]) -> list[str]:
         "## Cells", "",
         "Each input conveyor is the drawn cell with sel at 0 V, so its straight branch drives out. Each output "
         "conveyor is the straight-only variant that studies/conveyor/run.py derives from the same drawn cell.", "",
-        "| key | netlist | subcircuit | candidate | pair devices | cascodes | rest current a pair device |",
-        "|---|---|---|---|---|---|---|",
+        "| key | netlist | subcircuit | candidate | pair devices | cascodes | rest current a pair device | Cloop |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for key, setup in setups.items():
         drawn = setup.drawn
         rows.append(f"| {key} | {setup.cell.netlist} | {setup.cell.subcircuit} | {setup.cell.candidate} | "
                     f"{drawn['copy_n'].describe()}, {drawn['copy_p'].describe()} | "
                     f"{drawn['cascode_n'].describe()}, {drawn['cascode_p'].describe()} | "
-                    f"{1e6 * setup.rest_current:.2f} uA |")
+                    f"{1e6 * setup.rest_current:.2f} uA | {1e9 * setup.cell.loop_capacitance:g} nF |")
     rows.append("")
     differing = [(key, setup) for key, setup in setups.items() if setup.differences]
     if differing:
