@@ -588,11 +588,14 @@ each into the budget or a study, and the figures after each fix come from
        OTA D alone gives 51.7 uVrms, so R must stay under 41 kOhm, where R2
        draws 14.6 uA and the block needs at least 34.6 uA.
      - blocker for the candidate
-     - The budget carries the core at R of 60, 100 and 150 kOhm with the
-       divider resized for each R, every row at every corner, and the DC
+     - The budget carries the core at R of 60, 100, 150 and 185 kOhm with
+       the divider resized for each R, every row at every corner, and the DC
        current of vin and of a chained block beside quiescent_current. With
-       the divider's saturation margin held at 1.5, rho stays near 4.8 and
-       every R misses both noise and quiescent_current.
+       the divider's saturation margin held at 1.5, R/Ron1 is 4.4 to 5.7 at
+       tt and 2.3 to 8.7 over the corners. 60 to 150 kOhm miss both noise and quiescent_current. 185 kOhm
+       meets quiescent_current at 29.78 uA and misses noise at 88.4 uV,
+       and its terms other than OTA D already add to 67.4 uV, so no R meets
+       both. The topology chosen is therefore a conveyor one.
      - The copy-free columns of ``make budget``, the noise and current tests
        of tests/test_copy_free.py, and studies/copy_free.
    * - R34. At w = 0 the copy-free output is 3 v(s2).

@@ -678,11 +678,11 @@ class Budget:
     def rows(self, corner_name: str, treatment: str = "simulated") -> dict[str, Row]:
         corner = self.corner(corner_name, treatment)
         return {row.name: row for row in (
-            self.quiescent_row(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
+            self.quiescent_row(corner), *self.current_rows(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
             self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
-            self.headroom_row(corner), self.area_row(), *self.current_rows(corner))}
+            self.headroom_row(corner), self.area_row())}
 
     def dc_currents(self, corner: Corner) -> dict[str, float]:
         """DC drawn from vin and sourced by vout into the next block's input at rest: none, both sit at vcm."""

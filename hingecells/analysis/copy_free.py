@@ -48,11 +48,11 @@ class CopyFreeBudget(Budget):
     def rows(self, corner_name: str, treatment: str = "simulated") -> dict[str, Row]:
         corner = self.corner(corner_name, treatment)
         return {row.name: row for row in (
-            self.quiescent_row(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
+            self.quiescent_row(corner), *self.current_rows(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
             self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
-            self.headroom_row(corner), self.area_row(), *self.current_rows(corner))}
+            self.headroom_row(corner), self.area_row())}
 
     def quiescent_row(self, corner: Corner) -> Row:
         """Bias, OTAs and the sign mirror, and the DC that OTA D sources into R2 and into the bench's R1 at vlo."""

@@ -225,7 +225,7 @@ candidate(replace(BASE, name="cascoded_follower",
 FOLLOWER_C = CANDIDATES["cascoded_follower"].ota_c
 
 # Third attempt at thd_mismatch in a conveyor: the follower candidate with strong's longer copies,
-# four times the nfet and eight times the pfet gate area of the drawn cell
+# about four times the nfet and the pfet gate area of the drawn cell
 candidate(replace(BASE, name="strong_follower",
                   about="as cascoded_follower, with strong's longer copies for matching",
                   ota_c=FOLLOWER_C, input_conveyor=STRONG, output_conveyor=output_side(STRONG)))
