@@ -668,7 +668,7 @@ def test_headroom_of_an_nfet_pair_by_hand(chosen_budget):
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
 def test_the_worst_loop_is_the_least_margin_in_either_order(order, chosen_budget, monkeypatch):
-    margins = iter([order[0], order[1]] + [90.0] * 100)
+    margins = iter([order[0], order[1]] + [90.0] * 1000)
     monkeypatch.setattr(LoopModel, "phase_margin", lambda self: next(margins))
     row = chosen_budget.phase_margin_row(chosen_budget.corner("tt"))
     assert row.value == 1.0
@@ -728,3 +728,64 @@ def test_a_missing_conveyor_file_stops_the_thd_row(tmp_path, monkeypatch):
     budget = Budget(load(), chosen())
     with pytest.raises(DataError, match="conveyor figures file .* is missing; run .*studies/drive/run.py"):
         budget.thd_row(budget.corner("tt"))
+
+
+# Gate swing and loops at every code
+
+def test_gate_swing_takes_the_followers_vgs_off_the_pfet_stages_top(chosen_budget):
+    from hingecells.blocks.sizing import FOLLOWER
+    corner = chosen_budget.corner("tt")
+    row = chosen_budget.gate_swing_row(corner)
+    peak = max(chosen_budget.corner("ss_cold", treatment).peak for treatment in ("simulated", "silicon"))
+    conveyor = chosen().output_conveyor
+
+    # The nfet carries about the whole peak there, so its gate sits near its vgs at the peak
+    need = row.terms["output conveyor from OTA C at ss_cold, gate needed"]
+    alone = chosen_budget.device_voltage(conveyor.copy_n, "ss_cold", np.array([peak]))[0]
+    assert need == pytest.approx(alone, abs=0.005)
+
+    # Take OTA C's pfet pair's source, its vdsat and the swing limit, then the isolated follower's vgs
+    data = chosen_budget.data
+    amplifier = chosen().ota_c
+    name = chosen_budget.find("points", amplifier.pair, amplifier.side_current, tolerance=1.2)
+    source = data.field(name, "ss_cold", "source") + chosen_budget.vlo("ss_cold") - data.value("points", name, "gate")
+    top = source - abs(data.field(name, "ss_cold", "vdsat")) - 0.10
+    vgs = chosen_budget.device_voltage(FOLLOWER, "ss_cold", np.array([2e-6]))[0]
+    hand = top - vgs - need
+    print(f"stage top {top:.4f} V, follower vgs {vgs:.4f} V, gate needed {need:.4f} V, margin {hand:.4f} V")
+    assert row.terms["output conveyor from OTA C at ss_cold, margin"] == pytest.approx(hand, abs=1e-9)
+
+    # Let OTA A's nfet pair reach vdd less the swing limit and drive its gates directly
+    direct = row.terms["input conveyor from OTA A at ss_cold, gate needed"]
+    assert row.terms["input conveyor from OTA A at ss_cold, margin"] == pytest.approx(1.62 - 0.10 - direct, abs=1e-9)
+
+
+def test_a_follower_on_the_substrate_keeps_its_body_effect_and_fails_the_swing_row(chosen_budget):
+    from dataclasses import replace as change
+    from hingecells.blocks.sizing import FOLLOWER
+    corner = chosen_budget.corner("tt")
+    isolated = chosen_budget.gate_swing_row(corner)
+    substrate = change(chosen(), ota_c=change(chosen().ota_c, isolated_follower=False))
+    row = Budget(load(), substrate).gate_swing_row(corner)
+    need = row.terms["output conveyor from OTA C at ss_cold, gate needed"]
+    follower = chosen_budget.device_at(FOLLOWER, "ss_cold", 2e-6)
+    shift = follower["gmb"] / follower["gm"] * need
+    assert row.terms["output conveyor from OTA C at ss_cold, margin"] == pytest.approx(
+        isolated.terms["output conveyor from OTA C at ss_cold, margin"] - shift, abs=1e-9)
+    print(f"isolated {isolated.value:.4f} V, on the substrate {row.value:.4f} V")
+    assert isolated.met and row.value < 0 and not row.met
+
+
+def test_the_phase_margin_row_holds_every_code_of_every_loop(chosen_budget):
+    row = chosen_budget.phase_margin_row(chosen_budget.corner("tt"))
+    for loop in ("A", "B", "C", "D"):
+        for code in range(32):
+            for level in ("rest", "peak"):
+                assert f"{loop} {code:06b} {level}" in row.terms
+
+    # Switch OTA C's capacitor at code 4, as the first sizes did, and the loop at 000100 fails
+    from dataclasses import replace as change
+    early = change(chosen(), ota_c=change(chosen().ota_c, low_codes=4))
+    margin = Budget(load(), early).loop_gain("C", chosen_budget.corner("tt"), 4, "rest").phase_margin()
+    print(f"loop C at 000100 with the capacitor switched at code 4: {margin:.1f} degrees")
+    assert margin < 45

@@ -13,7 +13,7 @@ from hingecells.blocks.sizing import CANDIDATES, CHOSEN
 PROGRAM = "python -m hingecells.analysis"
 TREATMENTS = {"simulated": "resistors as simulated (combined models, no temperature coefficient)",
               "silicon": "resistors with the kit's tc1 and tc2 applied once"}
-DETAILED = ("noise", "slope_error", "thd", "thd_mismatch", "offset", "quiescent_current", "vlo_window")
+DETAILED = ("noise", "slope_error", "thd", "thd_mismatch", "offset", "quiescent_current", "vlo_window", "gate_swing")
 
 
 def figure(value: float) -> str:

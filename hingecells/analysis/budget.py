@@ -51,7 +51,7 @@ SLOPE_STEPS = 20
 DRAWN_CONVEYORS = {"class_ab_cascoded": "cascoded", "class_ab_strong": "strong"}
 
 # Codes and input levels at which every loop is held
-CODES = {"000000": 0, "000001": 1, "011111": 31}
+CODES = {f"{code:06b}": code for code in range(32)}
 
 
 @dataclass(frozen=True)
@@ -95,6 +95,8 @@ LIMITS = {
     "area": Limit("area", "um2", maximum=20000, about="stretch row area", stretch=True),
     "copy_drive": Limit("copy_drive", "", minimum=1, about="R19: weakest copy's current at ss_cold with its gate "
                         "at OTA A's swing limit, over the peak there"),
+    "gate_swing": Limit("gate_swing", "V", minimum=0, about="reach of each loop to its nfet pair's gate at ss_cold "
+                        "beyond what the peak there needs"),
     "ota_b_peak": Limit("ota_b_peak", "uA", about="OTA B's output rating"),
     "ota_d_peak": Limit("ota_d_peak", "uA", about="OTA D's output rating"),
     "input_dc_current": Limit("input_dc_current", "uA", about="DC current drawn from vin at vin = vcm"),
@@ -681,7 +683,7 @@ class Budget:
             self.quiescent_row(corner), *self.current_rows(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
-            self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
+            self.peak_input_row(corner), self.copy_drive_row(), self.gate_swing_row(corner), *self.peak_rows(corner),
             self.headroom_row(corner), self.area_row())}
 
     def dc_currents(self, corner: Corner) -> dict[str, float]:
@@ -994,6 +996,53 @@ class Budget:
         return Row("copy_drive", worst, LIMITS["copy_drive"], terms,
                    note=f"peak at {CROSSING} {peak * 1e6:.3g} uA; gate {sizes.swing_limit:g} V from the rail")
 
+    def gate_drivers(self) -> list[tuple[str, Conveyor, Amplifier]]:
+        return [("input", self.sizes.input_conveyor, self.sizes.ota_a),
+                ("output", self.sizes.output_conveyor, self.sizes.ota_c)]
+
+    def stage_top(self, amplifier: Amplifier, corner: str) -> float:
+        """The highest voltage a first stage's output reaches.
+
+        A pfet pair's output sits below the pair's source less its vdsat and the swing limit
+        of its cascode, with the gates at vlo. An nfet pair's output reaches vdd less the swing limit.
+        """
+        if not amplifier.pair.kind.startswith("pfet"):
+            return self.data.corner(corner)["vdd"] - self.sizes.swing_limit
+        name = self.find("points", amplifier.pair, amplifier.side_current, tolerance=1.2)
+        source = self.data.field(name, corner, "source") + self.vlo(corner) - self.data.value("points", name, "gate")
+        return source - abs(self.data.field(name, corner, "vdsat")) - self.sizes.swing_limit
+
+    def gate_swing_row(self, corner: Corner) -> Row:
+        """The highest nfet gate voltage each loop reaches, less what the peak needs, here and at ss, -40 C, 1.62 V.
+
+        A follower takes its vgs off its first stage's top. One on the substrate also has its
+        threshold raised by gmb/gm times its source voltage, which overstates the body effect
+        since the threshold grows with the root of that voltage. The pfet gate's low end is not
+        held, because a follower's output can fall below its input.
+        """
+        crossing = max(self.corner(CROSSING, treatment).peak for treatment in ("simulated", "silicon"))
+        terms = {}
+        for where, peak in ((corner.name, corner.peak), (CROSSING, crossing)):
+            for name, conveyor, amplifier in self.gate_drivers():
+                current = self.conveyor_current(conveyor)
+                rest = self.device_voltage(conveyor.copy_n, where, np.array([current]))[0]
+                if conveyor.topology == "class_a":
+                    drive = self.pair_drive(conveyor, where, np.array([peak]))[0]
+                else:
+                    drive = max(self.pair_drive(conveyor, where, np.array([peak, -peak])))
+                need = rest + drive
+                reach = self.stage_top(amplifier, where)
+                if amplifier.buffer_current > 0:
+                    reach -= self.device_voltage(FOLLOWER, where, np.array([amplifier.buffer_current]))[0]
+                    if not amplifier.isolated_follower:
+                        follower = self.device_at(FOLLOWER, where, amplifier.buffer_current)
+                        reach -= follower["gmb"] / follower["gm"] * need
+                terms[f"{name} conveyor from OTA {amplifier.name} at {where}, gate needed"] = need
+                terms[f"{name} conveyor from OTA {amplifier.name} at {where}, margin"] = reach - need
+        worst = min(value for key, value in terms.items() if key.endswith("margin"))
+        return Row("gate_swing", worst, LIMITS["gate_swing"], terms,
+                   note=f"V; peak at {CROSSING} {crossing * 1e6:.3g} uA")
+
     def gate_limit_current(self, limits, step: float, point: str) -> float:
         """The drain current at a gate step from the far rail, from the data's list or table of steps."""
         if isinstance(limits, dict):
@@ -1240,8 +1289,8 @@ def loop_model(budget: Budget, loop: str, corner: Corner, code: int, level: str)
         if stage.buffer_current > 0:
             # A follower drives the pair's gates, so h sees only the follower's gate
             follower = budget.device_at(FOLLOWER, name, stage.buffer_current)
-            buffer = (follower["gm"] / (follower["gm"] + follower["gmb"]),
-                      (follower["gm"] + follower["gmb"]) / (2 * math.pi * load))
+            body = 0.0 if stage.isolated_follower else follower["gmb"]
+            buffer = (follower["gm"] / (follower["gm"] + body), (follower["gm"] + body) / (2 * math.pi * load))
             load = follower["cgg"]
         parameters = dict(gm1=gm_c, gh=gm_c / stage.gain_stage, ch=load + wiring,
                           gm2=pair_gm(sizes.output_conveyor, weight * peak), go=g2 + 1e-9, co=c_s2,

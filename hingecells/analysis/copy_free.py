@@ -51,7 +51,7 @@ class CopyFreeBudget(Budget):
             self.quiescent_row(corner), *self.current_rows(corner), self.noise_row(corner), self.slope_row(corner), self.thd_row(corner),
             self.thd_mismatch_row(corner), self.offset_row(corner), self.phase_margin_row(corner),
             self.loop_gain_c_row(corner), *self.divider_rows(corner), self.vlo_row(corner),
-            self.peak_input_row(corner), self.copy_drive_row(), *self.peak_rows(corner),
+            self.peak_input_row(corner), self.copy_drive_row(), self.gate_swing_row(corner), *self.peak_rows(corner),
             self.headroom_row(corner), self.area_row())}
 
     def quiescent_row(self, corner: Corner) -> Row:
@@ -181,6 +181,9 @@ class CopyFreeBudget(Budget):
 
     def conveyors(self) -> list[tuple[str, Conveyor]]:
         return [("sign", self.sizes.input_conveyor)]
+
+    def gate_drivers(self) -> list[tuple[str, Conveyor, Amplifier]]:
+        return [("sign", self.sizes.input_conveyor, self.sizes.ota_c)]
 
     def window_pairs(self) -> list[tuple[Amplifier, float]]:
         """OTA C's and OTA D's gates sit at s1 or s2, vlo plus OTA B's offset, and OTA B's at vlo."""

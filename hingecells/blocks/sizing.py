@@ -44,6 +44,8 @@ class Amplifier:
     output_rating is the peak current that the class-AB output is sized to give.
     buffer_current biases a FOLLOWER between the first stage and the gates that OTA C
     drives, so that the first stage no longer sees the pair's gate capacitance.
+    isolated_follower puts that follower in its own p-well over deep n-well with its
+    body at its source, which removes its body effect.
     """
 
     name: str
@@ -60,6 +62,7 @@ class Amplifier:
     low_codes: int = 0
     cascode_compensation: bool = False
     buffer_current: float = 0.0
+    isolated_follower: bool = False
 
     @property
     def quiescent(self) -> float:
@@ -159,14 +162,14 @@ LOAD_N = Device("nfet_01v8", 10, 8, 2)
 LOAD_P = Device("pfet_01v8", 10, 8, 4)
 OUTPUT_N = Device("nfet_01v8", 10, 1, 4)
 OUTPUT_P = Device("pfet_01v8", 10, 1, 8)
-FOLLOWER = Device("nfet_01v8", 10, 1, 1)
+FOLLOWER = Device("nfet_01v8", 10, 1, 4)
 OTA_A = Amplifier("A", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P, load_resistance=40e3, gain_stage=1000.0,
                   compensation=10e-12, extra_current=1.0e-6, output_rating=5e-6, cascode_compensation=True)
 OTA_B = Amplifier("B", Device("pfet_01v8", 10, 2, 2), 1.0e-6, LOAD_N, load_resistance=100e3, gain_stage=300.0,
                   compensation=6e-12, extra_current=1.0e-6, output_current=2.0e-6, output_rating=80e-6)
 OTA_C = Amplifier("C", Device("pfet_01v8", 10, 8, 40), 2.5e-6, LOAD_N, load_resistance=200e3, gain_stage=3000.0,
-                  compensation=1e-12, extra_current=1.5e-6, output_rating=5e-6, compensation_low=20e-12,
-                  low_codes=4, cascode_compensation=True)
+                  compensation=1e-12, extra_current=1.5e-6, output_rating=5e-6, compensation_low=10e-12,
+                  low_codes=24, cascode_compensation=True)
 OTA_D = Amplifier("D", Device("nfet_01v8", 10, 8, 40), 1.25e-6, LOAD_P, load_resistance=40e3, gain_stage=1000.0,
                   compensation=8e-12, extra_current=0.0, output_current=1.0e-6, output_rating=80e-6)
 
@@ -216,11 +219,13 @@ candidate(replace(BASE, name="class_a",
 
 # Third attempt at loop_gain_c. A 2 uA follower drives the output conveyor's gates, so OTA C's
 # first stage sees its own node alone, and a cascoded first stage of gain 1e4 keeps the 1 kHz
-# gain from being capped at gm1/gh. Its bias comes out of OTA C's other branches.
+# gain from being capped at gm1/gh. Its bias comes out of OTA C's other branches. The follower
+# sits in an isolated p-well with its body at its source, because on the substrate its body
+# effect leaves it short of the nfet gate at ss, -40 C, 1.62 V (row gate_swing).
 candidate(replace(BASE, name="cascoded_follower",
                   about="as cascoded, with a 2 uA follower driving the output conveyor's gates from OTA C",
-                  ota_c=replace(OTA_C, gain_stage=10000.0, compensation=2e-12, extra_current=0.5e-6,
-                                buffer_current=2.0e-6)))
+                  ota_c=replace(OTA_C, gain_stage=10000.0, compensation=2.5e-12, extra_current=0.5e-6,
+                                buffer_current=2.0e-6, isolated_follower=True)))
 
 FOLLOWER_C = CANDIDATES["cascoded_follower"].ota_c
 
