@@ -676,3 +676,137 @@ each into the budget or a study, and the figures after each fix come from
        (hingecells/analysis/noise.py), so that noise_crosscheck compares
        like with like.
      - studies/resistor_noise and tests/test_resistor_noise.py.
+
+Review of the choice of cascoded_follower
+-----------------------------------------
+
+The choice moved to cascoded_follower, which adds a follower to OTA C. A
+reviewer who had no part in the choice got only the plan, the locked limits,
+doc/multiplier.md and the printed output of ``make budget``, worked eleven
+cases by hand from them, and ran no simulation. Its findings follow, each with
+what this part did about it. The figures after each fix come from
+``make budget`` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 9 24 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1. No row held the follower's level shift.
+     - At ss, -40 C, 1.62 V a pfet-pair first stage tops out near its
+       pair's source less its vdsat, about 1.37 V, and an nfet follower on
+       the substrate loses its vgs and its body effect from that, which
+       leaves the output conveyor's nfet gate short of the 0.64 V it needs
+       at the peak.
+     - blocker as written
+     - Row gate_swing holds each loop's reach against the gate voltage at
+       the peak, at every corner and at ss, -40 C, 1.62 V. On the substrate
+       a follower of four 10/1 units misses by 0.041 V at ss_hot_low_res and
+       0.056 V at ss, -40 C, 1.62 V. It is now four units of 10/1 in an
+       isolated p-well with its body at its source, and the row reads
+       97 mV at ss_hot_low_res and 101 mV at ss, -40 C, 1.62 V.
+     - Row gate_swing of ``make budget`` and its two tests in
+       tests/test_budget.py, one of them a follower on the substrate that
+       fails the row. The OTA part's bench prints the swing at
+       ss, -40 C, 1.62 V (planned:multiplier:cell/ota).
+   * - F2. The page called thd met while saying the budget lacked the
+       crossover lag.
+     - The page kept part 1's sentence that the budget held no term for the
+       mirrors' lag at the crossover. With the own terms of studies/drive
+       added, the budget agreed with the path simulation within 0.06 to
+       0.74 dB at three corners.
+     - serious for the page
+     - The own distortion of each drawn conveyor is the lag term, read from
+       studies/drive. The page's section on the signal path now compares
+       studies/conveyor's THD with the mended budget and drops the
+       sentence.
+     - doc/multiplier.md, Signal path of the conveyor topology, and
+       studies/conveyor/results.md.
+   * - F3. The quiescent current meets its row with no margin.
+     - The eight allocations add to 30.0 uA against 30 uA, and the plan's
+       27 uA budget is spent. The spread of class-AB rest currents, the
+       bias branch of OTA B's and OTA D's output stages, the follower's
+       reference and leakage are not in the sum.
+     - serious
+     - No change to the sizes. doc/multiplier.md states the zero margin and
+       the currents the sum leaves out, and says how the cascode bias fits
+       2 uA.
+     - planned:multiplier:budget says the row has no margin. The amplifier
+       part measures each amplifier's supply current at every corner
+       (planned:multiplier:cell/ota).
+   * - F4. The phase margin missed the codes where OTA C's capacitor
+       switches.
+     - With the capacitor switched at code 000100 the budget had no figure
+       there. Evaluated at every code, OTA C's loop read 13.8 degrees at
+       000100 and stayed under 45 degrees up to about 011000 with the small
+       capacitor.
+     - blocker as written
+     - The row takes every code from 000000 to 011111. OTA C's capacitor
+       is 2.5 pF from code 011000 up and 10 pF below, and its loop reads
+       55.4 degrees or more at every code. loop_gain_c reads 1107.
+     - Row phase_margin of ``make budget`` and the every-code test of
+       tests/test_budget.py, which also shows the loop at 000100 failing
+       with the capacitor switched at code 4.
+   * - F5. The peak input exceeds the conveyor's 30 uA rating at ff, 85 C,
+       1.98 V.
+     - The silicon resistors at 85 C give 0.924 of their 27 C value, so
+       0.594 V over 20.09 kOhm times 0.924 is 32.0 uA. No corner or crossing
+       holds that case.
+     - minor
+     - No change. mirror_ab's transfer reaches 239 uA at ff_cold, so the
+       cell conducts the current, but its distortion is not characterised
+       there.
+     - planned:multiplier:crossings names the case.
+   * - F6. The chosen candidate spends the plan's reserve on five rows.
+     - Current 30.0 against 27 uA, noise 57.16 against 54 uV, slope
+       0.00623 against 0.006, thd -60.45 against -64 dB and phase margin
+       against 55 degrees (now 55.37).
+     - serious
+     - doc/multiplier.md puts the plan's budget beside each figure and says
+       which rows have spent their reserve.
+     - doc/multiplier.md, Figures of the chosen topology. The amplifier
+       part measures the amplifiers these rows rest on.
+   * - F7. The stretch rows thd_negative and slope_error_mismatch are not in
+       the budget.
+     - From the printed sigma of D the slope over mismatch would read about
+       2.5 % against 1 %.
+     - minor, stretch rows
+     - doc/multiplier.md gives both rows' estimates and why the budget
+       holds no figure for them.
+     - Not covered yet. The mismatch and thd benches of later parts
+       measure them.
+   * - F8. The claim that thd_mismatch is out of reach rested on a 0.96 dB
+       systematic margin.
+     - With no systematic distortion at all, sigma of D must still fall ten
+       times, about 100 times the copies' gate area.
+     - minor
+     - doc/multiplier.md states both bounds, and signoff/multiplier.toml
+       marks the row out_of_reach with its three attempts.
+     - doc/multiplier.md, Attempts at thd_mismatch.
+   * - F9. vlo's generator has no allocation for its spread.
+     - vlo is exact in the budget, and the window leaves 32.6 mV above it
+       and 71.3 mV below.
+     - serious for the block
+     - No change. The vlo generator must hold vlo inside that window at
+       every corner and over mismatch.
+     - Not covered yet. The block's dc bench prints vlo
+       (planned:multiplier:cell/multiplier).
+   * - F10. thd, slope, phase margin and loop gain are not taken at
+       ss, -40 C, 1.62 V.
+     - Only copy_drive, gate_swing, vlo_window and ota_headroom use that
+       crossing.
+     - minor
+     - No change. ss_hot_low_res is a corner of signoff/multiplier.toml,
+       which adds it to the locked limits' three corners.
+     - planned:multiplier:crossings runs the benches there.
+   * - F11. Page text that the table did not support.
+     - The thd terms quoted mixed the two resistor treatments, and the
+       figures behind the rules came from an earlier R1.
+     - minor
+     - The terms are now those of the silicon treatment, and the table of
+       figures behind the rules says which R1 it was taken with.
+     - doc/multiplier.md.

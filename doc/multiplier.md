@@ -1,63 +1,112 @@
 # Multiplier: topology, sizes and budget
 
-The multiplier is not drawn yet. This page gives you the conveyor topology that the budget chose, the sizes that the OTA, conveyor and layout parts draw from, the budget's figures, and the rules that the build must follow beyond the hingecells architecture.
+The multiplier is not drawn yet. This page gives you the topology that the budget chose, the sizes that the OTA, conveyor and layout parts draw from, the budget's figures, the attempts recorded at each row that the chosen topology misses, and the rules that the build must follow beyond the hingecells architecture.
 
-The budget is sympy code in hingecells/analysis. It reads the device data in hingecells/analysis/devices.json, which `.venv/bin/python studies/devices/run.py` writes from ngspice runs of single devices at every corner, and the sizes in hingecells/blocks/sizing.py, the one sizing source that later parts import. You print it with
+The budget is sympy and numpy code in hingecells/analysis. It reads three generated data files and the sizes in hingecells/blocks/sizing.py, the one sizing source that later parts import.
+
+| data file | what it holds | command that writes it |
+|---|---|---|
+| hingecells/analysis/devices.json | single devices at every corner: curves, noise, mismatch, cascoded stages and resistors | `.venv/bin/python studies/devices/run.py` |
+| hingecells/analysis/array.json | the drawn unit_array's weight errors | `.venv/bin/python studies/array/run.py` |
+| hingecells/analysis/conveyors.json | each drawn conveyor with ideal drive: gate drive, own distortion and half-cycle gains | `.venv/bin/python studies/drive/run.py` |
+
+You print the budget with
 
     make budget
 
-which prints every row at every corner of signoff/multiplier.toml for each candidate, first with the resistors as signoff simulates them and then with the kit's temperature coefficients applied (see the last section), with limits and margins. It exits non-zero when the device data is missing or garbled. Every figure on this page comes from that command unless it names another.
+which prints every row at every corner of signoff/multiplier.toml for each candidate, first with the resistors as signoff simulates them and then with the kit's temperature coefficients applied (see Resistor temperature in simulation), with limits and margins. It exits non-zero when a data file is missing or garbled, or when a conveyor record was taken at another peak current than the budget's. Every figure on this page comes from that command unless it names another.
 
 ## Topology
 
-The budget compares four candidates on every row. Each keeps the divider (31 units of 0.5/14 in M1, unit_array as signed off), R1 and R2 of res_xhigh_po_5p73, vlo = 0.30 V and the four OTAs of the plan.
+The budget compares ten candidates on every row. The first six keep the conveyor topology of the plan, with R1 and R2 of res_xhigh_po_5p73, vlo = 0.30 V, the divider of 31 units of 0.5/14 in M1 (unit_array as signed off) and the four OTAs. The last four are the copy-free core of the plan's Copy-free alternative.
 
-| candidate | conveyors | OTA C reference |
+| candidate | what differs | OTA C |
 |---|---|---|
-| cascoded (chosen) | class-AB, the drawn mirror_class_ab: nfet 16 x 10/2 and pfet 12 x 10/2 under cascodes of 32 x 10/1 and 12 x 10/1 | s1 |
-| strong | class-AB with longer copies, nfet 32 x 10/4 and pfet 10 x 10/10, in strong inversion where the headroom allows | s1 |
-| class_a | class-A, one device a branch biased at 1.1 times the largest peak, R1 raised to 740 kOhm so that the bias fits the current row | s1 |
-| cascoded_vlo | as cascoded | vlo |
+| cascoded | class-AB conveyors, the drawn mirror_class_ab: nfet 16 x 10/2 and pfet 12 x 10/2 under cascodes of 32 x 10/1 and 12 x 10/1 | one stage into the output conveyor's gates, on s1 |
+| strong | class-AB conveyors with longer copies, nfet 32 x 10/4 and pfet 10 x 10/10 | as cascoded |
+| class_a | class-A conveyors biased at 1.1 times the largest peak, R1 raised to 740 kOhm and each divider position 34 units in series | as cascoded |
+| cascoded_follower (chosen) | as cascoded | first stage of gain 10^4, 2.5 pF, and a 2 uA nfet follower in an isolated p-well driving the output conveyor's gates |
+| strong_follower | strong's copies | as cascoded_follower |
+| cascoded_vlo | as cascoded | on vlo instead of s1 |
+| copy_free_60k, _100k, _150k, _185k | no conveyor in the path: R of 60, 100, 150 and 185 kOhm, divider positions of 2, 4, 6 and 8 units in series, M2n and the sign mirror for negative weights, vlo = 8/21 of vcm | drives the sign mirror only |
 
-Each row's worst figure over the four corners and both resistor treatments, where x marks a miss. area is a stretch row and gates nothing.
+Each row's worst figure over the four corners and both resistor treatments, where x marks a miss. area is a stretch row and gates nothing. input_dc_current and chained_current are printed for information and gate nothing.
 
-| row | limit | cascoded | strong | class_a | cascoded_vlo |
-|---|---|---|---|---|---|
-| quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 29 |
-| noise | <= 60 uV | 57.16 | 56.62 | 1730 x | 140.2 x |
-| slope_error | <= 0.01 | 0.00698 | 0.00779 | 0.00491 | 0.00698 |
-| thd | <= -60 dB | -55.12 x | -49.12 x | -44.27 x | -55.12 x |
-| thd_mismatch | <= -60 dB | -38.67 x | -42.9 x | -44.27 x | -38.67 x |
-| offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 |
-| phase_margin | >= 45 deg | 56.32 | 53.18 | 0.7324 x | 56.32 |
-| loop_gain_c | >= 1000 | 308.3 x | 94.14 x | 189.7 x | 308.3 x |
-| saturation_margin | >= 1.5 | 1.652 | 1.652 | 51.71 | 1.652 |
-| lowest_vd | >= 0.05 V | 0.1066 | 0.1066 | 0.293 | 0.1066 |
-| vlo_window | >= 0 mV | 32.59 | 32.59 | 32.59 | 32.59 |
-| peak_input | <= 30 uA | 29.57 | 29.57 | 0.9445 | 29.57 |
-| copy_drive | >= 1 | 14.87 | 2.336 | 465.4 | 14.87 |
-| ota_b_peak | <= 80 uA | 59.13 | 59.13 | 1.889 | 59.13 |
-| ota_d_peak | <= 80 uA | 59.14 | 59.14 | 1.896 | 59.14 |
-| ota_headroom | >= 0.05 V | 0.09074 | 0.09074 | 0.09074 | 0.09074 |
-| area (stretch) | <= 20000 um2 | 85400 x | 178000 x | 109000 x | 85400 x |
+| row | limit | cascoded | strong | class_a | cascoded_follower | strong_follower | cascoded_vlo | copy_free_60k | copy_free_100k | copy_free_150k | copy_free_185k |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| quiescent_current | <= 30 uA | 29 | 29 | 29.77 | 30 | 30 | 29 | 46.06 x | 36.41 x | 31.61 x | 29.78 |
+| input_dc_current | info, uA | 0 | 0 | 0 | 0 | 0 | 0 | 12.03 | 7.204 | 4.803 | 3.89 |
+| chained_current | info, uA | 29 | 29 | 29.77 | 30 | 30 | 29 | 46.06 | 36.41 | 31.61 | 29.78 |
+| noise | <= 60 uV | 57.16 | 56.81 | 751 x | 57.16 | 56.81 | 140.2 x | 81.38 x | 79.12 x | 86.94 x | 88.35 x |
+| slope_error | <= 0.01 | 0.00698 | 0.00751 | 0.00491 | 0.00623 | 0.00674 | 0.00698 | 0.00895 | 0.0048 | 0.00326 | 0.00255 |
+| thd | <= -60 dB | -58.29 x | -45.9 x | -47.2 x | -60.45 | -48.29 x | -58.29 x | -73.68 | -77.04 | -79.89 | -80.22 |
+| thd_mismatch | <= -60 dB | -38.88 x | -40.96 x | -47.2 x | -39.1 x | -42.34 x | -38.88 x | -71.8 | -74.65 | -77.22 | -77.55 |
+| offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 | 0.6838 | 1.385 | 8.76 | 6.86 | 5.684 | 5.167 |
+| phase_margin | >= 45 deg | 55.19 | 39.58 x | -15.44 x | 55.37 | -8.446 x | 55.19 | 65.4 | 55.63 | 46.8 | 37.46 x |
+| loop_gain_c | >= 1000 | 308.3 x | 116.8 x | 189.7 x | 1107 | 1104 | 308.3 x | 130.5 x | 239.8 x | 239.8 x | 239.8 x |
+| saturation_margin | >= 1.5 | 1.652 | 1.652 | 1.521 | 1.652 | 1.652 | 1.652 | 2.072 | 1.731 | 1.73 | 1.602 |
+| lowest_vd | >= 0.05 V | 0.1066 | 0.1066 | 0.09181 | 0.1066 | 0.1066 | 0.1066 | 0.1507 | 0.1229 | 0.1229 | 0.1097 |
+| vlo_window | >= 0 mV | 32.59 | 32.59 | 32.59 | 32.59 | 32.59 | 32.59 | 23.57 | 23.57 | 23.57 | 23.57 |
+| peak_input | <= 30 uA | 29.57 | 29.57 | 0.9445 | 29.57 | 29.57 | 29.57 | 11.66 | 6.982 | 4.655 | 3.77 |
+| copy_drive | >= 1 | 14.87 | 2.336 | 465.4 | 14.87 | 2.336 | 14.87 | 37.7 | 62.96 | 94.43 | 116.6 |
+| gate_swing | >= 0 V | 0.5738 | 0.5854 | 0.709 | 0.09665 | 0.1083 | 0.5738 | 0.6441 | 0.6701 | 0.69 | 0.7002 |
+| ota_b_peak | <= 80 uA | 59.13 | 59.13 | 1.889 | 59.13 | 59.13 | 59.13 | 23.32 | 13.96 | 9.31 | 7.541 |
+| ota_d_peak | <= 80 uA | 59.14 | 59.14 | 1.896 | 59.14 | 59.14 | 59.14 | 47.39 | 28.38 | 18.92 | 15.33 |
+| ota_headroom | >= 0.05 V | 0.09074 | 0.09074 | 0.09074 | 0.09074 | 0.09074 | 0.09074 | 0.139 | 0.139 | 0.139 | 0.139 |
+| area (stretch) | <= 20000 um2 | 84200 x | 177000 x | 254000 x | 84200 x | 177000 x | 84200 x | 67500 x | 82900 x | 98800 x | 114000 x |
 
-You choose the cascoded class-AB conveyors with OTA C referenced to s1, for these reasons.
+No candidate meets every row. Every row is met by at least one candidate, but the rows fall into two sets that no one topology meets together. The conveyor candidates meet quiescent current and noise and miss thd_mismatch. The copy-free candidates meet thd and thd_mismatch and miss noise, and below 185 kOhm also the quiescent current.
 
-- It misses the fewest rows, three, and every candidate misses all three.
-- It meets noise and quiescent current together, at 57.2 uV and 29 uA. class_a cannot, because a bias of the peak current fits the current row only with R1 near 740 kOhm, whose thermal noise alone is several times the noise row.
-- It comes nearest to thd, at -55.1 dB against -60 dB. strong reads -49.1 dB, because its larger copies put more gate capacitance on OTA A and OTA C, which lowers their gain at the harmonics' frequencies.
-- Referring OTA C to vlo puts OTA B's noise into the input through R1/Ron1, which more than doubles the noise.
-- Its input conveyor is the cell that Release 0.1 drew and signed off. The output conveyor needs a straight-only variant of the same generator, without the inverting copy and the switches, because a 5/0.5 transmission gate into y at vcm conducts neither way at ss, -40 C, 1.62 V (see the review in doc/design_review.rst).
+You choose cascoded_follower, for these reasons.
 
-No candidate meets thd_mismatch. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between them. For the chosen sizes D has a sigma of 1.9 %, while the row needs about 0.155 % (design review R21). strong reaches 0.72 % with four times the nfet and the pfet gate area. class_a has no half-cycle mismatch, but its systematic distortion alone reads -50.0 dB, because a class-A device's gate drive bends far more over the signal than a class-AB pair's. This is the first recorded attempt at thd_mismatch. The best figure is -50.0 dB (class_a), the best class-AB figure -45.4 dB (strong), and the chosen topology reads -39.5 dB. With the budget's present gate-drive and D terms (next paragraph and the transistor-level check), `make budget` reads -44.3 dB for class_a, -42.9 dB for strong and -38.7 dB for the chosen topology.
+- It misses one row, thd_mismatch, the fewest of any candidate. Every copy-free candidate misses at least three.
+- Its quiescent current reads 30.0 uA against 30 uA, at every corner. That is met with no margin, so the OTA part has no current to spare, and the follower's 2 uA and OTA C's first stage must be held to their allocations.
+- Its thd reads -60.45 dB at ss_hot_low_res with the silicon resistors, a margin of 0.45 dB. The terms there, with the same resistors, are the input conveyor's own distortion (-71.0 dB), the output conveyor's own (-74.1 dB), OTA A's gate drive (-67.5 dB) and OTA C's (-86.4 dB), all added in phase.
+- Its loop_gain_c reads 1107 at ff_cold against 1000. The follower lets OTA C's first stage see its own node and the follower's gate only, instead of the gates of the output conveyor's pair. OTA C's capacitor is 2.5 pF from code 011000 up and 10 pF below, which holds its loop at 55.4 degrees or more at every code.
+- Its follower reaches the output conveyor's nfet gate with 97 mV to spare at ss_hot_low_res and 101 mV at ss, -40 C, 1.62 V (row gate_swing). That margin needs the follower in its own p-well over deep n-well with its body at its source. On the substrate its body effect costs about 0.15 V and the row fails. It also needs OTA C's first stage to reach its pfet pair's source less the pair's vdsat and 0.1 V for the cascode, 1.32 V at ss, -40 C, 1.62 V.
+- Its conveyors are the cells that Release 0.1 drew. The output conveyor needs a straight-only variant of the same generator, without the inverting copy and the switches, because a 5/0.5 transmission gate into y at vcm conducts neither way at ss, -40 C, 1.62 V (see the review in doc/design_review.rst).
 
-No candidate meets thd now. An earlier version of the budget divided every harmonic of the pair's gate drive by OTA A's and OTA C's gain at 1 kHz and read -65.6 dB for the chosen topology. Each harmonic needs its error at its own frequency, where the compensated first stage has k times less gain, so the gate drive of OTA A alone reads -57.6 to -65.1 dB over the corners and the row -55.1 dB at ss_hot_low_res. The row needs more gain at 3 kHz to 9 kHz in OTA A, or a larger rest current, which flattens the asinh drive. The OTA part decides between them.
+### Attempts at thd_mismatch
 
-No candidate meets loop_gain_c either. OTA C drives the gates of the output conveyor's pair, whose transconductance at rest against Ron2 gives a second-stage gain of only 0.14 to 0.31 at code 011111, and the gate capacitance sets a pole near 1 kHz in OTA C's single stage. The output conveyor therefore rests at 1 uA a device instead of 0.5 uA, which doubles the figure to 308 at ff_cold, against 1000. A two-stage OTA C with a gain-bandwidth of about 7 MHz would reach it, and the OTA part must budget that stage. This is the first recorded attempt at loop_gain_c.
+thd_mismatch is the one row that the chosen topology misses, at -39.1 dB at ss_hot against -60 dB. A class-AB conveyor passes the two half-cycles through different copies, so the copies' mismatch becomes a gain difference D between the halves, whose sigma is 1.92 % for the drawn copies. Three attempts are recorded.
+
+| attempt | design | thd_mismatch, worst | what else it misses |
+|---|---|---|---|
+| 1 (Release 0.2, part 1) | strong, copies of about four times the nfet and the pfet gate area, and class_a, one device a branch | -41.0 dB and -47.2 dB in the mended budget | thd and loop_gain_c, and class_a also noise, offset and phase_margin |
+| 2 | the copy-free core, which passes positive weights through no copy at all, at 60, 100 and 150 kOhm | -71.8 to -77.2 dB, met | quiescent_current, noise and loop_gain_c |
+| 3 | strong_follower, the chosen OTA C with strong's longer copies | -42.3 dB | thd and phase_margin, because the larger pair gates slow both loops |
+
+The analysis shows the row out of reach for any conveyor of class-AB copies under the present limits. At 0.217 D for the second harmonic and 2.38 sigma for the worst of 40 samples, even a conveyor with no systematic distortion at all would need sigma of D at 0.19 % against 1.96 %, ten times less, which takes about 100 times the copies' gate area in a block already at 84200 um2. With the chosen topology's thd of -60.93 dB at ss_hot, where thd_mismatch is worst, the random part may add only 1.05e-4 of the fundamental, so sigma of D would need to fall about 100 times and the gate area about 10^4 times. The copy-free core meets the row but cannot meet noise and current together (next section). signoff/multiplier.toml marks the row out_of_reach with the three attempts, and it stays on the pending list with its best figure for the chosen topology, -39.1 dB.
+
+### Copy-free core
+
+The copy-free core drops both conveyors. R1 runs from vin to s1 and a sink resistor from s1 to ground, and OTA B drives the divider's node d so that s1 sits at vlo. M1 (31 positions, gate at vdd) runs from s1 to d, M2's binary groups from d to s2 and a second array M2n from d to s2n. OTA D drives vout so that s2 follows s1, through R2 from vout to s2 and a second sink. For a positive weight M2's gates take each bit AND NOT b5, and no copy is in the path. For a negative weight M2n's gates take each bit AND b5, and OTA C holds s2n at s1 through the sign mirror, whose copy returns into s2. vlo is 8/21 of vcm, 0.309 V at 1.62 V, so the sink ratio Rs/R is 8/13. The block draws R and each sink as 13 and 8 equal segments, and the divider with each position as 2 to 8 units in series, the most that keep M1's saturation margin at 1.5.
+
+| figure at tt | copy_free_60k | copy_free_100k | copy_free_150k | copy_free_185k |
+|---|---|---|---|---|
+| R | 59.9 kOhm | 100.1 kOhm | 150.1 kOhm | 185.4 kOhm |
+| Ron1 | 10.5 kOhm | 21.0 kOhm | 31.5 kOhm | 42.0 kOhm |
+| gain from OTA D's input to vin, 1 + R/Rs + R/Ron1 | 8.33 | 7.39 | 7.39 | 7.04 |
+| DC current drawn from vin, (vcm - vlo)/R | 9.30 uA | 5.57 uA | 3.71 uA | 3.01 uA |
+
+Both resistors carry DC at rest. R2 and its sink draw (vcm - vlo)/R from vout, and the next block's R1 draws the same again, returned to that block's vlo. OTA D supplies both from vdd, so quiescent_current counts them, and chained_current, the supply current of one block in a chain, equals it. input_dc_current is what this block draws from vin, which the previous block counts as its next block's R1. No candidate meets quiescent_current only because vin or the next block supplies the DC.
+
+Noise and current cannot close together in this core (design review R33). The current row needs R of at least about 185 kOhm, and copy_free_185k meets it at 29.78 uA. Its noise reads 88.4 uV at ff_cold with the silicon resistors. OTA D contributes 57.2 uV of that through its gain of 10.1 to the input, but without OTA D the resistors and the divider's channel noise still add to 67.4 uV, above the 60 uV row. The noise of the resistors and of M1 and M2 grows with R, and the current falls with it, so no R meets both. The core also misses loop_gain_c at 120, with the plan's small OTA C into the sign mirror, and copy_free_185k misses phase_margin at 38.3 degrees.
+
+### Rows met since part 1
+
+thd is met by the chosen topology at -60.45 dB. The budget of part 1 read -55.1 dB, with two of its terms wrong and one missing, as the next section describes. loop_gain_c is met by the chosen topology at 1107, on the third recorded attempt.
+
+| row | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|
+| thd | part 1: every candidate missed, cascoded at -55.1 dB | this part, the budget mended: cascoded reads -58.3 dB and every copy-free candidate meets it | cascoded_follower, -60.45 dB, met |
+| loop_gain_c | part 1: cascoded with the output conveyor at 1.0 uA a device, 308 | the copy-free core, 131 to 240 | cascoded_follower, 1107, met |
+
+The budget's OTA figures are allocations, not designs, so every met row here is met on allocations that the OTA part must reach at transistor level.
 
 ## Sizes
 
-hingecells/blocks/sizing.py holds these sizes as `chosen()`. The OTA figures are allocations that the OTA part must meet, not yet designs: the first-stage gain, the output stage's transconductance, the compensation and the current.
+hingecells/blocks/sizing.py holds these sizes as `chosen()`. The OTA figures are allocations that the OTA part must meet: the first-stage gain, the output stage's transconductance, the compensation and the current.
 
 | block | size |
 |---|---|
@@ -68,59 +117,100 @@ hingecells/blocks/sizing.py holds these sizes as `chosen()`. The OTA figures are
 | output conveyor | the same devices in a straight-only variant, no inverting copy and no switches, 1.0 uA a device at rest |
 | OTA A | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 4 x 10/8 over 40 kOhm, 3.5 uA, first-stage gain 1000, 10 pF from x by cascode compensation |
 | OTA B | pfet pair 2 x 10/2 at 1 uA a side, nfet loads 2 x 10/8 over 100 kOhm, 5 uA, first-stage gain 300, class-AB output of nfet 4 x 10/1 and pfet 8 x 10/1 at 2 uA, rated for 80 uA, 6 pF Miller |
-| OTA C | pfet pair 40 x 10/8 at 2.5 uA a side, nfet loads 2 x 10/8 over 200 kOhm, 6.5 uA, first-stage gain 3000, cascode compensation of 1 pF, 20 pF while b4, b3 and b2 are low |
+| OTA C | pfet pair 40 x 10/8 at 2.5 uA a side, nfet loads 2 x 10/8 over 200 kOhm, first-stage gain 10^4, cascode compensation of 2.5 pF from code 011000 up and 10 pF below it (while b4 and b3 are not both high), and an nfet 4 x 10/1 follower at 2 uA into the output conveyor's gates, in its own p-well over deep n-well with its body at its source, 7.5 uA in all |
 | OTA D | nfet pair 40 x 10/8 at 1.25 uA a side, pfet loads 4 x 10/8 over 40 kOhm, 3.5 uA, first-stage gain 1000, class-AB output as OTA B's at 1 uA, rated for 80 uA, 8 pF Miller |
 | bias | 2 uA for ibias and vlo, 2 uA for the cascode bias of both conveyors |
 
-The budget reads the output stages' transconductance from the device data at their rest current (37 to 51 uS for OTA D, 72 to 100 uS for OTA B). The loads sit over source resistors because the kit's noise model gives a load device of the pair's current a noise near the pair's own. Each load stack is held to the headroom of its pair by row ota_headroom, at every corner and at ss, -40 C, 1.62 V.
+The budget reads the output stages' transconductance from the device data at their rest current (37 to 51 uS for OTA D, 72 to 100 uS for OTA B), and the follower's gm at 2 uA. The loads sit over source resistors because the kit's noise model gives a load device of the pair's current a noise near the pair's own. Each load stack is held to the headroom of its pair by row ota_headroom, at every corner and at ss, -40 C, 1.62 V.
 
 ## Figures of the chosen topology
 
-Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the resistors as simulated and with the kit's coefficients applied.
+Each row's worst figure over tt, ss_hot, ff_cold and ss_hot_low_res, with the resistors as simulated and with the kit's coefficients applied. The plan's budget column is the share of each limit that the plan meant the budget to use, leaving the rest for the transistor-level amplifiers and the layout. Five rows have spent that reserve, and the amplifier part must win it back where it can.
 
-| row | limit | figure | where | verdict |
-|---|---|---|---|---|
-| quiescent_current | <= 30 uA | 29 uA | every corner | met |
-| noise | <= 60 uV | 57.16 uV | ff_cold, silicon | met |
-| slope_error | <= 0.01 | 0.00698 | ss_hot_low_res, silicon | met |
-| thd | <= -60 dB | -55.12 dB | ss_hot_low_res, silicon | missed |
-| thd_mismatch | <= -60 dB | -38.67 dB | ss_hot, simulated | missed |
-| offset | <= 10 mV | 1.385 mV | ss_hot, simulated | met |
-| phase_margin | >= 45 deg | 56.32 deg | ff_cold, silicon, OTA D | met |
-| loop_gain_c | >= 1000 | 308.3 | ff_cold | missed |
-| saturation_margin | >= 1.5 | 1.652 | ss_hot_low_res, silicon | met |
-| lowest_vd | >= 0.05 V | 0.1066 V | ss_hot_low_res, silicon | met |
-| vlo_window | >= 0 mV | 32.59 mV | the two crossings | met |
-| peak_input | <= 30 uA | 29.57 uA | ff_cold, simulated | met |
-| copy_drive | >= 1 | 14.87 | ss_cold | met |
-| ota_b_peak | <= 80 uA | 59.13 uA | ff_cold, simulated | met |
-| ota_d_peak | <= 80 uA | 59.14 uA | ff_cold, simulated | met |
-| ota_headroom | >= 0.05 V | 0.0907 V | ss_cold, OTA A and OTA D | met |
-| area (stretch) | <= 20000 um2 | 85400 um2 | drawn and gate area | missed |
+| row | limit | plan's budget | figure | where | verdict |
+|---|---|---|---|---|---|
+| quiescent_current | <= 30 uA | 27 uA | 30.0 uA | every corner | met, no margin, reserve spent |
+| noise | <= 60 uV | 54 uV | 57.16 uV | ff_cold, silicon | met, reserve spent |
+| slope_error | <= 0.01 | 0.006 | 0.00623 | ss_hot_low_res, silicon | met, reserve spent |
+| thd | <= -60 dB | -64 dB | -60.45 dB | ss_hot_low_res, silicon | met, reserve spent |
+| thd_mismatch | <= -60 dB | every sample | -39.1 dB | ss_hot, simulated | missed, out of reach |
+| offset | <= 10 mV | 6 mV | 1.385 mV | ss_hot, simulated | met |
+| phase_margin | >= 45 deg | 55 deg | 55.37 deg | ss_hot, OTA C at 011000 | met |
+| loop_gain_c | >= 1000 | | 1107 | ff_cold | met |
+| saturation_margin | >= 1.5 | | 1.652 | ss_hot_low_res, silicon | met |
+| lowest_vd | >= 0.05 V | | 0.1066 V | ss_hot_low_res, silicon | met |
+| vlo_window | >= 0 mV | | 32.59 mV | the two crossings | met |
+| peak_input | <= 30 uA | | 29.57 uA | ff_cold, simulated | met |
+| copy_drive | >= 1 | | 14.87 | ss_cold | met |
+| gate_swing | >= 0 V | | 0.0967 V | ss_hot_low_res, silicon, OTA C's follower | met |
+| ota_b_peak | <= 80 uA | | 59.13 uA | ff_cold, simulated | met |
+| ota_d_peak | <= 80 uA | | 59.14 uA | ff_cold, simulated | met |
+| ota_headroom | >= 0.05 V | | 0.0907 V | ss_cold, OTA A and OTA D | met |
+| area (stretch) | <= 20000 um2 | | 84200 um2 | drawn and gate area | missed |
+
+The quiescent row sums allocations, so it reads 30.0 uA at every corner and meets its limit with nothing to spare. It does not yet hold the spread of the class-AB rest currents over the corners, the bias branch that sets OTA B's and OTA D's class-AB output currents, a reference branch for the follower's 2 uA, or leakage at 85 C. The cascode bias of both conveyors is 2 uA because its replica runs at the current density of a copy at the peak in a scaled-down device, as benches/mirror_ab.sp biases cn and cp. The amplifier part measures each amplifier's supply current at every corner and decides whether the row holds.
+
+The stretch rows thd_negative and slope_error_mismatch are not in the budget. thd_negative passes the input conveyor's inverting branch, whose own THD with ideal drive reads -64.5 to -69.7 dB at 30 uA in studies/mirror_ab, and no run at the budget's peak exists yet. slope_error_mismatch takes the mean of the two half-cycle gains, whose sigma from the copies is about half the sigma of D, near 0.96 %, so the worst of 20 samples would read about 2.5 % against 1 %. Both are stretch rows and gate nothing, and the mismatch bench of a later part measures them.
 
 ## How each row is computed
 
 | row | expression |
 |---|---|
-| quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current |
-| noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits |
-| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles (see thd), and 1/T at DC of the loops of OTA A, C and D |
-| thd | the step model 0.217 D of the path's systematic half-cycle difference D, plus the harmonics of the pair's gate drive (n kT/q asinh(i / 2 Iq)), each over OTA A's or OTA C's gain at that harmonic's own frequency and times the admittance of the loop's node there, all in phase. Each conveyor's gain on a half-cycle is the least-squares slope over 21 currents from 0 to the peak, with each copy error read from the measured cascoded stage curves of the device data at the mirror's node voltages. The input conveyor's positive half is its nfet path and the output conveyor's its pfet path, so their systematic errors largely cancel |
-| thd_mismatch | as thd with D raised by 2.38 sigma of D, the median of the worst of 40 normal samples, and sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies |
-| offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt |
-| phase_margin | each loop as two stages (the OTA's first stage into its high-impedance node, then the OTA's output stage or the conveyor pair into the loop node) with extra poles, at codes 000000, 000001 and 011111, at rest and at the peak, solved numerically; the worst of OTA A at x, OTA B at s1 with the pole of Ron1 and C_s1, OTA C at s2 and OTA D at y with the pole of R2 and C_y |
-| loop_gain_c | the magnitude of OTA C's loop at 1 kHz at code 011111 at rest |
+| quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current, and in the copy-free core the DC of R2 and its sink and of the next block's R1 |
+| noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits. In the copy-free core the sinks add 4kT/Rs each and OTA D is referred with 1 + R/Rs + R/Ron1 |
+| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles, and 1/T at DC of the loops of OTA A, C and D. A drawn conveyor's half-cycle gains come from conveyors.json |
+| thd | each drawn conveyor's own distortion with ideal drive from conveyors.json (harmonics 2 to 9 summed in power), plus the harmonics of the pair's gate drive, each times the loop node's admittance over the loop's forward gain at that harmonic's frequency, all added in phase. A conveyor that is not drawn takes the step model 0.217 D of its systematic half-cycle difference D instead of an own term. The copy-free core's only term is OTA B's error at the harmonics of v(d), which OTA D fails to copy onto s2 |
+| thd_mismatch | the thd terms plus 0.217 times 2.38 sigma of D, the median of the worst of 40 normal samples, with sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies, plus the bend of the M1 to M2 ratio with v(d) at 2.38 sigma of their threshold difference |
+| offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt. In the copy-free core, OTA B's and OTA D's pairs, the R2 to sink ratio and vlo's string, with a gain of 1 + R/Rs |
+| phase_margin | each loop as two stages (the OTA's first stage into its high-impedance node, then the OTA's output stage, follower or conveyor pair into the loop node) with extra poles, at every code from 000000 to 011111, at rest and at the peak, solved numerically; the worst of OTA A at x, OTA B at s1 with the pole of Ron1 and C_s1, OTA C at s2 and OTA D at y with the pole of R2 and C_y |
+| loop_gain_c | the magnitude of OTA C's loop at 1 kHz at code 011111 at rest, and in the copy-free core the least of codes 011111 and 111111 |
 | saturation_margin, lowest_vd | M1's current curve from the device data at vlo, against the peak current 0.3 vdd / R1 |
 | vlo_window | the top where OTA C's pair (gates at vlo plus OTA B's offset at 3 sigma) or OTA B's pair leaves its tail 0.10 V at ss, -40 C, 1.62 V, the bottom where d falls to 0.05 V at ss_hot_low_res with the silicon resistors |
 | peak_input | 0.3 vdd / R1, against the 30 uA rating of mirror_class_ab |
 | copy_drive | each copy's current at ss, -40 C, 1.62 V with its gate 0.10 V from the rail, over the peak there (design review R19) |
+| gate_swing | at each corner and at ss, -40 C, 1.62 V, the highest voltage each loop gives its conveyor's nfet pair device, less the gate voltage at rest plus the drive at the peak from the device curves. An nfet-pair first stage reaches vdd less 0.1 V, a pfet-pair first stage its pair's source less its vdsat and 0.1 V, and a follower takes its vgs off that, and on the substrate also gmb/gm times its source voltage |
 | ota_b_peak, ota_d_peak | (1 + w) times the peak at w = 1 for OTA B, and the current of R2, the next R1 and 2 pF for OTA D |
 | ota_headroom | each input pair's drain-source voltage beyond its vdsat, with its gates at vlo or vcm and its loads' vgs and source-resistor drop from the data |
-| area (stretch) | the drawn unit_array and mirror_class_ab (scaled by gate area for other conveyors), the OTAs' pairs and loads, MOS capacitors at 8.4 fF/um2, and the resistors |
+| area (stretch) | the drawn unit_array and mirror_class_ab (scaled by gate area for other conveyors and by units in series for the divider), the OTAs' pairs and loads, MOS capacitors at 8.4 fF/um2, and the resistors |
 
 The budget leaves out junction capacitance and leakage (the device data has no drain areas), the M2 leakage term of the offset row, and the noise of the cascode bias, which the cascodes degenerate.
 
-## Transistor-level check
+### What part 2 mended
+
+The budget of part 1 chose the cascoded candidate at a thd of -55.1 dB. An audit of its terms found two wrong and one missing, and this part mends all three.
+
+| term | part 1 | now | test |
+|---|---|---|---|
+| forward gain from OTA A's node to the gates | taken with a Miller capacitor on h, 124, 75 and 42 at 3, 5 and 9 kHz | with the cascode compensation that sizing.py gives, 435, 278 and 159 | an ac deck of the same two-stage model at 3 kHz, and the follower's gain and pole for OTA C |
+| gate drive along the sine | the nfet's slope for both halves, so no even harmonics | each half from its own device curve at each corner | each harmonic 2 to 9 within 15 % of studies/drive's transient, at every corner and treatment |
+| the conveyors' own distortion | no term | each drawn conveyor's own THD with ideal drive from studies/drive, both conveyors in phase | the term equals the record's harmonics summed in power |
+
+class_a also changed. Its R1 of 740 kOhm had a divider of single units, so R1/Ron1 was near 100 and the swing of d far too small. Each divider position is now 34 units in series, which keeps R1/Ron1 near 4.4. class_a still misses noise, and the reason is not R1, whose thermal noise is 35 uVrms at 740 kOhm. Each conveyor's bias noise is 455.7 uVrms referred to the input, because a class-A device carries the full peak as bias and its drain noise reaches the input times R1.
+
+## Transistor-level checks
+
+Three studies check the budget at transistor level, each with kit devices for the cells it simulates and behavioural amplifiers. Each writes a generated results page that names its command.
+
+### Conveyors with ideal drive
+
+studies/drive runs each drawn conveyor alone with an ideal loop on its gates, at the budget's peak current at every corner and treatment, and writes hingecells/analysis/conveyors.json, which the budget reads. You run it with `.venv/bin/python studies/drive/run.py`, which took 9.6 minutes in the run recorded in studies/drive/results.md.
+
+The budget's gate drive, from each half's device curve along a sine of the peak, agrees with the transient's drive at every harmonic from 2 to 9 within 0.93 to 1.11 of it, for both cascoded conveyors at every corner and treatment (tests/test_budget.py). At tt the input conveyor's harmonics read 8.97, 44.7, 3.84 and 20.5 mV in the budget against 8.80, 45.2, 3.68 and 20.8 mV in the transient.
+
+| corner | own THD, input conveyor | own THD, output conveyor | D, input conveyor | D, output conveyor |
+|---|---|---|---|---|
+| tt | -72.4 dB | -74.8 dB | +0.039 % | -0.027 % |
+| ss_hot | -70.5 dB | -73.6 dB | +0.030 % | +0.009 % |
+| ff_cold | -71.6 dB | -73.4 dB | +0.066 % | -0.057 % |
+| ss_hot_low_res | -71.0 dB | -74.0 dB | +0.041 % | -0.005 % |
+
+The figures are those of the simulated treatment. D is the positive half's gain less the negative half's. The budget takes each drawn conveyor's own THD as its distortion term and its two half-cycle gains for the slope row. The stage model of the half-cycles, which missed the output conveyor's D at the ss corners in part 1 (next section), now serves only the conveyors that are not drawn.
+
+The same bench at 30 uA, the drive of signoff's mirror_ab bench, reads an own THD of -72.4, -71.0 and -71.6 dB at tt, ss_hot and ff_cold, against the straight branch's thd_db of -71.1, -69.3 and -70.9 dB in doc/characterisation.md and its own THD of -72.7, -71.6 and -71.8 dB in studies/mirror_ab. The -64.4 dB that part 1 quoted from mirror_ab is the inverting branch's, which the multiplier does not use at w = 1.
+
+The strong cells' own THD is 12 to 13 dB worse than the cascoded cells', -57.3 to -61.8 dB for the input conveyor, because the longer copies' diode nodes lag more at the crossover. Their bench needed Cloop ten times larger, 50 nF, to run at all (studies/drive/README.md).
+
+### Signal path of the conveyor topology
 
 studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which took 19.5 minutes in the run recorded there and writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV. results.md holds every verdict.
 
@@ -140,6 +230,7 @@ Two faults of the budget showed in this check and are mended.
 - The first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V. The budget now reads each copy error from the device data's cascoded stage curves (studies/devices, section stages), which hold the copy's current against its cascode's drain with the cascode bias of benches/mirror_ab.sp, and fits each half-cycle's gain as the study does.
 
 Six comparisons miss and stay listed, two of D and four of the 1 kHz THD. The stage model makes the output conveyor's D the negative of the input conveyor's, while the simulated output conveyor at 1.0 uA reads less at the ss corners, where both figures are under 0.03 %, 60 times smaller than one sigma of mismatch. The 1 kHz THD misses by 16 to 20 dB, because the simulated distortion at 1 kHz is the conveyors' own (their static THD is -80 dB to -95 dB). The mirrors' diode nodes lag when their current falls towards zero at the crossover, and the budget holds no term for that lag yet. The budget's thd row therefore still reads optimistic by this term, and the next part must add it before the thd row can be trusted.
+
 
 ## What the device data showed
 
@@ -172,7 +263,7 @@ studies/devices/README.md describes the data. Three of its findings change hand 
 | 4 | peak current of OTA D into R2 and the next R1 at ff_cold | 70 uA |
 | 5 | conductance lost by a triode unit whose gate sits 50 mV below vdd, at ss_hot | 6.4 % |
 
-All figures come from `.venv/bin/python studies/second_review/run.py`, and studies/second_review/README.md says how each was simulated and what was not.
+All figures come from `.venv/bin/python studies/second_review/run.py`, and studies/second_review/README.md says how each was simulated and what was not. They were taken with one res_xhigh_po_0p35 of about 20 kOhm at tt, the resistor of the review, and not with the present R1 of 23.6 kOhm, so the peak currents of cases 3 and 4 are higher than the budget's.
 
 ## Resistor temperature in simulation
 
