@@ -212,9 +212,25 @@ The strong cells' own THD is 12 to 13 dB worse than the cascoded cells', -57.3 t
 
 ### Signal path of the conveyor topology
 
-studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which took 19.5 minutes in the run recorded there and writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV. results.md holds every verdict.
+studies/conveyor simulates the chosen signal path at w = 1 with both conveyors at transistor level, R1, R2 and the next R1 of res_xhigh_po_5p73, the drawn unit_array, and behavioural OTAs. The input conveyor is the drawn mirror_class_ab at 0.5 uA a device. The output conveyor is mirror_straight, the straight-only variant that the study derives from the drawn netlist, at 1.0 uA a device, as the sizes choose. You run it with `.venv/bin/python studies/conveyor/run.py`, which writes studies/conveyor/results.md. It compares each figure with `hingecells.analysis.check_figures`, which it gives its own behavioural OTA A and OTA C (a gain of 1e4 and 5 nF at the loop's node), and a figure agrees when its ratio lies from 0.6 to 1.6 with the same sign, or the lowest v(d) within 20 mV.
+
+The run of this part took 17.9 minutes and compared the study with the mended budget.
 
 | figure | simulated | budget | verdict |
+|---|---|---|---|
+| D of the input conveyor, tt / ss_hot / ff_cold / ss_hot_low_res | +0.036 / +0.027 / +0.062 / +0.040 % | +0.039 / +0.030 / +0.066 / +0.041 % | agrees at every corner |
+| D of the output conveyor, tt / ff_cold | -0.031 / -0.062 % | -0.027 / -0.057 % | agrees |
+| D of the output conveyor, ss_hot / ss_hot_low_res | +0.005 / -0.010 % | +0.009 / -0.005 % | misses, ratios 0.53 and 1.96 |
+| THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -67.2 / -64.9 / -69.2 / -65.6 dB | -66.3 / -64.8 / -65.3 / -65.3 dB | agrees at every corner |
+| sigma of the path's D, 40 samples at tt | 2.12 % | 1.92 % | agrees |
+| worst THD of 40 samples at tt, 1 kHz | -39.4 dB | -39.6 dB | agrees |
+| lowest v(d), held terminals, ss_hot_low_res | 119.8 mV | 119.8 mV | agrees |
+
+The budget's THD now holds each conveyor's own distortion from studies/drive, which is the lag of the mirrors' diode nodes at the crossover that part 1 found missing, and it agrees with the path at every corner. At ff_cold it reads 3.9 dB worse than the path, so that corner errs on the safe side. Two comparisons of D still miss. At the ss corners the output conveyor's D is under 0.01 % in both runs, 200 times smaller than one sigma of mismatch, and the budget takes it from studies/drive's ramp with the conveyor's nodes held, while the path moves them. The misses stay listed.
+
+The run of part 1 compared the study with the budget of that part, before the mends, and is kept here because it shows what the mends changed.
+
+| figure | simulated | part 1 budget | verdict |
 |---|---|---|---|
 | D of the input conveyor, tt / ss_hot / ff_cold / ss_hot_low_res | +0.036 / +0.027 / +0.062 / +0.040 % | +0.036 / +0.021 / +0.060 / +0.025 % | agrees at every corner |
 | D of the output conveyor, tt / ff_cold | -0.030 / -0.062 % | -0.036 / -0.060 % | agrees |
@@ -224,13 +240,7 @@ studies/conveyor simulates the chosen signal path at w = 1 with both conveyors a
 | lowest v(d), held terminals, ss_hot_low_res | 119.8 mV | 119.8 mV | agrees |
 | THD at 1 kHz, tt / ss_hot / ff_cold / ss_hot_low_res | -67.2 / -64.9 / -69.2 / -65.6 dB | -85.3 / -84.7 / -85.5 / -85.5 dB | misses |
 
-Two faults of the budget showed in this check and are mended.
-
-- The budget took the output conveyor's nfet path as the path's positive half. On that half M2 draws current from s2, which the output conveyor supplies with its pfet pair device, so its positive half is its pfet path. The two conveyors' systematic D therefore cancel in the path instead of adding, and the earlier budget's D of the output conveyor had the wrong sign at tt and ff_cold.
-- The first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V. The budget now reads each copy error from the device data's cascoded stage curves (studies/devices, section stages), which hold the copy's current against its cascode's drain with the cascode bias of benches/mirror_ab.sp, and fits each half-cycle's gain as the study does.
-
-Six comparisons miss and stay listed, two of D and four of the 1 kHz THD. The stage model makes the output conveyor's D the negative of the input conveyor's, while the simulated output conveyor at 1.0 uA reads less at the ss corners, where both figures are under 0.03 %, 60 times smaller than one sigma of mismatch. The 1 kHz THD misses by 16 to 20 dB, because the simulated distortion at 1 kHz is the conveyors' own (their static THD is -80 dB to -95 dB). The mirrors' diode nodes lag when their current falls towards zero at the crossover, and the budget holds no term for that lag yet. The budget's thd row therefore still reads optimistic by this term, and the next part must add it before the thd row can be trusted.
-
+That check found two faults, which part 1 mended. The budget had taken the output conveyor's nfet path as the path's positive half, while on that half the output conveyor supplies s2 with its pfet pair device. And the first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V, so the budget reads each copy error from the device data's cascoded stage curves instead. That stage model still serves the conveyors that are not drawn. The 1 kHz THD then missed by 16 to 20 dB for want of the conveyors' own distortion, which this part adds.
 
 ## What the device data showed
 

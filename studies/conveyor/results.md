@@ -6,9 +6,9 @@ Every figure was printed by ngspice on the SKY130 combined models of PDK_ROOT, w
 
 ## Circuit
 
-Sizes from `hingecells.blocks.sizing.chosen()` (cascoded): R1, R2 and the load are sky130_fd_pr__res_xhigh_po_5p73 of l = 67 um with the body at 0 V, vlo = 0.3 V, M1 of 31 units of nfet_01v8 1 x 0.5/14, and OTA C referenced to s1. Both conveyors are class_ab_cascoded with nfet_01v8 16 x 10/2 and pfet_01v8 12 x 10/2 under cascodes of nfet_01v8 32 x 10/1 and pfet_01v8 12 x 10/1.
+Sizes from `hingecells.blocks.sizing.chosen()` (cascoded_follower): R1, R2 and the load are sky130_fd_pr__res_xhigh_po_5p73 of l = 67 um with the body at 0 V, vlo = 0.3 V, M1 of 31 units of nfet_01v8 1 x 0.5/14, and OTA C referenced to s1. Both conveyors are class_ab_cascoded with nfet_01v8 16 x 10/2 and pfet_01v8 12 x 10/2 under cascodes of nfet_01v8 32 x 10/1 and pfet_01v8 12 x 10/1.
 
-The input conveyor is the drawn mirror_class_ab with sel at 0 V. The replicas of mirror_ab.sp rest each of its pair devices at 0.50 uA, and the sizing's input rest current is 0.50 uA. The output conveyor is mirror_straight, which the driver derives from mirror_class_ab by dropping the inverting copy, the sel inverter and both switches, so it keeps 1038 of the 1116 unit instances, every dummy among them. Its own replicas rest each of its pair devices at the sizing's output rest current, 1.00 uA. Both conveyors share the cascode bias cn and cp.
+The input conveyor is the drawn mirror_class_ab with sel at 0 V. The replicas of mirror_ab.sp rest each of its pair devices at 0.50 uA, and the sizing's input rest current is 0.50 uA. The output conveyor is mirror_straight, which the driver derives from mirror_class_ab by dropping the inverting copy, the sel inverter and both switches, so it keeps 1044 of the 1122 unit instances, every dummy among them. Its own replicas rest each of its pair devices at the sizing's output rest current, 1.00 uA. Both conveyors share the cascode bias cn and cp.
 
 | corner | conditions | peak current 0.3 vdd / R1 | R1 at that voltage |
 |---|---|---|---|
@@ -23,10 +23,10 @@ DC sweep of vin over vcm +- 0.3 vdd in 41 points. Each gain is the least-squares
 
 | corner | D, input conveyor | D, output conveyor | D, path | gains of the path, + / - | lowest v(d) | highest v(d) | time |
 |---|---|---|---|---|---|---|---|
-| tt | +0.0359 % | -0.0304 % | +0.0052 % | 0.99998 / 0.99993 | 0.194 V | 0.422 V | 273 s |
-| ss_hot | +0.0272 % | +0.0047 % | +0.0309 % | 1.00001 / 0.99970 | 0.163 V | 0.474 V | 258 s |
-| ff_cold | +0.0615 % | -0.0618 % | +0.0016 % | 1.00019 / 1.00017 | 0.223 V | 0.383 V | 371 s |
-| ss_hot_low_res | +0.0398 % | -0.0098 % | +0.0285 % | 0.99993 / 0.99965 | 0.120 V | 0.553 V | 293 s |
+| tt | +0.0359 % | -0.0305 % | +0.0051 % | 0.99998 / 0.99993 | 0.194 V | 0.422 V | 276 s |
+| ss_hot | +0.0272 % | +0.0047 % | +0.0309 % | 1.00001 / 0.99970 | 0.163 V | 0.474 V | 306 s |
+| ff_cold | +0.0615 % | -0.0618 % | +0.0016 % | 1.00019 / 1.00017 | 0.223 V | 0.383 V | 354 s |
+| ss_hot_low_res | +0.0398 % | -0.0098 % | +0.0285 % | 0.99993 / 0.99965 | 0.120 V | 0.553 V | 234 s |
 
 ## Distortion at w = 1
 
@@ -34,10 +34,10 @@ THD of vout, harmonics 2 to 9, for a 1 kHz sine of 0.3 vdd peak at vin, two whol
 
 | corner | THD at 1 kHz | static THD | own THD, input conveyor | own THD, output conveyor | input THD | gain at 1 kHz | time |
 |---|---|---|---|---|---|---|---|
-| tt | -67.16 dB | -95.49 dB | -72.39 dB | -74.88 dB | -90.34 dB | 0.99993 | 118 s |
-| ss_hot | -64.86 dB | -81.28 dB | -70.46 dB | -73.75 dB | -88.58 dB | 0.99971 | 122 s |
-| ff_cold | -69.22 dB | -89.97 dB | -71.63 dB | -73.36 dB | -93.11 dB | 1.00012 | 137 s |
-| ss_hot_low_res | -65.60 dB | -82.90 dB | -70.97 dB | -74.08 dB | -89.46 dB | 0.99969 | 140 s |
+| tt | -67.16 dB | -95.70 dB | -72.39 dB | -74.88 dB | -90.34 dB | 0.99993 | 125 s |
+| ss_hot | -64.86 dB | -81.28 dB | -70.48 dB | -73.72 dB | -88.59 dB | 0.99971 | 132 s |
+| ff_cold | -69.22 dB | -89.97 dB | -71.63 dB | -73.36 dB | -92.95 dB | 1.00012 | 113 s |
+| ss_hot_low_res | -65.60 dB | -82.90 dB | -70.97 dB | -74.09 dB | -89.44 dB | 0.99969 | 113 s |
 
 ## Mismatch at tt
 
@@ -45,63 +45,63 @@ THD of vout, harmonics 2 to 9, for a 1 kHz sine of 0.3 vdd peak at vin, two whol
 
 | figure | path | input conveyor | output conveyor |
 |---|---|---|---|
-| mean of D | -0.1442 % | -0.0419 % | -0.0975 % |
-| sigma of D | 1.9600 % | 1.2730 % | 1.3600 % |
-| worst D | +4.5342 % | -2.9849 % | +3.4903 % |
+| mean of D | -0.3165 % | -0.2700 % | -0.0503 % |
+| sigma of D | 2.1188 % | 1.2125 % | 1.3189 % |
+| worst D | -5.0138 % | -3.8454 % | -4.0425 % |
 
-The worst static THD is -40.34 dB, at seed 29. The 1 kHz run of that sample gives a THD of -40.33 dB (own THD -52.99 dB in the input conveyor and -42.54 dB in the output conveyor).
+The worst static THD is -39.43 dB, at seed 29. The 1 kHz run of that sample gives a THD of -39.42 dB (own THD -54.69 dB in the input conveyor and -41.07 dB in the output conveyor).
 
-Seeds 1 and 2 differ by 939.2 nA at most in the output conveyor's current, and seed 1 differs from the nominal deck by 549.4 nA, so each seed draws its own sample.
+Seeds 1 and 2 differ by 737.1 nA at most in the output conveyor's current, and seed 1 differs from the nominal deck by 338.8 nA, so each seed draws its own sample.
 
 The ramp stands in for the DC sweep because ngspice's DC sweep of this path falls back to gmin stepping at every point, on the diode node of whichever mirror carries almost no current, and takes about 7 s a point. On the nominal tt deck the two methods give:
 
 | method | D, path | D, input conveyor | D, output conveyor | static THD |
 |---|---|---|---|---|
-| DC sweep, 41 points | +0.0052 % | +0.0359 % | -0.0304 % | -95.49 dB |
-| ramp, 201 points | +0.0085 % | +0.0387 % | -0.0281 % | -93.13 dB |
+| DC sweep, 41 points | +0.0051 % | +0.0359 % | -0.0305 % | -95.70 dB |
+| ramp, 201 points | +0.0085 % | +0.0387 % | -0.0281 % | -93.14 dB |
 
 | seed | D, path | D, input conveyor | D, output conveyor | static THD |
 |---|---|---|---|---|
-| 1 | -1.8183 % | -0.8936 % | -0.9072 % | -48.24 dB |
-| 2 | +1.3563 % | +1.1891 % | +0.1791 % | -50.69 dB |
-| 3 | -0.2375 % | +0.3326 % | -0.5656 % | -65.62 dB |
-| 4 | +0.6737 % | +0.7908 % | -0.1079 % | -56.62 dB |
-| 5 | -4.3073 % | -2.9849 % | -1.3536 % | -40.63 dB |
-| 6 | -0.5678 % | +0.1174 % | -0.6861 % | -58.03 dB |
-| 7 | +0.4519 % | -0.3888 % | +0.8454 % | -59.96 dB |
-| 8 | +3.5274 % | +2.4008 % | +1.1316 % | -42.53 dB |
-| 9 | +1.2177 % | +0.2993 % | +0.9098 % | -51.51 dB |
-| 10 | -1.8315 % | -1.2481 % | -0.6051 % | -47.96 dB |
-| 11 | -2.5036 % | -1.0534 % | -1.4381 % | -45.40 dB |
-| 12 | +0.5342 % | -0.4460 % | +0.9902 % | -58.89 dB |
-| 13 | -0.4280 % | -1.0763 % | +0.6519 % | -60.13 dB |
-| 14 | +1.0271 % | +2.3803 % | -1.3423 % | -53.11 dB |
-| 15 | +1.3636 % | +0.4376 % | +0.9200 % | -50.72 dB |
-| 16 | -0.3141 % | +1.6248 % | -1.9469 % | -62.24 dB |
-| 17 | -0.2947 % | -1.0526 % | +0.7656 % | -64.01 dB |
-| 18 | +0.7425 % | +1.2017 % | -0.4481 % | -55.77 dB |
-| 19 | -4.2185 % | -2.3304 % | -1.8388 % | -40.93 dB |
-| 20 | -2.4290 % | +0.1661 % | -2.6037 % | -45.64 dB |
-| 21 | -0.9277 % | -0.6871 % | -0.2438 % | -53.83 dB |
-| 22 | +2.1367 % | +2.2752 % | -0.1390 % | -46.79 dB |
-| 23 | +2.8425 % | -0.2682 % | +3.1217 % | -44.27 dB |
-| 24 | -2.2809 % | -0.9698 % | -1.3052 % | -46.23 dB |
-| 25 | +0.8651 % | +0.3960 % | +0.4709 % | -54.54 dB |
-| 26 | -1.9423 % | -1.1802 % | -0.7478 % | -47.71 dB |
-| 27 | -1.1936 % | +0.7865 % | -1.9956 % | -51.73 dB |
-| 28 | -2.1378 % | -2.1281 % | +0.0192 % | -46.75 dB |
-| 29 | +4.5342 % | +1.0386 % | +3.4903 % | -40.34 dB |
-| 30 | -0.9453 % | -1.3189 % | +0.3773 % | -53.93 dB |
-| 31 | -0.5696 % | -0.8990 % | +0.3299 % | -58.50 dB |
-| 32 | +1.7054 % | +1.3799 % | +0.3375 % | -48.76 dB |
-| 33 | +1.2331 % | +1.9224 % | -0.6663 % | -51.55 dB |
-| 34 | -0.5551 % | -0.4654 % | -0.0745 % | -58.65 dB |
-| 35 | -3.5374 % | -0.5909 % | -2.9344 % | -42.40 dB |
-| 36 | +1.1415 % | +0.7511 % | +0.3988 % | -52.25 dB |
-| 37 | +1.2826 % | -0.1612 % | +1.4263 % | -51.17 dB |
-| 38 | +0.9542 % | -0.9507 % | +1.9184 % | -53.44 dB |
-| 39 | -1.2539 % | -0.3671 % | -0.8831 % | -51.38 dB |
-| 40 | +0.9349 % | +0.2960 % | +0.6479 % | -54.00 dB |
+| 1 | -0.5253 % | +0.3087 % | -0.8348 % | -58.09 dB |
+| 2 | +3.5127 % | +2.0310 % | +1.4889 % | -42.51 dB |
+| 3 | -1.3219 % | -1.8240 % | +0.5049 % | -51.01 dB |
+| 4 | +0.7225 % | -0.2956 % | +1.0223 % | -55.88 dB |
+| 5 | +0.4021 % | +0.1514 % | +0.2548 % | -61.13 dB |
+| 6 | +1.1478 % | +1.0053 % | +0.1409 % | -51.74 dB |
+| 7 | +1.6560 % | +0.6802 % | +0.9565 % | -49.08 dB |
+| 8 | +1.8135 % | +0.0197 % | +1.7841 % | -48.20 dB |
+| 9 | +1.9927 % | +1.4897 % | +0.5087 % | -47.35 dB |
+| 10 | -5.0138 % | -3.8454 % | -1.1379 % | -39.48 dB |
+| 11 | +2.4520 % | +0.4444 % | +1.9915 % | -45.67 dB |
+| 12 | -0.5095 % | -0.0301 % | -0.4831 % | -58.09 dB |
+| 13 | +0.0133 % | -0.2215 % | +0.2396 % | -73.09 dB |
+| 14 | +2.1677 % | +1.0788 % | +1.0852 % | -46.63 dB |
+| 15 | +0.8462 % | -0.2252 % | +1.0791 % | -53.72 dB |
+| 16 | +1.7913 % | +0.2916 % | +1.4952 % | -48.28 dB |
+| 17 | +1.3650 % | +0.5020 % | +0.8580 % | -50.70 dB |
+| 18 | -1.4486 % | -2.2955 % | +0.8475 % | -50.28 dB |
+| 19 | -1.8702 % | -0.9867 % | -0.8722 % | -48.01 dB |
+| 20 | -2.9548 % | -1.2200 % | -1.7585 % | -43.83 dB |
+| 21 | -1.4809 % | -0.8461 % | -0.6205 % | -49.97 dB |
+| 22 | -1.2289 % | -0.0385 % | -1.1951 % | -51.19 dB |
+| 23 | -1.7800 % | -0.3336 % | -1.4568 % | -48.12 dB |
+| 24 | -1.1673 % | -1.9348 % | +0.7682 % | -52.20 dB |
+| 25 | -0.8440 % | -0.5300 % | -0.3186 % | -54.76 dB |
+| 26 | -1.2106 % | +0.1935 % | -1.4108 % | -51.69 dB |
+| 27 | -0.6570 % | -1.1845 % | +0.5239 % | -57.01 dB |
+| 28 | -0.7904 % | -0.8610 % | +0.0685 % | -55.23 dB |
+| 29 | -4.8890 % | -0.8608 % | -4.0425 % | -39.43 dB |
+| 30 | -1.7297 % | -0.9687 % | -0.7573 % | -48.59 dB |
+| 31 | +0.4420 % | -0.3139 % | +0.7441 % | -59.88 dB |
+| 32 | -2.4604 % | -0.6722 % | -1.8127 % | -45.42 dB |
+| 33 | -1.8607 % | -0.5106 % | -1.3678 % | -48.05 dB |
+| 34 | +0.5088 % | -0.8974 % | +1.4102 % | -58.99 dB |
+| 35 | +3.4332 % | +2.1309 % | +1.2812 % | -42.73 dB |
+| 36 | -1.8513 % | -0.2063 % | -1.6715 % | -47.85 dB |
+| 37 | +2.5331 % | +1.7233 % | +0.8219 % | -45.33 dB |
+| 38 | -4.7482 % | -2.1290 % | -2.6303 % | -39.87 dB |
+| 39 | +1.7842 % | +1.2138 % | +0.5513 % | -48.39 dB |
+| 40 | -0.9018 % | -0.8318 % | -0.0683 % | -54.44 dB |
 
 ## Design review R19: peak current with OTA A's real swing
 
@@ -134,24 +134,24 @@ Figures beside `hingecells.analysis.check_figures(corner)`. D and sigma of D agr
 
 | corner | figure | simulated | budget | verdict |
 |---|---|---|---|---|
-| tt | D, input conveyor | +0.0359 % | +0.0360 % | agrees (ratio 1.00) |
-| tt | D, output conveyor | -0.0304 % | -0.0360 % | agrees (ratio 0.84) |
-| tt | THD at 1 kHz | -67.2 dB | -85.3 dB | miss: amplitude ratio 8.12 |
+| tt | D, input conveyor | +0.0359 % | +0.0390 % | agrees (ratio 0.92) |
+| tt | D, output conveyor | -0.0305 % | -0.0270 % | agrees (ratio 1.13) |
+| tt | THD at 1 kHz | -67.2 dB | -66.3 dB | agrees (amplitude ratio 0.90) |
 | tt | peak current | 22.85 uA | 22.85 uA | agrees (ratio 1.0000) |
-| ss_hot | D, input conveyor | +0.0272 % | +0.0213 % | agrees (ratio 1.28) |
-| ss_hot | D, output conveyor | +0.0047 % | -0.0213 % | miss: sign differs (ratio -0.22) |
-| ss_hot | THD at 1 kHz | -64.9 dB | -84.7 dB | miss: amplitude ratio 9.82 |
+| ss_hot | D, input conveyor | +0.0272 % | +0.0298 % | agrees (ratio 0.91) |
+| ss_hot | D, output conveyor | +0.0047 % | +0.0090 % | miss: ratio 0.53 |
+| ss_hot | THD at 1 kHz | -64.9 dB | -64.8 dB | agrees (amplitude ratio 1.00) |
 | ss_hot | peak current | 17.88 uA | 17.88 uA | agrees (ratio 1.0000) |
-| ff_cold | D, input conveyor | +0.0615 % | +0.0595 % | agrees (ratio 1.03) |
-| ff_cold | D, output conveyor | -0.0618 % | -0.0596 % | agrees (ratio 1.04) |
-| ff_cold | THD at 1 kHz | -69.2 dB | -85.5 dB | miss: amplitude ratio 6.50 |
+| ff_cold | D, input conveyor | +0.0615 % | +0.0656 % | agrees (ratio 0.94) |
+| ff_cold | D, output conveyor | -0.0618 % | -0.0570 % | agrees (ratio 1.08) |
+| ff_cold | THD at 1 kHz | -69.2 dB | -65.3 dB | agrees (amplitude ratio 0.64) |
 | ff_cold | peak current | 29.57 uA | 29.57 uA | agrees (ratio 1.0000) |
-| ss_hot_low_res | D, input conveyor | +0.0398 % | +0.0250 % | agrees (ratio 1.59) |
-| ss_hot_low_res | D, output conveyor | -0.0098 % | -0.0250 % | miss: ratio 0.39 |
-| ss_hot_low_res | THD at 1 kHz | -65.6 dB | -85.5 dB | miss: amplitude ratio 9.85 |
+| ss_hot_low_res | D, input conveyor | +0.0398 % | +0.0407 % | agrees (ratio 0.98) |
+| ss_hot_low_res | D, output conveyor | -0.0098 % | -0.0050 % | miss: ratio 1.96 |
+| ss_hot_low_res | THD at 1 kHz | -65.6 dB | -65.3 dB | agrees (amplitude ratio 0.96) |
 | ss_hot_low_res | peak current | 24.19 uA | 24.19 uA | agrees (ratio 1.0000) |
-| tt | sigma of D, path, 40 samples | 1.9600 % | 1.9225 % | agrees (ratio 1.02) |
-| tt | THD at 1 kHz, worst of 40 | -40.3 dB | -40.0 dB | agrees (amplitude ratio 0.96) |
+| tt | sigma of D, path, 40 samples | 2.1188 % | 1.9225 % | agrees (ratio 1.10) |
+| tt | THD at 1 kHz, worst of 40 | -39.4 dB | -39.6 dB | agrees (amplitude ratio 1.02) |
 | ss_hot_low_res | lowest v(d), held terminals | 119.8 mV | 119.8 mV | agrees (-0.0 mV) |
 
-The run took 19.5 minutes.
+The run took 17.9 minutes.
