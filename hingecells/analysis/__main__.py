@@ -68,7 +68,7 @@ def terms(tables: dict[str, dict[str, Row]]) -> list[str]:
             continue
         lines.append(f"  {name}" + (f" ({rows[0].note})" if rows[0].note else ""))
         for term in rows[0].terms:
-            values = "".join(f"{figure(row.terms.get(term, math.nan)):>16}" for row in rows)
+            values = "".join(f"{figure(row.terms[term]) if term in row.terms else '-':>16}" for row in rows)
             lines.append(f"    {term:<48}{values}")
     return lines
 
