@@ -144,10 +144,33 @@ def test_an_unknown_loop_is_refused(core):
 
 def test_behavioural_gain_and_pole_describe_one_pole(core):
     figures = core.behavioural("tt")
-    for loop in ("B", "C", "D"):
+    for loop in ("B", "D"):
         model_loop = core.loop_gain(loop, core.corner("tt"), 31, "rest")
         gain, pole = figures[loop]["gain"], figures[loop]["pole"]
         assert abs(model_loop.amplifier(pole)) == pytest.approx(gain / math.sqrt(2), rel=0.02)
+
+
+def test_behavioural_ota_c_leaves_the_sign_mirror_to_the_deck(core):
+    corner = core.corner("tt")
+    model_loop = core.loop_gain("C", corner, 31, "rest")
+    parameters = model_loop.parameters
+    figures = core.behavioural("tt")["C"]
+    print(f"OTA C: first stage {figures['gain']:.4g}, loop at DC {model_loop.magnitude(1e-2):.4g}")
+    assert figures["gain"] == pytest.approx(parameters["gm1"] / parameters["gh"], rel=1e-12)
+    through_mirror = figures["gain"] * parameters["gm2"] / parameters["go"]
+    assert through_mirror == pytest.approx(model_loop.magnitude(1e-2), rel=1e-6)
+    assert abs(model_loop.amplifier(figures["pole"])) == pytest.approx(through_mirror / math.sqrt(2), rel=0.02)
+
+
+def test_the_slope_row_takes_the_worse_sign(core):
+    corner = core.corner("tt")
+    row = core.slope_row(corner)
+    terms = row.terms
+    negative = terms["OTA D at w = -1"] + terms["OTA C at w = -1"]
+    assert terms["OTA C at w = -1"] == pytest.approx(1 / core.loop_gain("C", corner, 31, "rest").magnitude(1e-2))
+    assert terms["OTA D at w = -1"] < terms["OTA D loop gain"]
+    base = terms["divider ratio"] + terms["OTA B at w = 0"]
+    assert row.value == pytest.approx(base + max(terms["OTA D loop gain"], negative), rel=1e-12)
 
 
 def test_check_figures_hold_every_key_the_study_reads(core):
@@ -186,3 +209,10 @@ def test_class_a_noise_is_its_conveyors_bias_noise(data):
     assert row.terms["input conveyor"] == pytest.approx(456, rel=0.05)
     assert row.terms["R1"] == pytest.approx(35.0, rel=0.02)
     assert row.terms["OTA C"] < 60
+
+
+@pytest.mark.parametrize("positive, negative, expected", [(0.004, 0.001, 0.004), (0.001, 0.004, 0.005)])
+def test_the_full_scale_error_is_the_worse_sign_in_either_order(positive, negative, expected):
+    from hingecells.analysis.copy_free import full_scale_error
+    terms = {"OTA D loop gain": positive, "OTA D at w = -1": negative, "OTA C at w = -1": 0.001}
+    assert full_scale_error(terms) == pytest.approx(expected)

@@ -22,6 +22,11 @@ STRING_CURRENT = 1.0e-6
 STRING_AREA = 3000.0
 
 
+def full_scale_error(terms: dict[str, float]) -> float:
+    """The worse of the two signs at full scale: OTA D at w = 1, or OTA D and OTA C at w = -1."""
+    return max(terms["OTA D loop gain"], terms["OTA D at w = -1"] + terms["OTA C at w = -1"])
+
+
 class CopyFreeBudget(Budget):
     """Every row of the copy-free core at every corner.
 
@@ -92,16 +97,23 @@ class CopyFreeBudget(Budget):
                    note="terms in uVrms, summed in power, and OTA D's gain 1 + R/Rs + R/Ron1")
 
     def slope_row(self, corner: Corner) -> Row:
-        """The divider's residual, OTA D's loop gain at w = 1 and OTA B's at w = 0, where it is worst."""
+        """The divider's residual, OTA B's term at w = 0, and the worse of the two signs at full scale.
+
+        At w = 1 only OTA D's loop gain counts. At w = -1 M2 is off, so OTA D's loop sees the sink
+        alone, and the current passes the sign mirror, whose loop through OTA C adds its own error.
+        """
         worst, _ = self.array.worst()
-        loop_d = self.loop_gain("D", corner, 31, "rest")
         loop_b = self.loop_gain("B", corner, 0, "rest")
         terms = {"divider ratio": worst / STEPS,
-                 "OTA D loop gain": 1 / loop_d.magnitude(DC_FREQUENCY),
+                 "OTA D loop gain": 1 / self.loop_gain("D", corner, 31, "rest").magnitude(DC_FREQUENCY),
+                 "OTA D at w = -1": 1 / self.loop_gain("D", corner, 0, "rest").magnitude(DC_FREQUENCY),
+                 "OTA C at w = -1": 1 / self.loop_gain("C", corner, 31, "rest").magnitude(DC_FREQUENCY),
                  "OTA B at w = 0": (1 + corner.r1 / self.sink(corner)) * corner.ron1 / corner.r1
                  / abs(loop_b.amplifier(DC_FREQUENCY))}
-        return Row("slope_error", sum(terms.values()), LIMITS["slope_error"], terms,
-                   note="added by magnitude; the array's residual is that of the drawn unit_array")
+        value = terms["divider ratio"] + terms["OTA B at w = 0"] + full_scale_error(terms)
+        return Row("slope_error", value, LIMITS["slope_error"], terms,
+                   note="divider, OTA B and the worse sign, added by magnitude; the array's residual is that of "
+                        "the drawn unit_array")
 
     def d_spectrum(self, corner: Corner) -> np.ndarray:
         """Harmonics 2 to 9 of v(d) in V along a sine of the peak in M1, from the quadratic fit of its curve."""
@@ -305,18 +317,24 @@ class CopyFreeBudget(Budget):
 
     # Figures for the transistor-level check
     def behavioural(self, corner_name: str) -> dict:
-        """Each OTA's DC gain and dominant pole, for a behavioural model of one pole."""
+        """Each OTA's DC gain and dominant pole, for a behavioural model of one pole.
+
+        OTA B and OTA D include their output stages, since the model drives their node directly.
+        OTA C's gain is its first stage alone, because the study simulates the sign mirror, whose
+        pair is the second stage of OTA C's loop, and would otherwise count that stage twice.
+        """
         corner = self.corner(corner_name)
         result = {}
         for loop in ("B", "C", "D"):
             model = self.loop_gain(loop, corner, 31, "rest")
             gain = abs(model.amplifier(DC_FREQUENCY))
+            first = model.parameters["gm1"] / model.parameters["gh"]
             frequency = np.logspace(-2, 8, 2001)
             magnitude = np.array([abs(model.amplifier(value)) for value in frequency])
             below = np.flatnonzero(magnitude < gain / math.sqrt(2))
             if below.size == 0:
                 raise BudgetError(f"OTA {loop} at {corner_name} has no pole below 100 MHz")
-            result[loop] = {"gain": gain, "pole": float(frequency[below[0]])}
+            result[loop] = {"gain": first if loop == "C" else gain, "pole": float(frequency[below[0]])}
         return result
 
     def check_figures(self, corner_name: str, amplifier: dict | None = None) -> dict:

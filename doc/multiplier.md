@@ -158,7 +158,7 @@ The stretch rows thd_negative and slope_error_mismatch are not in the budget. th
 |---|---|
 | quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current, and in the copy-free core the DC of R2 and its sink and of the next block's R1 |
 | noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits. In the copy-free core the sinks add 4kT/Rs each and OTA D is referred with 1 + R/Rs + R/Ron1 |
-| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles, and 1/T at DC of the loops of OTA A, C and D. A drawn conveyor's half-cycle gains come from conveyors.json |
+| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles, and 1/T at DC of the loops of OTA A, C and D. A drawn conveyor's half-cycle gains come from conveyors.json. In the copy-free core the row adds the divider, OTA B's error at w = 0 and the worse of the two signs at full scale. At w = 1 that is 1/T of OTA D's loop at code 011111. At w = -1 M2 is off, so OTA D's loop sees its sink alone, and the current also passes the sign mirror, so the row takes 1/T of OTA D's loop at code 000000 plus 1/T of OTA C's loop at code 111111 |
 | thd | each drawn conveyor's own distortion with ideal drive from conveyors.json (harmonics 2 to 9 summed in power), plus the harmonics of the pair's gate drive, each times the loop node's admittance over the loop's forward gain at that harmonic's frequency, all added in phase. A conveyor that is not drawn takes the step model 0.217 D of its systematic half-cycle difference D instead of an own term. The copy-free core's only term is OTA B's error at the harmonics of v(d), which OTA D fails to copy onto s2 |
 | thd_mismatch | the thd terms plus 0.217 times 2.38 sigma of D, the median of the worst of 40 normal samples, with sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies, plus the bend of the M1 to M2 ratio with v(d) at 2.38 sigma of their threshold difference |
 | offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt. In the copy-free core, OTA B's and OTA D's pairs, the R2 to sink ratio and vlo's string, with a gain of 1 + R/Rs |
