@@ -162,15 +162,16 @@ def test_behavioural_ota_c_leaves_the_sign_mirror_to_the_deck(core):
     assert abs(model_loop.amplifier(figures["pole"])) == pytest.approx(through_mirror / math.sqrt(2), rel=0.02)
 
 
-def test_the_slope_row_takes_the_worse_sign(core):
+def test_the_slope_row_takes_the_worst_weight(core):
     corner = core.corner("tt")
     row = core.slope_row(corner)
     terms = row.terms
-    negative = terms["OTA D at w = -1"] + terms["OTA C at w = -1"]
+    negative = terms["OTA D at w = -1"] + terms["OTA C at w = -1"] + 2 * terms["OTA B at w = -1"]
+    assert terms["OTA B at w = -1"] > terms["OTA B at w = 0"]
     assert terms["OTA C at w = -1"] == pytest.approx(1 / core.loop_gain("C", corner, 31, "rest").magnitude(1e-2))
     assert terms["OTA D at w = -1"] < terms["OTA D loop gain"]
-    base = terms["divider ratio"] + terms["OTA B at w = 0"]
-    assert row.value == pytest.approx(base + max(terms["OTA D loop gain"], negative), rel=1e-12)
+    worst = max(terms["OTA D loop gain"], terms["OTA B at w = 0"], negative)
+    assert row.value == pytest.approx(terms["divider ratio"] + worst, rel=1e-12)
 
 
 def test_check_figures_hold_every_key_the_study_reads(core):
@@ -211,8 +212,12 @@ def test_class_a_noise_is_its_conveyors_bias_noise(data):
     assert row.terms["OTA C"] < 60
 
 
-@pytest.mark.parametrize("positive, negative, expected", [(0.004, 0.001, 0.004), (0.001, 0.004, 0.005)])
-def test_the_full_scale_error_is_the_worse_sign_in_either_order(positive, negative, expected):
-    from hingecells.analysis.copy_free import full_scale_error
-    terms = {"OTA D loop gain": positive, "OTA D at w = -1": negative, "OTA C at w = -1": 0.001}
-    assert full_scale_error(terms) == pytest.approx(expected)
+# Expect OTA B's term twice at w = -1, so that counting it once reads 0.004 in the second case
+@pytest.mark.parametrize("positive, negative, ota_b, expected", [(0.006, 0.001, 0.001, 0.006),
+                                                                 (0.003, 0.001, 0.002, 0.006)])
+def test_the_worst_weight_error_takes_either_sign_in_either_order(positive, negative, ota_b, expected):
+    from hingecells.analysis.copy_free import weight_errors, worst_weight_error
+    terms = {"OTA D loop gain": positive, "OTA D at w = -1": negative, "OTA C at w = -1": 0.001, "OTA B at w = 0": 0.0005,
+             "OTA B at w = -1": ota_b}
+    assert worst_weight_error(terms) == pytest.approx(expected)
+    assert weight_errors(terms)["w = 0"] == 0.0005

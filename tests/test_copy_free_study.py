@@ -59,7 +59,7 @@ def test_each_code_steps_the_gates_at_the_start_of_its_segment(study):
 
 # Divider and resistors
 
-@pytest.mark.parametrize("name", ["copy_free_60k", "copy_free_100k", "copy_free_150k"])
+@pytest.mark.parametrize("name", ["copy_free_60k", "copy_free_100k", "copy_free_150k", "copy_free_185k"])
 def test_the_divider_holds_every_position_as_units_in_series(study, name):
     sizes = study.candidate(name)
     text = study.divider_text(sizes)
@@ -82,7 +82,7 @@ def test_the_linear_divider_has_one_resistor_a_unit(study):
     assert all(line.endswith(" 1234.5") for line in resistors)
 
 
-@pytest.mark.parametrize("name", ["copy_free_60k", "copy_free_100k", "copy_free_150k"])
+@pytest.mark.parametrize("name", ["copy_free_60k", "copy_free_100k", "copy_free_150k", "copy_free_185k"])
 def test_the_sink_length_follows_the_sink_ratio(study, name):
     sizes = study.candidate(name)
     whole, sink = study.segments(sizes)
@@ -212,8 +212,12 @@ def test_the_range_of_vd_takes_the_extremes_of_both_codes_in_either_order(study)
 def test_samples_go_to_the_reference_candidate_when_all_would_take_too_long(study):
     quick = {name: 10.0 for name in study.NAMES}
     chosen, estimate, reason = study.sampled_candidates(quick)
-    assert chosen == list(study.NAMES) and estimate == pytest.approx(3 * 10.0 * 40 / 3 / 60)
-    slow = {name: 70.0 for name in study.NAMES}
+    assert chosen == list(study.NAMES) and estimate == pytest.approx(len(study.NAMES) * 10.0 * 40 / study.WORKERS / 60)
+    # Expect the limit to fall at 90 s a sine, with six workers and four candidates
+    edge = study.SAMPLE_MINUTES * 60 * study.WORKERS / (len(study.NAMES) * study.SAMPLES)
+    chosen, estimate, reason = study.sampled_candidates({name: 0.99 * edge for name in study.NAMES})
+    assert chosen == list(study.NAMES)
+    slow = {name: 1.01 * edge for name in study.NAMES}
     chosen, estimate, reason = study.sampled_candidates(slow)
     assert chosen == [study.REFERENCE] and estimate > study.SAMPLE_MINUTES and study.REFERENCE in reason
 
@@ -285,7 +289,9 @@ def point(study, **changes):
                "highest_vd": 0.443, "peak": 9.0e-6, "ron1": 10500.0}
     figures.update(changes)
     amplifiers = {name: {"gain": 100.0, "pole": 500.0} for name in "BCD"}
-    return study.Point(amplifiers, figures, {"OTA D loop gain": 0.006, "OTA B at w = 0": 0.004},
+    terms = {"OTA D loop gain": 0.006, "OTA D at w = -1": 0.002, "OTA C at w = -1": 0.0015, "OTA B at w = -1": 0.004,
+             "OTA B at w = 0": 0.004}
+    return study.Point(amplifiers, figures, terms,
                        {"divider ratio": 1e-4}, 0.342857, 60000.0, 36923.0, 1.8, [])
 
 
@@ -293,6 +299,7 @@ def simulated(study, given: dict) -> dict:
     """One corner's figures equal to the budget's."""
     slopes = {code: study.code_weight(code) for code in study.all_codes()}
     slopes["011111"] -= 0.006
+    slopes["111111"] += 0.0115
     slopes["000000"] = slopes["100000"] = 0.004
     noise = dict(given["noise_terms"])
     ota_d = noise.pop("OTA D")
@@ -325,7 +332,7 @@ def test_figures_equal_to_the_budget_meet_every_row(study):
     figures = figures_table(study, simulated(study, given.figures), {"1": -80.0, "2": -81.0})
     points = {"copy_free_60k": {corner: given for corner in study.CORNERS}}
     rows = study.comparison_rows(figures, points)
-    assert len(rows) == 4 * 17 + 1
+    assert len(rows) == 4 * 18 + 1
     missed = [(row.corner, row.figure, row.ratio) for row in rows if not row.met]
     assert not missed, missed
     print(f"{len(rows)} rows met")
@@ -339,6 +346,42 @@ def test_a_doubled_noise_share_and_a_swapped_gain_are_missed(study):
     rows = study.comparison_rows(figures_table(study, values), {"copy_free_60k": {c: given for c in study.CORNERS}})
     missed = {row.figure for row in rows if not row.met}
     assert missed == {"noise, M1 channel", "gain from OTA D's input"}
+
+
+@pytest.mark.parametrize("error", [-0.0115, 0.023, 0.0035, 0.0068])
+def test_a_wrong_sign_or_size_at_w_minus_1_is_missed(study, error):
+    given = point(study)
+    values = simulated(study, given.figures)
+    values["slopes"]["111111"] = -1.0 + error
+    rows = study.comparison_rows(figures_table(study, values), {"copy_free_60k": {c: given for c in study.CORNERS}})
+    missed = {row.figure for row in rows if not row.met}
+    assert "slope error at w = -1" in missed
+    assert missed <= {"slope error at w = -1", "slope error, worst of 62 codes"}
+
+
+def test_the_worst_code_is_held_against_the_worse_sign(study):
+    given = point(study)
+    given.slope_terms["OTA D at w = -1"] = 0.009
+    values = simulated(study, given.figures)
+    values["slopes"]["011111"] = 1.0
+    values["slopes"]["111111"] = -1.0 + 0.0185
+    rows = study.comparison_rows(figures_table(study, values), {"copy_free_60k": {c: given for c in study.CORNERS}})
+    worst = [row for row in rows if row.figure == "slope error, worst of 62 codes"]
+    assert worst[0].budget == pytest.approx(0.009 + 0.0015 + 2 * 0.004) and "at 111111" in worst[0].note
+    assert {row.figure for row in rows if not row.met} == {"slope error at w = 1"}
+
+
+def test_the_slope_terms_at_the_behavioural_gains_keep_the_budgets_own(study):
+    point = study.budget_points(["copy_free_60k"], ["tt"])["copy_free_60k"]["tt"]
+    terms, own = point.slope_terms, point.slope_own
+    print("behavioural:", {name: f"{value:.5f}" for name, value in terms.items()})
+    print("own model:", {name: f"{value:.5f}" for name, value in own.items()})
+    for name in ("OTA D loop gain", "OTA C at w = -1", "OTA B at w = -1"):
+        assert terms[name] == pytest.approx(own[name], rel=1e-9)
+
+    # Expect OTA D's own gain to rise at code 000000, where its output stage sees the sink alone
+    assert own["OTA D at w = -1"] < terms["OTA D at w = -1"] < 1.25 * own["OTA D at w = -1"]
+    assert terms["OTA D at w = -1"] < terms["OTA D loop gain"]
 
 
 def test_a_range_of_vd_on_the_wrong_side_of_vlo_is_missed(study):

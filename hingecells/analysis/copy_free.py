@@ -22,9 +22,21 @@ STRING_CURRENT = 1.0e-6
 STRING_AREA = 3000.0
 
 
-def full_scale_error(terms: dict[str, float]) -> float:
-    """The worse of the two signs at full scale: OTA D at w = 1, or OTA D and OTA C at w = -1."""
-    return max(terms["OTA D loop gain"], terms["OTA D at w = -1"] + terms["OTA C at w = -1"])
+def weight_errors(terms: dict[str, float]) -> dict[str, float]:
+    """The OTA terms' error at w = 1, 0 and -1.
+
+    OTA B's error moves s1, and OTA D carries that movement onto s2. At w = 1 the two cancel, at
+    w = 0 s1's movement alone reaches vout, and at w = -1 both add, so OTA B counts (1 - w) times,
+    each time at the gain it has with the code's load on d.
+    """
+    return {"w = 1": terms["OTA D loop gain"],
+            "w = 0": terms["OTA B at w = 0"],
+            "w = -1": terms["OTA D at w = -1"] + terms["OTA C at w = -1"] + 2 * terms["OTA B at w = -1"]}
+
+
+def worst_weight_error(terms: dict[str, float]) -> float:
+    """The largest of the OTA terms' errors at w = 1, 0 and -1."""
+    return max(weight_errors(terms).values())
 
 
 class CopyFreeBudget(Budget):
@@ -97,22 +109,23 @@ class CopyFreeBudget(Budget):
                    note="terms in uVrms, summed in power, and OTA D's gain 1 + R/Rs + R/Ron1")
 
     def slope_row(self, corner: Corner) -> Row:
-        """The divider's residual, OTA B's term at w = 0, and the worse of the two signs at full scale.
+        """The divider's residual and the largest of the OTA terms' errors at w = 1, 0 and -1.
 
         At w = 1 only OTA D's loop gain counts. At w = -1 M2 is off, so OTA D's loop sees the sink
-        alone, and the current passes the sign mirror, whose loop through OTA C adds its own error.
+        alone, the current passes the sign mirror, whose loop through OTA C adds its own error, and
+        OTA B's term counts twice, at its gain with all of M2n on d.
         """
         worst, _ = self.array.worst()
-        loop_b = self.loop_gain("B", corner, 0, "rest")
+        ota_b = {code: (1 + corner.r1 / self.sink(corner)) * corner.ron1 / corner.r1
+                 / abs(self.loop_gain("B", corner, code, "rest").amplifier(DC_FREQUENCY)) for code in (0, 31)}
         terms = {"divider ratio": worst / STEPS,
                  "OTA D loop gain": 1 / self.loop_gain("D", corner, 31, "rest").magnitude(DC_FREQUENCY),
                  "OTA D at w = -1": 1 / self.loop_gain("D", corner, 0, "rest").magnitude(DC_FREQUENCY),
                  "OTA C at w = -1": 1 / self.loop_gain("C", corner, 31, "rest").magnitude(DC_FREQUENCY),
-                 "OTA B at w = 0": (1 + corner.r1 / self.sink(corner)) * corner.ron1 / corner.r1
-                 / abs(loop_b.amplifier(DC_FREQUENCY))}
-        value = terms["divider ratio"] + terms["OTA B at w = 0"] + full_scale_error(terms)
+                 "OTA B at w = 0": ota_b[0], "OTA B at w = -1": ota_b[31]}
+        value = terms["divider ratio"] + worst_weight_error(terms)
         return Row("slope_error", value, LIMITS["slope_error"], terms,
-                   note="divider, OTA B and the worse sign, added by magnitude; the array's residual is that of "
+                   note="divider and the worst of w = 1, 0 and -1, added by magnitude; the array's residual is that of "
                         "the drawn unit_array")
 
     def d_spectrum(self, corner: Corner) -> np.ndarray:

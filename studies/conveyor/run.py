@@ -593,14 +593,14 @@ def divider_job(sizes: Multiplier, corner: Corner, label: str) -> dict:
     return {**{name: figures[name] for name in names}, "elapsed": elapsed}
 
 
-def run_all(jobs: dict[tuple, tuple], follow=None, describe=None) -> dict[tuple, dict]:
-    """Run (function, arguments) jobs, WORKERS ngspice runs at once, and report each as it ends.
+def run_all(jobs: dict[tuple, tuple], follow=None, describe=None, workers: int = WORKERS) -> dict[tuple, dict]:
+    """Run (function, arguments) jobs, workers ngspice runs at once, and report each as it ends.
 
     follow, when given, is called with the results after each job and returns further jobs to queue.
     describe, when given, replaces summary in the line printed for each result.
     """
     results = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         pending = {pool.submit(function, *arguments): key for key, (function, arguments) in jobs.items()}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)

@@ -7,7 +7,7 @@
 .control
 * Keep the ramps on a uniform grid, each after its settling time
 save v(vin) v(vout) v(d)
-tran %STEP% %STOP% 0 %STEP%
+tran %STEP% %STOP% 0 %MAXSTEP%
 linearize v(vin) v(vout) v(d)
 wrdata ramps.txt v(vin) v(vout) v(d)
 .endc

@@ -23,6 +23,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hingecells.analysis.budget import integrated_number  # noqa: E402
+from hingecells.analysis.copy_free import weight_errors, worst_weight_error  # noqa: E402
 from hingecells.analysis.noise import thermal_source  # noqa: E402
 from hingecells.blocks.sizing import CANDIDATES, Multiplier  # noqa: E402
 from hingecells.measure import MeasureError  # noqa: E402
@@ -45,12 +46,15 @@ Corner = conveyor.Corner
 COMMAND = ".venv/bin/python studies/copy_free/run.py"
 FIGURES = HERE / "figures.json"
 RESULTS = HERE / "results.md"
-NAMES = ("copy_free_60k", "copy_free_100k", "copy_free_150k")
+NAMES = ("copy_free_60k", "copy_free_100k", "copy_free_150k", "copy_free_185k")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_hot_low_res")
 REFERENCE = "copy_free_60k"
 SEED = 1
 SAMPLES = 40
-WORKERS = conveyor.WORKERS
+
+# Run six decks at once, twice the conveyor study's three, since the ramps with their shorter
+# time step take about 6 minutes each and the study runs outside CI.
+WORKERS = 6
 MINUTES = 30
 SAMPLE_MINUTES = 40
 DIGITS = 6
@@ -64,6 +68,11 @@ SWEEP_POINTS = 11
 RAMP_SETTLE = 1e-3
 RAMP_TIME = 10e-3
 RAMP_POINTS = 101
+
+# Limit each ramp's time step to a fifth of its grid. At the grid's 100 us the b5 = 1 ramps of
+# copy_free_60k at tt jumped at one zero crossing into a state with s2 at 3.4 V, which the kit's
+# voltage-dependent res_xhigh_po model admits, and stayed there for every later code.
+RAMP_SUBSTEPS = 5
 EDGE = 1e-6
 NOISE_LOW = 10.0
 NOISE_HIGH = 1e5
@@ -94,6 +103,7 @@ AMPLIFIERS = ("B", "C", "D")
 RECORD_RELATIVE = 1e-5
 
 # Noise groups of the budget, then the devices the budget leaves out
+SLOPE_TERMS = ("OTA D loop gain", "OTA D at w = -1", "OTA C at w = -1", "OTA B at w = -1", "OTA B at w = 0")
 NOISE_TERMS = ("R1", "R2", "sink at s1", "sink at s2", "M1 channel", "M2 channel", "OTA D")
 NOISE_GROUPS = (
     ("R1", r"r\.xr1_\d+\.|rthermal_r1$"),
@@ -189,8 +199,14 @@ def budget_point(budget, sizes: Multiplier, corner: str) -> Point:
     sink = budget.sink(point)
 
     # Take the slope row's OTA terms at the gains the decks simulate
+    mirror = budget.loop_gain("C", point, 31, "rest").parameters
     terms = {"OTA D loop gain": 1 / (amplifiers["D"]["gain"] * budget.feedback_d(point, 31)),
+             "OTA D at w = -1": 1 / (amplifiers["D"]["gain"] * budget.feedback_d(point, 0)),
+             "OTA C at w = -1": 1 / (amplifiers["C"]["gain"] * mirror["gm2"] / mirror["go"]),
              "OTA B at w = 0": (1 + point.r1 / sink) * point.ron1 / point.r1 / amplifiers["B"]["gain"]}
+
+    # Give OTA B one gain, that of code 31, at both weights, as the decks do
+    terms["OTA B at w = -1"] = terms["OTA B at w = 0"]
     return Point(amplifiers, figures, terms, dict(budget.slope_row(point).terms), budget.vlo(corner), point.r1,
                  sink, point.vdd, budget.amplifier_noise(sizes.ota_d, corner))
 
@@ -448,7 +464,8 @@ def codes_deck(sizes, corner, point, sign: int) -> str:
     step = RAMP_TIME / (RAMP_POINTS - 1)
     core = core_text(sizes, corner, point, codes[0], ramp_wave(corner, len(codes)))
     core = core.replace(bits_text(codes[0], corner.vdd), ramp_bits(codes, corner.vdd))
-    return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "STOP": f"{segment_start(len(codes)):.10g}"})
+    return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "MAXSTEP": f"{step / RAMP_SUBSTEPS:.10g}",
+                                  "STOP": f"{segment_start(len(codes)):.10g}"})
 
 
 def operating_deck(sizes, corner, point) -> str:
@@ -818,10 +835,13 @@ def comparison_rows(figures: dict, points: dict[str, dict[str, Point]]) -> list[
             code = worst_code(slopes)
             terms = point.slope_terms
             rows.append(ratio_row(name, corner, "slope error, worst of 62 codes", abs(slope_error(slopes, code)),
-                                  terms["OTA D loop gain"] + terms["OTA B at w = 0"], SLOPE_RANGE,
+                                  worst_weight_error(terms), SLOPE_RANGE,
                                   note=f"at {code}; budget's row less its drawn-array term"))
             rows.append(ratio_row(name, corner, "slope error at w = 1", slope_error(slopes, CODE_W1),
                                   -terms["OTA D loop gain"], SLOPE_RANGE, note="budget: minus its OTA D term"))
+            rows.append(ratio_row(name, corner, "slope error at w = -1", slope_error(slopes, CODE_MINUS),
+                                  weight_errors(terms)["w = -1"], SLOPE_RANGE,
+                                  note="budget: OTA D at code 000000, OTA C, and OTA B twice"))
             rows.append(ratio_row(name, corner, "slope at w = 0", slopes[ZERO_CODES[0]], terms["OTA B at w = 0"],
                                   SLOPE_RANGE, note="code 000000; budget: its OTA B term"))
 
@@ -1024,19 +1044,22 @@ def slope_section(figures: dict, points) -> list[str]:
     lines += table(["candidate", "corner", "error at w = 1", "error at w = -1", "worst positive code",
                     "worst negative code", "slope at 000000 / 100000", f"ramp less DC sweep at 011111, within "
                     f"{RAMP_AGREEMENT:g}"], rows)
-    lines += ["The budget's slope row adds its terms by magnitude. The comparison takes the OTA terms at the "
-              "behavioural gains, and the row's own terms stand beside them.", ""]
+    lines += ["The budget's slope row adds the divider to the largest of the OTA terms' errors at w = 1, 0 and -1. "
+              "At w = 1 that is OTA D's term at code 011111, at w = 0 OTA B's term, and at w = -1 OTA D's term at "
+              "code 000000, OTA C's term and OTA B's term twice, since OTA D carries s1's movement onto s2. The "
+              "comparison takes the OTA terms at the behavioural gains, and the row's own terms stand beside them.",
+              ""]
     rows = []
     for name, entry in ordered(figures):
         for corner, _ in ordered_corners(entry):
             point = points[name][corner]
             own = point.slope_own
-            rows.append([name, corner, f"{point.slope_terms['OTA D loop gain']:.6f}",
-                         f"{point.slope_terms['OTA B at w = 0']:.6f}", f"{own.get('OTA D loop gain', math.nan):.6f}",
-                         f"{own.get('OTA B at w = 0', math.nan):.6f}", f"{own.get('divider ratio', math.nan):.6f}",
-                         f"{point.figures['slope_error']:.6f}"])
-    lines += table(["candidate", "corner", "OTA D term", "OTA B term at w = 0", "OTA D term, own model",
-                    "OTA B term at w = 0, own model", "drawn-array term", "row"], rows)
+            terms = point.slope_terms
+            rows.append([name, corner] + [f"{terms[term]:.6f}" for term in SLOPE_TERMS]
+                        + [f"{own.get(term, math.nan):.6f}" for term in SLOPE_TERMS]
+                        + [f"{own.get('divider ratio', math.nan):.6f}", f"{point.figures['slope_error']:.6f}"])
+    lines += table(["candidate", "corner"] + list(SLOPE_TERMS) + [f"{term}, own model" for term in SLOPE_TERMS]
+                   + ["drawn-array term", "row"], rows)
     return lines
 
 
@@ -1268,7 +1291,7 @@ def run(names: list[str]) -> dict:
                                                                        seed, True))
         return queued
 
-    results = conveyor.run_all(jobs, follow, describe)
+    results = conveyor.run_all(jobs, follow, describe, WORKERS)
 
     # Check that the samples draw
     sampled = decision["samples"]["candidates"]

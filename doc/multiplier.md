@@ -38,7 +38,7 @@ Each row's worst figure over the four corners and both resistor treatments, wher
 | input_dc_current | info, uA | 0 | 0 | 0 | 0 | 0 | 0 | 12.03 | 7.204 | 4.803 | 3.89 |
 | chained_current | info, uA | 29 | 29 | 29.77 | 30 | 30 | 29 | 46.06 | 36.41 | 31.61 | 29.78 |
 | noise | <= 60 uV | 57.16 | 56.81 | 751 x | 57.16 | 56.81 | 140.2 x | 81.38 x | 79.12 x | 86.94 x | 88.35 x |
-| slope_error | <= 0.01 | 0.00698 | 0.00751 | 0.00491 | 0.00623 | 0.00674 | 0.00698 | 0.00895 | 0.0048 | 0.00326 | 0.00255 |
+| slope_error | <= 0.01 | 0.00698 | 0.00751 | 0.00491 | 0.00623 | 0.00674 | 0.00698 | 0.01641 x | 0.00994 | 0.00669 | 0.00546 |
 | thd | <= -60 dB | -58.29 x | -45.9 x | -47.2 x | -60.45 | -48.29 x | -58.29 x | -73.68 | -77.04 | -79.89 | -80.22 |
 | thd_mismatch | <= -60 dB | -38.88 x | -40.96 x | -47.2 x | -39.1 x | -42.34 x | -38.88 x | -71.8 | -74.65 | -77.22 | -77.55 |
 | offset | <= 10 mV | 1.385 | 0.6838 | 44.19 x | 1.385 | 0.6838 | 1.385 | 8.76 | 6.86 | 5.684 | 5.167 |
@@ -73,7 +73,7 @@ thd_mismatch is the one row that the chosen topology misses, at -39.1 dB at ss_h
 | attempt | design | thd_mismatch, worst | what else it misses |
 |---|---|---|---|
 | 1 (Release 0.2, part 1) | strong, copies of about four times the nfet and the pfet gate area, and class_a, one device a branch | -41.0 dB and -47.2 dB in the mended budget | thd and loop_gain_c, and class_a also noise, offset and phase_margin |
-| 2 | the copy-free core, which passes positive weights through no copy at all, at 60, 100 and 150 kOhm | -71.8 to -77.2 dB, met | quiescent_current, noise and loop_gain_c |
+| 2 | the copy-free core, which passes positive weights through no copy at all, at 60, 100 and 150 kOhm | -71.8 to -77.2 dB, met | quiescent_current, noise and loop_gain_c, and at 60 kOhm also slope_error |
 | 3 | strong_follower, the chosen OTA C with strong's longer copies | -42.3 dB | thd and phase_margin, because the larger pair gates slow both loops |
 
 The analysis shows the row out of reach for any conveyor of class-AB copies under the present limits. At 0.217 D for the second harmonic and 2.38 sigma for the worst of 40 samples, even a conveyor with no systematic distortion at all would need sigma of D at 0.19 % against 1.96 %, ten times less, which takes about 100 times the copies' gate area in a block already at 84200 um2. With the chosen topology's thd of -60.93 dB at ss_hot, where thd_mismatch is worst, the random part may add only 1.05e-4 of the fundamental, so sigma of D would need to fall about 100 times and the gate area about 10^4 times. The copy-free core meets the row but cannot meet noise and current together (next section). signoff/multiplier.toml marks the row out_of_reach with the three attempts, and it stays on the pending list with its best figure for the chosen topology, -39.1 dB.
@@ -91,7 +91,7 @@ The copy-free core drops both conveyors. R1 runs from vin to s1 and a sink resis
 
 Both resistors carry DC at rest. R2 and its sink draw (vcm - vlo)/R from vout, and the next block's R1 draws the same again, returned to that block's vlo. OTA D supplies both from vdd, so quiescent_current counts them, and chained_current, the supply current of one block in a chain, equals it. input_dc_current is what this block draws from vin, which the previous block counts as its next block's R1. No candidate meets quiescent_current only because vin or the next block supplies the DC.
 
-Noise and current cannot close together in this core (design review R33). The current row needs R of at least about 185 kOhm, and copy_free_185k meets it at 29.78 uA. Its noise reads 88.4 uV at ff_cold with the silicon resistors. OTA D contributes 57.2 uV of that through its gain of 10.1 to the input, but without OTA D the resistors and the divider's channel noise still add to 67.4 uV, above the 60 uV row. The noise of the resistors and of M1 and M2 grows with R, and the current falls with it, so no R meets both. The core also misses loop_gain_c at 120, with the plan's small OTA C into the sign mirror, and copy_free_185k misses phase_margin at 38.3 degrees.
+Noise and current cannot close together in this core (design review R33). The current row needs R of at least about 185 kOhm, and copy_free_185k meets it at 29.78 uA. Its noise reads 88.4 uV at ff_cold with the silicon resistors. OTA D contributes 57.2 uV of that through its gain of 10.1 to the input, but without OTA D the resistors and the divider's channel noise still add to 67.4 uV, above the 60 uV row. The noise of the resistors and of M1 and M2 grows with R, and the current falls with it, so no R meets both. The core also misses loop_gain_c at 130 to 240, with the plan's small OTA C into the sign mirror, and copy_free_185k misses phase_margin at 37.5 degrees. copy_free_60k misses slope_error at 0.0164 at ss_hot_low_res. At w = -1 OTA B's error counts twice, and at 60 kOhm OTA B has the least gain, because the divider that loads d has the lowest on-resistance.
 
 ### Rows met since part 1
 
@@ -158,7 +158,7 @@ The stretch rows thd_negative and slope_error_mismatch are not in the budget. th
 |---|---|
 | quiescent_current | the sum of the bias, the four OTAs and the conveyors' stacks at their rest current, and in the copy-free core the DC of R2 and its sink and of the next block's R1 |
 | noise | R1 and R2 at 4kTR, M1 and M2 each at 4kT R1^2/Ron1, every conveyor device's drain noise times R1^2, OTA A and OTA D at gain 1, OTA C at gain R1/Ron1, OTA B at zero to first order and through j w dC R1 with dC = 0.2 pF to second order, all integrated from 10 Hz to 100 kHz from the device data's white and flicker fits. In the copy-free core the sinks add 4kT/Rs each and OTA D is referred with 1 + R/Rs + R/Ron1 |
-| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles, and 1/T at DC of the loops of OTA A, C and D. A drawn conveyor's half-cycle gains come from conveyors.json. In the copy-free core the row adds the divider, OTA B's error at w = 0 and the worse of the two signs at full scale. At w = 1 that is 1/T of OTA D's loop at code 011111. At w = -1 M2 is off, so OTA D's loop sees its sink alone, and the current also passes the sign mirror, so the row takes 1/T of OTA D's loop at code 000000 plus 1/T of OTA C's loop at code 111111 |
+| slope_error | the divider's signed-off residual (the worst code of hingecells/analysis/array.json over 31, 0.0057 LSB at ff_cold), each conveyor's mean gain error over both half-cycles, and 1/T at DC of the loops of OTA A, C and D. A drawn conveyor's half-cycle gains come from conveyors.json. In the copy-free core the row adds the divider to the largest OTA error at w = 1, 0 and -1. At w = 1 that is 1/T of OTA D's loop at code 011111, and at w = 0 OTA B's error, (1 + R/Rs) Ron1/R over OTA B's gain at code 000000. At w = -1 M2 is off, so OTA D's loop sees its sink alone and the current also passes the sign mirror. The row then takes 1/T of OTA D's loop at code 000000, 1/T of OTA C's loop at code 111111 and OTA B's error twice at its gain at code 111111, because OTA D carries s1's movement onto s2 |
 | thd | each drawn conveyor's own distortion with ideal drive from conveyors.json (harmonics 2 to 9 summed in power), plus the harmonics of the pair's gate drive, each times the loop node's admittance over the loop's forward gain at that harmonic's frequency, all added in phase. A conveyor that is not drawn takes the step model 0.217 D of its systematic half-cycle difference D instead of an own term. The copy-free core's only term is OTA B's error at the harmonics of v(d), which OTA D fails to copy onto s2 |
 | thd_mismatch | the thd terms plus 0.217 times 2.38 sigma of D, the median of the worst of 40 normal samples, with sigma of D from the copies' measured sigma at the peak over both conveyors' eight copies, plus the bend of the M1 to M2 ratio with v(d) at 2.38 sigma of their threshold difference |
 | offset | the mean and 3 sigma of OTA D's pair and of the output conveyor's rest-current mismatch through R2, from the mismatch data at tt. In the copy-free core, OTA B's and OTA D's pairs, the R2 to sink ratio and vlo's string, with a gain of 1 + R/Rs |

@@ -24,7 +24,7 @@ R1 runs from vin to s1, and a sink resistor of sink_ratio times R takes the DC p
 | OTA B, OTA C and OTA D | one pole each, with the gain and pole of `budget.behavioural(corner)` |
 | copy switches | a resistor of 1 Ohm or 1 TOhm, set by b5 for each code |
 
-The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_free_60k, copy_free_100k and copy_free_150k. The number of segments comes from the sink ratio as a fraction, 8/13 at vlo_ratio = 8/21, so R is drawn as 13 segments and each sink as 8.
+The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_free_60k, copy_free_100k, copy_free_150k and copy_free_185k. The number of segments comes from the sink ratio as a fraction, 8/13 at vlo_ratio = 8/21, so R is drawn as 13 segments and each sink as 8.
 
 ## Decks
 
@@ -45,7 +45,7 @@ You run every deck at every candidate and corner of signoff/multiplier.toml from
 
     .venv/bin/python studies/copy_free/run.py
 
-The driver runs three ngspice processes at once and prints each result as it ends. It writes figures.json, then reads it back and writes results.md. A run of the three candidates takes about an hour and a half on this machine. When you have changed only the budget or the report, you rewrite results.md from figures.json without ngspice.
+The driver runs six ngspice processes at once and prints each result as it ends. It writes figures.json, then reads it back and writes results.md. results.md gives the time that the recorded run took. When you have changed only the budget or the report, you rewrite results.md from figures.json without ngspice.
 
     .venv/bin/python studies/copy_free/run.py --compare
 
@@ -61,14 +61,15 @@ The driver stops with status 1 when ngspice is missing, reports an error, runs l
 
 ## Figures and tolerances
 
-Every ratio is simulated over budget and fails when the signs differ. These tolerances were set before the first full run and catch a factor of 2 or a swapped sign.
+Every ratio is simulated over budget and fails when the signs differ. These tolerances were set before the first full run and catch a factor of 2 or a swapped sign. The row at w = -1 came later, after a trial run of copy_free_60k at tt read +0.0128 at 111111 against a budget that counted only the positive sign. That trial also showed that OTA C's behavioural gain counted the sign mirror's stage twice. A second trial at 111111 alone, with both mended, read +0.0106 against a budget of 0.0034. Splitting that error by node showed OTA C's share at 0.0007, OTA D's at 0.0019 and OTA B's at 0.0080, twice its term at w = 0, because OTA B's error moves s1 and OTA D carries that movement onto s2. The budget's slope row now counts OTA B (1 - w) times, and all three mends were made before the full run.
 
 | figure | simulated | budget | tolerance |
 |---|---|---|---|
 | THD at w = 1, each corner | harmonics 2 to 9 of vout along the sine | `thd_db` with the behavioural amplifiers | amplitude ratio 0.6 to 1.6, with the floor at least 20 dB under the simulated THD |
 | THD at w = 1, worst mismatch sample at tt | the highest THD of the samples | `thd_mismatch_db` | as above, with the tt floor |
-| slope error, worst of 62 codes | the largest \|slope - w\| over the 31 magnitudes of both signs | the slope row's OTA D and OTA B terms | ratio 0.6 to 1.6 |
-| slope error at w = 1 | slope - 1 at 011111 | minus the OTA D term | ratio 0.6 to 1.6 |
+| slope error, worst of 62 codes | the largest \|slope - w\| over the 31 magnitudes of both signs | the largest of the slope row's OTA errors at w = 1, 0 and -1 | ratio 0.6 to 1.6 |
+| slope error at w = 1 | slope - 1 at 011111 | minus the OTA D term at code 011111 | ratio 0.6 to 1.6 |
+| slope error at w = -1 | slope + 1 at 111111 | the OTA D term at code 000000, the OTA C term and twice the OTA B term | ratio 0.6 to 1.6 |
 | slope at w = 0 | slope at 000000 | the OTA B term | ratio 0.6 to 1.6 |
 | noise, total and each term | ngspice's input noise by group, and OTA D's share | `noise_uv` and `noise_terms` | ratio 0.8 to 1.25 in rms, so that a factor of 2 in power also fails |
 | gain from OTA D's input to vin | real part at 10 Hz | `gain_d` | ratio 0.8 to 1.25 |
@@ -77,12 +78,14 @@ Every ratio is simulated over budget and fails when the signs differ. These tole
 
 The noise shares come from ngspice's integrated input noise of each device, grouped as the budget's terms. Each kit resistor carries a `thermal_source` of 4kT/R at its value at the operating point, because the kit's res_xhigh_po body makes no noise in .noise (design review R40). The behavioural amplifiers make no noise, so OTA D's share is the budget's input noise density of OTA D times the simulated gain from OTA D's input to vin, squared and integrated from 10 Hz to 100 kHz.
 
-The slope terms are taken at the behavioural gains that the decks simulate. The budget's own slope row gives OTA B at w = 0 a higher gain than the one `behavioural()` returns for code 31, so the driver evaluates the row's OTA B formula, (1 + R/Rs) Ron1 / R / A_B, with the behavioural A_B. The row's term for the drawn array's residual is left out, since the study's divider has no layout. results.md shows the row's own terms beside.
+The slope terms are taken at the behavioural gains that the decks simulate. The budget's own slope row gives OTA B at w = 0 a higher gain than the one `behavioural()` returns for code 31, so the driver evaluates the row's OTA B formula, (1 + R/Rs) Ron1 / R / A_B, with the behavioural A_B at both w = 0 and w = -1. In the same way the driver takes OTA D's term at w = -1 as 1/(A_D f0), with the behavioural A_D of code 31 and f0 the share of vout that reaches s2 with M2 off, since the budget's own OTA D has a higher gain at that lighter load. OTA C's behavioural gain is its first stage alone, since the deck simulates the sign mirror that is the second stage of its loop, so the OTA C term is 1/(A_C gm2/go) with the mirror's gm2/go from the budget. The row's term for the drawn array's residual is left out, since the study's divider has no layout. results.md shows the row's own terms beside.
 
 ## Special cases
 
-The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to `.option seed=40`. The driver times each candidate's nominal sine at tt first. When 40 samples of every candidate would take more than 40 minutes with three workers, only copy_free_60k, the R of the plan's reference check, gets them, and results.md says so with the estimate.
+The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to `.option seed=40`. The driver times each candidate's nominal sine at tt first. When 40 samples of every candidate would take more than 40 minutes with six workers, only copy_free_60k, the R of the plan's reference check, gets them, and results.md says so with the estimate.
 
 The codes are ramped rather than swept because a DC sweep of this core needs about 300 Newton iterations a point with the sign mirror idle. The DC sweep of operating.sp at 011111 checks the ramp, and results.md prints the difference of the two slopes, which must stay within 1e-4.
+
+Each ramp deck limits its time step to a fifth of its 100 us grid. At the grid's own step, the b5 = 1 ramps of copy_free_60k at tt jumped at one zero crossing into a state with s2 at 3.4 V and 17 mA in the sink, which the kit's voltage-dependent res_xhigh_po model admits, and held it for every later code. The driver's rail check stopped that run.
 
 ngspice's switch model forced gmin stepping at every DC point, so each copy switch is a resistor that the deck sets for the code. Each behavioural output is a B source held between the rails, so that no Newton step settles far outside them. The driver stops instead of reading a record in which a node comes within 10 mV of a rail.
