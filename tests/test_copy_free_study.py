@@ -7,6 +7,7 @@ import json
 import math
 import re
 
+import numpy as np
 import pytest
 
 
@@ -116,6 +117,32 @@ def test_the_behavioural_amplifier_has_the_budgets_gain_and_pole(study):
     capacitance = float(lines["CD_pole"][3])
     assert 1 / (2 * math.pi * capacitance * float(lines["GD_load"][5])) == pytest.approx(188.4, rel=1e-7)
     assert "v(vcm) + v(state_d)" in " ".join(lines["BD_drive"])
+
+
+STAGE = {"gm1": 1.75e-5, "gh": 5.8e-9, "ch": 3.7e-12, "cc": 1e-11}
+
+
+def test_ota_c_has_its_first_stage_and_cascode_compensation(study):
+    text = study.compensated_amplifier("C", "s2n", "s1", STAGE, "s2n", [("gn", "rn"), ("gp", "rp")])
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if not line.startswith("*")}
+    assert lines["GC_input"][1:5] == ["0", "state_c", "s2n", "s1"]
+    assert float(lines["GC_input"][5]) / float(lines["GC_load"][5]) == pytest.approx(1.75e-5 / 5.8e-9)
+    assert lines["CC_node"][1:3] == ["state_c", "0"] and float(lines["CC_node"][3]) == pytest.approx(3.7e-12)
+
+    # Expect the capacitor's current from s2n to enter the stage's node, so that it closes negative feedback
+    assert lines["CC_compensation"][1:3] == ["s2n", "buffer_c"] and float(lines["CC_compensation"][3]) == 1e-11
+    assert lines["VC_buffer"][1:4] == ["buffer_c", "0", "0"]
+    assert lines["FC_buffer"][1:5] == ["0", "state_c", "VC_buffer", "1"]
+    assert "v(rn) + v(state_c)" in " ".join(lines["BC_gn"]) and "v(rp) + v(state_c)" in " ".join(lines["BC_gp"])
+
+
+@pytest.mark.parametrize("change", [{"cc": 0.0}, {"gh": math.nan}, {"gm1": True}, {"ch": "3p"}, {"cc": None}])
+def test_a_missing_or_bad_stage_value_stops(study, change):
+    stage = {**STAGE, **change}
+    if change.get("cc", 1) is None:
+        del stage["cc"]
+    with pytest.raises(study.StudyError, match="not a positive number"):
+        study.compensated_amplifier("C", "s2n", "s1", stage, "s2n", [("gn", "rn")])
 
 
 @pytest.mark.parametrize("table, message", [
@@ -437,3 +464,51 @@ def test_the_data_file_is_cut_to_six_digits(study):
     assert study.rounded({"a": [1.23456789, -0.0]}) == {"a": [1.23457, 0.0]}
     with pytest.raises(study.StudyError, match="not a finite number"):
         study.rounded({"a": math.nan})
+
+
+# Ramp decks that reach a rail
+
+def ramp_record(study, corner, sign: int, railed: bool) -> str:
+    """A wrdata record of every code's ramp, with vout at -w vin about vcm, railed at the end when asked."""
+    low, high, _ = study.sweep_range(corner)
+    codes = study.sign_codes(sign)
+    step = study.RAMP_TIME / (study.RAMP_POINTS - 1)
+    time = np.arange(0, study.segment_start(len(codes)) + step / 2, step)
+    points = []
+    for index in range(len(codes)):
+        start, end = (low, high) if index % 2 == 0 else (high, low)
+        points += [(study.segment_start(index), start), (study.segment_start(index) + study.RAMP_SETTLE, start),
+                   (study.segment_start(index + 1), end)]
+    vin = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    code = np.minimum((time / study.segment_start(1)).astype(int), len(codes) - 1)
+    weight = np.array([study.code_weight(codes[index]) for index in code])
+    vout = corner.vdd / 2 + weight * (vin - corner.vdd / 2)
+    if railed:
+        vout[-5:] = 0.0
+    return "\n".join(f"{t:.9e} {a:.9e} {t:.9e} {b:.9e} {t:.9e} 0.3" for t, a, b in zip(time, vin, vout))
+
+
+def test_a_ramp_deck_at_a_rail_is_run_again_at_the_next_step(study, monkeypatch):
+    corner = study.Corner("tt", "tt", 1.8, 27.0)
+    decks = []
+
+    def simulate(label, deck, corner_, cells, outputs=(), seed=1, mismatch=False):
+        decks.append(deck)
+        return {}, {"ramps.txt": ramp_record(study, corner, 1, railed=len(decks) == 1)}, 1.0
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, sign, substeps=1: f"step over {substeps}")
+    result = study.codes_job(study.candidate("copy_free_60k"), corner, None, 1, "codes.sp, test")
+    print("decks run:", decks)
+    assert decks == ["step over 1", "step over 5"]
+    assert result["substeps"] == 5 and result["elapsed"] == 2.0
+    assert result["slopes"]["111111"] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_a_ramp_deck_at_a_rail_at_every_step_stops(study, monkeypatch):
+    corner = study.Corner("tt", "tt", 1.8, 27.0)
+    monkeypatch.setattr(study, "simulate", lambda *arguments, **keywords:
+                        ({}, {"ramps.txt": ramp_record(study, corner, 0, railed=True)}, 1.0))
+    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, sign, substeps=1: "deck")
+    with pytest.raises(study.StudyError, match="within 10 mV of a rail, at every time step"):
+        study.codes_job(study.candidate("copy_free_60k"), corner, None, 0, "codes.sp, test")

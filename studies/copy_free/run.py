@@ -69,10 +69,12 @@ RAMP_SETTLE = 1e-3
 RAMP_TIME = 10e-3
 RAMP_POINTS = 101
 
-# Limit each ramp's time step to a fifth of its grid. At the grid's 100 us the b5 = 1 ramps of
-# copy_free_60k at tt jumped at one zero crossing into a state with s2 at 3.4 V, which the kit's
-# voltage-dependent res_xhigh_po model admits, and stayed there for every later code.
-RAMP_SUBSTEPS = 5
+# Try each ramp deck at these fractions of its grid as the largest time step, in turn, until one
+# stays inside the rails. At a zero crossing a Newton step can land the sink chain of s2 in a state
+# with some of its segments beyond about 7 V/um, where the kit's res_xhigh_po body turns negative,
+# and the deck then holds that state for every later code. Which step lands there changes from
+# deck to deck, so a second step size gets past it.
+RAMP_SUBSTEPS = (1, 5, 3, 7)
 EDGE = 1e-6
 NOISE_LOW = 10.0
 NOISE_HIGH = 1e5
@@ -190,6 +192,7 @@ class Point:
     sink: float
     vdd: float
     ota_d_noise: list
+    stage_c: dict | None = None
 
 
 def budget_point(budget, sizes: Multiplier, corner: str) -> Point:
@@ -207,8 +210,11 @@ def budget_point(budget, sizes: Multiplier, corner: str) -> Point:
 
     # Give OTA B one gain, that of code 31, at both weights, as the decks do
     terms["OTA B at w = -1"] = terms["OTA B at w = 0"]
+    # Take OTA C's first stage and its low-code capacitor from the budget's loop model at code 0
+    stage = budget.loop_gain("C", point, 0, "rest").parameters
+    stage_c = {key: float(stage[key]) for key in ("gm1", "gh", "ch", "cc")}
     return Point(amplifiers, figures, terms, dict(budget.slope_row(point).terms), budget.vlo(corner), point.r1,
-                 sink, point.vdd, budget.amplifier_noise(sizes.ota_d, corner))
+                 sink, point.vdd, budget.amplifier_noise(sizes.ota_d, corner), stage_c)
 
 
 def budget_points(names, corners) -> dict[str, dict[str, Point]]:
@@ -270,6 +276,32 @@ def amplifier(name: str, plus: str, minus: str, values: dict[str, float], output
         lines.append(f"G{name}_test 0 {state} {test_input} 0 {gain:.8g}")
     lines += [f"G{name}_load {state} 0 {state} 0 1",
               f"C{name}_pole {state} 0 {1 / (2 * math.pi * values['pole']):.8g}"]
+    lines += [f"B{name}_{output} {output} 0 V = min(max(v({reference}) + v({state}), 0), v(vdd))"
+              for output, reference in outputs]
+    return "\n".join(lines)
+
+
+def compensated_amplifier(name: str, plus: str, minus: str, stage: dict[str, float], loop_output: str,
+                          outputs: list[tuple[str, str]]) -> str:
+    """A first stage of gm1 into gh and ch, with cascode compensation of cc from the loop's output node.
+
+    An ideal current buffer carries cc's current into the stage's node, as the common-gate device of
+    cascode compensation does, so the sign mirror that follows is the loop's second stage.
+    """
+    for key in ("gm1", "gh", "ch", "cc"):
+        value = stage.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StudyError(f"OTA {name}'s stage {key} is {value!r}, not a positive number")
+    state = f"state_{name.lower()}"
+    buffer = f"buffer_{name.lower()}"
+    lines = [f"* OTA {name}: gm1 {stage['gm1']:.6g} S into {stage['gh']:.6g} S and {stage['ch']:.6g} F, "
+             f"gain {stage['gm1'] / stage['gh']:.6g}, cascode compensation of {stage['cc']:.6g} F",
+             f"G{name}_input 0 {state} {plus} {minus} {stage['gm1']:.8g}",
+             f"G{name}_load {state} 0 {state} 0 {stage['gh']:.8g}",
+             f"C{name}_node {state} 0 {stage['ch']:.8g}",
+             f"C{name}_compensation {loop_output} {buffer} {stage['cc']:.8g}",
+             f"V{name}_buffer {buffer} 0 0",
+             f"F{name}_buffer 0 {state} V{name}_buffer 1"]
     lines += [f"B{name}_{output} {output} 0 V = min(max(v({reference}) + v({state}), 0), v(vdd))"
               for output, reference in outputs]
     return "\n".join(lines)
@@ -396,7 +428,7 @@ def core_text(sizes: Multiplier, corner: Corner, point: Point, code: str, wave: 
         "RETURN": f"{switches['return']:g}", "PARK": f"{switches['park']:g}",
         "OTA_B": amplifier("B", "vlo", "s1", point.amplifiers["B"], [("d", "vlo")]),
         "OTA_D": amplifier("D", "s1", "s2", point.amplifiers["D"], [("drive", "vcm")], "test_d"),
-        "OTA_C": amplifier("C", "s2n", "s1", point.amplifiers["C"], [("gn", "rn"), ("gp", "rp")]),
+        "OTA_C": compensated_amplifier("C", "s2n", "s1", point.stage_c or {}, "s2n", [("gn", "rn"), ("gp", "rp")]),
         "BIAS": conveyor.bench_section("Bias cn") + "\n\n" + conveyor.bench_section("Bias cp"),
         "REFERENCES": conveyor.bench_section("Set vgn0"),
         "LOAD_CAPACITANCE": f"{sizes.load_capacitance:g}",
@@ -459,12 +491,12 @@ def sign_codes(sign: int) -> list[str]:
     return [code for code in all_codes() if int(code[0]) == sign]
 
 
-def codes_deck(sizes, corner, point, sign: int) -> str:
+def codes_deck(sizes, corner, point, sign: int, substeps: int = 1) -> str:
     codes = sign_codes(sign)
     step = RAMP_TIME / (RAMP_POINTS - 1)
     core = core_text(sizes, corner, point, codes[0], ramp_wave(corner, len(codes)))
     core = core.replace(bits_text(codes[0], corner.vdd), ramp_bits(codes, corner.vdd))
-    return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "MAXSTEP": f"{step / RAMP_SUBSTEPS:.10g}",
+    return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "MAXSTEP": f"{step / substeps:.10g}",
                                   "STOP": f"{segment_start(len(codes)):.10g}"})
 
 
@@ -529,12 +561,16 @@ def needed(printed: dict[str, float], names, label: str) -> dict[str, float]:
     return {name: printed[name] for name in names}
 
 
+class RailError(StudyError):
+    """A node of a record came within RAIL_MARGIN of a rail."""
+
+
 def inside_rails(label: str, vdd: float, **vectors: np.ndarray) -> None:
     """Stop when a node reaches the rails, where an amplifier's output has met its clamp."""
     for name, vector in vectors.items():
         low, high = float(np.min(vector)), float(np.max(vector))
         if low < RAIL_MARGIN or high > vdd - RAIL_MARGIN:
-            raise StudyError(f"{label}: v({name}) runs from {low:.4f} V to {high:.4f} V, within "
+            raise RailError(f"{label}: v({name}) runs from {low:.4f} V to {high:.4f} V, within "
                              f"{1e3 * RAIL_MARGIN:g} mV of a rail")
 
 
@@ -637,15 +673,24 @@ def ramp_slices(table: dict[str, np.ndarray], count: int, corner: Corner, label:
 
 def codes_job(sizes, corner, point, sign, label) -> dict:
     codes = sign_codes(sign)
-    _, files, elapsed = simulate(label, codes_deck(sizes, corner, point, sign), corner, cells_text(sizes),
-                                 ("ramps.txt",))
-    table = conveyor.columns(files["ramps.txt"], RAMP_COLUMNS, label)
-    inside_rails(label, corner.vdd, vout=table["vout"], d=table["d"])
+    elapsed = 0.0
+    for attempt, substeps in enumerate(RAMP_SUBSTEPS):
+        _, files, seconds = simulate(label, codes_deck(sizes, corner, point, sign, substeps), corner,
+                                     cells_text(sizes), ("ramps.txt",))
+        elapsed += seconds
+        table = conveyor.columns(files["ramps.txt"], RAMP_COLUMNS, label)
+        try:
+            inside_rails(label, corner.vdd, vout=table["vout"], d=table["d"])
+            break
+        except RailError as error:
+            if attempt == len(RAMP_SUBSTEPS) - 1:
+                raise StudyError(f"{error}, at every time step of {RAMP_SUBSTEPS}") from None
+            print(f"  {error}; trying a time step of the grid over {RAMP_SUBSTEPS[attempt + 1]}", flush=True)
     slopes, ranges = {}, {}
     for code, part in zip(codes, ramp_slices(table, len(codes), corner, label)):
         slopes[code] = float(np.polyfit(part["vin"], part["vout"], 1)[0])
         ranges[code] = [float(part["d"].min()), float(part["d"].max())]
-    return {"slopes": slopes, "vd": ranges, "elapsed": elapsed}
+    return {"slopes": slopes, "vd": ranges, "elapsed": elapsed, "substeps": substeps}
 
 
 def sine_job(sizes, corner, point, label, seed: int = SEED, mismatch: bool = False, linear: bool = False) -> dict:
@@ -991,14 +1036,16 @@ def circuit_section(figures: dict) -> list[str]:
                      f"{sizes['unit_series']} x {sizes['unit']}", f"{sizes['divider_devices']}"])
     lines += table(["candidate", "R length", "R drawn as", "sink drawn as", "sink ratio", "vlo over vcm",
                     "divider position", "divider devices"], rows)
-    lines += ["The behavioural OTAs take the DC gain and the first pole of `budget.behavioural(corner)`.", ""]
+    lines += ["The behavioural OTA B and OTA D take the DC gain and the first pole of `budget.behavioural(corner)`. "
+              "OTA C is its first stage of the gain below, with cascode compensation of the low-code capacitor from "
+              "s2n, from the budget's loop model at code 0, so that the sign mirror is its loop's second stage.", ""]
     rows = []
     for name, entry in ordered(figures):
         for corner, values in ordered_corners(entry):
             amplifiers = values["amplifiers"]
             rows.append([name, corner, *(f"{amplifiers[key]['gain']:.4g}, {amplifiers[key]['pole']:.4g} Hz"
                                          for key in AMPLIFIERS)])
-    lines += table(["candidate", "corner", "OTA B gain, pole", "OTA C gain, pole", "OTA D gain, pole"], rows)
+    lines += table(["candidate", "corner", "OTA B gain, pole", "OTA C gain, budget's first pole", "OTA D gain, pole"], rows)
     return lines
 
 
@@ -1026,7 +1073,9 @@ def slope_section(figures: dict, points) -> list[str]:
              f"Each code's slope is the least-squares fit of vout against vin along a ramp over vcm +- 0.3 vdd in "
              f"{1e3 * RAMP_TIME:g} ms after {1e3 * RAMP_SETTLE:g} ms at one end, on a grid of {RAMP_POINTS} "
              "points. The error is the slope less the code's weight w. The DC sweep of operating.sp at 011111, "
-             f"{SWEEP_POINTS} points, checks the ramp.", ""]
+             f"{SWEEP_POINTS} points, checks the ramp. Each ramp deck's largest time step is the grid's step over "
+             f"the first of {', '.join(str(value) for value in RAMP_SUBSTEPS)} that keeps vout and d inside the "
+             "rails, and the last column gives it for b5 = 0 and b5 = 1.", ""]
     rows = []
     for name, entry in ordered(figures):
         for corner, values in ordered_corners(entry):
@@ -1040,10 +1089,11 @@ def slope_section(figures: dict, points) -> list[str]:
                          f"{slope_error(slopes, worst_positive):+.6f} at {worst_positive}",
                          f"{slope_error(slopes, worst_negative):+.6f} at {worst_negative}",
                          " / ".join(f"{slopes[code]:+.6f}" for code in ZERO_CODES),
-                         f"{agreement:+.2e} ({'met' if abs(agreement) <= RAMP_AGREEMENT else 'missed'})"])
+                         f"{agreement:+.2e} ({'met' if abs(agreement) <= RAMP_AGREEMENT else 'missed'})",
+                         " / ".join(str(values.get("ramp_substeps", {}).get(sign, "-")) for sign in ("0", "1"))])
     lines += table(["candidate", "corner", "error at w = 1", "error at w = -1", "worst positive code",
                     "worst negative code", "slope at 000000 / 100000", f"ramp less DC sweep at 011111, within "
-                    f"{RAMP_AGREEMENT:g}"], rows)
+                    f"{RAMP_AGREEMENT:g}", "grid step over"], rows)
     lines += ["The budget's slope row adds the divider to the largest of the OTA terms' errors at w = 1, 0 and -1. "
               "At w = 1 that is OTA D's term at code 011111, at w = 0 OTA B's term, and at w = -1 OTA D's term at "
               "code 000000, OTA C's term and OTA B's term twice, since OTA D carries s1's movement onto s2. The "
@@ -1313,6 +1363,7 @@ def run(names: list[str]) -> dict:
                 "amplifiers": points[name][corner.name].amplifiers,
                 "operating": {field: value for field, value in operating.items() if field != "elapsed"},
                 "slopes": codes["slopes"], "codes_vd": {code: codes["vd"][code] for code in (CODE_W1, CODE_MINUS)},
+                "ramp_substeps": {str(sign): results[("codes", *key, sign)]["substeps"] for sign in (0, 1)},
                 "sine": {field: value for field, value in results[("sine", *key)].items() if field != "elapsed"},
                 "floor": {"thd_db": results[("floor", *key)]["thd_db"]},
                 "noise": {field: value for field, value in results[("noise", *key)].items() if field != "elapsed"},

@@ -21,7 +21,8 @@ R1 runs from vin to s1, and a sink resistor of sink_ratio times R takes the DC p
 | each sink | the same segment, fewer of them, so that the sink ratio holds at every corner |
 | M1, M2 and M2n | the sizing's nfet_01v8 unit, unit_series units in series for each position, each instance written out |
 | sign mirror | views/spice/mirror_class_ab.spice with sel at vdd, biased as in benches/mirror_ab.sp |
-| OTA B, OTA C and OTA D | one pole each, with the gain and pole of `budget.behavioural(corner)` |
+| OTA B and OTA D | one pole each, with the gain and pole of `budget.behavioural(corner)` |
+| OTA C | its first stage, gm1 into gh and ch, with cascode compensation of cc from s2n through an ideal current buffer, all from the budget's loop model at code 0 |
 | copy switches | a resistor of 1 Ohm or 1 TOhm, set by b5 for each code |
 
 The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_free_60k, copy_free_100k, copy_free_150k and copy_free_185k. The number of segments comes from the sink ratio as a fraction, 8/13 at vlo_ratio = 8/21, so R is drawn as 13 segments and each sink as 8.
@@ -86,6 +87,8 @@ The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to
 
 The codes are ramped rather than swept because a DC sweep of this core needs about 300 Newton iterations a point with the sign mirror idle. The DC sweep of operating.sp at 011111 checks the ramp, and results.md prints the difference of the two slopes, which must stay within 1e-4.
 
-Each ramp deck limits its time step to a fifth of its 100 us grid. At the grid's own step, the b5 = 1 ramps of copy_free_60k at tt jumped at one zero crossing into a state with s2 at 3.4 V and 17 mA in the sink, which the kit's voltage-dependent res_xhigh_po model admits, and held it for every later code. The driver's rail check stopped that run.
+OTA C is not a single pole, because its loop's second stage is the sign mirror that the deck simulates. A single pole of the budget's gain and first pole left the loop without the pole splitting of OTA C's cascode compensation, so the pole at s2n sat under the loop's unity-gain frequency. In the first full run the b5 = 1 ramps of copy_free_100k at tt then ran longer than 30 minutes, and in a run of copy_free_60k alone the b5 = 1 ramps at ff_cold reached the rail. The decks therefore build OTA C's first stage and its capacitor from the budget's loop model. They take the capacitor of the low codes, 10 pF, at every code, since a deck holds one capacitor. The DC gain, which the slope error reads, is the same at every code.
+
+At a zero crossing of the b5 = 1 ramps a Newton step can land the sink chain of s2 in a state with segments at tens to hundreds of volts. There the kit's res_xhigh_po body turns negative, because its voltage coefficient passes zero near 7 V/um, and the deck holds that state for every later code with vout at a rail. A probe of copy_free_60k at tt read the chain's nodes at -51 to -357 V. Which time step lands there changes from deck to deck. The driver therefore runs a ramp deck with its largest time step at the grid's 100 us first, and when vout or d reaches a rail it runs the deck again at the grid over 5, 3 and 7, in turn. results.md gives the step that each ramp used, and a deck that reaches a rail at every step stops the study.
 
 ngspice's switch model forced gmin stepping at every DC point, so each copy switch is a resistor that the deck sets for the code. Each behavioural output is a B source held between the rails, so that no Newton step settles far outside them. The driver stops instead of reading a record in which a node comes within 10 mV of a rail.
