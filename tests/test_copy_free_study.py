@@ -468,24 +468,20 @@ def test_the_data_file_is_cut_to_six_digits(study):
 
 # Ramp decks that reach a rail
 
-def ramp_record(study, corner, sign: int, railed: bool) -> str:
-    """A wrdata record of every code's ramp, with vout at -w vin about vcm, railed at the end when asked."""
+def ramp_record(study, corner, code: str, railed: bool) -> str:
+    """A wrdata record of one code's ramp, with vout at w (vin - vcm) about vcm, railed at the end when asked."""
     low, high, _ = study.sweep_range(corner)
-    codes = study.sign_codes(sign)
     step = study.RAMP_TIME / (study.RAMP_POINTS - 1)
-    time = np.arange(0, study.segment_start(len(codes)) + step / 2, step)
-    points = []
-    for index in range(len(codes)):
-        start, end = (low, high) if index % 2 == 0 else (high, low)
-        points += [(study.segment_start(index), start), (study.segment_start(index) + study.RAMP_SETTLE, start),
-                   (study.segment_start(index + 1), end)]
-    vin = np.interp(time, [point[0] for point in points], [point[1] for point in points])
-    code = np.minimum((time / study.segment_start(1)).astype(int), len(codes) - 1)
-    weight = np.array([study.code_weight(codes[index]) for index in code])
-    vout = corner.vdd / 2 + weight * (vin - corner.vdd / 2)
+    time = np.arange(0, study.segment_start(1) + step / 2, step)
+    vin = np.interp(time, [0.0, study.RAMP_SETTLE, study.segment_start(1)], [low, low, high])
+    vout = corner.vdd / 2 + study.code_weight(code) * (vin - corner.vdd / 2)
     if railed:
         vout[-5:] = 0.0
     return "\n".join(f"{t:.9e} {a:.9e} {t:.9e} {b:.9e} {t:.9e} 0.3" for t, a, b in zip(time, vin, vout))
+
+
+def code_of(deck: str) -> str:
+    return deck.split()[0]
 
 
 def test_a_ramp_deck_at_a_rail_is_run_again_at_the_next_step(study, monkeypatch):
@@ -494,21 +490,30 @@ def test_a_ramp_deck_at_a_rail_is_run_again_at_the_next_step(study, monkeypatch)
 
     def simulate(label, deck, corner_, cells, outputs=(), seed=1, mismatch=False):
         decks.append(deck)
-        return {}, {"ramps.txt": ramp_record(study, corner, 1, railed=len(decks) == 1)}, 1.0
+        return {}, {"ramps.txt": ramp_record(study, corner, code_of(deck), railed=len(decks) == 3)}, 1.0
 
     monkeypatch.setattr(study, "simulate", simulate)
-    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, sign, substeps=1: f"step over {substeps}")
+    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, codes, substeps=1:
+                        f"{codes[0]} over {substeps}")
     result = study.codes_job(study.candidate("copy_free_60k"), corner, None, 1, "codes.sp, test")
-    print("decks run:", decks)
-    assert decks == ["step over 1", "step over 5"]
-    assert result["substeps"] == 5 and result["elapsed"] == 2.0
+    print("first decks run:", decks[:4])
+    assert decks[:4] == ["100000 over 1", "100001 over 1", "100010 over 1", "100010 over 5"]
+    assert len(decks) == 33 and result["elapsed"] == 33.0
+    assert result["substeps"] == {"100010": 5}
     assert result["slopes"]["111111"] == pytest.approx(-1.0, abs=1e-9)
+    assert result["slopes"]["100010"] == pytest.approx(-2 / 31, abs=1e-9)
 
 
 def test_a_ramp_deck_at_a_rail_at_every_step_stops(study, monkeypatch):
     corner = study.Corner("tt", "tt", 1.8, 27.0)
-    monkeypatch.setattr(study, "simulate", lambda *arguments, **keywords:
-                        ({}, {"ramps.txt": ramp_record(study, corner, 0, railed=True)}, 1.0))
-    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, sign, substeps=1: "deck")
-    with pytest.raises(study.StudyError, match="within 10 mV of a rail, at every time step"):
+    monkeypatch.setattr(study, "simulate", lambda label, deck, *arguments, **keywords:
+                        ({}, {"ramps.txt": ramp_record(study, corner, code_of(deck), railed=True)}, 1.0))
+    monkeypatch.setattr(study, "codes_deck", lambda sizes, corner_, point, codes, substeps=1: f"{codes[0]} deck")
+    with pytest.raises(study.StudyError, match="000000: v.vout. runs .* within 10 mV of a rail, at every time step"):
         study.codes_job(study.candidate("copy_free_60k"), corner, None, 0, "codes.sp, test")
+
+
+def test_the_page_names_each_code_run_at_a_shorter_step(study):
+    values = {"ramp_substeps": {"0": {}, "1": {"101101": 5, "100011": 3}}}
+    assert study.retried_codes(values) == "100011 at grid / 3, 101101 at grid / 5"
+    assert study.retried_codes({"ramp_substeps": {"0": {}, "1": {}}}) == "none"

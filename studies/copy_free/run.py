@@ -69,12 +69,12 @@ RAMP_SETTLE = 1e-3
 RAMP_TIME = 10e-3
 RAMP_POINTS = 101
 
-# Try each ramp deck at these fractions of its grid as the largest time step, in turn, until one
-# stays inside the rails. At a zero crossing a Newton step can land the sink chain of s2 in a state
-# with some of its segments beyond about 7 V/um, where the kit's res_xhigh_po body turns negative,
-# and the deck then holds that state for every later code. Which step lands there changes from
-# deck to deck, so a second step size gets past it.
-RAMP_SUBSTEPS = (1, 5, 3, 7)
+# Try each code's ramp deck at these fractions of its grid as the largest time step, in turn, until
+# one stays inside the rails. At a zero crossing a Newton step can land the sink chain of s2 in a
+# state with some of its segments beyond about 7 V/um, where the kit's res_xhigh_po body turns
+# negative, and the deck then holds that state. Which step lands there changes from deck to deck,
+# so another step size gets past it, and a deck of one code confines the state to that code.
+RAMP_SUBSTEPS = (1, 5, 3, 7, 2, 11)
 EDGE = 1e-6
 NOISE_LOW = 10.0
 NOISE_HIGH = 1e5
@@ -491,11 +491,12 @@ def sign_codes(sign: int) -> list[str]:
     return [code for code in all_codes() if int(code[0]) == sign]
 
 
-def codes_deck(sizes, corner, point, sign: int, substeps: int = 1) -> str:
-    codes = sign_codes(sign)
+def codes_deck(sizes, corner, point, codes: list[str], substeps: int = 1) -> str:
+    """The ramps of these codes in turn, with the largest time step at the grid's step over substeps."""
     step = RAMP_TIME / (RAMP_POINTS - 1)
     core = core_text(sizes, corner, point, codes[0], ramp_wave(corner, len(codes)))
-    core = core.replace(bits_text(codes[0], corner.vdd), ramp_bits(codes, corner.vdd))
+    if len(codes) > 1:
+        core = core.replace(bits_text(codes[0], corner.vdd), ramp_bits(codes, corner.vdd))
     return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "MAXSTEP": f"{step / substeps:.10g}",
                                   "STOP": f"{segment_start(len(codes)):.10g}"})
 
@@ -672,25 +673,28 @@ def ramp_slices(table: dict[str, np.ndarray], count: int, corner: Corner, label:
 
 
 def codes_job(sizes, corner, point, sign, label) -> dict:
-    codes = sign_codes(sign)
-    elapsed = 0.0
-    for attempt, substeps in enumerate(RAMP_SUBSTEPS):
-        _, files, seconds = simulate(label, codes_deck(sizes, corner, point, sign, substeps), corner,
-                                     cells_text(sizes), ("ramps.txt",))
-        elapsed += seconds
-        table = conveyor.columns(files["ramps.txt"], RAMP_COLUMNS, label)
-        try:
-            inside_rails(label, corner.vdd, vout=table["vout"], d=table["d"])
-            break
-        except RailError as error:
-            if attempt == len(RAMP_SUBSTEPS) - 1:
-                raise StudyError(f"{error}, at every time step of {RAMP_SUBSTEPS}") from None
-            print(f"  {error}; trying a time step of the grid over {RAMP_SUBSTEPS[attempt + 1]}", flush=True)
-    slopes, ranges = {}, {}
-    for code, part in zip(codes, ramp_slices(table, len(codes), corner, label)):
+    """Each code of one sign in a deck of its own, run again at a shorter time step while it reaches a rail."""
+    slopes, ranges, retried, elapsed = {}, {}, {}, 0.0
+    for code in sign_codes(sign):
+        where = f"{label}, {code}"
+        for attempt, substeps in enumerate(RAMP_SUBSTEPS):
+            _, files, seconds = simulate(where, codes_deck(sizes, corner, point, [code], substeps), corner,
+                                         cells_text(sizes), ("ramps.txt",))
+            elapsed += seconds
+            table = conveyor.columns(files["ramps.txt"], RAMP_COLUMNS, where)
+            try:
+                inside_rails(where, corner.vdd, vout=table["vout"], d=table["d"])
+                break
+            except RailError as error:
+                if attempt == len(RAMP_SUBSTEPS) - 1:
+                    raise StudyError(f"{error}, at every time step of {RAMP_SUBSTEPS}") from None
+                print(f"  {error}; trying a time step of the grid over {RAMP_SUBSTEPS[attempt + 1]}", flush=True)
+        if substeps != 1:
+            retried[code] = substeps
+        part = ramp_slices(table, 1, corner, where)[0]
         slopes[code] = float(np.polyfit(part["vin"], part["vout"], 1)[0])
         ranges[code] = [float(part["d"].min()), float(part["d"].max())]
-    return {"slopes": slopes, "vd": ranges, "elapsed": elapsed, "substeps": substeps}
+    return {"slopes": slopes, "vd": ranges, "elapsed": elapsed, "substeps": retried}
 
 
 def sine_job(sizes, corner, point, label, seed: int = SEED, mismatch: bool = False, linear: bool = False) -> dict:
@@ -1068,14 +1072,22 @@ def operating_section(figures: dict, points) -> list[str]:
     return lines
 
 
+def retried_codes(values: dict) -> str:
+    """Each code whose ramp needed a step shorter than the grid's, as code and divisor."""
+    retried = {code: substeps for sign in ("0", "1")
+               for code, substeps in values.get("ramp_substeps", {}).get(sign, {}).items()}
+    return ", ".join(f"{code} at grid / {retried[code]}" for code in sorted(retried)) or "none"
+
+
 def slope_section(figures: dict, points) -> list[str]:
     lines = ["## Slope error", "",
              f"Each code's slope is the least-squares fit of vout against vin along a ramp over vcm +- 0.3 vdd in "
              f"{1e3 * RAMP_TIME:g} ms after {1e3 * RAMP_SETTLE:g} ms at one end, on a grid of {RAMP_POINTS} "
              "points. The error is the slope less the code's weight w. The DC sweep of operating.sp at 011111, "
-             f"{SWEEP_POINTS} points, checks the ramp. Each ramp deck's largest time step is the grid's step over "
-             f"the first of {', '.join(str(value) for value in RAMP_SUBSTEPS)} that keeps vout and d inside the "
-             "rails, and the last column gives it for b5 = 0 and b5 = 1.", ""]
+             f"{SWEEP_POINTS} points, checks the ramp. Each code is ramped in a deck of its own, whose largest time "
+             f"step is the grid's step over the first of {', '.join(str(value) for value in RAMP_SUBSTEPS)} that "
+             "keeps vout and d inside the rails. The last column names each code that needed more than the "
+             "grid's step.", ""]
     rows = []
     for name, entry in ordered(figures):
         for corner, values in ordered_corners(entry):
@@ -1090,10 +1102,10 @@ def slope_section(figures: dict, points) -> list[str]:
                          f"{slope_error(slopes, worst_negative):+.6f} at {worst_negative}",
                          " / ".join(f"{slopes[code]:+.6f}" for code in ZERO_CODES),
                          f"{agreement:+.2e} ({'met' if abs(agreement) <= RAMP_AGREEMENT else 'missed'})",
-                         " / ".join(str(values.get("ramp_substeps", {}).get(sign, "-")) for sign in ("0", "1"))])
+                         retried_codes(values)])
     lines += table(["candidate", "corner", "error at w = 1", "error at w = -1", "worst positive code",
                     "worst negative code", "slope at 000000 / 100000", f"ramp less DC sweep at 011111, within "
-                    f"{RAMP_AGREEMENT:g}", "grid step over"], rows)
+                    f"{RAMP_AGREEMENT:g}", "codes run at a shorter step"], rows)
     lines += ["The budget's slope row adds the divider to the largest of the OTA terms' errors at w = 1, 0 and -1. "
               "At w = 1 that is OTA D's term at code 011111, at w = 0 OTA B's term, and at w = -1 OTA D's term at "
               "code 000000, OTA C's term and OTA B's term twice, since OTA D carries s1's movement onto s2. The "

@@ -177,13 +177,14 @@ The budget leaves out junction capacitance and leakage (the device data has no d
 
 ### What part 2 mended
 
-The budget of part 1 chose the cascoded candidate at a thd of -55.1 dB. An audit of its terms found two wrong and one missing, and this part mends all three.
+The budget of part 1 chose the cascoded candidate at a thd of -55.1 dB. An audit of its terms found two wrong and one missing, and this part mends all three. The transistor-level check of the copy-free core then found a fourth, in that core's slope row, which the last row of the table gives.
 
 | term | part 1 | now | test |
 |---|---|---|---|
 | forward gain from OTA A's node to the gates | taken with a Miller capacitor on h, 124, 75 and 42 at 3, 5 and 9 kHz | with the cascode compensation that sizing.py gives, 435, 278 and 159 | an ac deck of the same two-stage model at 3 kHz, and the follower's gain and pole for OTA C |
 | gate drive along the sine | the nfet's slope for both halves, so no even harmonics | each half from its own device curve at each corner | each harmonic 2 to 9 within 15 % of studies/drive's transient, at every corner and treatment |
 | the conveyors' own distortion | no term | each drawn conveyor's own THD with ideal drive from studies/drive, both conveyors in phase | the term equals the record's harmonics summed in power |
+| the copy-free slope row at w = -1 | before the check, OTA B's term once, beside the worse of OTA D at w = 1 and OTA D with OTA C at w = -1 | OTA D at code 000000, OTA C, and OTA B twice at its gain at code 111111, since OTA D carries s1's movement onto s2 | tests/test_copy_free.py, and the row at w = -1 of studies/copy_free |
 
 class_a also changed. Its R1 of 740 kOhm had a divider of single units, so R1/Ron1 was near 100 and the swing of d far too small. Each divider position is now 34 units in series, which keeps R1/Ron1 near 4.4. class_a still misses noise, and the reason is not R1, whose thermal noise is 35 uVrms at 740 kOhm. Each conveyor's bias noise is 455.7 uVrms referred to the input, because a class-A device carries the full peak as bias and its drain noise reaches the input times R1.
 
