@@ -30,6 +30,11 @@ from hingecells.measure import MeasureError  # noqa: E402
 from hingecells.measure.thd import harmonics  # noqa: E402
 
 
+def corners_of(name: str) -> tuple[str, ...]:
+    """Every corner for the reference candidate, tt for the others, which holds the study to about an hour."""
+    return CORNERS if name == REFERENCE else ("tt",)
+
+
 def load_conveyor():
     """The conveyor study's driver as a module, for its deck assembly, corners and runner."""
     spec = importlib.util.spec_from_file_location("conveyor_study", ROOT / "studies" / "conveyor" / "run.py")
@@ -52,11 +57,11 @@ REFERENCE = "copy_free_60k"
 SEED = 1
 SAMPLES = 40
 
-# Run six decks at once, twice the conveyor study's three, since the ramps with their shorter
-# time step take about 6 minutes each and the study runs outside CI.
-WORKERS = 6
+# Run seven decks at once, more than the conveyor study's three, since each of the 64 codes has
+# a ramp deck of its own and the study runs outside CI.
+WORKERS = 7
 MINUTES = 30
-SAMPLE_MINUTES = 40
+SAMPLE_MINUTES = 15
 DIGITS = 6
 
 # Signal and records
@@ -974,7 +979,7 @@ def check_table(table, where: str) -> None:
     if not isinstance(candidates, dict) or not candidates:
         raise StudyError(f"{where} is garbled: candidates holds no candidate")
     for name, entry in candidates.items():
-        for corner in CORNERS:
+        for corner in corners_of(name):
             place = f"candidates.{name}.corners.{corner}"
             values = item(item(entry, "corners", f"candidates.{name}"), corner, f"candidates.{name}.corners")
             for figure in ("amplifiers", "operating", "slopes", "codes_vd", "sine", "floor", "noise"):
@@ -1017,7 +1022,7 @@ def ordered(figures: dict) -> list[tuple[str, dict]]:
 
 
 def ordered_corners(entry: dict) -> list[tuple[str, dict]]:
-    return [(corner, entry["corners"][corner]) for corner in CORNERS]
+    return [(corner, entry["corners"][corner]) for corner in CORNERS if corner in entry["corners"]]
 
 
 def table(header: list[str], rows: list[list[str]]) -> list[str]:
@@ -1259,7 +1264,7 @@ def compare(figures: dict, corners) -> tuple[str, list[Row]]:
 
     # Check that the budget still gives the amplifiers that were simulated
     for name in names:
-        for corner in CORNERS:
+        for corner in corners_of(name):
             recorded = figures["candidates"][name]["corners"][corner]["amplifiers"]
             for key in AMPLIFIERS:
                 for field in ("gain", "pole"):
@@ -1314,6 +1319,8 @@ def run(names: list[str]) -> dict:
                                                  f"sine.sp, {name} at tt"))
     for corner in corners:
         for name in names:
+            if corner.name not in corners_of(name):
+                continue
             point = points[name][corner.name]
             label = f"{name} at {corner.name}"
             jobs[("operating", name, corner.name)] = (operating_job, (sizes[name], corner, point,
@@ -1367,6 +1374,8 @@ def run(names: list[str]) -> dict:
     for name in names:
         corners_table = {}
         for corner in corners:
+            if corner.name not in corners_of(name):
+                continue
             key = (name, corner.name)
             operating = results[("operating", *key)]
             codes = {field: {**results[("codes", *key, 0)][field], **results[("codes", *key, 1)][field]}

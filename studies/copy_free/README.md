@@ -42,11 +42,11 @@ The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_
 
 ## Running it
 
-You run every deck at every candidate and corner of signoff/multiplier.toml from the top of the repository.
+You run every deck from the top of the repository. copy_free_60k, the R of the plan's reference check, runs at every corner of signoff/multiplier.toml, and the other candidates at tt, which holds the run to about an hour.
 
     .venv/bin/python studies/copy_free/run.py
 
-The driver runs six ngspice processes at once and prints each result as it ends. It writes figures.json, then reads it back and writes results.md. results.md gives the time that the recorded run took. When you have changed only the budget or the report, you rewrite results.md from figures.json without ngspice.
+The driver runs seven ngspice processes at once and prints each result as it ends. It writes figures.json, then reads it back and writes results.md. results.md gives the time that the recorded run took. When you have changed only the budget or the report, you rewrite results.md from figures.json without ngspice.
 
     .venv/bin/python studies/copy_free/run.py --compare
 
@@ -83,7 +83,7 @@ The slope terms are taken at the behavioural gains that the decks simulate. The 
 
 ## Special cases
 
-The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to `.option seed=40`. The driver times each candidate's nominal sine at tt first. When 40 samples of every candidate would take more than 40 minutes with six workers, only copy_free_60k, the R of the plan's reference check, gets them, and results.md says so with the estimate.
+The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to `.option seed=40`. The driver times each candidate's nominal sine at tt first. When 40 samples of every candidate would take more than 15 minutes with seven workers, only copy_free_60k, the R of the plan's reference check, gets them, and results.md says so with the estimate.
 
 The codes are ramped rather than swept because a DC sweep of this core needs about 300 Newton iterations a point with the sign mirror idle. The DC sweep of operating.sp at 011111 checks the ramp, and results.md prints the difference of the two slopes, which must stay within 1e-4.
 
