@@ -517,3 +517,16 @@ def test_the_page_names_each_code_run_at_a_shorter_step(study):
     values = {"ramp_substeps": {"0": {}, "1": {"101101": 5, "100011": 3}}}
     assert study.retried_codes(values) == "100011 at grid / 3, 101101 at grid / 5"
     assert study.retried_codes({"ramp_substeps": {"0": {}, "1": {}}}) == "none"
+
+
+def test_a_single_codes_ramp_starts_at_vcm_and_reaches_the_low_end_before_it_settles(study):
+    corner = study.Corner("tt", "tt", 1.8, 27.0)
+    low, high, _ = study.sweep_range(corner)
+    text = study.ramp_wave(corner, 1, from_vcm=True)
+    values = [float(value) for value in re.findall(r"[-+0-9.e]+", text[len("pwl("):])]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[0] == (0.0, pytest.approx(0.9))
+    assert points[1] == (pytest.approx(study.RAMP_SETTLE / 2), pytest.approx(low))
+    assert points[2] == (pytest.approx(study.RAMP_SETTLE), pytest.approx(low))
+    assert points[3] == (pytest.approx(study.segment_start(1)), pytest.approx(high))
+    assert study.ramp_wave(corner, 1).startswith(f"pwl(0 {low:.10g}")

@@ -58,3 +58,4 @@ Vload load vlo 0
 %NOISE%
 
 .nodeset v(s1)={%VLO_RATIO%*vdd/2} v(s2)={%VLO_RATIO%*vdd/2} v(s2n)={%VLO_RATIO%*vdd/2} v(d)={%VLO_RATIO%*vdd/2} v(vout)={vdd/2}
+%CHAINS%

@@ -407,6 +407,28 @@ def resistor_text(label: str, first: str, second: str, sizes: Multiplier, kind: 
                      f"l={segment_length(sizes):.10g}" for index in range(count))
 
 
+# Guess each resistor's end voltages at rest, as deck expressions
+CHAIN_ENDS = {"R1": ("vdd/2", "VLO"), "Rs1": ("VLO", "0"), "R2": ("vdd/2", "VLO"), "Rs2": ("VLO", "0"),
+              "Rload": ("vdd/2", "VLO"), "Rpeak": (f"vdd/2+{SWING:g}*vdd", "vdd/2")}
+
+
+def chain_nodeset(sizes: Multiplier) -> str:
+    """A .nodeset of every node inside a resistor's segments, on the straight line between its ends.
+
+    Without it the operating point of some codes settled in a state with the sink chain's nodes at
+    hundreds of volts, where the kit's res_xhigh_po body is negative.
+    """
+    vlo = f"{sizes.vlo_ratio:.10g}*vdd/2"
+    whole, sink = segments(sizes)
+    guesses = []
+    for label, _, _, _, kind in RESISTORS:
+        count = whole if kind == "whole" else sink
+        first, second = (end.replace("VLO", vlo) for end in CHAIN_ENDS[label])
+        guesses += [f"v({label.lower()}_{index})={{{first}+({second}-({first}))*{index}/{count}}}"
+                    for index in range(1, count)]
+    return "\n".join(".nodeset " + " ".join(guesses[start:start + 6]) for start in range(0, len(guesses), 6))
+
+
 def noise_text(values: dict[str, float]) -> str:
     """Each kit resistor's thermal noise from thermal_source, since the kit's body is silent in .noise."""
     lines = ["* Add each kit resistor's thermal noise at its value at the operating point"]
@@ -438,6 +460,7 @@ def core_text(sizes: Multiplier, corner: Corner, point: Point, code: str, wave: 
         "REFERENCES": conveyor.bench_section("Set vgn0"),
         "LOAD_CAPACITANCE": f"{sizes.load_capacitance:g}",
         "NOISE": noise_text(noise) if noise else "",
+        "CHAINS": "" if linear else chain_nodeset(sizes),
     }
     return conveyor.fill((HERE / "core.cir").read_text(), tokens, "core.cir")
 
@@ -469,14 +492,20 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + "\n+ ".join(" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)) + ")"
 
 
-def ramp_wave(corner: Corner, count: int) -> str:
-    """vin held at one end for the settling time, then ramped to the other, once for each code."""
+def ramp_wave(corner: Corner, count: int, from_vcm: bool = False) -> str:
+    """vin held at one end for the settling time, then ramped to the other, once for each code.
+
+    With from_vcm, vin starts at vcm and reaches the first end halfway through the settling time.
+    """
     low, high, _ = sweep_range(corner)
     points = []
     for index in range(count):
         start, end = (low, high) if index % 2 == 0 else (high, low)
         points += [(segment_start(index), start), (segment_start(index) + RAMP_SETTLE, start),
                    (segment_start(index + 1), end)]
+    if from_vcm:
+        points[0] = (RAMP_SETTLE / 2, points[0][1])
+        points.insert(0, (0.0, corner.vdd / 2))
     return pwl(points)
 
 
@@ -499,7 +528,9 @@ def sign_codes(sign: int) -> list[str]:
 def codes_deck(sizes, corner, point, codes: list[str], substeps: int = 1) -> str:
     """The ramps of these codes in turn, with the largest time step at the grid's step over substeps."""
     step = RAMP_TIME / (RAMP_POINTS - 1)
-    core = core_text(sizes, corner, point, codes[0], ramp_wave(corner, len(codes)))
+    # Start a single code's ramp from vin = vcm, since at the low end the operating point of some
+    # codes settled with vout at vdd and s2 below ground
+    core = core_text(sizes, corner, point, codes[0], ramp_wave(corner, len(codes), from_vcm=len(codes) == 1))
     if len(codes) > 1:
         core = core.replace(bits_text(codes[0], corner.vdd), ramp_bits(codes, corner.vdd))
     return deck_text("codes.sp", {"CORE": core, "STEP": f"{step:.10g}", "MAXSTEP": f"{step / substeps:.10g}",

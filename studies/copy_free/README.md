@@ -33,7 +33,7 @@ The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_
 |---|---|
 | core.cir | the core, whose tokens run.py fills for each candidate, corner and code |
 | operating.sp | operating point at vin = vcm and code 011111, then a DC sweep of vin in 11 points |
-| codes.sp | one code in one transient, held at the low end of vcm +- 0.3 vdd for 1 ms and then ramped to the high end in 10 ms, run for each of the 64 codes |
+| codes.sp | one code in one transient, taken from vcm to the low end of vcm +- 0.3 vdd in 0.5 ms, held there for 0.5 ms and then ramped to the high end in 10 ms, run for each of the 64 codes |
 | sine.sp | 1 kHz sine at code 011111; the same deck with ideal resistors in place of every kit resistor and divider unit gives the floor |
 | noise.sp | .noise at code 011111 with each device's share, then two ac runs for the gain from OTA D's input to vin |
 | run.py | the driver |
@@ -89,6 +89,6 @@ The codes are ramped rather than swept because a DC sweep of this core needs abo
 
 OTA C is not a single pole, because its loop's second stage is the sign mirror that the deck simulates. A single pole of the budget's gain and first pole left the loop without the pole splitting of OTA C's cascode compensation, so the pole at s2n sat under the loop's unity-gain frequency. In the first full run the b5 = 1 ramps of copy_free_100k at tt then ran longer than 30 minutes, and in a run of copy_free_60k alone the b5 = 1 ramps at ff_cold reached the rail. The decks therefore build OTA C's first stage and its capacitor from the budget's loop model. They take the capacitor of the low codes, 10 pF, at every code, since a deck holds one capacitor. The DC gain, which the slope error reads, is the same at every code.
 
-At a zero crossing of the b5 = 1 ramps a Newton step can land the sink chain of s2 in a state with segments at tens to hundreds of volts. There the kit's res_xhigh_po body turns negative, because its voltage coefficient passes zero near 7 V/um, and the deck holds that state for every later code with vout at a rail. A probe of copy_free_60k at tt read the chain's nodes at -51 to -357 V. Which time step lands there changes from deck to deck. The driver therefore ramps each code in a deck of its own, with its largest time step at the grid's 100 us first. When vout or d reaches a rail it runs that code's deck again at the grid over 5, 3, 7, 2 and 11, in turn. results.md names each code that needed a shorter step, and a code that reaches a rail at every step stops the study.
+At a zero crossing of the b5 = 1 ramps a Newton step can land the sink chain of s2 in a state with segments at tens to hundreds of volts. There the kit's res_xhigh_po body turns negative, because its voltage coefficient passes zero near 7 V/um, and the deck holds that state for every later code with vout at a rail. A probe of copy_free_60k at tt read the chain's nodes at -51 to -357 V. Which time step lands there changes from deck to deck. The transient's operating point is taken with vin at vcm, because at the low end the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The driver also ramps each code in a deck of its own, with its largest time step at the grid's 100 us first. When vout or d reaches a rail it runs that code's deck again at the grid over 5, 3, 7, 2 and 11, in turn. results.md names each code that needed a shorter step, and a code that reaches a rail at every step stops the study.
 
 ngspice's switch model forced gmin stepping at every DC point, so each copy switch is a resistor that the deck sets for the code. Each behavioural output is a B source held between the rails, so that no Newton step settles far outside them. The driver stops instead of reading a record in which a node comes within 10 mV of a rail.
