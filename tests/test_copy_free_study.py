@@ -530,3 +530,11 @@ def test_a_single_codes_ramp_starts_at_vcm_and_reaches_the_low_end_before_it_set
     assert points[2] == (pytest.approx(study.RAMP_SETTLE), pytest.approx(low))
     assert points[3] == (pytest.approx(study.segment_start(1)), pytest.approx(high))
     assert study.ramp_wave(corner, 1).startswith(f"pwl(0 {low:.10g}")
+
+
+def test_the_page_names_the_command_of_the_candidates_it_holds(study):
+    two = {"candidates": {"copy_free_100k": {}, "copy_free_60k": {}}}
+    assert study.run_command(two) == (".venv/bin/python studies/copy_free/run.py --candidate copy_free_60k "
+                                      "--candidate copy_free_100k")
+    every = {"candidates": {name: {} for name in study.NAMES}}
+    assert study.run_command(every) == ".venv/bin/python studies/copy_free/run.py"

@@ -243,6 +243,34 @@ The run of part 1 compared the study with the budget of that part, before the me
 
 That check found two faults, which part 1 mended. The budget had taken the output conveyor's nfet path as the path's positive half, while on that half the output conveyor supplies s2 with its pfet pair device. And the first-order model of a cascode's drain step missed the nfet cascode leaving saturation near 0.3 V, so the budget reads each copy error from the device data's cascoded stage curves instead. That stage model still serves the conveyors that are not drawn. The 1 kHz THD then missed by 16 to 20 dB for want of the conveyors' own distortion, which this part adds.
 
+### Transistor-level check of the copy-free core
+
+studies/copy_free simulates the copy-free core with kit devices for the divider (each position as its units in series), R1, R2, both sinks, the copy of R1 on vout and the drawn sign mirror. OTA B and OTA D are behavioural, one pole each with the budget's gain and pole. OTA C is its first stage with cascode compensation from the budget's loop model, so that the sign mirror is its loop's second stage. Each figure is compared with the budget's `check_figures` at the same candidate and corner, within the tolerances of studies/copy_free/README.md. You run it with `.venv/bin/python studies/copy_free/run.py --candidate copy_free_60k --candidate copy_free_100k`, which writes studies/copy_free/results.md. copy_free_60k, the R of the plan's reference check, runs at every corner and over 40 mismatch samples at tt, and copy_free_100k at tt. The recorded run took 20.6 minutes, with 128 minutes of ngspice in 70 runs, and 86 of its 91 figures met their tolerance.
+
+| figure of copy_free_60k | tt / ss_hot / ff_cold / ss_hot_low_res | budget | verdict |
+|---|---|---|---|
+| slope error at w = 1 | -0.00627 / -0.00479 / -0.00839 / -0.00537 | -0.00623 / -0.00475 / -0.00837 / -0.00533 | agrees |
+| slope error at w = -1, the worst of the 62 codes at every corner | +0.0106 / +0.0107 / +0.0102 / +0.0145 | 0.0117 / 0.0113 / 0.0118 / 0.0153 | agrees |
+| slope at w = 0 | 0.00402 / 0.00411 / 0.00373 / 0.00574 | 0.00412 / 0.00421 / 0.00385 / 0.00587 | agrees |
+| noise at w = 1 | 74.1 / 72.7 / 75.6 / 59.9 uV | 73.3 / 71.9 / 74.8 / 59.3 uV | agrees, each term within 5 % |
+| gain from OTA D's input to vin | 8.41 / 6.68 / 11.41 / 5.62 | 8.33 / 6.63 / 11.30 / 5.58 | agrees |
+| DC current from vin | 9.24 / 7.24 / 11.95 / 9.78 uA | 9.30 / 7.28 / 12.03 / 9.84 uA | agrees |
+| lowest v(d) | 255.5 / 199.1 / 312.8 / 164.2 mV | 253.8 / 197.3 / 311.3 / 161.6 mV | agrees |
+| THD at w = 1 | -93.0 / -95.5 / -90.1 / -93.4 dB | -82.2 / -79.0 / -86.9 / -75.0 dB | agrees at ff_cold, misses at the other three |
+| worst THD of 40 samples at tt | -87.8 dB | -80.5 dB | misses |
+
+copy_free_100k at tt agrees on every figure but THD, which reads -99.7 dB against the budget's -86.9 dB.
+
+The check found two faults in the budget, which this part mended before the recorded run. OTA C's behavioural gain had counted the sign mirror's stage twice. And the slope row had taken OTA B's term once, while at w = -1 it counts twice, because OTA D carries s1's movement onto s2 (What part 2 mended). A trial at code 111111 alone split its error of +0.0106 by node into 0.0080 from OTA B, 0.0019 from OTA D and 0.0007 from OTA C, which showed it. With the row mended, copy_free_60k misses slope_error at 0.0164.
+
+These misses and gaps stay listed.
+
+- THD at w = 1 misses at tt, ss_hot and ss_hot_low_res for copy_free_60k, and at tt for copy_free_100k, with the budget 11 to 18 dB worse than the simulation, and 7.3 dB worse in the worst mismatch sample. The row therefore errs on the safe side for the copy-free core, and no run here shows why. The copy-free core meets the thd rows in either case.
+- copy_free_150k and copy_free_185k have no transistor-level figures. The operating point of their b5 = 1 deck at code 100000 reports a singular matrix at a resistor's inner node, and the study stops on that warning.
+- copy_free_100k was run at tt only, and without mismatch samples, to hold the run to about 20 minutes.
+- Five code ramps of copy_free_60k needed a time step of a fifth of the grid, because a Newton step at the zero crossing landed the sink chain of s2 in a state with segments at tens to hundreds of volts, where the kit's res_xhigh_po body is negative (studies/copy_free/README.md). results.md names each.
+- At the low end of the ramp the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The decks therefore take each operating point at vin = vcm. Whether the drawn block has such a second operating point with real amplifiers is not known, and the startup bench of a later part must look for it.
+
 ## What the device data showed
 
 studies/devices/README.md describes the data. Three of its findings change hand estimates.

@@ -42,9 +42,11 @@ The driver reads every size from `hingecells.blocks.sizing.CANDIDATES` for copy_
 
 ## Running it
 
-You run every deck from the top of the repository. copy_free_60k, the R of the plan's reference check, runs at every corner of signoff/multiplier.toml, and the other candidates at tt, which holds the run to about an hour.
+You run every deck from the top of the repository. copy_free_60k, the R of the plan's reference check, runs at every corner of signoff/multiplier.toml, and the other candidates at tt. The recorded run took two candidates, with this command.
 
-    .venv/bin/python studies/copy_free/run.py
+    .venv/bin/python studies/copy_free/run.py --candidate copy_free_60k --candidate copy_free_100k
+
+copy_free_150k and copy_free_185k are left out. The operating point of their b5 = 1 deck at code 100000, where M2 and M2n are both off, reports a singular matrix at a resistor's inner node, and the driver stops on that warning. Their figures are therefore missing from results.md.
 
 The driver runs seven ngspice processes at once and prints each result as it ends. It writes figures.json, then reads it back and writes results.md. results.md gives the time that the recorded run took. When you have changed only the budget or the report, you rewrite results.md from figures.json without ngspice.
 
