@@ -60,11 +60,11 @@ The driver runs seven ngspice processes at once and prints each result as it end
 | 1 | the run or the comparison could not be made, with the reason on standard error |
 | 2 | the comparison was made and at least one figure missed; results.md lists each miss |
 
-The driver stops with status 1 when ngspice is missing, reports an error, runs longer than 30 minutes, or leaves an output unwritten. It also stops when a node reaches a rail, when the budget or a data file it reads fails, when a noise share belongs to no known group, or when the devices' shares do not add up to ngspice's total within 1 %. It never falls back to amplifiers of its own.
+The driver stops with status 1 when ngspice is missing, reports an error, runs longer than 30 minutes, or leaves an output unwritten. It also stops when a node of a sine or operating record reaches a rail, when a code's ramp reaches a rail at every time step it tries, when the budget or a data file it reads fails, when a noise share belongs to no known group, or when the devices' shares do not add up to ngspice's total within 1 %. It never falls back to amplifiers of its own.
 
 ## Figures and tolerances
 
-Every ratio is simulated over budget and fails when the signs differ. These tolerances were set before the first full run and catch a factor of 2 or a swapped sign. The row at w = -1 came later, after a trial run of copy_free_60k at tt read +0.0128 at 111111 against a budget that counted only the positive sign. That trial also showed that OTA C's behavioural gain counted the sign mirror's stage twice. A second trial at 111111 alone, with both mended, read +0.0106 against a budget of 0.0034. Splitting that error by node showed OTA C's share at 0.0007, OTA D's at 0.0019 and OTA B's at 0.0080, twice its term at w = 0, because OTA B's error moves s1 and OTA D carries that movement onto s2. The budget's slope row now counts OTA B (1 - w) times, and all three mends were made before the full run.
+Every ratio is simulated over budget and fails when the signs differ. These tolerances were set before the first full run and catch a factor of 2 or a swapped sign. The row at w = -1 came later, after a trial run of copy_free_60k at tt read +0.0128 at 111111 against a budget that counted only the positive sign. That trial also showed that OTA C's behavioural gain counted the sign mirror's stage twice. A second trial at 111111 alone, with both mended, read +0.0106 against a budget of 0.0034. Splitting that error by node showed OTA C's share at 0.0007, OTA D's at 0.0019 and OTA B's at 0.0080, twice its term at w = 0, because OTA B's error moves s1 and OTA D carries that movement onto s2. The budget's slope row now counts OTA B (1 - w) times, and all three mends were made before the recorded run.
 
 | figure | simulated | budget | tolerance |
 |---|---|---|---|
@@ -89,8 +89,8 @@ The mismatch samples are 40 sine decks on section tt_mm with `.option seed=1` to
 
 The codes are ramped rather than swept because a DC sweep of this core needs about 300 Newton iterations a point with the sign mirror idle. The DC sweep of operating.sp at 011111 checks the ramp, and results.md prints the difference of the two slopes, which must stay within 1e-4.
 
-OTA C is not a single pole, because its loop's second stage is the sign mirror that the deck simulates. A single pole of the budget's gain and first pole left the loop without the pole splitting of OTA C's cascode compensation, so the pole at s2n sat under the loop's unity-gain frequency. In the first full run the b5 = 1 ramps of copy_free_100k at tt then ran longer than 30 minutes, and in a run of copy_free_60k alone the b5 = 1 ramps at ff_cold reached the rail. The decks therefore build OTA C's first stage and its capacitor from the budget's loop model. They take the capacitor of the low codes, 10 pF, at every code, since a deck holds one capacitor. The DC gain, which the slope error reads, is the same at every code.
+OTA C is not a single pole, because its loop's second stage is the sign mirror that the deck simulates. A single pole of the budget's gain and first pole left the loop without the pole splitting of OTA C's cascode compensation, so the pole at s2n sat under the loop's unity-gain frequency. In the first full run the b5 = 1 ramps of copy_free_100k at tt then ran longer than 30 minutes. With OTA C built as below, the first three codes of that deck ran in 49 s. The decks therefore build OTA C's first stage and its capacitor from the budget's loop model. They take the capacitor of the low codes, 10 pF, at every code, since a deck holds one capacitor. The DC gain, which the slope error reads, is the same at every code.
 
-At a zero crossing of the b5 = 1 ramps a Newton step can land the sink chain of s2 in a state with segments at tens to hundreds of volts. There the kit's res_xhigh_po body turns negative, because its voltage coefficient passes zero near 7 V/um, and the deck holds that state for every later code with vout at a rail. A probe of copy_free_60k at tt read the chain's nodes at -51 to -357 V. Which time step lands there changes from deck to deck. The transient's operating point is taken with vin at vcm, because at the low end the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The driver also ramps each code in a deck of its own, with its largest time step at the grid's 100 us first. When vout or d reaches a rail it runs that code's deck again at the grid over 5, 3, 7, 2 and 11, in turn. results.md names each code that needed a shorter step, and a code that reaches a rail at every step stops the study.
+At a zero crossing of the b5 = 1 ramps a Newton step can land the sink chain of s2 in a state with segments at tens to hundreds of volts. There the kit's res_xhigh_po body turns negative, because its voltage coefficient passes zero near 7 V/um, and the deck holds that state for every later code with vout at a rail. A probe of copy_free_60k at tt, with s2 held inside the rails by a clamp, read the chain's nodes at -51 to -357 V. Which time step lands there changes from deck to deck. The transient's operating point is taken with vin at vcm, because at the low end the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The driver also ramps each code in a deck of its own, with its largest time step at the grid's 100 us first. When vout or d reaches a rail it runs that code's deck again at the grid over 5, 3, 7, 2 and 11, in turn. results.md names each code that needed a shorter step, and a code that reaches a rail at every step stops the study.
 
 ngspice's switch model forced gmin stepping at every DC point, so each copy switch is a resistor that the deck sets for the code. Each behavioural output is a B source held between the rails, so that no Newton step settles far outside them. The driver stops instead of reading a record in which a node comes within 10 mV of a rail.
