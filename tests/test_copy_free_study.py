@@ -240,7 +240,7 @@ def test_samples_go_to_the_reference_candidate_when_all_would_take_too_long(stud
     quick = {name: 10.0 for name in study.NAMES}
     chosen, estimate, reason = study.sampled_candidates(quick)
     assert chosen == list(study.NAMES) and estimate == pytest.approx(len(study.NAMES) * 10.0 * 40 / study.WORKERS / 60)
-    # Expect the limit to fall at 90 s a sine, with six workers and four candidates
+    # Take each candidate's sine time just under and just over the limit
     edge = study.SAMPLE_MINUTES * 60 * study.WORKERS / (len(study.NAMES) * study.SAMPLES)
     chosen, estimate, reason = study.sampled_candidates({name: 0.99 * edge for name in study.NAMES})
     assert chosen == list(study.NAMES)

@@ -415,8 +415,8 @@ CHAIN_ENDS = {"R1": ("vdd/2", "VLO"), "Rs1": ("VLO", "0"), "R2": ("vdd/2", "VLO"
 def chain_nodeset(sizes: Multiplier) -> str:
     """A .nodeset of every node inside a resistor's segments, on the straight line between its ends.
 
-    Without it the operating point of some codes settled in a state with the sink chain's nodes at
-    hundreds of volts, where the kit's res_xhigh_po body is negative.
+    It gives the operating point a first guess near the working branch. By itself it did not keep
+    code 110001 of copy_free_60k at tt off the branch with vout at vdd, which the start at vin = vcm did.
     """
     vlo = f"{sizes.vlo_ratio:.10g}*vdd/2"
     whole, sink = segments(sizes)

@@ -269,7 +269,7 @@ These misses and gaps stay listed.
 - copy_free_150k and copy_free_185k have no transistor-level figures. The operating point of their b5 = 1 deck at code 100000 reports a singular matrix at a resistor's inner node, and the study stops on that warning.
 - copy_free_100k was run at tt only, and without mismatch samples, to hold the run to about 20 minutes.
 - Five code ramps of copy_free_60k reached a rail at the grid's time step and stayed inside the rails at a fifth of it. studies/copy_free/README.md describes the state with the sink chain of s2 at tens to hundreds of volts, where the kit's res_xhigh_po body is negative, that a Newton step at a zero crossing can reach. results.md names each code.
-- At the low end of the ramp the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The decks therefore take each operating point at vin = vcm. Whether the drawn block has such a second operating point with real amplifiers is not known, and the startup bench of a later part must look for it.
+- At the low end of the ramp the operating point of code 110001 of copy_free_60k at tt settled with vout at vdd and s2 at -0.93 V. The decks therefore take each operating point at vin = vcm. Whether a drawn copy-free core has such a second operating point with real amplifiers is not known. It matters only if that core is built, and its startup bench would then have to look for it.
 
 ## What the device data showed
 
