@@ -517,6 +517,7 @@ def test_the_page_names_each_code_run_at_a_shorter_step(study):
     values = {"ramp_substeps": {"0": {}, "1": {"101101": 5, "100011": 3}}}
     assert study.retried_codes(values) == "100011 at grid / 3, 101101 at grid / 5"
     assert study.retried_codes({"ramp_substeps": {"0": {}, "1": {}}}) == "none"
+    assert study.retried_codes({}) == "not recorded"
 
 
 def test_a_single_codes_ramp_starts_at_vcm_and_reaches_the_low_end_before_it_settles(study):

@@ -1110,8 +1110,10 @@ def operating_section(figures: dict, points) -> list[str]:
 
 def retried_codes(values: dict) -> str:
     """Each code whose ramp needed a step shorter than the grid's, as code and divisor."""
+    if "ramp_substeps" not in values:
+        return "not recorded"
     retried = {code: substeps for sign in ("0", "1")
-               for code, substeps in values.get("ramp_substeps", {}).get(sign, {}).items()}
+               for code, substeps in values["ramp_substeps"].get(sign, {}).items()}
     return ", ".join(f"{code} at grid / {retried[code]}" for code in sorted(retried)) or "none"
 
 
