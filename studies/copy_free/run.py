@@ -31,7 +31,7 @@ from hingecells.measure.thd import harmonics  # noqa: E402
 
 
 def corners_of(name: str) -> tuple[str, ...]:
-    """Every corner for the reference candidate, tt for the others, which holds the study to about an hour."""
+    """Every corner for the reference candidate, and tt for the others, which keeps the run short."""
     return CORNERS if name == REFERENCE else ("tt",)
 
 
@@ -215,6 +215,7 @@ def budget_point(budget, sizes: Multiplier, corner: str) -> Point:
 
     # Give OTA B one gain, that of code 31, at both weights, as the decks do
     terms["OTA B at w = -1"] = terms["OTA B at w = 0"]
+
     # Take OTA C's first stage and its low-code capacitor from the budget's loop model at code 0
     stage = budget.loop_gain("C", point, 0, "rest").parameters
     stage_c = {key: float(stage[key]) for key in ("gm1", "gh", "ch", "cc")}
