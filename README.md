@@ -50,7 +50,7 @@ A cell is frozen once it is built, and every field is checked then. To get anoth
 | `MatchedPair(device="nfet")` (matched_pair_n) | device, w, l, fingers | d1 d2 g1 g2 s b | the same with nfet_01v8 in a p+ ring |
 | `MirrorSimple(device="nfet")` (mirror_simple) | device, w, l, ratio | in out s b | a 1:ratio nfet_01v8 mirror: a reference of two units and a copy of 2 ratio units interleaved symmetrically in one row, with dummies on every side, in a p+ ring that is b |
 | `MirrorSimple(device="pfet")` (mirror_simple_p) | device, w, l, ratio | in out s b | the same with pfet_01v8 in an n+ ring in an n-well |
-| `MirrorClassAB` (mirror_class_ab) | nfet and pfet sizes and units, cascode lengths and units, switch_w, inverter_w | in gn gp out sel cn cp vdd vss | the sign circuit: a cascoded complementary input pair driven on gn and gp, whose drains meet at in, with an inverting branch that sinks the input current and a straight branch that sources it through a second cascoded mirror pair; sel = 0 passes the straight branch to out. cn and cp bias the cascodes and come from the block. Three rows of units with dummies on every side, two in p+ rings at vss and one in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row, each past a dummy slot of the row's mirror unit size (10/1 and 10/2), so the end mirror units of every row see a full-size dummy on both sides. 382.7 by 78.455 um, 30025 um2 (`signoff run signoff/primitives.toml --only drc,lvs,pex,lef`, lef size and report.json mirror_class_ab.area_um2). Its bench mirror_ab drives the input pair's gates through ideal sources, a flat gain of 10^4 with no pole, no swing limit and no mismatch, so the bench's thd_db is the mirror's own distortion and not the block's |
+| `MirrorClassAB` (mirror_class_ab) | nfet and pfet sizes and units, cascode lengths and units, switch_w, inverter_w | in gn gp out sel cn cp vdd vss | the sign circuit: a cascoded complementary input pair driven on gn and gp, whose drains meet at in, with an inverting branch that sinks the input current and a straight branch that sources it through a second cascoded mirror pair; sel = 0 passes the straight branch to out. cn and cp bias the cascodes and come from the block. Its rows hold with the bench's bias stacks, 1 uA into a 10/1 nfet diode over two 10/20 nfets in triode for cn, and 1 uA out of a 10/1 pfet diode under three 10/20 pfets in triode for cp. A lower cn fails mirror_ab_thd. With the nfet cascodes' sources at 0.10 V the inverting branch misses -60 dB at every corner. Three rows of units with dummies on every side, two in p+ rings at vss and one in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row, each past a dummy slot of the row's mirror unit size (10/1 and 10/2), so the end mirror units of every row see a full-size dummy on both sides. 382.7 by 78.455 um, 30025 um2 (`signoff run signoff/primitives.toml --only drc,lvs,pex,lef`, lef size and report.json mirror_class_ab.area_um2). Its bench mirror_ab drives the input pair's gates through ideal sources, a flat gain of 10^4 with no pole, no swing limit and no mismatch, so the bench's thd_db is the mirror's own distortion and not the block's |
 | `GuardRing(kind="p")` (guard_ring) | kind, width, height | ring | a closed p+ ring in the substrate around an empty box |
 | `GuardRing(kind="n")` (guard_ring_n) | kind, width, height | ring | a closed n+ ring in an n-well |
 | `ResString` (res_string) | w, l, segments | a b t1 ... sub | res_xhigh_po segments in series with a dummy at each end, in a p+ ring tied to sub |

@@ -121,7 +121,7 @@ Run: `signoff run signoff/primitives.toml`, as above.
 
 ## Bias mirrors
 
-The signed-off mirror_simple is a 1:1 nfet_01v8 mirror and mirror_simple_p a 1:1 pfet_01v8 mirror. Each device is two units of one finger, 2.5/16 for the nfet and 6/16 for the pfet, interleaved reference, copy, copy, reference in one row, with a narrow dummy above and below each unit, a full-width dummy at each end and a dummy in each corner, all tied to the ring b. The long gate keeps the drain-voltage error small, since the input diode sits at its own Vgs while the output is held at vdd/2. The mirror benches sweep the input from 1 uA to 15 uA and print the worst |iout/iin - 1|.
+The signed-off mirror_simple is a 1:1 nfet_01v8 mirror and mirror_simple_p a 1:1 pfet_01v8 mirror. Each device is two units of one finger, 2.5/16 for the nfet and 6/16 for the pfet, interleaved reference, copy, copy, reference in one row, with a narrow dummy above and below each unit, a full-width dummy at each end and a dummy in each corner, all tied to the ring b. The long gate keeps the drain-voltage error small, since the input diode sits at its own Vgs while the output is held at vdd/2. The mirror benches sweep the input from 1 uA to 15 uA and print the worst |iout/iin - 1|. At the top of this range the input of mirror_simple_p falls below vss at tt, ss_hot and both crossings, where only the bench's ideal source can hold it. No source on the supply can feed it 15 uA there, so its figures near 15 uA hold for an ideal source only.
 
 | corner | mirror.ratio_error_pct | mirror_p.ratio_error_pct | limit |
 |---|---|---|---|
@@ -135,7 +135,7 @@ Run: `signoff run signoff/primitives.toml`. The pfet figure is the project's row
 
 The signed-off mirror_class_ab is the sign circuit of the input conveyor. Its complementary input pair, nfet 160/2 (16 units of 10/2) and pfet 120/2 (12 units of 10/2), drains into in through cascodes of nfet 320/1 and pfet 120/1, biased by cn and cp. The inverting branch copies both devices into oinv, and the straight branch copies them into a cascoded pfet and a cascoded nfet mirror of the same sizes, whose copies meet at ostr. CMOS transmission gates of 5/0.5 pass ostr to out when sel is low and oinv when it is high. The units lie in three rows with dummies on every side. The nfet devices and their cascodes each sit in a p+ ring at vss, and the pfet devices sit beside their cascodes in an n+ ring at vdd. The transmission gates and the sel inverter close the nfet cascode row and the pfet row at its right end. Each group stands past a dummy slot of the size of the row's last mirror unit, 10/1 in the nfet cascode row and 10/2 in the pfet row, tied to the ring like every other dummy. So the mirror units at both ends of each row see a full-size dummy beyond them, the ring's end dummy on the left and the dummy slot on the right, and no mirror unit stands next to a switch or the inverter. Each device's units are interleaved with those of the other four devices of its side so that every device's centroid is the middle of its row. The sizes come from the schematic study in studies/mirror_ab, which runs candidate sizes at the three corners and at ss, -40 C, 1.62 V (`.venv/bin/python studies/mirror_ab/run.py`).
 
-The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch. For thd_db it then closes OTA A's loop around in with a gain of 1e4, drives a 1 kHz sine of 30 uA peak into in, and writes two whole periods after one of settling, 1024 points a period, for each branch. hingecells.measure.thd prints one figure a branch, straight first.
+The mirror_ab bench holds in at vdd/2 with an ideal OTA A whose outputs rest on replica diodes of the input pair at 0.5 uA, makes cn and cp from replica stacks of kit devices, holds out at vlo = 0.3 V, and sweeps the input current past 30 uA both ways on each branch. For thd_db it then closes OTA A's loop around in with a gain of 1e4, drives a 1 kHz sine of 30 uA peak into in, and writes two whole periods after one of settling, 1024 points a period, for each branch. hingecells.measure.thd prints one figure a branch, straight first. Its rows hold with the bench's bias stacks, 1 uA into a 10/1 nfet diode over two 10/20 nfets in triode for cn, and 1 uA out of a 10/1 pfet diode under three 10/20 pfets in triode for cp. A lower cn fails mirror_ab_thd. With the nfet cascodes' sources at 0.10 V the inverting branch misses -60 dB at every corner.
 
 OTA A is ideal in this bench. It drives the input pair's gates gn and gp through E sources with a flat gain of 10^4, with no pole of their own, no swing limit and no offset or mismatch, and the only pole of the closed loop is Cloop at its input node. So thd_db is the mirror's own distortion at nominal devices, not the distortion of the block that OTA A and the mirror form.
 

@@ -20,4 +20,4 @@ signoff sim signoff/primitives.toml mirror_p --corner ss_hot --at temp=-40
 signoff sim signoff/primitives.toml mirror_p --corner ff_cold --at temp=85 --at vdd=1.62
 ```
 
-The ss crossing is the ss_hot corner with its temperature moved, so it keeps high resistors, which no mirror holds. Both mirrors meet the limit at both crossings, so no row was added. The pfet mirror has little margin at ss_hot and at both crossings (0.89 % to 0.91 %). A narrower unit than 6 um leaves the copy in triode at 15 uA at ss_hot, and a wider one sits deeper in weak inversion at 1 uA, where the difference between the diode's and the copy's drain voltages costs more current (schematic runs of w = 3 to 8 um at l = 16 um, with `signoff sim ... --schematic`).
+The ss crossing is the ss_hot corner with its temperature moved, so it keeps high resistors, which no mirror holds. mirror_simple meets the limit at both crossings. mirror_simple_p's figure at both crossings needs its input below vss at 15 uA, which only the bench's ideal source can hold. No row was added. The pfet mirror has little margin at ss_hot and at both crossings (0.89 % to 0.91 %). A narrower unit than 6 um leaves the copy in triode at 15 uA at ss_hot, and a wider one sits deeper in weak inversion at 1 uA, where the difference between the diode's and the copy's drain voltages costs more current (schematic runs of w = 3 to 8 um at l = 16 um, with `signoff sim ... --schematic`).

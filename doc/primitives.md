@@ -35,7 +35,9 @@ The mirror_ab bench drives the input pair's gates gn and gp through ideal source
 | mirror_ab_thd | mirror_class_ab | -64.4 dB at ff_cold, inverting branch | -60 dB |
 | string_inl | res_string | 0.0132 % at ff_cold | 0.2 % |
 
-doc/characterisation.md gives every figure at every corner, the sizes and wiring of each cell, and the hand estimates they were checked against. doc/crossings.md gives the bias mirrors at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V, where both still meet their row.
+The mirror_p_ratio row sweeps the input from 1 uA to 15 uA. At the top of this range the input of mirror_simple_p falls below vss at tt, ss_hot and both crossings, where only the bench's ideal source can hold it. No source on the supply can feed it 15 uA there, so its figures near 15 uA hold for an ideal source only.
+
+doc/characterisation.md gives every figure at every corner, the sizes and wiring of each cell, and the hand estimates they were checked against. doc/crossings.md gives the bias mirrors at ss, -40 C, 1.62 V and at ff, 85 C, 1.62 V, where mirror_simple meets its row and mirror_simple_p meets it only with its input below vss at 15 uA.
 
 ## Using a cell in a block
 
